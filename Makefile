@@ -1,0 +1,75 @@
+# ----------------------------------------------------------------------
+# Makefile  Design runs and checks of mestau
+# ----------------------------------------------------------------------
+
+PYTHON  ?= python3
+STATE   ?= 2
+TRIM    ?= 3
+CORNER  ?= tt
+RUNSPICE = $(PYTHON) tools/runspice.py
+SIGNOFF  = signoff
+
+state0 = $(shell echo $$(( $(STATE) & 1 )))
+state1 = $(shell echo $$(( ($(STATE) >> 1) & 1 )))
+
+.PHONY: typ testmode corners mc check test signoff ring-law review crossings clean
+
+# ----------------------------------------------------------------------
+# Design runs
+# ----------------------------------------------------------------------
+
+typ:
+	$(RUNSPICE) benches/typ.sp --corner $(CORNER) --folder build/typ-$(STATE) \
+	  --param state0v=$(state0) --param state1v=$(state1)
+	$(PYTHON) benches/typ_post.py build/typ-$(STATE)
+
+testmode:
+	$(RUNSPICE) --corner $(CORNER) --header build/testmode/header.sp
+	: > build/testmode/netlist.sp
+	SIGNOFF_HEADER=$(CURDIR)/build/testmode/header.sp \
+	SIGNOFF_NETLIST=$(CURDIR)/build/testmode/netlist.sp \
+	SIGNOFF_DIR=$(CURDIR)/build/testmode \
+	SPICE_USERINIT_DIR=$(CURDIR)/build/testmode \
+	  $(PYTHON) benches/trimmed.py --testmode $(TRIM)
+
+corners:
+	$(SIGNOFF) sim signoff/mestau.toml tone
+	$(SIGNOFF) sim signoff/mestau.toml p1db
+	$(SIGNOFF) sim signoff/mestau.toml trimmed --samples 0
+
+mc:
+	$(SIGNOFF) sim signoff/mestau.toml trimmed --corner tt
+
+ring-law:
+	$(PYTHON) tools/ring_law.py
+
+# cell response, trim sweep and headroom for the design review
+review:
+	for corner in tt slow fast slow_hot; do \
+	  for code in 0 1 2 3 4 5 6 7; do \
+	    $(RUNSPICE) benches/cell_ac.sp --corner $$corner --folder build/review/$$corner-code$$code \
+	      --param trim0v=$$(( code & 1 )) --param trim1v=$$(( (code >> 1) & 1 )) \
+	      --param trim2v=$$(( (code >> 2) & 1 )) > build/review-$$corner-code$$code.txt || exit 1; \
+	    $(PYTHON) benches/cell_ac_post.py build/review/$$corner-code$$code \
+	      >> build/review-$$corner-code$$code.txt || exit 1; \
+	  done; \
+	done
+	$(PYTHON) tools/review_table.py build
+
+# ----------------------------------------------------------------------
+# Checks
+# ----------------------------------------------------------------------
+
+check: test signoff
+
+test:
+	$(PYTHON) -m pytest tests -q
+
+signoff:
+	status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,106 @@
+ttd_divider block bench
+* ----------------------------------------------------------------------
+* divider_block.sp  ttd_divider alone, ring at 2 and 5 GHz
+* ----------------------------------------------------------------------
+
+* ----------------------------------------------------------------------
+* Corner
+* ----------------------------------------------------------------------
+* The deck runs tt as written. The slow corner takes mos_ss, res_wcs and
+* cap_wcs with vsup 1.08, unit 37.5u, swing 0.54 and -40 C, and the fast
+* corner mos_ff, res_bcs and cap_bcs with vsup 1.32, unit 67.5u, swing 0.79
+* and 85 C. The unit current stands in for the constant-gm bias, and the
+* swing is that of the ring buffer in ttd_loop at the same corner.
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.param vsup  = 1.2
+.param unit  = 50u
+.param swing = 0.7
+.temp 27
+
+.include ../circuit/ttd_divider.sp
+
+* ----------------------------------------------------------------------
+* Stimulus
+* ----------------------------------------------------------------------
+.param fin   = 2e9
+.param ton   = 2n
+.option method=gear reltol=1e-4
+
+vdd   vdd     0  {vsup}
+vtest test_s  0  pwl(0 0 {ton} 0 {ton+100p} {vsup})
+rtest test_s  test  100
+
+* vbt from a unit reference, at vss while test is low
+iref  vdd     vbt  pwl(0 0 {ton} 0 {ton+100p} {unit})
+XMR   vbt     vbt  0  0  sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* ring drive, 50 ohm a side
+vrp   ring_sp 0  sin({vsup-swing/2} {swing/2}  {fin})
+vrn   ring_sn 0  sin({vsup-swing/2} {-swing/2} {fin})
+rrp   ring_sp ringp  50
+rrn   ring_sn ringn  50
+
+XDUT  ringp ringn test vbt div_out vdd 0 ttd_divider
+XCL   div_out 0  cparasitic c=50f
+
+* ----------------------------------------------------------------------
+* Runs
+* ----------------------------------------------------------------------
+.control
+* kit device models
+pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
+pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
+set num_threads=1
+
+* test low, idle current
+op
+let idle_ua = -i(vdd)*1e6
+echo "idle_ua = $&idle_ua"
+
+* ring cycles per div_out period
+set freqs = ( 2e9 5e9 )
+set stops = ( 56n 36n )
+set k = 0
+foreach tag 2ghz 5ghz
+  let k = $k + 1
+  set k = "$&k"
+  alterparam fin = $freqs[$k]
+  reset
+  tran 2p $stops[$k] 0 4p
+  meas tran out_off max v(div_out) from=0.5n to=1.9n
+
+  * vbt charges the tail gates within 20 ns of test
+  meas tran top max v(div_out) from=20n
+  let half = top/2
+  meas tran edge1 when v(div_out)=$&half rise=1 td=20n
+  meas tran edge2 when v(div_out)=$&half rise=2 td=20n
+  meas tran edge3 when v(div_out)=$&half rise=3 td=20n
+  meas tran edge4 when v(div_out)=$&half rise=4 td=20n
+  meas tran idd_on avg i(vdd) from=edge1 to=edge4
+  meas tran out_high max v(div_out) from=edge1 to=edge4
+  meas tran out_low min v(div_out) from=edge1 to=edge4
+
+  * rising ring crossings between div_out edges
+  let n = length(time)
+  let ring = v(ringp) - v(ringn)
+  let before = ring[0,n-2]
+  let after = ring[1,n-1]
+  let stamp = time[1,n-1]
+  let rising = (before lt 0) & (after ge 0)
+  let cycles_a = mean(rising & (stamp gt edge1) & (stamp le edge2))*(n-1)
+  let cycles_b = mean(rising & (stamp gt edge2) & (stamp le edge3))*(n-1)
+  let cycles_c = mean(rising & (stamp gt edge3) & (stamp le edge4))*(n-1)
+  let test_ma = -idd_on*1e3
+  echo "cycles_1_$tag = $&cycles_a"
+  echo "cycles_2_$tag = $&cycles_b"
+  echo "cycles_3_$tag = $&cycles_c"
+  echo "div_out_high_$tag = $&out_high"
+  echo "div_out_low_$tag = $&out_low"
+  echo "div_out_test_low_$tag = $&out_off"
+  echo "test_ma_$tag = $&test_ma"
+end
+.endc
+
+.end

@@ -1,0 +1,32 @@
+* typ: one state at 2 GHz, group delay and tone delay
+* ----------------------------------------------------------------------
+* typ.sp  S21 phase and a 2 GHz tone through one state
+* ----------------------------------------------------------------------
+.include fixture.sp
+.include ../circuit/mestau.sp
+
+.param state0v=0 state1v=1 fin=2g emf=89.4m
+
+Vdd  vdd 0 {vdd}
+Vhi  hi  0 pwl(0 0 100p {vdd})
+Vs0  s0  0 pwl(0 0 100p {state0v*vdd})
+Vs1  s1  0 pwl(0 0 100p {state1v*vdd})
+Vsrc emf 0 dc 0 ac 1 sin(0 {emf} {fin})
+
+X0 emf s0 s1 hi hi 0 0 op on dout vdd 0 tb_mestau
+By y 0 v=v(op)-v(on)
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+ac lin 141 0.5g 4.5g
+let s21 = 2*y
+wrdata typ_ac.txt s21
+save emf y
+tran 1p 5n 0 2p
+wrdata typ_tran.txt emf y
+.endc
+.end

@@ -1,0 +1,73 @@
+* ----------------------------------------------------------------------
+* ttd_bias.sp  Constant-gm bias with trim, replica and enables
+* ----------------------------------------------------------------------
+* The gm-setting devices are NMOS at the cell pair's length and current
+* density, so gm of every pair tracks 1/Rb with both device types free
+* to skew. Rb is two copies in series of each load element with the
+* same branch weights, so gm RL holds at every code.
+
+.include ttd_load.sp
+
+.subckt ttd_bias trim0 trim1 trim2 test vbn vbt vcm tg0 tg1 tg2 vdd vss
+
+* constant-gm core
+XMA  ng  ng  vss vss sg13_lv_nmos w=6u  l=0.13u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u     $ half a pair device at 0.43 mA, same density
+XMB  pg  ng  sb  vss sg13_lv_nmos w=36u l=0.13u ng=12 as=7.74p ad=6.84p ps=47.2u pd=40.6u  $ six times XMA, gm RL of the pairs near 1.0
+XMC  pg  pg  vdd vdd sg13_lv_pmos w=80u l=0.5u  ng=8 as=18.2p ad=15.2p ps=104u pd=83u        $ wide and long, low Vsg for the 1.08 V stack
+XMD  ng  pg  vdd vdd sg13_lv_pmos w=80u l=0.5u  ng=8 as=18.2p ad=15.2p ps=104u pd=83u
+
+* Rb, twice each load element
+XRM1 sb  rm  vss rppd w=5u l=4u b=0                                                       $ main, matched segment
+XRM2 rm  vss vss rppd w=5u l=4u b=0
+XSB2 sb  tb2 r2a vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  $ on share 0.4, as in the loads
+XR2A r2a r2b vss rppd w=1u l=4u b=0
+XR2B r2b vss vss rppd w=1u l=4u b=0
+XSB1 sb  tb1 r1a vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
+XR1A r1a r1b vss rppd w=1u l=8u b=0
+XR1B r1b vss vss rppd w=1u l=8u b=0
+XSB0 sb  tb0 r0a vss sg13_lv_nmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+XR0A r0a r0b vss rppd w=1u l=16u b=0
+XR0B r0b vss vss rppd w=1u l=16u b=0
+
+* start-up
+XSU1 su  vss vdd vdd sg13_lv_pmos w=0.3u l=4u   ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ weak pull-up, a few uA
+XSU2 su  ng  vss vss sg13_lv_nmos w=2u   l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u  $ holds su low once the core runs
+XSU3 pg  su  vss vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  $ pulls pg down while the core is off
+XCN  ng  vss cap_cmim w=32u l=32u                                                         $ 1.5 pF, holds ng through supply ramps and steps
+
+* cell bias
+XME  vbn pg  vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p  ad=1.9p  ps=21.4u pd=10.8u     $ one eighth of the core, 53 uA
+XMR  vbn vbn vss vss sg13_lv_nmos w=2u  l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ unit reference, 50 uA
+XCB  vbn vss cap_cmim w=20u l=20u                                                         $ 600 fF, holds vbn under tail switching
+
+* test-mode bias
+XMF  tf  pg  vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p  ad=1.9p  ps=21.4u pd=10.8u     $ 53 uA
+XMG  vbt testb tf vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ passes it in test mode
+XMH  vbt vbt vss vss sg13_lv_nmos w=2u  l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ unit reference
+XMI  vbt testb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ holds every loop current off
+
+* common-mode replica
+* One side of a trimmed load carries a pair half's current, so vcm
+* follows the tap level at every code. Its 190 ohm also charges the
+* board's DC blocks within the start-up time.
+XMV  vcm vbn vss vss sg13_lv_nmos w=26u l=0.5u ng=2 as=8.84p ad=4.94p ps=53.4u pd=26.8u   $ 13 units, a pair half at its higher Vds
+Xrep vcm vcmx tg0 tg1 tg2 vdd vss ttd_load
+XCV  vcm vss cap_cmim w=20u l=20u                                                         $ 600 fF decoupling
+
+* trim and test buffers
+XT0P tb0 trim0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ 2:1 inverters, light loads
+XT0N tb0 trim0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XT1P tb1 trim1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XT1N tb1 trim1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XT2P tb2 trim2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XT2N tb2 trim2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XG0P tg0 tb0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XG0N tg0 tb0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XG1P tg1 tb1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XG1N tg1 tb1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XG2P tg2 tb2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XG2N tg2 tb2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XTSP testb test vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XTSN testb test vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+.ends ttd_bias

@@ -1,0 +1,30 @@
+* ----------------------------------------------------------------------
+* ttd_cell.sp  Gm-C all-pass cell with follower-driven cross capacitors
+* ----------------------------------------------------------------------
+* The gm path is non-inverting (outp is the drain of the inn device), so
+* each capacitor, driven from the follower of its own device's gate,
+* opposes it and gives the right-half-plane zero.
+
+.include ttd_load.sp
+
+.subckt ttd_cell inp inn outp outn vbn tg0 tg1 tg2 vdd vss
+
+* pair and tail
+XM1  outn inp cs  vss sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.1u pd=13.5u   $ gm near 5.6 mS at 0.8 mA, gm RL near 1.03
+XM2  outp inn cs  vss sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.1u pd=13.5u   $ matched to XM1
+XMT  cs   vbn vss vss sg13_lv_nmos w=64u l=0.5u  ng=8 as=14.6p ad=12.2p ps=83.6u pd=67u  $ 32 units of 50 uA, 1.6 mA tail
+
+* followers driving the capacitors
+XMF1 vdd  inp fp  vss sg13_lv_nmos w=24u l=0.13u ng=8 as=5.46p ad=4.56p ps=33.6u pd=27u     $ 1/gm near 110 ohm keeps the follower pole short of tau_z
+XMF2 vdd  inn fn  vss sg13_lv_nmos w=24u l=0.13u ng=8 as=5.46p ad=4.56p ps=33.6u pd=27u     $ matched to XMF1
+XMS1 fp   vbn vss vss sg13_lv_nmos w=40u l=0.5u  ng=8 as=9.1p  ad=7.6p  ps=53.6u pd=43u     $ 20 units, 1 mA
+XMS2 fn   vbn vss vss sg13_lv_nmos w=40u l=0.5u  ng=8 as=9.1p  ad=7.6p  ps=53.6u pd=43u     $ 20 units, 1 mA
+
+* cross capacitors, bottom plate on the follower
+XC1  outp fn cap_cmim w=5.1u l=5.1u                                                       $ 39 fF sets 25 ps at 2 GHz at code 3
+XC2  outn fp cap_cmim w=5.1u l=5.1u                                                       $ matched to XC1
+
+* trimmed loads
+Xload outp outn tg0 tg1 tg2 vdd vss ttd_load
+
+.ends ttd_cell

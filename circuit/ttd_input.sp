@@ -1,0 +1,31 @@
+* ----------------------------------------------------------------------
+* ttd_input.sp  Terminated degenerated input pair, tap 0 and its throw
+* ----------------------------------------------------------------------
+* Tap 0 must look like every other tap, so it has the cell's trimmed
+* load, a MIM equal to the cell capacitor and the same throw.
+
+.include ttd_load.sp
+.include ttd_switch.sp
+
+.subckt ttd_input inp inn vcm outp outn selp seln vbn tg0 tg1 tg2 en enb vdd vss
+
+* termination
+XRT1 inp vcm vss rppd w=10u l=1.7u b=0                                                    $ 50 ohm, half of the 100 ohm match
+XRT2 inn vcm vss rppd w=10u l=1.7u b=0
+
+* degenerated pair
+XM1  outn inp s1  vss sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.1u pd=13.5u   $ cell pair size and density
+XM2  outp inn s2  vss sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.1u pd=13.5u
+XRD  s1   s2  vss rppd w=1u l=1.3u b=0                                                     $ 400 ohm sets the gain near 0.5
+XMT1 s1   vbn vss vss sg13_lv_nmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.1u pd=33.5u   $ 16 units, 0.8 mA
+XMT2 s2   vbn vss vss sg13_lv_nmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.1u pd=33.5u
+
+* tap 0 load
+Xload outp outn tg0 tg1 tg2 vdd vss ttd_load
+XC0P outp vss cap_cmim w=5.1u l=5.1u                                                      $ equal to the cell capacitor
+XC0N outn vss cap_cmim w=5.1u l=5.1u
+
+* tap 0 throw
+Xthrow outp outn selp seln en enb vdd vss ttd_switch
+
+.ends ttd_input

@@ -1,0 +1,115 @@
+..
+   ----------------------------------------------------------------------
+   design_review.rst  Review findings on the plan and where they stand
+   ----------------------------------------------------------------------
+
+Design review
+=============
+
+The plan was reviewed before design work by passes that had only the
+specification and the plan, each working concrete failing cases through
+it by hand. A second reading of the plan added three cases (R1 to R3).
+The table below is introduced by finding, with the run that shows it
+today. Figures are schematic, tt unless named, from the runs given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 1
+     - Plain cells load each tap with the next cell's Miller-multiplied
+       capacitor, tau_p/tau_z near 4, RMS delay error 6 ps.
+     - high
+     - Capacitors driven by a follower pair inside each cell. On this kit
+       the tap still carries about 70 fF of device capacitance, so
+       tau_p/tau_z is 4.4 (tau_z 4.9 ps, tau_p 21.4 ps) and the cell
+       delay falls 2.5 ps from 1 to 3 GHz. Open, in signoff/pending.
+     - `make review` (per-cell AC: tau_z, tau_p, delay and gain at 1, 2
+       and 3 GHz, every code, tt, slow, fast, slow and hot); `trimmed`
+       (rms_error_ps, gain_spread_db).
+   * - 2
+     - A single-tau fit with a pure delay biases the fitted step by 1 to
+       3 ps.
+     - high
+     - The fit uses the cell's own two-time-constant law in the ratio
+       from the tt AC run (ring_law.toml) and the input stage's pole;
+       the search counts again at the chosen code and its neighbours.
+     - `trimmed` (fit_error_ps, fit_residual_ps, each step).
+   * - 3
+     - Input compression reaches 1 dB at -14 to -18 dBm at slow and
+       cold.
+     - high
+     - Input stage degenerated to a gain near 0.5.
+     - `p1db` at every corner, worst of the four states.
+   * - 4
+     - Off trim branches leave stubs on the taps, and the code table is
+       not the circuit.
+     - high
+     - Switches at the tap end of each branch; code ratios from the tt
+       AC run. The trim range came out at 0.96 to 1.08 of code 3, too
+       narrow for the slow and fast corners. Open, in signoff/pending.
+     - `make review` (delay and gain at 2 GHz for all eight codes).
+   * - 5
+     - Headroom at slow and hot: the tail leaves saturation and gm RL
+       drifts out of its 3% window.
+     - high
+     - Pair at 0.13 um; tail Vds and gm RL printed at the crossing. At
+       slow and hot the cell tail has 0.19 V and gm RL is 0.88 at code
+       3. Open, in signoff/pending.
+     - `make review` (tail_vds_input, tail_vds_cell1 and gm_rl at
+       slow_hot).
+   * - 6
+     - Taps 0 and 3 differ from taps 1 and 2, using 1 ps of the step
+       budget.
+     - medium
+     - Tap 0 has the cell's load, a MIM equal to the cell capacitor and
+       the same throw; a full dummy core loads tap 3.
+     - `trimmed` and `tone` print each of the three steps.
+   * - 7
+     - A ring that stops mid-gate hangs the counter.
+     - medium
+     - Decisions in the clk domain, Gray count read twice after the
+       gate, synchronisers cleared at start.
+     - `counter_bench` (stopped ring, no ring, back-to-back starts);
+       the flow's slack comes with the counter flow.
+   * - 8
+     - The CPU budget was short by a factor of two.
+     - medium
+     - Ring runs of 4 ns with four states in one run, one stepped
+       transient for the compression point.
+     - Bench times printed by .ci/run and recorded in the README.
+   * - 9
+     - The ring leaves 2 to 5 GHz at the extreme codes.
+     - medium
+     - T0 set by the loop's stage count.
+     - `trimmed` prints the ring frequencies and runs the divider at
+       code 0, state 0 and code 7, state 3.
+   * - R1
+     - A PMOS-side Rb fixes PMOS gm while the pairs are NMOS, so gm RL
+       follows the NMOS-to-PMOS mobility ratio.
+     - high
+     - The gm-setting devices are NMOS at the pair's length and current
+       density, with Rb at their source. gm Rb still moves from 0.95
+       (slow) to 1.08 (fast) with velocity saturation. Open for the
+       corner work.
+     - `make review` (gm_rl per corner and code).
+   * - R2
+     - The RMS row has no budget, and a part midway between two trim
+       codes reaches 3 ps from dispersion alone.
+     - high
+     - Not fixed: the cell's slope (finding 1) and the narrow trim
+       (finding 4) come first. Open, in signoff/pending.
+     - `trimmed` (rms_error_ps at the chosen code).
+   * - R3
+     - No bench shows that the transistor divider divides by 16, so a
+       dead divider would pass every row.
+     - medium
+     - `trimmed` runs the transistor ring and divider at code 0, state
+       0 and code 7, state 3 for three divided periods at every corner
+       and fails unless each period spans exactly 16 ring cycles.
+     - `trimmed` (the divider lines of its log).

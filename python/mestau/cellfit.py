@@ -1,0 +1,46 @@
+# ----------------------------------------------------------------------
+# cellfit.py  all-pass time constants from a cell's AC response
+# ----------------------------------------------------------------------
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from .errors import MeasurementError, check_array, check_increasing, check_same_length
+
+
+@dataclass(frozen=True)
+class CellFit:
+    gain: float        # low-frequency gain, gm RL
+    tau_z: float       # right-half-plane zero, seconds
+    tau_p: float       # pole, seconds
+    residual: float    # RMS of |fit - data| / |data|
+
+
+def fit_cell(freq, h):
+    """Fit h = K (1 - s tau_z) / (1 + s tau_p) by linear least squares.
+
+    Multiplying out gives h = K - s K tau_z - s tau_p h, which is linear in
+    K, K tau_z and tau_p. A zero in the left half plane comes back as a
+    negative tau_z.
+    """
+    freq = check_array("freq", freq, minimum_length=3)
+    h = check_array("h", h, minimum_length=3, complex_ok=True)
+    check_same_length(("freq", "h"), (freq, h))
+    check_increasing("freq", freq)
+    if freq[0] <= 0:
+        raise MeasurementError("freq: frequencies must be positive")
+    if np.any(h == 0):
+        raise MeasurementError("h: zero response")
+
+    s = 2j * np.pi * freq
+    columns = np.column_stack([np.ones_like(s), -s, -s * h])
+    matrix = np.vstack([columns.real, columns.imag])
+    target = np.concatenate([h.real, h.imag])
+    (gain, gain_tau_z, tau_p), *_ = np.linalg.lstsq(matrix, target, rcond=None)
+    if gain == 0:
+        raise MeasurementError("fit gives zero gain")
+    tau_z = gain_tau_z / gain
+    model = gain * (1 - s * tau_z) / (1 + s * tau_p)
+    residual = float(np.sqrt(np.mean(np.abs(model - h) ** 2 / np.abs(h) ** 2)))
+    return CellFit(float(gain), float(tau_z), float(tau_p), residual)

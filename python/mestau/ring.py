@@ -1,0 +1,290 @@
+# ----------------------------------------------------------------------
+# ring.py  ring frequency, divider check and ring fit
+# ----------------------------------------------------------------------
+
+import math
+import numbers
+from collections.abc import Mapping
+from typing import NamedTuple
+
+import numpy as np
+
+from .errors import (MeasurementError, check_array, check_count, check_same_length,
+                     check_scalar, check_waveform)
+
+MINIMUM_PERIODS    = 3              # usable ring periods for a frequency
+STOPPED_PERIODS    = 2              # silent tail that marks a stopped ring
+SCALE_RANGE        = (1e-12, 100e-12)
+GRID_POINTS        = 401            # log-spaced scan of the scale range
+GOLDEN_ITERATIONS  = 60             # bracket shrinks by 0.618 each step
+MINIMUM_STATES     = 3
+
+
+class RingFit(NamedTuple):
+    scale: float        # cell time constant scale, s
+    t0: float           # pure fixed delay of the loop, s
+    residual: float     # RMS phase residual as loop delay, s
+
+
+class CodeChoice(NamedTuple):
+    code: int
+    predictions: dict   # trim code to predicted cell delay, s
+
+
+# ----------------------------------------------------------------------
+# Waveform crossings
+# ----------------------------------------------------------------------
+
+def rising_crossings(time, v, level=0.0):
+    """Times where v rises through level, interpolated between samples.
+
+    A sample exactly on the level counts as the end of a rising crossing.
+    """
+    time, v = check_waveform(time, v, "v")
+    level = check_scalar("level", level)
+    below = v[:-1] < level
+    above = v[1:] >= level
+    index = np.nonzero(below & above)[0]
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def ring_frequency(time, v, skip):
+    """Ring frequency in Hz from the rising zero crossings of v.
+
+    The first `skip` crossings are dropped as start-up, and the frequency is
+    the number of whole periods between the first and last remaining
+    crossings over their time span. A ring that falls silent for more than
+    two periods before the record ends is reported as stopped.
+    """
+    time, v = check_waveform(time, v, "v")
+    skip = check_count("skip", skip, 0)
+    if np.ptp(v) == 0:
+        raise MeasurementError("v: flat waveform, no ring")
+
+    crossings = rising_crossings(time, v)
+    usable = crossings[skip:]
+    periods = len(usable) - 1
+    if periods < MINIMUM_PERIODS:
+        raise MeasurementError(
+            f"v: {len(crossings)} rising crossings, {max(periods, 0)} whole periods after "
+            f"skipping {skip}, at least {MINIMUM_PERIODS} needed")
+
+    frequency = periods / (usable[-1] - usable[0])
+    silent = time[-1] - usable[-1]
+    if silent > STOPPED_PERIODS / frequency:
+        raise MeasurementError(
+            f"v: no rising crossing in the last {silent:.3e} s, "
+            f"{silent * frequency:.1f} periods, so the ring stopped")
+    return float(frequency)
+
+
+def cycles_per_period(time, ring, divided, mid=None):
+    """Rising zero crossings of ring inside each full period of divided.
+
+    A period of divided runs from one rising crossing of mid to the next,
+    and a ring crossing on the first edge belongs to that period. mid is
+    (max + min) / 2 of divided unless given. Returns one count a period.
+    """
+    time, ring = check_waveform(time, ring, "ring")
+    divided = check_array("divided", divided)
+    check_same_length(("time", "divided"), (time, divided))
+    low, high = float(divided.min()), float(divided.max())
+    if low == high:
+        raise MeasurementError("divided: flat waveform, no divider output")
+    if mid is None:
+        mid = (low + high) / 2
+    mid = check_scalar("mid", mid)
+    if not low < mid < high:
+        raise MeasurementError(f"mid {mid:.6g} lies outside the swing {low:.6g} to {high:.6g}")
+
+    edges = rising_crossings(time, divided, mid)
+    if len(edges) < 2:
+        raise MeasurementError(
+            f"divided: {len(edges)} rising crossings of {mid:.6g}, no full period")
+    ring_edges = rising_crossings(time, ring)
+    start = np.searchsorted(ring_edges, edges[:-1], side="left")
+    end = np.searchsorted(ring_edges, edges[1:], side="left")
+    return end - start
+
+
+# ----------------------------------------------------------------------
+# Ring phase law and fit
+# ----------------------------------------------------------------------
+
+def loop_phase(omega, state, scale, t0, cell_ratios, fixed_poles):
+    """Phase lag around the ring in radians for `state` cells in the loop.
+
+    omega*t0 + sum_k atan(omega*p_k) + state * sum_j atan(omega*scale*r_j),
+    with p_k the fixed path's pole time constants and scale*r_j the cell's
+    time constants. An inverting ring oscillates where this equals pi.
+    """
+    omega = check_array("omega", omega, ndim=(0, 1))
+    if np.any(omega < 0):
+        raise MeasurementError("omega: negative angular frequency")
+    state = _states("state", state, ndim=(0, 1))
+    scale = check_scalar("scale", scale, positive=True)
+    t0 = check_scalar("t0", t0)
+    ratios = _time_constants("cell_ratios", cell_ratios, allow_empty=False)
+    poles = _time_constants("fixed_poles", fixed_poles, allow_empty=True)
+
+    phase = omega * t0 + _fixed_phase(omega, poles) + state * _cell_phase(omega, scale, ratios)
+    return float(phase) if np.ndim(phase) == 0 else phase
+
+
+def fit_ring(frequencies, states, cell_ratios, fixed_poles, scale_range=SCALE_RANGE):
+    """Least-squares fit of scale and t0 to measured ring frequencies.
+
+    Each (f_n, n) must satisfy loop_phase(2*pi*f_n, n, ...) = pi. t0 is
+    solved in closed form for each scale, and scale is found by a log-spaced
+    scan of scale_range refined by golden-section search, both of fixed
+    length. An optimum on a bound of the range or a t0 that is not positive
+    fails. Returns RingFit(scale, t0, residual) with the RMS of the phase
+    residuals divided by omega, in seconds of loop delay.
+    """
+    frequencies = check_array("frequencies", frequencies, minimum_length=MINIMUM_STATES)
+    if np.any(frequencies <= 0):
+        raise MeasurementError("frequencies: must be positive")
+    states = _states("states", states, ndim=1)
+    check_same_length(("frequencies", "states"), (frequencies, states))
+    distinct = len(np.unique(states))
+    if distinct < MINIMUM_STATES:
+        raise MeasurementError(
+            f"states: {distinct} distinct state(s), at least {MINIMUM_STATES} needed")
+    ratios = _time_constants("cell_ratios", cell_ratios, allow_empty=False)
+    poles = _time_constants("fixed_poles", fixed_poles, allow_empty=True)
+    lowest, highest = _scale_range(scale_range)
+
+    omega = 2 * np.pi * frequencies
+    remainder = np.pi - _fixed_phase(omega, poles)
+
+    def solve(scale):
+        target = remainder - states * _cell_phase(omega, scale, ratios)
+        t0 = np.dot(omega, target) / np.dot(omega, omega)
+        residual = omega * t0 - target
+        return t0, residual
+
+    def cost(scale):
+        return float(np.sum(solve(scale)[1] ** 2))
+
+    # Coarse scan
+    grid = np.geomspace(lowest, highest, GRID_POINTS)
+    costs = np.array([cost(scale) for scale in grid])
+    best = int(np.argmin(costs))
+    if best in (0, GRID_POINTS - 1):
+        raise MeasurementError(
+            f"fit: optimum scale at the bound {grid[best]:.6g} s of the range "
+            f"{lowest:.6g} to {highest:.6g} s")
+
+    # Golden-section refinement
+    inverse_golden = (math.sqrt(5) - 1) / 2
+    a, b = grid[best - 1], grid[best + 1]
+    c = b - inverse_golden * (b - a)
+    d = a + inverse_golden * (b - a)
+    cost_c, cost_d = cost(c), cost(d)
+    for _ in range(GOLDEN_ITERATIONS):
+        if cost_c < cost_d:
+            b, d, cost_d = d, c, cost_c
+            c = b - inverse_golden * (b - a)
+            cost_c = cost(c)
+        else:
+            a, c, cost_c = c, d, cost_d
+            d = a + inverse_golden * (b - a)
+            cost_d = cost(d)
+    scale = (a + b) / 2
+
+    t0, residual = solve(scale)
+    if t0 <= 0:
+        raise MeasurementError(f"fit: loop delay t0 {t0:.6g} s is not positive")
+    residual_seconds = math.sqrt(float(np.mean((residual / omega) ** 2)))
+    return RingFit(float(scale), float(t0), residual_seconds)
+
+
+def cell_delay(f, scale, cell_ratios):
+    """Group delay of one cell, sum_j scale*r_j / (1 + (omega*scale*r_j)^2)."""
+    f = check_array("f", f, ndim=(0, 1))
+    if np.any(f < 0):
+        raise MeasurementError("f: negative frequency")
+    scale = check_scalar("scale", scale, positive=True)
+    ratios = _time_constants("cell_ratios", cell_ratios, allow_empty=False)
+
+    taus = scale * ratios
+    omega = 2 * np.pi * f[..., None]
+    delay = np.sum(taus / (1 + (omega * taus) ** 2), axis=-1)
+    return float(delay) if delay.ndim == 0 else delay
+
+
+def choose_code(scale_at_reference, code_ratios, f0, target, cell_ratios, reference_code):
+    """Trim code whose predicted cell delay at f0 is nearest target.
+
+    code_ratios maps each trim code to its time-constant ratio against the
+    reference code. Equal errors go to the lower code. Returns
+    CodeChoice(code, predictions), predictions in seconds by code.
+    """
+    scale = check_scalar("scale_at_reference", scale_at_reference, positive=True)
+    f0 = check_scalar("f0", f0, positive=True)
+    target = check_scalar("target", target, positive=True)
+    ratios = _code_ratios(code_ratios)
+    if isinstance(reference_code, bool) or not isinstance(reference_code, numbers.Integral):
+        raise MeasurementError(f"reference_code: expected a trim code, got {reference_code!r}")
+    if reference_code not in ratios:
+        raise MeasurementError(f"reference_code {reference_code!r} has no ratio in code_ratios")
+
+    reference = ratios[reference_code]
+    predictions = {
+        code: cell_delay(f0, scale * ratio / reference, cell_ratios)
+        for code, ratio in sorted(ratios.items())
+    }
+    code = min(predictions, key=lambda key: (abs(predictions[key] - target), key))
+    return CodeChoice(code, predictions)
+
+
+# ----------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------
+
+def _states(name, state, ndim):
+    state = check_array(name, state, ndim=ndim)
+    if np.any(state < 0) or np.any(state != np.round(state)):
+        raise MeasurementError(f"{name}: expected whole numbers from 0, got {state!r}")
+    return state
+
+
+def _time_constants(name, values, allow_empty):
+    array = check_array(name, values, minimum_length=0 if allow_empty else 1)
+    if np.any(array <= 0):
+        raise MeasurementError(f"{name}: time constants must be positive, got {array!r}")
+    return array
+
+
+def _fixed_phase(omega, poles):
+    return np.sum(np.arctan(np.multiply.outer(omega, poles)), axis=-1)
+
+
+def _cell_phase(omega, scale, ratios):
+    return np.sum(np.arctan(np.multiply.outer(omega, scale * ratios)), axis=-1)
+
+
+def _scale_range(scale_range):
+    try:
+        lowest, highest = scale_range
+    except (TypeError, ValueError):
+        raise MeasurementError(
+            f"scale_range: expected (lowest, highest), got {scale_range!r}") from None
+    lowest = check_scalar("scale_range lowest", lowest, positive=True)
+    highest = check_scalar("scale_range highest", highest, positive=True)
+    if lowest >= highest:
+        raise MeasurementError(f"scale_range: {lowest:.6g} is not below {highest:.6g}")
+    return lowest, highest
+
+
+def _code_ratios(code_ratios):
+    if not isinstance(code_ratios, Mapping) or not code_ratios:
+        raise MeasurementError(
+            f"code_ratios: expected a non-empty code-to-ratio map, got {code_ratios!r}")
+    ratios = {}
+    for code, ratio in code_ratios.items():
+        if isinstance(code, bool) or not isinstance(code, numbers.Integral):
+            raise MeasurementError(f"code_ratios: code {code!r} is not a whole number")
+        ratios[int(code)] = check_scalar(f"code_ratios[{code}]", ratio, positive=True)
+    return ratios

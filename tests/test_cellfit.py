@@ -1,0 +1,54 @@
+# ----------------------------------------------------------------------
+# test_cellfit.py  all-pass time-constant fit
+# ----------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from mestau.cellfit import fit_cell
+from mestau.errors import MeasurementError
+
+FREQ = np.linspace(0.5e9, 4e9, 36)
+
+
+def response(gain, tau_z, tau_p):
+    s = 2j * np.pi * FREQ
+    return gain * (1 - s * tau_z) / (1 + s * tau_p)
+
+
+def test_known_cell():
+    fit = fit_cell(FREQ, response(1.03, 9e-12, 17e-12))
+    assert fit.gain == pytest.approx(1.03, rel=1e-9)
+    assert fit.tau_z == pytest.approx(9e-12, rel=1e-9, abs=0)
+    assert fit.tau_p == pytest.approx(17e-12, rel=1e-9, abs=0)
+    assert fit.residual < 1e-9
+
+
+def test_zero_and_pole_are_not_swapped():
+    fit = fit_cell(FREQ, response(1.0, 17e-12, 9e-12))
+    assert fit.tau_z == pytest.approx(17e-12, rel=1e-9, abs=0)
+    assert fit.tau_p == pytest.approx(9e-12, rel=1e-9, abs=0)
+
+
+def test_left_half_plane_zero_is_negative():
+    fit = fit_cell(FREQ, response(1.0, -5e-12, 20e-12))
+    assert fit.tau_z == pytest.approx(-5e-12, rel=1e-9, abs=0)
+
+
+def test_extra_pole_shows_in_residual():
+    s = 2j * np.pi * FREQ
+    fit = fit_cell(FREQ, response(1.0, 9e-12, 17e-12) / (1 + s * 8e-12))
+    assert fit.residual > 1e-3
+
+
+@pytest.mark.parametrize("freq, h", [
+    (FREQ[:2], response(1.0, 1e-12, 1e-12)[:2]),
+    (FREQ[::-1], response(1.0, 1e-12, 1e-12)),
+    (FREQ, np.zeros(len(FREQ), complex)),
+    (FREQ, np.full(len(FREQ), np.nan + 0j)),
+    (FREQ[:-1], response(1.0, 1e-12, 1e-12)),
+    (-FREQ[::-1], response(1.0, 1e-12, 1e-12)),
+])
+def test_garbled_input_fails(freq, h):
+    with pytest.raises(MeasurementError):
+        fit_cell(freq, h)

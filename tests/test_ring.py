@@ -1,0 +1,370 @@
+# ----------------------------------------------------------------------
+# test_ring.py  ring frequency, divider count and ring fit
+# ----------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from mestau import (MeasurementError, cell_delay, choose_code, cycles_per_period, fit_ring,
+                    loop_phase, ring_frequency, rising_crossings)
+
+PS = 1e-12
+STATES = [0, 1, 2, 3]
+CELL_RATIOS = [1.0, 1.6]
+FIXED_POLES = [6 * PS, 4 * PS]
+DESIGN_TABLE = {0: 0.82, 1: 0.88, 2: 0.94, 3: 1.00, 4: 1.06, 5: 1.12, 6: 1.18, 7: 1.24}
+
+
+def uneven_time(stop, step, seed=7):
+    """Time points with steps from 0.5 to 1.5 times step, fixed seed."""
+    generator = np.random.default_rng(seed)
+    steps = step * generator.uniform(0.5, 1.5, int(stop / step * 1.2))
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    return time[time <= stop]
+
+
+def ring_frequencies(scale, t0, cell_ratios=CELL_RATIOS, fixed_poles=FIXED_POLES):
+    """Solve loop_phase = pi for each state by bisection."""
+    result = []
+    for state in STATES:
+        low, high = 2 * np.pi * 0.1e9, 2 * np.pi * 50e9
+        for _ in range(200):
+            middle = (low + high) / 2
+            if loop_phase(middle, state, scale, t0, cell_ratios, fixed_poles) < np.pi:
+                low = middle
+            else:
+                high = middle
+        result.append(low / (2 * np.pi))
+    return np.array(result)
+
+
+# ----------------------------------------------------------------------
+# Crossings and ring frequency
+# ----------------------------------------------------------------------
+
+def test_rising_crossings_of_sine():
+    time = np.linspace(0, 1e-9, 1001)
+    v = np.sin(2 * np.pi * 3e9 * time - 0.5)
+
+    expected = (0.5 + 2 * np.pi * np.arange(3)) / (2 * np.pi * 3e9)
+    np.testing.assert_allclose(rising_crossings(time, v), expected, atol=1e-15)
+    assert rising_crossings(time, v, level=0.99).size == 3
+
+
+@pytest.mark.parametrize("frequency", [2.1e9, 4.7e9])
+def test_ring_frequency_after_start_up(frequency):
+    time = uneven_time(6e-9, 4 * PS)
+    growth = 1 - np.exp(-time / 0.6e-9)
+    start_up = 0.4 * np.sin(2 * np.pi * 1.3e9 * time) * (time < 1e-9)
+    v = growth * np.tanh(4 * np.sin(2 * np.pi * frequency * time + 0.3)) + start_up
+
+    assert ring_frequency(time, v, skip=5) == pytest.approx(frequency, rel=2e-4, abs=0)
+
+
+def test_skip_drops_start_up():
+    time = uneven_time(4e-9, 4 * PS)
+    slow = np.sin(2 * np.pi * 1e9 * time)
+    fast = np.sin(2 * np.pi * 3e9 * (time - 2e-9))
+    v = np.where(time < 2e-9, slow, fast)
+
+    assert ring_frequency(time, v, skip=2) == pytest.approx(3e9, rel=2e-4, abs=0)
+    assert ring_frequency(time, v, skip=0) < 2.5e9
+
+
+def test_stopped_ring():
+    time = uneven_time(4e-9, 4 * PS)
+    v = np.where(time < 2e-9, np.sin(2 * np.pi * 3e9 * time), -0.5)
+    with pytest.raises(MeasurementError, match="ring stopped"):
+        ring_frequency(time, v, skip=0)
+
+
+TIME = np.linspace(0, 4e-9, 1000)
+SINE = np.sin(2 * np.pi * 3e9 * TIME)
+
+
+@pytest.mark.parametrize("v, skip, message", [
+    (np.zeros(1000), 0, "flat"),
+    (np.full(1000, 0.8), 0, "flat"),
+    (np.sin(2 * np.pi * 0.8e9 * TIME), 0, "2 whole periods"),
+    (SINE, 9, "1 whole periods"),
+    (SINE, 12, "0 whole periods"),
+    (np.r_[np.nan, SINE[1:]], 0, "NaN"),
+    (SINE, -1, "at least 0"),
+    (SINE, 1.0, "whole number"),
+    (SINE[:-1], 0, "lengths differ"),
+])
+def test_ring_frequency_refuses(v, skip, message):
+    with pytest.raises(MeasurementError, match=message):
+        ring_frequency(TIME, v, skip=skip)
+
+
+def test_ring_frequency_needs_increasing_time():
+    time = np.linspace(0, 4e-9, 1000)
+    time[500] = time[498]
+    with pytest.raises(MeasurementError, match="increasing"):
+        ring_frequency(time, np.sin(2 * np.pi * 3e9 * time), skip=0)
+
+
+def test_empty_inputs():
+    with pytest.raises(MeasurementError, match="at least 2"):
+        ring_frequency([], [], skip=0)
+    with pytest.raises(MeasurementError, match="at least 2"):
+        cycles_per_period([], [], [])
+    with pytest.raises(MeasurementError, match="at least 3"):
+        fit_ring([], [], CELL_RATIOS, FIXED_POLES)
+    with pytest.raises(MeasurementError, match="at least 1"):
+        cell_delay(2e9, 10 * PS, [])
+
+
+# ----------------------------------------------------------------------
+# Divider count
+# ----------------------------------------------------------------------
+
+def divider_waveforms(ratio, ring_frequency_hz=4e9, phase=0.7):
+    time = uneven_time(40e-9, 3 * PS, seed=11)
+    ring = 0.3 * np.sin(2 * np.pi * ring_frequency_hz * time)
+    divided_phase = 2 * np.pi * ring_frequency_hz / ratio * time + phase
+    divided = 0.6 + 0.6 * np.tanh(30 * np.sin(divided_phase))
+    return time, ring, divided
+
+
+@pytest.mark.parametrize("ratio", [16, 15])
+def test_cycles_per_period(ratio):
+    time, ring, divided = divider_waveforms(ratio)
+    counts = cycles_per_period(time, ring, divided)
+
+    assert len(counts) == 40e-9 * 4e9 // ratio - 1
+    assert np.all(counts == ratio)
+    np.testing.assert_array_equal(cycles_per_period(time, ring, divided, mid=0.3), counts)
+
+
+def test_divider_edge_on_ring_edge():
+    index = np.arange(128 * 6)
+    time = index * 2 * PS
+    ring = np.array([0, 1, 2, 1, 0, -1, -2, -1], dtype=float)[index % 8]
+    divided = np.where(index % 128 < 64, 1.2, 0.0)
+    divided[index % 64 == 0] = 0.6
+
+    assert rising_crossings(time, ring)[0] == time[8]
+    assert rising_crossings(time, divided, 0.6)[0] == time[128]
+    np.testing.assert_array_equal(cycles_per_period(time, ring, divided), [16, 16, 16, 16])
+
+
+def test_default_mid_ignores_low_glitch():
+    time, ring, divided = divider_waveforms(16)
+    low_phase = np.sin(2 * np.pi * 4e9 / 16 * time + 0.7) < -0.9
+    glitch = low_phase & (np.sin(2 * np.pi * 4e9 * time) > 0.5)
+    divided = divided + 0.1 * glitch
+
+    assert np.all(cycles_per_period(time, ring, divided) == 16)
+    assert not np.all(cycles_per_period(time, ring, divided, mid=0.05) == 16)
+
+
+def test_divider_refuses():
+    time, ring, divided = divider_waveforms(16)
+    with pytest.raises(MeasurementError, match="flat"):
+        cycles_per_period(time, ring, np.full(len(time), 1.2))
+    with pytest.raises(MeasurementError, match="outside the swing"):
+        cycles_per_period(time, ring, divided, mid=1.3)
+    with pytest.raises(MeasurementError, match="no full period"):
+        cycles_per_period(time[:2000], ring[:2000], divided[:2000])
+    with pytest.raises(MeasurementError, match="lengths differ"):
+        cycles_per_period(time, ring, divided[:-1])
+    ring[100] = np.nan
+    with pytest.raises(MeasurementError, match="NaN"):
+        cycles_per_period(time, ring, divided)
+
+
+# ----------------------------------------------------------------------
+# Phase law and cell delay
+# ----------------------------------------------------------------------
+
+def test_loop_phase_terms():
+    omega = 2 * np.pi * 2e9
+    scale, t0 = 10 * PS, 100 * PS
+    expected = (omega * t0 + math.atan(omega * 5 * PS)
+                + 2 * (math.atan(omega * scale) + math.atan(omega * 1.5 * scale)))
+
+    phase = loop_phase(omega, 2, scale, t0, [1, 1.5], [5 * PS])
+    assert phase == pytest.approx(expected, rel=1e-12, abs=0)
+    phase = loop_phase(omega, 0, scale, t0, [1, 1.5], [])
+    assert phase == pytest.approx(omega * t0, rel=1e-12, abs=0)
+    phases = loop_phase([omega, omega], [0, 3], scale, t0, [1, 1.5], [5 * PS])
+    assert phases[1] - phases[0] == pytest.approx(
+        3 * (math.atan(omega * scale) + math.atan(omega * 1.5 * scale)), rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("arguments, message", [
+    ((-1.0, 0, PS, PS, [1], []), "negative"),
+    ((1e10, -1, PS, PS, [1], []), "whole numbers"),
+    ((1e10, 1.5, PS, PS, [1], []), "whole numbers"),
+    ((1e10, 1, 0.0, PS, [1], []), "positive"),
+    ((1e10, 1, PS, PS, [], []), "at least 1"),
+    ((1e10, 1, PS, PS, [1, -1], []), "positive"),
+    ((1e10, 1, PS, PS, [1], [0.0]), "positive"),
+    ((1e10, 1, PS, np.nan, [1], []), "nan"),
+])
+def test_loop_phase_refuses(arguments, message):
+    with pytest.raises(MeasurementError, match=message):
+        loop_phase(*arguments)
+
+
+def test_cell_delay():
+    scale = 10 * PS
+    assert cell_delay(0.0, scale, [1]) == pytest.approx(scale, rel=1e-12, abs=0)
+    corner = 1 / (2 * np.pi * scale)
+    assert cell_delay(corner, scale, [1]) == pytest.approx(scale / 2, rel=1e-12, abs=0)
+    omega = 2 * np.pi * 2e9
+    expected = sum(tau / (1 + (omega * tau) ** 2) for tau in (9 * PS, 15 * PS))
+    assert cell_delay(2e9, 9 * PS, [1, 15 / 9]) == pytest.approx(expected, rel=1e-12, abs=0)
+    delays = cell_delay([0.0, 2e9], 9 * PS, [1, 15 / 9])
+    np.testing.assert_allclose(delays, [24 * PS, expected], rtol=1e-12)
+
+
+# ----------------------------------------------------------------------
+# Ring fit
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("scale, t0", [(9 * PS, 120 * PS), (14 * PS, 90 * PS)])
+def test_fit_recovers_scale_and_t0(scale, t0):
+    frequencies = ring_frequencies(scale, t0)
+    assert np.all(np.diff(frequencies) < 0)
+
+    fit = fit_ring(frequencies, STATES, CELL_RATIOS, FIXED_POLES)
+    assert fit.scale == pytest.approx(scale, rel=1e-7, abs=0)
+    assert fit.t0 == pytest.approx(t0, rel=1e-7, abs=0)
+    assert fit.residual < 1e-18
+
+
+def test_fit_in_any_state_order():
+    frequencies = ring_frequencies(9 * PS, 120 * PS)
+    order = [2, 0, 3, 1]
+    fit = fit_ring(frequencies[order], np.array(STATES)[order], CELL_RATIOS, FIXED_POLES)
+    assert fit.scale == pytest.approx(9 * PS, rel=1e-7, abs=0)
+
+
+def test_fit_residual_in_seconds():
+    frequencies = ring_frequencies(9 * PS, 120 * PS) * (1 + 1e-3 * np.array([1, -1, 1, -1]))
+    fit = fit_ring(frequencies, STATES, CELL_RATIOS, FIXED_POLES)
+
+    omega = 2 * np.pi * frequencies
+    phases = loop_phase(omega, STATES, fit.scale, fit.t0, CELL_RATIOS, FIXED_POLES)
+    expected = np.sqrt(np.mean(((phases - np.pi) / omega) ** 2))
+    assert fit.residual == pytest.approx(expected, rel=1e-9, abs=0)
+    assert 0.01 * PS < fit.residual < 1 * PS
+    assert fit.scale == pytest.approx(9 * PS, rel=0.02, abs=0)
+
+
+def test_fit_is_a_least_squares_minimum():
+    frequencies = ring_frequencies(9 * PS, 120 * PS) * (1 + 1e-3 * np.array([1, -1, 1, -1]))
+    fit = fit_ring(frequencies, STATES, CELL_RATIOS, FIXED_POLES)
+    omega = 2 * np.pi * frequencies
+
+    def cost(scale, t0):
+        phases = loop_phase(omega, STATES, scale, t0, CELL_RATIOS, FIXED_POLES)
+        return np.sum((phases - np.pi) ** 2)
+
+    best = cost(fit.scale, fit.t0)
+    for scale_factor, t0_factor in [(1.001, 1), (0.999, 1), (1, 1.001), (1, 0.999)]:
+        assert cost(fit.scale * scale_factor, fit.t0 * t0_factor) > best
+
+    # normal equation of t0
+    residual = loop_phase(omega, STATES, fit.scale, fit.t0, CELL_RATIOS, FIXED_POLES) - np.pi
+    assert abs(np.dot(omega, residual)) < 1e-9 * np.linalg.norm(omega) * np.linalg.norm(residual)
+
+
+@pytest.mark.parametrize("scale_range", [(20 * PS, 100 * PS), (1 * PS, 5 * PS)])
+def test_fit_optimum_on_bound(scale_range):
+    frequencies = ring_frequencies(9 * PS, 120 * PS)
+    with pytest.raises(MeasurementError, match="bound"):
+        fit_ring(frequencies, STATES, CELL_RATIOS, FIXED_POLES, scale_range=scale_range)
+
+
+def test_fit_negative_t0():
+    frequencies = ring_frequencies(9 * PS, 120 * PS)
+    with pytest.raises(MeasurementError, match="not positive"):
+        fit_ring(frequencies, STATES, CELL_RATIOS, [60 * PS] * 4)
+
+
+@pytest.mark.parametrize("states, change, message", [
+    ([0, 0, 1, 1], None, "distinct"),
+    ([0, 1, 2], None, "lengths differ"),
+    ([0, 1, 2, 3], lambda f: f * np.r_[1, 1, 1, np.nan], "NaN"),
+    ([0, 1, 2, 3], lambda f: f * np.r_[1, 1, 1, -1], "positive"),
+    ([0, 1, 2.5, 3], None, "whole numbers"),
+])
+def test_fit_refuses(states, change, message):
+    frequencies = ring_frequencies(9 * PS, 120 * PS)
+    if change:
+        frequencies = change(frequencies)
+    with pytest.raises(MeasurementError, match=message):
+        fit_ring(frequencies, states, CELL_RATIOS, FIXED_POLES)
+
+
+def test_fit_refuses_bad_range():
+    frequencies = ring_frequencies(9 * PS, 120 * PS)
+    with pytest.raises(MeasurementError, match="not below"):
+        fit_ring(frequencies, STATES, CELL_RATIOS, FIXED_POLES, scale_range=(50 * PS, 5 * PS))
+
+
+# ----------------------------------------------------------------------
+# Code choice
+# ----------------------------------------------------------------------
+
+def target_for(ratio, scale=10 * PS):
+    return cell_delay(2e9, scale * ratio, CELL_RATIOS)
+
+
+def test_code_for_increasing_ratios():
+    choice = choose_code(10 * PS, DESIGN_TABLE, 2e9, target_for(1.12), CELL_RATIOS, 3)
+
+    assert choice.code == 5
+    reference = cell_delay(2e9, 10 * PS, CELL_RATIOS)
+    assert choice.predictions[3] == pytest.approx(reference, rel=1e-12, abs=0)
+    assert choice.predictions[5] > choice.predictions[3] > choice.predictions[0]
+
+
+def test_code_for_decreasing_ratios():
+    reversed_table = {code: DESIGN_TABLE[7 - code] for code in range(8)}
+    choice = choose_code(10 * PS, reversed_table, 2e9, target_for(1.12), CELL_RATIOS, 4)
+
+    assert choice.code == 2
+    assert choice.predictions[0] > choice.predictions[7]
+
+
+def test_code_relative_to_reference():
+    table = dict(reversed(list(DESIGN_TABLE.items())))
+    choice = choose_code(10 * PS, table, 2e9, target_for(1.06 / 0.88), CELL_RATIOS, 1)
+    assert choice.code == 4
+    assert list(choice.predictions) == list(range(8))
+
+
+def test_code_nearest_not_first():
+    table = {0: 0.9, 1: 1.0, 2: 1.1}
+    low, middle, high = (target_for(ratio) for ratio in (0.9, 1.0, 1.1))
+    below_half = middle + 0.4 * (high - middle)
+    above_half = middle + 0.6 * (high - middle)
+    assert choose_code(10 * PS, table, 2e9, below_half, CELL_RATIOS, 1).code == 1
+    assert choose_code(10 * PS, table, 2e9, above_half, CELL_RATIOS, 1).code == 2
+    assert choose_code(10 * PS, table, 2e9, low - 1 * PS, CELL_RATIOS, 1).code == 0
+
+
+def test_code_tie_goes_to_lower_code():
+    table = {6: 1.1, 2: 1.1, 4: 1.0}
+    choice = choose_code(10 * PS, table, 2e9, target_for(1.1), CELL_RATIOS, 4)
+    assert choice.code == 2
+
+
+@pytest.mark.parametrize("table, reference, message", [
+    ({}, 3, "non-empty"),
+    ({0: 0.9, 1: 1.0}, 3, "no ratio"),
+    ({0: 0.9, 1: 0.0}, 1, "positive"),
+    ({0: 0.9, 1: np.nan}, 1, "nan"),
+    ({0: 0.9, "1": 1.0}, 0, "whole number"),
+    ({0: 0.9, 1: 1.0}, 1.0, "trim code"),
+])
+def test_code_refuses(table, reference, message):
+    with pytest.raises(MeasurementError, match=message):
+        choose_code(10 * PS, table, 2e9, 25 * PS, CELL_RATIOS, reference)

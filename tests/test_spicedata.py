@@ -1,0 +1,75 @@
+# ----------------------------------------------------------------------
+# test_spicedata.py  wrdata reader on ngspice samples
+# ----------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from mestau import MeasurementError, read_wrdata
+
+RC = 50e-12
+TONE_PEAK = 0.3
+TONE_FREQUENCY = 2e9
+
+
+def test_transient_columns(cases):
+    data = read_wrdata(cases / "wrdata_tran.txt", ["v(in)", "v(out)"])
+
+    assert set(data) == {"time", "v(in)", "v(out)"}
+    assert data["time"].dtype == float and data["v(out)"].dtype == float
+    assert len(data["time"]) == 258
+    assert np.all(np.diff(data["time"]) > 0)
+    tone = TONE_PEAK * np.sin(2 * np.pi * TONE_FREQUENCY * data["time"])
+    np.testing.assert_allclose(data["v(in)"], tone, atol=1e-8)
+    assert np.max(np.abs(data["v(out)"] - tone)) > 0.1
+
+
+def test_ac_columns_are_complex(cases):
+    data = read_wrdata(cases / "wrdata_ac.txt", ["v(out)", "v(in)"])
+
+    frequency = data["frequency"]
+    np.testing.assert_allclose(frequency, np.linspace(1e9, 3e9, 21))
+    assert np.iscomplexobj(data["v(out)"])
+    np.testing.assert_allclose(data["v(in)"], 1.0)
+    expected = 1 / (1 + 2j * np.pi * frequency * RC)
+    np.testing.assert_allclose(data["v(out)"], expected, rtol=1e-7)
+
+
+def test_names_match_without_case(cases):
+    data = read_wrdata(cases / "wrdata_ac.txt", ["V(OUT)"])
+
+    assert np.iscomplexobj(data["V(OUT)"])
+    assert set(data) == {"frequency", "V(OUT)"}
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(MeasurementError, match="cannot read"):
+        read_wrdata(tmp_path / "absent.txt", ["v(out)"])
+
+
+def test_missing_name(cases):
+    with pytest.raises(MeasurementError, match=r"no vector 'v\(mid\)'"):
+        read_wrdata(cases / "wrdata_tran.txt", ["v(out)", "v(mid)"])
+
+
+@pytest.mark.parametrize("names", ["v(out)", [], [""], [3], None])
+def test_bad_name_list(cases, names):
+    with pytest.raises(MeasurementError, match="names"):
+        read_wrdata(cases / "wrdata_tran.txt", names)
+
+
+@pytest.mark.parametrize("file_name, message", [
+    ("garbled_empty.txt",          "empty file"),
+    ("garbled_header_only.txt",    "no data rows"),
+    ("garbled_no_header.txt",      "no header line"),
+    ("garbled_ragged.txt",         "line 4 has 4 columns, header has 5"),
+    ("garbled_text.txt",           "line 3 is not numeric"),
+    ("garbled_nan.txt",            "line 5 holds NaN"),
+    ("garbled_blank_line.txt",     "line 4 is blank"),
+    ("garbled_repeated_name.txt",  r"repeats 'v\(out\)'"),
+    ("wrdata_dc.txt",              "first column is 'v-sweep'"),
+    ("wrdata_ac_multiscale.txt",   "wr_singlescale"),
+])
+def test_refused_files(cases, file_name, message):
+    with pytest.raises(MeasurementError, match=message):
+        read_wrdata(cases / file_name, ["v(out)"])

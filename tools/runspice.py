@@ -1,0 +1,125 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------
+# runspice.py  Run one design deck at one corner
+# ----------------------------------------------------------------------
+# Design runs that no sign-off row reads (review runs, make targets) go
+# through here. The corners come from the locked limits, the models from
+# the kit, and every .include is inlined so the run folder stands alone.
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "mestau.limits.toml"
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
+
+# kit corner names for process, resistor and capacitor settings
+MOS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
+PASSIVE = {None: "typ", "wcs": "wcs", "bcs": "bcs"}
+
+
+# crossings of the specification's ranges, run outside sign-off
+CROSSINGS = {
+    "slow_hot":  {"name": "slow_hot",  "process": "ss", "vdd": 1.08, "temp": 85,
+                  "res": "wcs", "cap": "wcs"},
+    "fast_cold": {"name": "fast_cold", "process": "ff", "vdd": 1.08, "temp": -40,
+                  "res": "bcs", "cap": "bcs"},
+}
+
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        table = {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
+    return table | CROSSINGS
+
+
+def header(corner, kit):
+    models = Path(kit) / "libs.tech" / "ngspice" / "models"
+    lines = [
+        f"* {corner['name']}",
+        f".lib {models / 'cornerMOSlv.lib'} {MOS[corner['process']]}",
+        f".lib {models / 'cornerRES.lib'} res_{PASSIVE[corner.get('res')]}",
+        f".lib {models / 'cornerCAP.lib'} cap_{PASSIVE[corner.get('cap')]}",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def write_spiceinit(folder, kit):
+    osdi = Path(kit) / "libs.tech" / "ngspice" / "osdi"
+    (folder / ".spiceinit").write_text(
+        "set ngbehavior=hsa\nset num_threads=1\n"
+        + "".join(f"osdi '{osdi / name}'\n" for name in ("psp103.osdi", "r3_cmc.osdi")))
+
+
+def inline(path, seen=None):
+    """The deck's text with every .include replaced by the file itself, once."""
+    seen = set() if seen is None else seen
+    out = []
+    for line in path.read_text().splitlines():
+        match = INCLUDE.match(line)
+        if not match:
+            out.append(line)
+            continue
+        target = (path.parent / match.group(1)).resolve()
+        if not target.is_file():
+            raise SystemExit(f"runspice: {path}: missing include {match.group(1)}")
+        if target not in seen:
+            seen.add(target)
+            out.append(f"* from {target}")
+            out.append(inline(target, seen))
+    return "\n".join(out)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("deck", type=Path, nargs="?")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--param", action="append", default=[], help="NAME=VALUE")
+    parser.add_argument("--folder", type=Path, help="run folder (default build/runs/DECK-CORNER)")
+    parser.add_argument("--header", type=Path, help="write the corner's model header here and stop")
+    arguments = parser.parse_args()
+
+    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+    table = corners()
+    if arguments.corner not in table:
+        raise SystemExit(f"runspice: unknown corner {arguments.corner}; "
+                         f"known: {', '.join(table)}")
+    if arguments.header:
+        arguments.header.parent.mkdir(parents=True, exist_ok=True)
+        arguments.header.write_text(header(table[arguments.corner], kit))
+        write_spiceinit(arguments.header.parent, kit)
+        return
+    deck = arguments.deck.resolve()
+    folder = arguments.folder or ROOT / "build" / "runs" / f"{deck.stem}-{arguments.corner}"
+    folder.mkdir(parents=True, exist_ok=True)
+
+    body = inline(deck).splitlines()
+    params = [f".param {item}" for item in arguments.param]
+    text = "\n".join([body[0], header(table[arguments.corner], kit), *body[1:]])
+    if params:
+        text = text.replace("\n.control", "\n" + "\n".join(params) + "\n.control", 1)
+    (folder / "run.sp").write_text(text + "\n")
+    write_spiceinit(folder, kit)
+
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder / "run.log").write_text(result.stdout)
+    failed = result.returncode != 0 or re.search(r"^\s*Error", result.stdout, re.MULTILINE)
+    if failed:
+        sys.stderr.write(result.stdout[-3000:])
+        raise SystemExit(f"runspice: ngspice failed in {folder}")
+    print(f"# run folder {folder}")
+    for line in result.stdout.splitlines():
+        if re.match(r"^[A-Za-z_][\w.]* *= *[-+0-9.eE]+\s*$", line):
+            print(line.strip())
+
+
+if __name__ == "__main__":
+    main()
