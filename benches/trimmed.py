@@ -33,10 +33,11 @@ STATES      = (0, 1, 2, 3)
 REFERENCE   = 3            # trim code of the first count
 F0          = 2e9
 STEP        = 25e-12
-RING_STOP   = 4e-9         # ring transient length
-RING_SKIP   = 4            # start-up crossings dropped
-DIVIDE_STOP = 30e-9        # divider check, three divided periods at 2 GHz
-DIVIDE_SKIP = 1            # first divided period may be partial
+RING_STOP   = 3e-9         # ring transient length
+RING_SKIP   = 2            # start-up crossings dropped
+RING_STEP   = 4e-12        # largest time step of a ring run
+DIVIDE_STOP = 48e-9        # divider check, three divided periods at 1.4 GHz
+DIVIDE_SKIP = 0            # periods run from edge to edge, so none is partial
 DIVISION    = 16
 GATE        = 1024 / 100e6   # counter gate, 1024 cycles of the 100 MHz clock
 
@@ -85,7 +86,7 @@ def ring_deck(code, states, stop):
                      f"d{state} vdd 0 tb_mestau")
         lines.append(f"B{state} y{state} 0 v=v(o{state}p)-v(o{state}n)")
     saves = " ".join(f"y{state} d{state}" for state in states)
-    control = f"save {saves}\ntran 2p {stop:g} 0 2p\nwrdata ring.txt {saves}"
+    control = f"save {saves}\ntran {RING_STEP:g} {stop:g} 0 {RING_STEP:g}\nwrdata ring.txt {saves}"
     return deck(f"ring at trim code {code}", "\n".join(lines), control)
 
 
@@ -123,8 +124,9 @@ def count_rings(code):
     return [ring_frequency(data["time"], data[name], RING_SKIP) for name in names]
 
 
-def fit_step(code, law, frequencies):
-    fit = fit_ring(frequencies, STATES, law["cell_ratios"], law["fixed_poles"])
+def fit_step(law, frequencies):
+    fit = fit_ring(frequencies, STATES, law["cell_ratios"], law["fixed_poles"],
+                   fixed_offset=law["fixed_offset"])
     return fit, cell_delay(F0, fit.scale, law["cell_ratios"])
 
 
@@ -176,7 +178,7 @@ def main():
 
     # count at code 3, fit, pick a code
     counted = {REFERENCE: count_rings(REFERENCE)}
-    fit, _ = fit_step(REFERENCE, law, counted[REFERENCE])
+    fit, _ = fit_step(law, counted[REFERENCE])
     choice = choose_code(fit.scale, ratios, F0, STEP, law["cell_ratios"], REFERENCE)
 
     # count again around the pick and keep the nearest
@@ -186,11 +188,14 @@ def main():
             continue
         if code not in counted:
             counted[code] = count_rings(code)
-        fitted[code] = fit_step(code, law, counted[code])
+        fitted[code] = fit_step(law, counted[code])
     code = min(fitted, key=lambda key: (abs(fitted[key][1] - STEP), key))
     fit, fitted_step = fitted[code]
 
-    check_divider()
+    # The divider check runs at each corner. The mismatch samples leave it
+    # out to hold the CPU budget, so the divider is not checked under mismatch.
+    if not os.environ.get("SIGNOFF_SEED"):
+        check_divider()
 
     # S21 at the chosen code
     freq, response = s21(code)

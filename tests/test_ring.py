@@ -25,14 +25,14 @@ def uneven_time(stop, step, seed=7):
     return time[time <= stop]
 
 
-def ring_frequencies(scale, t0, cell_ratios=CELL_RATIOS, fixed_poles=FIXED_POLES):
+def ring_frequencies(scale, t0, cell_ratios=CELL_RATIOS, fixed_poles=FIXED_POLES, offset=0.0):
     """Solve loop_phase = pi for each state by bisection."""
     result = []
     for state in STATES:
         low, high = 2 * np.pi * 0.1e9, 2 * np.pi * 50e9
         for _ in range(200):
             middle = (low + high) / 2
-            if loop_phase(middle, state, scale, t0, cell_ratios, fixed_poles) < np.pi:
+            if loop_phase(middle, state, scale, t0, cell_ratios, fixed_poles, offset) < np.pi:
                 low = middle
             else:
                 high = middle
@@ -236,6 +236,27 @@ def test_fit_recovers_scale_and_t0(scale, t0):
     assert fit.scale == pytest.approx(scale, rel=1e-7, abs=0)
     assert fit.t0 == pytest.approx(t0, rel=1e-7, abs=0)
     assert fit.residual < 1e-18
+
+
+@pytest.mark.parametrize("offset", [-0.8, 0.5])
+def test_fit_with_a_fixed_phase_offset(offset):
+    frequencies = ring_frequencies(9 * PS, 120 * PS, offset=offset)
+    fit = fit_ring(frequencies, STATES, CELL_RATIOS, FIXED_POLES, fixed_offset=offset)
+    assert fit.scale == pytest.approx(9 * PS, rel=1e-7, abs=0)
+    assert fit.t0 == pytest.approx(120 * PS, rel=1e-7, abs=0)
+
+
+def test_offset_left_out_biases_the_scale():
+    frequencies = ring_frequencies(9 * PS, 120 * PS, offset=-0.8)
+    fit = fit_ring(frequencies, STATES, CELL_RATIOS, FIXED_POLES)
+    assert abs(fit.scale - 9 * PS) > 0.5 * PS
+
+
+def test_offset_adds_to_the_phase():
+    omega = 2 * np.pi * 3e9
+    plain = loop_phase(omega, 1, 9 * PS, 120 * PS, CELL_RATIOS, FIXED_POLES)
+    assert loop_phase(omega, 1, 9 * PS, 120 * PS, CELL_RATIOS, FIXED_POLES, -0.3) == \
+        pytest.approx(plain - 0.3, rel=1e-12, abs=0)
 
 
 def test_fit_in_any_state_order():

@@ -112,12 +112,14 @@ def cycles_per_period(time, ring, divided, mid=None):
 # Ring phase law and fit
 # ----------------------------------------------------------------------
 
-def loop_phase(omega, state, scale, t0, cell_ratios, fixed_poles):
+def loop_phase(omega, state, scale, t0, cell_ratios, fixed_poles, fixed_offset=0.0):
     """Phase lag around the ring in radians for `state` cells in the loop.
 
-    omega*t0 + sum_k atan(omega*p_k) + state * sum_j atan(omega*scale*r_j),
-    with p_k the fixed path's pole time constants and scale*r_j the cell's
-    time constants. An inverting ring oscillates where this equals pi.
+    omega*t0 + offset + sum_k atan(omega*p_k) + state * sum_j atan(omega*scale*r_j),
+    with p_k the fixed path's pole time constants, offset the fixed path's
+    constant phase (the lead of its peaking stages across the ring band)
+    and scale*r_j the cell's time constants. An inverting ring oscillates
+    where this equals pi.
     """
     omega = check_array("omega", omega, ndim=(0, 1))
     if np.any(omega < 0):
@@ -127,12 +129,15 @@ def loop_phase(omega, state, scale, t0, cell_ratios, fixed_poles):
     t0 = check_scalar("t0", t0)
     ratios = _time_constants("cell_ratios", cell_ratios, allow_empty=False)
     poles = _time_constants("fixed_poles", fixed_poles, allow_empty=True)
+    offset = check_scalar("fixed_offset", fixed_offset)
 
-    phase = omega * t0 + _fixed_phase(omega, poles) + state * _cell_phase(omega, scale, ratios)
+    phase = (omega * t0 + offset + _fixed_phase(omega, poles)
+             + state * _cell_phase(omega, scale, ratios))
     return float(phase) if np.ndim(phase) == 0 else phase
 
 
-def fit_ring(frequencies, states, cell_ratios, fixed_poles, scale_range=SCALE_RANGE):
+def fit_ring(frequencies, states, cell_ratios, fixed_poles, scale_range=SCALE_RANGE,
+             fixed_offset=0.0):
     """Least-squares fit of scale and t0 to measured ring frequencies.
 
     Each (f_n, n) must satisfy loop_phase(2*pi*f_n, n, ...) = pi. t0 is
@@ -153,10 +158,11 @@ def fit_ring(frequencies, states, cell_ratios, fixed_poles, scale_range=SCALE_RA
             f"states: {distinct} distinct state(s), at least {MINIMUM_STATES} needed")
     ratios = _time_constants("cell_ratios", cell_ratios, allow_empty=False)
     poles = _time_constants("fixed_poles", fixed_poles, allow_empty=True)
+    offset = check_scalar("fixed_offset", fixed_offset)
     lowest, highest = _scale_range(scale_range)
 
     omega = 2 * np.pi * frequencies
-    remainder = np.pi - _fixed_phase(omega, poles)
+    remainder = np.pi - offset - _fixed_phase(omega, poles)
 
     def solve(scale):
         target = remainder - states * _cell_phase(omega, scale, ratios)
