@@ -7,17 +7,18 @@ ttd_loop block bench
 * Corner
 * ----------------------------------------------------------------------
 * The deck runs tt as written. The slow corner takes mos_ss, res_wcs and
-* cap_wcs with vsup 1.08, unit 37.5u and -40 C, and the fast corner mos_ff,
-* res_bcs and cap_bcs with vsup 1.32, unit 67.5u and 85 C. The unit current
-* stands in for the constant-gm bias. vsel is the tap-line common mode
-* (0.95 to 1.15 V) and vin the input-node common mode (0.75 to 1.0 V).
+* cap_wcs with vsup 1.08, unit 33u, vsel 0.98, vin 0.92 and -40 C, and the
+* fast corner mos_ff, res_bcs and cap_bcs with vsup 1.32, unit 72u, vsel
+* 1.15, vin 1.1 and 85 C. The unit current stands in for the constant-gm
+* bias at code 3. vsel is the tap-line common mode and vin the input-node
+* common mode that vcm sets with test low.
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .param vsup  = 1.2
 .param unit  = 50u
 .param vsel  = 1.05
-.param vin   = 0.8
+.param vin   = 1.0
 .temp 27
 
 .include ../circuit/ttd_loop.sp
@@ -27,12 +28,13 @@ ttd_loop block bench
 * Stimulus
 * ----------------------------------------------------------------------
 .param on    = 1
-.param astep = 0
 .param asine = 0
 .param fsine = 3e9
 .param acsel = 0
 .param acin  = 0
-.option method=gear reltol=1e-4
+* rshunt gives every node a DC path. Without it the slow operating point
+* falls back to a transient one that leaves the gain chain wrongly biased.
+.option method=gear reltol=1e-4 rshunt=1e12
 
 vloop  vdd_loop    0  {vsup}
 vdiv   vdd_div     0  {vsup}
@@ -45,8 +47,7 @@ XMR    vbt         vbt   0  0  sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p p
 
 * tap line drive, 50 ohm a side
 vcm    sel_cm      0     {vsel}
-vstep  sel_d       sel_x pulse({-astep} {astep} 0.3n 20p 20p 0.98n 2n)
-vsine  sel_x       0     dc 0 ac {acsel} sin(0 {asine} {fsine})
+vsine  sel_d       0     dc 0 ac {acsel} sin(0 {asine} {fsine})
 esp    sel_sp      sel_cm  sel_d 0  0.5
 esn    sel_sn      sel_cm  sel_d 0  -0.5
 rsp    sel_sp      selp  50
@@ -95,8 +96,10 @@ reset
 op
 let loop_ma = -i(vloop)*1e3
 let divider_ma = -i(vdiv)*1e3
+let cm_error_ua = (i(vinp) + i(vinn))*1e6
 echo "loop_ma = $&loop_ma"
 echo "divider_ma = $&divider_ma"
+echo "cm_error_ua = $&cm_error_ua"
 dc vsine -0.01 0.01 0.001
 let vo = v(inp) - v(inn)
 let dc_gain = (vo[20] - vo[0])/0.02
@@ -109,12 +112,14 @@ echo "out_at_minus200mv_mv = $&out_high_mv"
 echo "out_at_plus200mv_mv = $&out_low_mv"
 
 * gain and phase delay, tap line to input nodes
-* The DC inversion is taken out before the phase becomes a delay.
+* The DC inversion is taken out before the phase becomes a delay. The
+* tap-line load is taken differentially, because the long load of gain
+* stage 1 returns a small common-mode current to the limiter gates.
 ac lin 5 1e9 5e9
 let h = -(v(inp) - v(inn))/(v(selp) - v(seln))
 let gain = mag(h)
 let delay_ps = -cph(h)/(2*pi*real(frequency))*1e12
-let csel = imag((v(sel_sp) - v(selp))/50/v(selp))/(2*pi*real(frequency))*1e15
+let csel = imag(((v(sel_sp) - v(selp)) - (v(sel_sn) - v(seln)))/50/(v(selp) - v(seln)))/(2*pi*real(frequency))*1e15
 set k = 1
 foreach tag 2ghz 3ghz 4ghz 5ghz
   let g = gain[$k]
@@ -127,30 +132,8 @@ end
 let c = csel[2]
 echo "sel_cap_ff = $&c"
 
-* step delay at three sizes
-alterparam acsel = 0
-set amps = ( 15m 50m 150m )
-set k = 0
-foreach tag 15mv 50mv 150mv
-  let k = $k + 1
-  set k = "$&k"
-  alterparam astep = $amps[$k]
-  reset
-  tran 1p 2.6n 0 2p
-  let vi = v(selp) - v(seln)
-  let vo = v(inn) - v(inp)
-  meas tran in_rise when vi=0 rise=1 td=1n
-  meas tran out_rise when vo=0 rise=1 td=1n
-  meas tran in_fall when vi=0 fall=1 td=1n
-  meas tran out_fall when vo=0 fall=1 td=1n
-  let delay_rise = (out_rise - in_rise)*1e12
-  let delay_fall = (out_fall - in_fall)*1e12
-  echo "delay_rise_ps_$tag = $&delay_rise"
-  echo "delay_fall_ps_$tag = $&delay_fall"
-end
-
 * injector fundamental at 3 GHz
-alterparam astep = 0
+alterparam acsel = 0
 set amps = ( 50m 150m )
 set k = 0
 foreach tag 50mv 150mv
@@ -168,7 +151,10 @@ foreach tag 50mv 150mv
   meas tran idd_run avg i(vloop) from=1.5n to=4.5n
   let fund_mv = 2/3n*sqrt(re_int^2 + im_int^2)*1e3
   let run_ma = -idd_run*1e3
+  let lag = ph(-im_int + j(re_int))
+  let delay_ps = (lag + 2*pi*(lag lt 0))/(2*pi*3e9)*1e12
   echo "inject_fund_mv_$tag = $&fund_mv"
+  echo "inject_delay_ps_$tag = $&delay_ps"
   echo "loop_running_ma_$tag = $&run_ma"
 end
 

@@ -9,7 +9,11 @@
 #
 # The pins are held at DC levels from the operating point on, because
 # the test-mode bias line takes about 20 ns to charge after test rises,
-# far longer than a ring run.
+# far longer than a ring run. The ring is counted at the ring buffer,
+# which feeds the divider, because under mismatch the chip output
+# carries a DC offset larger than its ring swing. A 1 Tohm shunt on every node lets the
+# test-mode operating point converge at the slow corner and under
+# mismatch.
 
 import os
 import re
@@ -33,7 +37,7 @@ STATES      = (0, 1, 2, 3)
 REFERENCE   = 3            # trim code of the first count
 F0          = 2e9
 STEP        = 25e-12
-RING_STOP   = 3e-9         # ring transient length
+RING_STOP   = 4e-9         # ring transient length, four periods after start-up at slow
 RING_SKIP   = 2            # start-up crossings dropped
 RING_STEP   = 4e-12        # largest time step of a ring run
 DIVIDE_STOP = 48e-9        # divider check, three divided periods at 1.4 GHz
@@ -67,7 +71,7 @@ def deck(title, body, control):
         "Vdd vdd 0 {vdd}",
         "Vhi hi  0 {vdd}",
         body,
-        ".option method=gear reltol=1e-4",
+        ".option method=gear reltol=1e-4 rshunt=1e12",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -84,7 +88,7 @@ def ring_deck(code, states, stop):
     for state in states:
         lines.append(f"X{state} emf {state_pins(state)} {pins(code)} hi o{state}p o{state}n "
                      f"d{state} vdd 0 tb_mestau")
-        lines.append(f"B{state} y{state} 0 v=v(o{state}p)-v(o{state}n)")
+        lines.append(f"B{state} y{state} 0 v=v(x{state}.xdut.ringp)-v(x{state}.xdut.ringn)")
     saves = " ".join(f"y{state} d{state}" for state in states)
     control = f"save {saves}\ntran {RING_STEP:g} {stop:g} 0 {RING_STEP:g}\nwrdata ring.txt {saves}"
     return deck(f"ring at trim code {code}", "\n".join(lines), control)
@@ -137,7 +141,7 @@ def check_divider():
     for code, state in cases:
         lines.append(f"X{code}{state} emf {state_pins(state)} {pins(code)} hi o{code}p o{code}n "
                      f"d{code} vdd 0 tb_mestau")
-        lines.append(f"B{code} y{code} 0 v=v(o{code}p)-v(o{code}n)")
+        lines.append(f"B{code} y{code} 0 v=v(x{code}{state}.xdut.ringp)-v(x{code}{state}.xdut.ringn)")
     saves = " ".join(f"y{code} d{code}" for code, _ in cases)
     control = f"save {saves}\ntran 5p {DIVIDE_STOP:g} 0 5p\nwrdata divide.txt {saves}"
     folder = run("divider", deck("divider at the ring extremes", "\n".join(lines), control))

@@ -9,8 +9,8 @@ Design review
 The plan was reviewed before design work by passes that had only the
 specification and the plan, each working concrete failing cases through
 it by hand. A second reading of the plan added three cases (R1 to R3).
-The table below is introduced by finding, with the run that shows it
-today. Figures are schematic, tt unless named, from the runs given.
+The table below gives each finding with its fix and the run that shows
+it today. Figures are schematic, tt unless named, from the runs given.
 
 .. list-table::
    :header-rows: 1
@@ -86,7 +86,12 @@ today. Figures are schematic, tt unless named, from the runs given.
    * - 9
      - The ring leaves 2 to 5 GHz at the extreme codes.
      - medium
-     - T0 set by the loop's stage count.
+     - T0 is set by the loop's twelve peaked gain stages, which the loop
+       gain needs. The rings run from 2.21 to 2.70 GHz at tt, code 3,
+       but at slow, state 3 they fall to 1.92 GHz, and T0 is near 185 ps
+       against the plan's 120 ps. Open: fewer stages lose the loop gain
+       at slow and hot. The ring still counts, since the divider works
+       below 2 GHz.
      - `trimmed` prints the ring frequencies and runs the divider at
        code 0, state 0 and code 7, state 3.
    * - R1

@@ -69,3 +69,31 @@ load, and gm tracks the code only in part (gm RL runs from 1.01 at code
 27.6 ps, and at the fast corner the longest gives 22.9 ps. Wider branches
 cost tap capacitance, which is item 1. It is listed in signoff/pending
 and is the first item of the corner work.
+
+6. Test ring would not start
+----------------------------
+
+The first loop, a limiter, two CML delay stages and a 0.7 mA injector,
+had a loop gain of 0.19 at 2 GHz through the chain at tt: 0.35 from the
+input pins to the tap line and 0.54 back through the loop, where the
+injector sees only 25 ohm a side. A kick on the input died within 6 ns.
+The loop now has twelve source-degenerated gain stages whose zeros near
+1 to 1.4 GHz give phase lead at the ring frequency, a 1.7 mA injector
+for the level of a -20 dBm input (45 mV at the input pins, where the
+first design had taken 22 mV), and test-gated PMOS sources that return
+the injector's common-mode current, so vcm carries none of it. The ring
+starts within a nanosecond and runs from 2.21 to 2.70 GHz across the
+states at tt, code 3.
+
+7. Ring fit biased by the loop's phase lead
+-------------------------------------------
+
+With the new loop the plain fit, a pure delay and the input stage's
+pole, gave a cell step of 13 ps where S21 gave 25 ps. The peaking stages
+add a phase lead across the ring band that a pure delay cannot carry, so
+the fit put the missing phase into the cells. The law now holds a
+constant phase of the fixed path, solved once with T0 from the four tt
+rings at code 3 and the cell law of the tt AC run (`make ring-law`). At
+tt this calibration makes the fit agree by construction to within its
+residual, so the corners and the mismatch samples are the real test of
+the law.
