@@ -97,3 +97,14 @@ rings at code 3 and the cell law of the tt AC run (`make ring-law`). At
 tt this calibration makes the fit agree by construction to within its
 residual, so the corners and the mismatch samples are the real test of
 the law.
+
+8. Ring lost under mismatch
+---------------------------
+
+With the rings counted at the chip output, two of the eight mismatch
+samples gave no frequency: the output's DC offset under mismatch was
+larger than the ring's few millivolts there, so the output never
+crossed zero, and two more stopped on a failed test-mode operating
+point. The rings are now counted at the ring buffer, the node that
+feeds the divider, which swings 1.3 V, and the ring decks carry a
+1 Tohm shunt on every node so that the operating point converges.

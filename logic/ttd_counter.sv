@@ -104,6 +104,7 @@ module ttd_counter (
   logic [WORD_BITS-1:0]  previous_read;
   logic [WORD_BITS-1:0]  read_word;
   logic [WORD_BITS-1:0]  shift_word;
+  logic                  step_done;
 
   function automatic logic [WORD_BITS-1:0] gray_to_binary(input logic [WORD_BITS-1:0] code);
     logic [WORD_BITS-1:0] value;
@@ -152,6 +153,21 @@ module ttd_counter (
 
   assign read_word = gray_to_binary(gray_sync);
 
+  // Step lengths
+  function automatic logic [TIMER_BITS-1:0] step_last(input state_t step);
+    case (step)
+      CLEAR:   return TIMER_BITS'(CLEAR_CYCLES - 1);
+      ARM:     return TIMER_BITS'(ARM_CYCLES - 1);
+      GATE:    return TIMER_BITS'(GATE_CYCLES - 1);
+      SETTLE:  return TIMER_BITS'(SETTLE_CYCLES - 1);
+      READ:    return TIMER_BITS'(READ_TRIES - 1);
+      default: return TIMER_BITS'(WORD_BITS - 1);
+    endcase
+  endfunction
+
+  assign step_done = timer == step_last(state)
+                     || (state == READ && gray_sync == previous_read);
+
   // Sequencer
   // A start is sampled only in IDLE, so a start while busy is dropped and
   // a start held high repeats the measurement after each frame. Reads that
@@ -169,6 +185,9 @@ module ttd_counter (
       frame         <= 1'b0;
       busy          <= 1'b0;
     end else begin
+      if (state != IDLE)
+        timer <= step_done ? '0 : timer + 1'b1;
+
       case (state)
         IDLE: begin
           if (start) begin
@@ -180,67 +199,51 @@ module ttd_counter (
         end
 
         CLEAR: begin
-          if (timer == TIMER_BITS'(CLEAR_CYCLES - 1)) begin
+          if (step_done) begin
             state      <= ARM;
-            timer      <= '0;
             clear_ring <= 1'b0;
-          end else begin
-            timer <= timer + 1'b1;
           end
         end
 
         ARM: begin
-          if (timer == TIMER_BITS'(ARM_CYCLES - 1)) begin
+          if (step_done) begin
             state <= GATE;
-            timer <= '0;
             gate  <= 1'b1;
-          end else begin
-            timer <= timer + 1'b1;
           end
         end
 
         GATE: begin
-          if (timer == TIMER_BITS'(GATE_CYCLES - 1)) begin
+          if (step_done) begin
             state <= SETTLE;
-            timer <= '0;
             gate  <= 1'b0;
-          end else begin
-            timer <= timer + 1'b1;
           end
         end
 
         SETTLE: begin
-          if (timer == TIMER_BITS'(SETTLE_CYCLES - 1)) begin
+          if (step_done) begin
             state         <= READ;
-            timer         <= '0;
             previous_read <= gray_sync;
-          end else begin
-            timer <= timer + 1'b1;
           end
         end
 
         READ: begin
-          if (gray_sync == previous_read || timer == TIMER_BITS'(READ_TRIES - 1)) begin
+          if (step_done) begin
             state      <= SHIFT;
-            timer      <= '0;
             shift_word <= read_word << 1;
             sdo        <= read_word[WORD_BITS-1];
             frame      <= 1'b1;
           end else begin
-            timer         <= timer + 1'b1;
             previous_read <= gray_sync;
           end
         end
 
         SHIFT: begin
-          if (timer == TIMER_BITS'(WORD_BITS - 1)) begin
+          if (step_done) begin
             state <= IDLE;
-            timer <= '0;
             sdo   <= 1'b0;
             frame <= 1'b0;
             busy  <= 1'b0;
           end else begin
-            timer      <= timer + 1'b1;
             sdo        <= shift_word[WORD_BITS-1];
             shift_word <= shift_word << 1;
           end
