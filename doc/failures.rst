@@ -104,7 +104,9 @@ the law.
 With the rings counted at the chip output, two of the eight mismatch
 samples gave no frequency: the output's DC offset under mismatch was
 larger than the ring's few millivolts there, so the output never
-crossed zero, and two more stopped on a failed test-mode operating
-point. The rings are now counted at the ring buffer, the node that
-feeds the divider, which swings 1.3 V, and the ring decks carry a
-1 Tohm shunt on every node so that the operating point converges.
+crossed zero. The rings are now counted at the ring buffer, the node
+that feeds the divider, which swings 1.3 V. Three samples still stop on
+a test-mode operating point that does not converge, which a 1 Tohm
+shunt on every node and more gmin and source steps did not mend, and in
+one sample a ring run stalls on tiny time steps until the bench's time
+limit ends it. These four samples give no figure and are listed.
