@@ -149,10 +149,10 @@ def check_divider():
     data = read_wrdata(folder / "divide.txt", names)
     for code, state in cases:
         counts = cycles_per_period(data["time"], data[f"y{code}"], data[f"d{code}"])[DIVIDE_SKIP:]
-        print(f"# divider, code {code} state {state}: ring cycles per divided period {list(counts)}")
+        print(f"# divider, code {code} state {state}: ring cycles per divided period {counts.tolist()}")
         if len(counts) < 3 or np.any(counts != DIVISION):
             raise MeasurementError(
-                f"divider at code {code}, state {state} does not divide by {DIVISION}: {list(counts)}")
+                f"divider at code {code}, state {state} does not divide by {DIVISION}: {counts.tolist()}")
 
 
 def s21(code):
@@ -172,7 +172,7 @@ def testmode(code):
         counts = cycles_per_period(data["time"], data[f"y{state}"], data[f"d{state}"])[DIVIDE_SKIP:]
         word = int(frequency / DIVISION * GATE)
         print(f"state {state}: ring {frequency / 1e9:.4f} GHz, divided {frequency / DIVISION / 1e6:.2f} MHz, "
-              f"ring cycles per divided period {list(counts)}, expected counter word {word}")
+              f"ring cycles per divided period {counts.tolist()}, expected counter word {word}")
 
 
 def main():

@@ -37,14 +37,17 @@ it today. Figures are schematic, tt unless named, from the runs given.
        3 ps.
      - high
      - The fit uses the cell's own two-time-constant law in the ratio
-       from the tt AC run (ring_law.toml) and the input stage's pole;
-       the search counts again at the chosen code and its neighbours.
+       from the tt AC run, the input stage's pole and a constant phase
+       for the loop's peaking stages, all in ring_law.toml; the search
+       counts again at the chosen code and its neighbours. Fit agreement
+       is 0.40 ps at tt, 1.67 ps at slow and 0.10 ps at fast.
      - `trimmed` (fit_error_ps, fit_residual_ps, each step).
    * - 3
      - Input compression reaches 1 dB at -14 to -18 dBm at slow and
        cold.
      - high
-     - Input stage degenerated to a gain near 0.5.
+     - Input stage degenerated to a gain near 0.5. The worst input
+       1 dB compression is -7.86 dBm (slow, state 3).
      - `p1db` at every corner, worst of the four states.
    * - 4
      - Off trim branches leave stubs on the taps, and the code table is
@@ -88,7 +91,7 @@ it today. Figures are schematic, tt unless named, from the runs given.
      - medium
      - T0 is set by the loop's twelve peaked gain stages, which the loop
        gain needs. The rings run from 2.21 to 2.70 GHz at tt, code 3,
-       but at slow, state 3 they fall to 1.92 GHz, and T0 is near 185 ps
+       but at slow, state 3 they fall to 1.94 GHz, and T0 is near 185 ps
        against the plan's 120 ps. Open: fewer stages lose the loop gain
        at slow and hot. The ring still counts, since the divider works
        below 2 GHz.
@@ -108,7 +111,9 @@ it today. Figures are schematic, tt unless named, from the runs given.
        codes reaches 3 ps from dispersion alone.
      - high
      - Not fixed: the cell's slope (finding 1) and the narrow trim
-       (finding 4) come first. Open, in signoff/pending.
+       (finding 4) come first. The row is met at tt (2.79 ps) and
+       missed at slow (8.13 ps) and fast (5.23 ps). Open, in
+       signoff/pending.
      - `trimmed` (rms_error_ps at the chosen code).
    * - R3
      - No bench shows that the transistor divider divides by 16, so a

@@ -91,7 +91,12 @@ The work is run through make targets, listed in the following table.
 | `make check` | the tests, then `signoff run` on each configuration in `signoff/` |
 
 `make check` is the test command, and `make typ STATE=2` is the run
-command. `.ci/run` installs what the checks need and runs `make check`.
+command. At tt, code 3, `make testmode TRIM=3` gave rings of 2.704,
+2.517, 2.358 and 2.221 GHz in states 0 to 3, every divided period 16
+ring cycles long, and expected counter words of 1730, 1610, 1509 and
+1421. `make typ STATE=2` gave a group delay of 57.2 ps at 2 GHz from
+the source to the output, which includes the input stage, the shared
+line and the buffer. `.ci/run` installs what the checks need and runs `make check`.
 
 ## 3 Sign-off
 
@@ -133,21 +138,22 @@ Debian and the Python packages from `requirements.txt`; the simulators,
 
 ## 6 CPU time
 
-The table below gives the CPU time of each bench in the same run, one
-ngspice thread a run, summed over corners and samples. `make check` took
-38 minutes of wall time on 8 cores, most of it one mismatch sample whose
-ring run stalled until the bench's time limit, then 30 minutes and now
-15. The planted faults took another 144 s of wall time.
+The table below gives the CPU time of each bench in the `.ci/run` of
+commit 5c92246 on a clean clone, one ngspice thread a run, summed over
+corners and samples. `make check` took 23 minutes of wall time on 8
+cores, most of it one mismatch sample whose ring run stalled until the
+trimmed bench's 15-minute limit. The planted faults took 160 s of wall
+time within it.
 
 ```
 configuration                    bench             runs  CPU min
-mestau                           bias_step            3      3.0
+mestau                           bias_step            3      3.9
 mestau                           counter_bench        2      0.1
 mestau                           counter_reset        1      0.0
-mestau                           p1db                 3     16.8
-mestau                           power                1      0.5
-mestau                           startup              6      4.4
-mestau                           tone                 4     10.1
-mestau                           trimmed             11     65.5
-total                                                      100.3
+mestau                           p1db                 3     17.2
+mestau                           power                1      0.6
+mestau                           startup              6      5.3
+mestau                           tone                 4     11.8
+mestau                           trimmed             11     72.9
+total                                                      111.7
 ```
