@@ -11,9 +11,9 @@
 # the test-mode bias line takes about 20 ns to charge after test rises,
 # far longer than a ring run. The ring is counted at the ring buffer,
 # which feeds the divider, because under mismatch the chip output
-# carries a DC offset larger than its ring swing. A 1 Tohm shunt on every node lets the
-# test-mode operating point converge at the slow corner and under
-# mismatch.
+# carries a DC offset larger than its ring swing. A 1 Tohm shunt on
+# every node helps the test-mode operating point converge; three of the
+# eight mismatch samples still fail it.
 
 import os
 import re

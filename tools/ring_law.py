@@ -20,6 +20,7 @@ sys.path.insert(0, str(ROOT / "python"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from mestau.cellfit import fit_cell  # noqa: E402
+from mestau.ring import loop_phase  # noqa: E402
 from mestau.spicedata import read_wrdata  # noqa: E402
 
 CODES = range(8)
@@ -51,11 +52,11 @@ def fixed_offset(reference):
     frequencies = np.array(trimmed.count_rings(REFERENCE))
     states = np.array(trimmed.STATES)
     omega = 2 * np.pi * frequencies
-    taus = reference.tau_z * np.array([1.0, reference.tau_p / reference.tau_z])
-    cell = np.sum(np.arctan(np.multiply.outer(omega, taus)), axis=-1)
-    fixed = np.arctan(omega * reference.tau_p)
+    # the law with no delay and no offset leaves both to the solve
+    known = loop_phase(omega, states, reference.tau_z,
+                       0.0, [1.0, reference.tau_p / reference.tau_z], [reference.tau_p])
     matrix = np.column_stack([omega, np.ones_like(omega)])
-    (t0, offset), *_ = np.linalg.lstsq(matrix, np.pi - fixed - states * cell, rcond=None)
+    (t0, offset), *_ = np.linalg.lstsq(matrix, np.pi - known, rcond=None)
     return float(offset), float(t0), frequencies
 
 
