@@ -51,7 +51,7 @@ def main(mode):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     if mode == "startup":
         worst = max((judge(os.path.join(folder, name), 0.02, ramp_end)
-                     for name in ("startup_fast.txt", "startup_slow.txt")),
+                     for name in ("startup_fast.txt", "startup_slow.txt", "startup_zero.txt")),
                     key=lambda pair: (not pair[1].settled, pair[1].time))
         if not worst[1].settled:
             print(f"# {worst[0]} did not start; the figure is the rest of the run, a lower bound")

@@ -1,27 +1,39 @@
-* startup: bias start-up from a fast and a slow supply ramp
+* startup: bias start-up from supply ramps and from the zero-current state
 * ----------------------------------------------------------------------
-* startup.sp  Bias currents after 10 ns and 10 us supply ramps
+* startup.sp  Bias currents after supply ramps and from zero current
 * ----------------------------------------------------------------------
 * Every node starts at zero (uic), because an operating point would
-* find the running state and hide a start-up that never happens.
+* find the running state and hide a start-up that never happens. The
+* second chip has its supply up from the start and its core held in the
+* zero-current state, so only the start-up device can turn it on.
 .include fixture.sp
 .include ../circuit/mestau.sp
 
 .param ramp=10n stop=400n
 
-Vdd  vdd 0 pwl(0 0 {ramp} {vdd})
-Vsrc emf 0 0
+* ramped supply
+Vdd  vdd  0 pwl(0 0 {ramp} {vdd})
+Vsrc emf  0 0
+
+* supply already up
+Vup  vup  0 {vdd}
 
 * trim code 3, state 0, pins following the supply
 X0 emf 0 0 vdd vdd 0 0 op on dout vdd 0 tb_mestau
+X1 emf 0 0 vup vup 0 0 zp zn zout vup 0 tb_mestau
+
+* zero-current state of the constant-gm core
+.ic v(x1.xdut.xbias.ng)=0 v(x1.xdut.xbias.pg)={vdd}
 
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save vdd @n.x0.xdut.xbias.xma.nsg13_lv_nmos[ids] @n.x0.xdut.xbias.xmv.nsg13_lv_nmos[ids] @n.x0.xdut.xinput.xmt1.nsg13_lv_nmos[ids] @n.x0.xdut.xbias.xmr.nsg13_lv_nmos[ids]
+save vdd vup @n.x0.xdut.xbias.xma.nsg13_lv_nmos[ids] @n.x0.xdut.xbias.xmv.nsg13_lv_nmos[ids] @n.x0.xdut.xinput.xmt1.nsg13_lv_nmos[ids] @n.x0.xdut.xbias.xmr.nsg13_lv_nmos[ids]
++ @n.x1.xdut.xbias.xma.nsg13_lv_nmos[ids] @n.x1.xdut.xbias.xmv.nsg13_lv_nmos[ids] @n.x1.xdut.xinput.xmt1.nsg13_lv_nmos[ids] @n.x1.xdut.xbias.xmr.nsg13_lv_nmos[ids]
 
+* 10 ns ramp, and the zero-current state
 tran 100p 400n 0 100p uic
 let core = @n.x0.xdut.xbias.xma.nsg13_lv_nmos[ids]
 let replica = @n.x0.xdut.xbias.xmv.nsg13_lv_nmos[ids]
@@ -29,7 +41,14 @@ let tail = @n.x0.xdut.xinput.xmt1.nsg13_lv_nmos[ids]
 let reference = @n.x0.xdut.xbias.xmr.nsg13_lv_nmos[ids]
 let supply = v(vdd)
 wrdata startup_fast.txt supply core replica tail reference
+let core = @n.x1.xdut.xbias.xma.nsg13_lv_nmos[ids]
+let replica = @n.x1.xdut.xbias.xmv.nsg13_lv_nmos[ids]
+let tail = @n.x1.xdut.xinput.xmt1.nsg13_lv_nmos[ids]
+let reference = @n.x1.xdut.xbias.xmr.nsg13_lv_nmos[ids]
+let supply = v(vup)
+wrdata startup_zero.txt supply core replica tail reference
 
+* 10 us ramp
 alterparam ramp=10u
 alterparam stop=11u
 reset

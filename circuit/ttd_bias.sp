@@ -33,7 +33,7 @@ XR0B r0b vss vss rppd w=1u l=16u b=0
 XSU1 su  vss vdd vdd sg13_lv_pmos w=0.3u l=4u   ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ weak pull-up, a few uA
 XSU2 su  ng  vss vss sg13_lv_nmos w=2u   l=0.13u ng=1 as=0.68p  ad=0.68p  ps=4.68u pd=4.68u  $ holds su low once the core runs
 XSU3 pg  su  vss vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  $ pulls pg down while the core is off
-XCN  ng  vss cap_cmim w=32u l=32u                                                         $ 1.5 pF, holds ng through supply ramps and steps
+XCN  ng  vss cap_cmim w=11.55u l=11.55u                                                   $ 200 fF, dominant pole of the core loop below the mirror poles
 
 * cell bias
 XME  vbn pg  vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p  ad=1.9p  ps=21.4u pd=10.8u     $ one eighth of the core, 53 uA

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from mestau.errors import MeasurementError
-from mestau.settle import settling_time, worst_settling
+from mestau.settle import decay_time, settling_time, worst_decay, worst_settling
 
 
 def exponential(tau, final=1e-3, length=2e-6, points=20001):
@@ -96,3 +96,87 @@ def test_missing_floor_fails():
     time, values = exponential(10e-9)
     with pytest.raises(MeasurementError):
         worst_settling(time, {"a": values}, 0.02, 0.0, {})
+
+
+# ----------------------------------------------------------------------
+# Decay after a kick
+# ----------------------------------------------------------------------
+
+def kicked(tau, sign=1.0, start=1e-9, length=3e-9, points=30001, baseline=0.2):
+    time = np.linspace(0.0, length, points)
+    after = np.clip(time - start, 0.0, None)
+    values = baseline + sign * 5e-3 * np.where(time > start, np.exp(-after / tau), 0.0)
+    return time, values
+
+
+def test_decay_of_first_order_kick_matches_log_law():
+    time, values = kicked(20e-12)
+    result = decay_time(time, values, 1e-9, 2e-9, 0.01)
+    assert result.settled
+    assert result.time == pytest.approx(20e-12 * np.log(100.0), rel=0.02)
+    assert result.final == pytest.approx(5e-3, rel=1e-2)
+
+
+def test_decay_ignores_the_sign_of_the_kick():
+    time, up = kicked(40e-12)
+    _, down = kicked(40e-12, sign=-1.0)
+    assert decay_time(time, up, 1e-9, 2e-9, 0.01).time == pytest.approx(
+        decay_time(time, down, 1e-9, 2e-9, 0.01).time, rel=1e-6)
+
+
+def test_decay_doubles_with_the_time_constant():
+    time, fast = kicked(20e-12)
+    _, slow = kicked(40e-12)
+    ratio = decay_time(time, slow, 1e-9, 2e-9, 0.01).time / decay_time(time, fast, 1e-9, 2e-9, 0.01).time
+    assert ratio == pytest.approx(2.0, rel=0.03)
+
+
+def test_growing_ring_is_not_settled():
+    time = np.linspace(0.0, 3e-9, 30001)
+    after = np.clip(time - 1e-9, 0.0, None)
+    values = np.where(time > 1e-9, 1e-3 * np.exp(after / 0.5e-9) * np.sin(2 * np.pi * 8e9 * after), 0.0)
+    result = decay_time(time, values, 1e-9, 2e-9, 0.01)
+    assert not result.settled
+    assert result.time == pytest.approx(1e-9)
+
+
+def test_worst_decay_in_both_orders():
+    time, fast = kicked(20e-12)
+    _, slow = kicked(60e-12)
+    for cases in ({"a": (fast, 1e-9, 2e-9), "b": (slow, 1e-9, 2e-9)},
+                  {"b": (slow, 1e-9, 2e-9), "a": (fast, 1e-9, 2e-9)}):
+        name, result, _ = worst_decay(time, cases, 0.01)
+        assert name == "b"
+        assert result.time == pytest.approx(60e-12 * np.log(100.0), rel=0.02)
+
+
+def test_worst_decay_prefers_an_unsettled_node():
+    time, fast = kicked(20e-12)
+    flat_growth = np.where(time > 1e-9, 1e-3 * (time - 1e-9) / 1e-9, 0.0)
+    name, result, _ = worst_decay(time, {"grow": (flat_growth, 1e-9, 2e-9),
+                                         "fast": (fast, 1e-9, 2e-9)}, 0.01)
+    assert name == "grow" and not result.settled
+
+
+@pytest.mark.parametrize("start, stop", [(-1e-9, 1e-9), (2e-9, 1e-9), (1e-9, 4e-9)])
+def test_decay_window_outside_record_fails(start, stop):
+    time, values = kicked(20e-12)
+    with pytest.raises(MeasurementError):
+        decay_time(time, values, start, stop, 0.01)
+
+
+def test_decay_without_a_kick_fails():
+    time = np.linspace(0.0, 3e-9, 3001)
+    with pytest.raises(MeasurementError):
+        decay_time(time, np.full_like(time, 0.2), 1e-9, 2e-9, 0.01)
+
+
+def test_decay_of_garbled_record_fails():
+    time, values = kicked(20e-12)
+    values[100] = np.nan
+    with pytest.raises(MeasurementError):
+        decay_time(time, values, 1e-9, 2e-9, 0.01)
+    with pytest.raises(MeasurementError):
+        decay_time(time[:-5], values, 1e-9, 2e-9, 0.01)
+    with pytest.raises(MeasurementError):
+        worst_decay(time, {}, 0.01)
