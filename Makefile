@@ -43,6 +43,10 @@ mc:
 ring-law:
 	$(PYTHON) tools/ring_law.py
 
+# shortest block benches at the range crossings, once, outside sign-off
+crossings:
+	$(PYTHON) tools/crossings.py --jobs 3
+
 # cell response, trim sweep and headroom for the design review
 review:
 	for corner in tt slow fast slow_hot; do \

@@ -25,10 +25,18 @@ PASSIVE = {None: "typ", "wcs": "wcs", "bcs": "bcs"}
 
 # crossings of the specification's ranges, run outside sign-off
 CROSSINGS = {
-    "slow_hot":  {"name": "slow_hot",  "process": "ss", "vdd": 1.08, "temp": 85,
-                  "res": "wcs", "cap": "wcs"},
-    "fast_cold": {"name": "fast_cold", "process": "ff", "vdd": 1.08, "temp": -40,
-                  "res": "bcs", "cap": "bcs"},
+    "slow_hot":         {"name": "slow_hot",         "process": "ss", "vdd": 1.08, "temp": 85,
+                         "res": "wcs", "cap": "wcs"},
+    "slow_cold_high":   {"name": "slow_cold_high",   "process": "ss", "vdd": 1.32, "temp": -40,
+                         "res": "wcs", "cap": "wcs"},
+    "fast_hot_low":     {"name": "fast_hot_low",     "process": "ff", "vdd": 1.08, "temp": 85,
+                         "res": "bcs", "cap": "bcs"},
+    "fast_cold":        {"name": "fast_cold",        "process": "ff", "vdd": 1.08, "temp": -40,
+                         "res": "bcs", "cap": "bcs"},
+    "slow_passive_bcs": {"name": "slow_passive_bcs", "process": "ss", "vdd": 1.08, "temp": -40,
+                         "res": "bcs", "cap": "bcs"},
+    "fast_passive_wcs": {"name": "fast_passive_wcs", "process": "ff", "vdd": 1.32, "temp": 85,
+                         "res": "wcs", "cap": "wcs"},
 }
 
 
