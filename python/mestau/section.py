@@ -1,0 +1,94 @@
+# ----------------------------------------------------------------------
+# section.py  rational fit of a cell's whole AC response
+# ----------------------------------------------------------------------
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from .errors import MeasurementError, check_array, check_count, check_increasing, check_same_length
+
+ITERATIONS = 12        # Sanathanan-Koerner reweighting passes
+COMPLEX    = 1e-6      # imaginary part, relative, that makes a root a pair
+
+
+@dataclass(frozen=True)
+class SectionFit:
+    gain: float        # response at DC
+    lags: tuple        # signed lag time constants, seconds
+    residual: float    # RMS of |fit - data| / |data|
+
+
+def fit_section(freq, h, zeros, poles):
+    """Fit h by a real section of `zeros` zeros and `poles` poles.
+
+    Each real root becomes a factor (1 + s tau). The result lists every
+    factor as a lag time constant: +tau for a pole, -tau for a zero, so a
+    right-half-plane zero lags (positive) and a left-half-plane zero leads
+    (negative). The phase lag is sum atan(omega lag) and the group delay
+    sum lag / (1 + (omega lag)^2). A complex pair cannot be written so and
+    fails.
+    """
+    freq = check_array("freq", freq, minimum_length=3)
+    h = check_array("h", h, minimum_length=3, complex_ok=True)
+    check_same_length(("freq", "h"), (freq, h))
+    check_increasing("freq", freq)
+    zeros = check_count("zeros", zeros, 0)
+    poles = check_count("poles", poles, 1)
+    if freq[0] <= 0:
+        raise MeasurementError("freq: frequencies must be positive")
+    if np.any(h == 0):
+        raise MeasurementError("h: zero response")
+    if 2 * len(freq) < zeros + poles + 1:
+        raise MeasurementError("too few points for the order")
+
+    # normalised frequency keeps the powers of s near one
+    reference = 2 * np.pi * freq[-1]
+    s = 1j * freq * 2 * np.pi / reference
+    weight = np.ones(len(s))
+    for _ in range(ITERATIONS):
+        columns = [s ** k / weight for k in range(zeros + 1)]
+        columns += [-h * s ** k / weight for k in range(1, poles + 1)]
+        matrix = np.column_stack(columns)
+        target = h / weight
+        solution, *_ = np.linalg.lstsq(np.vstack([matrix.real, matrix.imag]),
+                                       np.concatenate([target.real, target.imag]), rcond=None)
+        numerator = solution[:zeros + 1]
+        denominator = np.concatenate([[1.0], solution[zeros + 1:]])
+        weight = np.abs(np.polyval(denominator[::-1], s))
+
+    if numerator[0] == 0:
+        raise MeasurementError("fit gives zero gain at DC")
+    lags = [-tau for tau in _time_constants(numerator, reference, "zero")]
+    lags += list(_time_constants(denominator, reference, "pole"))
+    model = np.polyval(numerator[::-1], s) / np.polyval(denominator[::-1], s)
+    residual = float(np.sqrt(np.mean(np.abs(model - h) ** 2 / np.abs(h) ** 2)))
+    return SectionFit(float(numerator[0]), tuple(sorted(lags)), residual)
+
+
+def lag_phase(omega, lags):
+    """Phase lag in radians of a section given by its signed lag time constants."""
+    omega = check_array("omega", omega, ndim=(0, 1))
+    lags = check_array("lags", lags, minimum_length=1)
+    return np.sum(np.arctan(np.multiply.outer(omega, lags)), axis=-1)
+
+
+def section_delay(omega, lags):
+    """Group delay in seconds of a section given by its signed lag time constants."""
+    omega = check_array("omega", omega, ndim=(0, 1))
+    lags = check_array("lags", lags, minimum_length=1)
+    return np.sum(lags / (1 + np.multiply.outer(omega, lags) ** 2), axis=-1)
+
+
+def _time_constants(coefficients, reference, kind):
+    """Time constants tau of the factors (1 + s tau) of a polynomial in s / reference."""
+    if len(coefficients) == 1:
+        return []
+    if coefficients[-1] == 0:
+        raise MeasurementError(f"the highest {kind} coefficient is zero, the order is too high")
+    roots = np.roots(coefficients[::-1])
+    if np.any(np.abs(roots.imag) > COMPLEX * np.abs(roots)):
+        raise MeasurementError(f"the {kind}s include a complex pair, not a real section")
+    if np.any(roots.real == 0):
+        raise MeasurementError(f"a {kind} at DC")
+    return [float(-1.0 / (root.real * reference)) for root in roots]
