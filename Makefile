@@ -44,17 +44,22 @@ ring-law:
 	$(PYTHON) tools/ring_law.py
 
 # cell response, trim sweep and headroom for the design review
+REVIEW_POINTS = $(foreach code,0 1 2 3 4 5 6 7,tt-$(code)) \
+                $(foreach corner,slow fast slow_hot,$(foreach code,0 3 6 7,$(corner)-$(code)))
+
 review:
-	for corner in tt slow fast slow_hot; do \
-	  for code in 0 1 2 3 4 5 6 7; do \
-	    $(RUNSPICE) benches/cell_ac.sp --corner $$corner --folder build/review/$$corner-code$$code \
-	      --param trim0v=$$(( code & 1 )) --param trim1v=$$(( (code >> 1) & 1 )) \
-	      --param trim2v=$$(( (code >> 2) & 1 )) > build/review-$$corner-code$$code.txt || exit 1; \
-	    $(PYTHON) benches/cell_ac_post.py build/review/$$corner-code$$code \
-	      >> build/review-$$corner-code$$code.txt || exit 1; \
-	  done; \
-	done
-	$(PYTHON) tools/review_table.py build
+	rm -rf build/review
+	$(MAKE) -j2 $(REVIEW_POINTS:%=build/review/%.txt)
+	$(PYTHON) tools/review_table.py build/review
+
+# one review point, named CORNER-CODE
+build/review/%.txt:
+	@mkdir -p $(@D)
+	corner=$(word 1,$(subst -, ,$*)); code=$(word 2,$(subst -, ,$*)); \
+	$(RUNSPICE) benches/cell_ac.sp --corner $$corner --folder build/review/$* \
+	  --param trim0v=$$(( code & 1 )) --param trim1v=$$(( (code >> 1) & 1 )) \
+	  --param trim2v=$$(( (code >> 2) & 1 )) > $@.part && \
+	$(PYTHON) benches/cell_ac_post.py build/review/$* >> $@.part && mv $@.part $@
 
 # ----------------------------------------------------------------------
 # Checks

@@ -10,17 +10,24 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "python"))
 
-from mestau.cellfit import fit_cell  # noqa: E402
+from mestau.cellfit import fit_cell, tap_capacitance  # noqa: E402
 from mestau.delay import delay_at, group_delay  # noqa: E402
 from mestau.errors import MeasurementError  # noqa: E402
 from mestau.spicedata import read_wrdata  # noqa: E402
 
 
 def main(folder):
-    data = read_wrdata(os.path.join(folder, "cell_ac.txt"), ["h"])
+    data = read_wrdata(os.path.join(folder, "cell_ac.txt"), ["h", "ytap", "gm_pair", "gx"])
     freq, h = data["frequency"], data["h"]
     fit = fit_cell(freq, h)
     print(f"gm_rl = {fit.gain:.4f}")
+
+    # gx RL through the load that the fitted gain implies
+    if data["gm_pair"][0] <= 0 or data["gx"][0] <= 0:
+        raise MeasurementError("pair or equaliser transconductance not positive")
+    print(f"gx_rl = {fit.gain * data['gx'][0] / data['gm_pair'][0]:.4f}")
+    for ghz in (1, 3):
+        print(f"tap_c_{ghz}g_ff = {tap_capacitance(freq, data['ytap'], ghz * 1e9) * 1e15:.2f}")
     print(f"tau_z_ps = {fit.tau_z * 1e12:.3f}")
     print(f"tau_p_ps = {fit.tau_p * 1e12:.3f}")
     print(f"fit_residual = {fit.residual:.4f}")

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from mestau.cellfit import fit_cell
+from mestau.cellfit import fit_cell, tap_capacitance
 from mestau.errors import MeasurementError
 
 FREQ = np.linspace(0.5e9, 4e9, 36)
@@ -52,3 +52,39 @@ def test_extra_pole_shows_in_residual():
 def test_garbled_input_fails(freq, h):
     with pytest.raises(MeasurementError):
         fit_cell(freq, h)
+
+
+# ----------------------------------------------------------------------
+# Tap capacitance
+# ----------------------------------------------------------------------
+
+def tap(conductance, capacitance):
+    return conductance + 2j * np.pi * FREQ * capacitance
+
+
+def test_tap_capacitance_known():
+    assert tap_capacitance(FREQ, tap(5e-3, 62e-15), 2e9) == pytest.approx(62e-15, rel=1e-9)
+
+
+def test_tap_capacitance_keeps_sign():
+    assert tap_capacitance(FREQ, tap(5e-3, -8e-15), 1e9) == pytest.approx(-8e-15, rel=1e-9)
+
+
+def test_tap_capacitance_follows_frequency():
+    admittance = 5e-3 + 2j * np.pi * FREQ * np.linspace(80e-15, 40e-15, len(FREQ))
+    low = tap_capacitance(FREQ, admittance, FREQ[0])
+    high = tap_capacitance(FREQ, admittance, FREQ[-1])
+    assert low == pytest.approx(80e-15, rel=1e-9)
+    assert high == pytest.approx(40e-15, rel=1e-9)
+
+
+@pytest.mark.parametrize("freq, admittance, f0", [
+    (FREQ, tap(5e-3, 1e-14), 5e9),
+    (FREQ[::-1], tap(5e-3, 1e-14), 1e9),
+    (FREQ[:-1], tap(5e-3, 1e-14), 1e9),
+    (FREQ, np.full(len(FREQ), np.nan + 0j), 1e9),
+    (FREQ[:1], tap(5e-3, 1e-14)[:1], 1e9),
+])
+def test_tap_capacitance_garbled_input_fails(freq, admittance, f0):
+    with pytest.raises(MeasurementError):
+        tap_capacitance(freq, admittance, f0)

@@ -44,3 +44,21 @@ def fit_cell(freq, h):
     model = gain * (1 - s * tau_z) / (1 + s * tau_p)
     residual = float(np.sqrt(np.mean(np.abs(model - h) ** 2 / np.abs(h) ** 2)))
     return CellFit(float(gain), float(tau_z), float(tau_p), residual)
+
+
+def tap_capacitance(freq, admittance, f0):
+    """Capacitance Im(Y) / w of a tap admittance at f0, by interpolation.
+
+    A negative figure means the equaliser has more than cancelled the
+    tap's own capacitance.
+    """
+    freq = check_array("freq", freq, minimum_length=2)
+    admittance = check_array("admittance", admittance, minimum_length=2, complex_ok=True)
+    check_same_length(("freq", "admittance"), (freq, admittance))
+    check_increasing("freq", freq)
+    if freq[0] <= 0:
+        raise MeasurementError("freq: frequencies must be positive")
+    if not freq[0] <= f0 <= freq[-1]:
+        raise MeasurementError(f"f0: {f0:.4g} Hz lies outside {freq[0]:.4g} to {freq[-1]:.4g} Hz")
+    capacitance = np.imag(admittance) / (2 * np.pi * freq)
+    return float(np.interp(f0, freq, capacitance))
