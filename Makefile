@@ -21,7 +21,7 @@ state1 = $(shell echo $$(( ($(STATE) >> 1) & 1 )))
 typ:
 	$(RUNSPICE) benches/typ.sp --corner $(CORNER) --folder build/typ-$(STATE) \
 	  --param state0v=$(state0) --param state1v=$(state1)
-	$(PYTHON) benches/typ_post.py build/typ-$(STATE)
+	$(PYTHON) benches/typ_post.py build/typ-$(STATE) $(STATE)
 
 testmode:
 	$(RUNSPICE) --corner $(CORNER) --header build/testmode/header.sp

@@ -24,7 +24,12 @@ set wr_vecnames
 op
 ac lin 141 0.5g 4.5g
 let s21 = 2*y
-wrdata typ_ac.txt s21
+let line = v(x0.xdut.selp) - v(x0.xdut.seln)
+let tap0 = v(x0.xdut.t0p) - v(x0.xdut.t0n)
+let tap1 = v(x0.xdut.t1p) - v(x0.xdut.t1n)
+let tap2 = v(x0.xdut.t2p) - v(x0.xdut.t2n)
+let tap3 = v(x0.xdut.t3p) - v(x0.xdut.t3n)
+wrdata typ_ac.txt s21 line tap0 tap1 tap2 tap3
 save emf y
 tran 1p 5n 0 2p
 wrdata typ_tran.txt emf y

@@ -23,17 +23,17 @@ XMD  ng  pg  vdd vdd sg13_lv_pmos w=80u l=0.5u  ng=8 as=18.2p ad=15.2p ps=104u p
 * weights fitted so that Rb follows the load to the power 1.79 and
 * gm RL holds across codes. Each NMOS switch sits at vss with its gate at
 * the full supply and takes about 0.2 of its branch.
-XRM1 sb   rm   vss rppd w=5u l=4.65u  b=0                                                  $ 253 ohm, half of the main Rb
-XRM2 rm   vss  vss rppd w=5u l=4.65u  b=0
-XR2A sb   r2a  vss rppd w=1u l=1.52u  b=0                                                  $ weight 0.44
-XR2B r2a  r2b  vss rppd w=1u l=1.52u  b=0
-XSB2 r2b  tb2  vss vss sg13_lv_nmos w=2.96u l=0.13u ng=1 as=1.01p ad=1.01p ps=6.6u pd=6.6u  $ 230 ohm on
-XR1A sb   r1a  vss rppd w=1u l=3.44u  b=0                                                  $ weight 0.212
-XR1B r1a  r1b  vss rppd w=1u l=3.44u  b=0
-XSB1 r1b  tb1  vss vss sg13_lv_nmos w=1.43u l=0.13u ng=1 as=0.486p ad=0.486p ps=3.54u pd=3.54u  $ 477 ohm on
-XR0A sb   r0a  vss rppd w=1u l=7.02u  b=0                                                  $ weight 0.108
-XR0B r0a  r0b  vss rppd w=1u l=7.02u  b=0
-XSB0 r0b  tb0  vss vss sg13_lv_nmos w=0.726u l=0.13u ng=1 as=0.247p ad=0.247p ps=2.13u pd=2.13u  $ 936 ohm on
+XRM1 sb   rm   vss rppd w=5u l=4.39u  b=0                                                  $ 239 ohm, half of the main Rb
+XRM2 rm   vss  vss rppd w=5u l=4.39u  b=0
+XR2A sb   r2a  vss rppd w=1u l=1.42u  b=0                                                  $ weight 0.44
+XR2B r2a  r2b  vss rppd w=1u l=1.42u  b=0
+XSB2 r2b  tb2  vss vss sg13_lv_nmos w=3.13u l=0.13u ng=1 as=1.06p ad=1.06p ps=6.94u pd=6.94u  $ 218 ohm on
+XR1A sb   r1a  vss rppd w=1u l=3.24u  b=0                                                  $ weight 0.212
+XR1B r1a  r1b  vss rppd w=1u l=3.24u  b=0
+XSB1 r1b  tb1  vss vss sg13_lv_nmos w=1.5u  l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ 452 ohm on
+XR0A sb   r0a  vss rppd w=1u l=6.63u  b=0                                                  $ weight 0.108
+XR0B r0a  r0b  vss rppd w=1u l=6.63u  b=0
+XSB0 r0b  tb0  vss vss sg13_lv_nmos w=0.767u l=0.13u ng=1 as=0.261p ad=0.261p ps=2.21u pd=2.21u  $ 887 ohm on
 
 * start-up
 XSU1 su  vss vdd vdd sg13_lv_pmos w=0.3u l=4u   ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ weak pull-up, a few uA

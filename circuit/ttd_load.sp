@@ -13,25 +13,25 @@
 .subckt ttd_load outp outn tg0 tg1 tg2 vdd vss
 
 * main loads
-XRM1 vdd  outp vss rppd w=5u l=3.73u  b=0                                                  $ code 7 alone, 206 ohm
-XRM2 vdd  outn vss rppd w=5u l=3.73u  b=0
+XRM1 vdd  outp vss rppd w=5u l=3.61u  b=0                                                  $ code 7 alone, 200 ohm
+XRM2 vdd  outn vss rppd w=5u l=3.61u  b=0
 
 * branch of weight 0.255
-XS2P b2p  tg2  vdd vdd sg13_lv_pmos w=10.6u l=0.13u ng=4 as=2.81p ad=2.01p ps=18u pd=12.1u  $ 188 ohm on
-XS2N b2n  tg2  vdd vdd sg13_lv_pmos w=10.6u l=0.13u ng=4 as=2.81p ad=2.01p ps=18u pd=12.1u
-XB2P b2p  outp vss rppd w=1u l=2.66u  b=0                                                  $ 754 ohm, 942 ohm with the switch
-XB2N b2n  outn vss rppd w=1u l=2.66u  b=0
+XS2P b2p  tg2  vdd vdd sg13_lv_pmos w=10.95u l=0.13u ng=4 as=2.9p ad=2.08p ps=18.5u pd=12.5u  $ 183 ohm on
+XS2N b2n  tg2  vdd vdd sg13_lv_pmos w=10.95u l=0.13u ng=4 as=2.9p ad=2.08p ps=18.5u pd=12.5u
+XB2P b2p  outp vss rppd w=1u l=2.57u  b=0                                                  $ 731 ohm, 914 ohm with the switch
+XB2N b2n  outn vss rppd w=1u l=2.57u  b=0
 
 * branch of weight 0.124
-XS1P b1p  tg1  vdd vdd sg13_lv_pmos w=5.2u  l=0.13u ng=2 as=1.77p ad=0.988p ps=11.8u pd=5.96u  $ 385 ohm on
-XS1N b1n  tg1  vdd vdd sg13_lv_pmos w=5.2u  l=0.13u ng=2 as=1.77p ad=0.988p ps=11.8u pd=5.96u
-XB1P b1p  outp vss rppd w=1u l=5.72u  b=0                                                  $ 1539 ohm
-XB1N b1n  outn vss rppd w=1u l=5.72u  b=0
+XS1P b1p  tg1  vdd vdd sg13_lv_pmos w=5.36u l=0.13u ng=2 as=1.82p ad=1.02p ps=12.1u pd=6.12u  $ 373 ohm on
+XS1N b1n  tg1  vdd vdd sg13_lv_pmos w=5.36u l=0.13u ng=2 as=1.82p ad=1.02p ps=12.1u pd=6.12u
+XB1P b1p  outp vss rppd w=1u l=5.54u  b=0                                                  $ 1493 ohm
+XB1N b1n  outn vss rppd w=1u l=5.54u  b=0
 
 * branch of weight 0.062
-XS0P b0p  tg0  vdd vdd sg13_lv_pmos w=2.61u l=0.13u ng=1 as=0.887p ad=0.887p ps=5.9u pd=5.9u  $ 766 ohm on
-XS0N b0n  tg0  vdd vdd sg13_lv_pmos w=2.61u l=0.13u ng=1 as=0.887p ad=0.887p ps=5.9u pd=5.9u
-XB0P b0p  outp vss rppd w=1u l=11.64u b=0                                                  $ 3062 ohm
-XB0N b0n  outn vss rppd w=1u l=11.64u b=0
+XS0P b0p  tg0  vdd vdd sg13_lv_pmos w=2.69u l=0.13u ng=1 as=0.915p ad=0.915p ps=6.06u pd=6.06u  $ 743 ohm on
+XS0N b0n  tg0  vdd vdd sg13_lv_pmos w=2.69u l=0.13u ng=1 as=0.915p ad=0.915p ps=6.06u pd=6.06u
+XB0P b0p  outp vss rppd w=1u l=11.28u b=0                                                  $ 2970 ohm
+XB0N b0n  outn vss rppd w=1u l=11.28u b=0
 
 .ends ttd_load

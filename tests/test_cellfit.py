@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from mestau.cellfit import fit_cell, tap_capacitance
+from mestau.cellfit import fit_cell, fit_pole, tap_capacitance
 from mestau.errors import MeasurementError
 
 FREQ = np.linspace(0.5e9, 4e9, 36)
@@ -88,3 +88,41 @@ def test_tap_capacitance_follows_frequency():
 def test_tap_capacitance_garbled_input_fails(freq, admittance, f0):
     with pytest.raises(MeasurementError):
         tap_capacitance(freq, admittance, f0)
+
+
+# ----------------------------------------------------------------------
+# Line pole
+# ----------------------------------------------------------------------
+
+def lowpass(gain, pole):
+    return gain / (1 + 1j * FREQ / pole)
+
+
+def test_pole_known():
+    fit = fit_pole(FREQ, lowpass(0.9, 2.8e9))
+    assert fit.gain == pytest.approx(0.9, rel=1e-9)
+    assert fit.pole == pytest.approx(2.8e9, rel=1e-9)
+    assert fit.residual < 1e-9
+
+
+def test_pole_tells_high_from_low():
+    low = fit_pole(FREQ, lowpass(1.0, 3e9))
+    high = fit_pole(FREQ, lowpass(1.0, 6e9))
+    assert high.pole == pytest.approx(2 * low.pole, rel=1e-9)
+
+
+def test_right_half_plane_pole_fails():
+    with pytest.raises(MeasurementError):
+        fit_pole(FREQ, 1.0 / (1 - 1j * FREQ / 3e9))
+
+
+@pytest.mark.parametrize("freq, h", [
+    (FREQ[:2], lowpass(1.0, 3e9)[:2]),
+    (FREQ[::-1], lowpass(1.0, 3e9)),
+    (FREQ, np.zeros(len(FREQ), complex)),
+    (FREQ, np.full(len(FREQ), np.nan + 0j)),
+    (FREQ[:-1], lowpass(1.0, 3e9)),
+])
+def test_pole_garbled_input_fails(freq, h):
+    with pytest.raises(MeasurementError):
+        fit_pole(freq, h)

@@ -62,3 +62,33 @@ def tap_capacitance(freq, admittance, f0):
         raise MeasurementError(f"f0: {f0:.4g} Hz lies outside {freq[0]:.4g} to {freq[-1]:.4g} Hz")
     capacitance = np.imag(admittance) / (2 * np.pi * freq)
     return float(np.interp(f0, freq, capacitance))
+
+
+@dataclass(frozen=True)
+class PoleFit:
+    gain: float        # low-frequency gain
+    pole: float        # pole frequency, Hz
+    residual: float    # RMS of |fit - data| / |data|
+
+
+def fit_pole(freq, h):
+    """Fit h = K / (1 + s / wp) by linear least squares in K and 1/wp."""
+    freq = check_array("freq", freq, minimum_length=3)
+    h = check_array("h", h, minimum_length=3, complex_ok=True)
+    check_same_length(("freq", "h"), (freq, h))
+    check_increasing("freq", freq)
+    if freq[0] <= 0:
+        raise MeasurementError("freq: frequencies must be positive")
+    if np.any(h == 0):
+        raise MeasurementError("h: zero response")
+
+    s = 2j * np.pi * freq
+    columns = np.column_stack([np.ones_like(s), -s * h])
+    matrix = np.vstack([columns.real, columns.imag])
+    target = np.concatenate([h.real, h.imag])
+    (gain, inverse_pole), *_ = np.linalg.lstsq(matrix, target, rcond=None)
+    if inverse_pole <= 0:
+        raise MeasurementError("fit gives no pole in the left half plane")
+    model = gain / (1 + s * inverse_pole)
+    residual = float(np.sqrt(np.mean(np.abs(model - h) ** 2 / np.abs(h) ** 2)))
+    return PoleFit(float(gain), float(1 / (2 * np.pi * inverse_pole)), residual)
