@@ -8,9 +8,11 @@
 .param state0v=0 state1v=1 fin=2g emf=89.4m
 
 Vdd  vdd 0 {vdd}
-Vhi  hi  0 pwl(0 0 100p {vdd})
-Vs0  s0  0 pwl(0 0 100p {state0v*vdd})
-Vs1  s1  0 pwl(0 0 100p {state1v*vdd})
+* Pins are held at DC, because the operating point and the AC run take
+* a PWL source at its value at time zero.
+Vhi  hi  0 {vdd}
+Vs0  s0  0 {state0v*vdd}
+Vs1  s1  0 {state1v*vdd}
 Vsrc emf 0 dc 0 ac 1 sin(0 {emf} {fin})
 
 X0 emf s0 s1 hi hi 0 0 op on dout vdd 0 tb_mestau
