@@ -6,6 +6,7 @@ PYTHON  ?= python3
 STATE   ?= 2
 TRIM    ?= 3
 CORNER  ?= tt
+JOBS    ?= 2
 RUNSPICE = $(PYTHON) tools/runspice.py
 SIGNOFF  = signoff
 
@@ -49,7 +50,7 @@ REVIEW_POINTS = $(foreach code,0 1 2 3 4 5 6 7,tt-$(code)) \
 
 review:
 	rm -rf build/review
-	$(MAKE) -j2 $(REVIEW_POINTS:%=build/review/%.txt)
+	$(MAKE) -j$(JOBS) $(REVIEW_POINTS:%=build/review/%.txt)
 	$(PYTHON) tools/review_table.py build/review
 
 # one review point, named CORNER-CODE
