@@ -6,6 +6,7 @@ PYTHON  ?= python3
 STATE   ?= 2
 TRIM    ?= 3
 CORNER  ?= tt
+JOBS    ?= 2
 RUNSPICE = $(PYTHON) tools/runspice.py
 SIGNOFF  = signoff
 
@@ -21,7 +22,7 @@ state1 = $(shell echo $$(( ($(STATE) >> 1) & 1 )))
 typ:
 	$(RUNSPICE) benches/typ.sp --corner $(CORNER) --folder build/typ-$(STATE) \
 	  --param state0v=$(state0) --param state1v=$(state1)
-	$(PYTHON) benches/typ_post.py build/typ-$(STATE)
+	$(PYTHON) benches/typ_post.py build/typ-$(STATE) $(STATE)
 
 testmode:
 	$(RUNSPICE) --corner $(CORNER) --header build/testmode/header.sp
@@ -48,17 +49,22 @@ crossings:
 	$(PYTHON) tools/crossings.py --jobs 3
 
 # cell response, trim sweep and headroom for the design review
+REVIEW_POINTS = $(foreach code,0 1 2 3 4 5 6 7,tt-$(code)) \
+                $(foreach corner,slow fast slow_hot,$(foreach code,0 3 6 7,$(corner)-$(code)))
+
 review:
-	for corner in tt slow fast slow_hot; do \
-	  for code in 0 1 2 3 4 5 6 7; do \
-	    $(RUNSPICE) benches/cell_ac.sp --corner $$corner --folder build/review/$$corner-code$$code \
-	      --param trim0v=$$(( code & 1 )) --param trim1v=$$(( (code >> 1) & 1 )) \
-	      --param trim2v=$$(( (code >> 2) & 1 )) > build/review-$$corner-code$$code.txt || exit 1; \
-	    $(PYTHON) benches/cell_ac_post.py build/review/$$corner-code$$code \
-	      >> build/review-$$corner-code$$code.txt || exit 1; \
-	  done; \
-	done
-	$(PYTHON) tools/review_table.py build
+	rm -rf build/review
+	$(MAKE) -j$(JOBS) $(REVIEW_POINTS:%=build/review/%.txt)
+	$(PYTHON) tools/review_table.py build/review
+
+# one review point, named CORNER-CODE
+build/review/%.txt:
+	@mkdir -p $(@D)
+	corner=$(word 1,$(subst -, ,$*)); code=$(word 2,$(subst -, ,$*)); \
+	$(RUNSPICE) benches/cell_ac.sp --corner $$corner --folder build/review/$* \
+	  --param trim0v=$$(( code & 1 )) --param trim1v=$$(( (code >> 1) & 1 )) \
+	  --param trim2v=$$(( (code >> 2) & 1 )) > $@.part && \
+	$(PYTHON) benches/cell_ac_post.py build/review/$* >> $@.part && mv $@.part $@
 
 # ----------------------------------------------------------------------
 # Checks

@@ -3,8 +3,8 @@
 * ----------------------------------------------------------------------
 * The gm-setting devices are NMOS at the cell pair's length and current
 * density, so gm of every pair tracks 1/Rb with both device types free
-* to skew. Rb is two copies in series of each load element with the
-* same branch weights, so gm RL holds at every code.
+* to skew. Rb is built from the load's rppd and switch types, so gm RL
+* holds over corners and codes.
 
 .include ttd_load.sp
 
@@ -16,18 +16,26 @@ XMB  pg  ng  sb  vss sg13_lv_nmos w=36u l=0.13u ng=12 as=7.74p ad=6.84p ps=47.2u
 XMC  pg  pg  vdd vdd sg13_lv_pmos w=80u l=0.5u  ng=8 as=18.2p ad=15.2p ps=104u pd=83u        $ wide and long, low Vsg for the 1.08 V stack
 XMD  ng  pg  vdd vdd sg13_lv_pmos w=80u l=0.5u  ng=8 as=18.2p ad=15.2p ps=104u pd=83u
 
-* Rb, twice each load element
-XRM1 sb  rm  vss rppd w=5u l=4u b=0                                                       $ main, matched segment
-XRM2 rm  vss vss rppd w=5u l=4u b=0
-XSB2 sb  tb2 r2a vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  $ on share 0.4, as in the loads
-XR2A r2a r2b vss rppd w=1u l=4u b=0
-XR2B r2b vss vss rppd w=1u l=4u b=0
-XSB1 sb  tb1 r1a vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
-XR1A r1a r1b vss rppd w=1u l=8u b=0
-XR1B r1b vss vss rppd w=1u l=8u b=0
-XSB0 sb  tb0 r0a vss sg13_lv_nmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-XR0A r0a r0b vss rppd w=1u l=16u b=0
-XR0B r0b vss vss rppd w=1u l=16u b=0
+* Rb
+* The core's gm falls short of 1/Rb as its current rises (short-channel
+* devices, mirror output resistance), about as Rb to the power -0.56.
+* Rb keeps the core near 0.41 mA at code 3, so the test-mode reference
+* is unchanged, and XME is widened to give the cells their current.
+* The Rb branches are therefore stronger than the load branches, with
+* weights fitted to the simulated gm RL of all eight codes at tt, so that
+* Rb follows the load to about the power 1.8. Each NMOS switch sits at
+* vss with its gate at the full supply and takes about 0.2 of its branch.
+XRM1 sb   rm   vss rppd w=5u l=5.14u  b=0                                                  $ 278 ohm, half of the main Rb
+XRM2 rm   vss  vss rppd w=5u l=5.14u  b=0
+XR2A sb   r2a  vss rppd w=1u l=1.657u b=0                                                  $ weight 0.449
+XR2B r2a  r2b  vss rppd w=1u l=1.657u b=0
+XSB2 r2b  tb2  vss vss sg13_lv_nmos w=2.741u l=0.13u ng=1 as=0.932p ad=0.932p ps=6.16u pd=6.16u  $ 248 ohm on
+XR1A sb   r1a  vss rppd w=1u l=3.65u  b=0                                                  $ weight 0.221
+XR1B r1a  r1b  vss rppd w=1u l=3.65u  b=0
+XSB1 r1b  tb1  vss vss sg13_lv_nmos w=1.348u l=0.13u ng=1 as=0.458p ad=0.458p ps=3.38u pd=3.38u  $ 504 ohm on
+XR0A sb   r0a  vss rppd w=1u l=7.929u b=0                                                  $ weight 0.106
+XR0B r0a  r0b  vss rppd w=1u l=7.929u b=0
+XSB0 r0b  tb0  vss vss sg13_lv_nmos w=0.646u l=0.13u ng=1 as=0.22p ad=0.22p ps=1.97u pd=1.97u  $ 1050 ohm on
 
 * start-up
 XSU1 su  vss vdd vdd sg13_lv_pmos w=0.3u l=4u   ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ weak pull-up, a few uA
@@ -36,7 +44,7 @@ XSU3 pg  su  vss vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.6
 XCN  ng  vss cap_cmim w=11.55u l=11.55u                                                   $ 200 fF, dominant pole of the core loop below the mirror poles
 
 * cell bias
-XME  vbn pg  vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p  ad=1.9p  ps=21.4u pd=10.8u     $ one eighth of the core, 53 uA
+XME  vbn pg  vdd vdd sg13_lv_pmos w=11.7u l=0.5u ng=2 as=3.98p ad=2.22p ps=24.8u pd=12.5u     $ 0.15 of the core, 62 uA
 XMR  vbn vbn vss vss sg13_lv_nmos w=2u  l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ unit reference, 50 uA
 XCB  vbn vss cap_cmim w=20u l=20u                                                         $ 600 fF, holds vbn under tail switching
 

@@ -2,9 +2,10 @@
 * ttd_input.sp  Terminated degenerated input pair, tap 0 and its throw
 * ----------------------------------------------------------------------
 * Tap 0 must look like every other tap, so it has the cell's trimmed
-* load, a MIM equal to the cell capacitor and the same throw.
+* load, equaliser and throw, and a MIM equal to the cell capacitor.
 
 .include ttd_load.sp
+.include ttd_equaliser.sp
 .include ttd_switch.sp
 
 .subckt ttd_input inp inn vcm outp outn selp seln vbn tg0 tg1 tg2 en enb vdd vss
@@ -14,16 +15,19 @@ XRT1 inp vcm vss rppd w=10u l=1.7u b=0                                          
 XRT2 inn vcm vss rppd w=10u l=1.7u b=0
 
 * degenerated pair
-XM1  outn inp s1  vss sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.1u pd=13.5u   $ cell pair size and density
-XM2  outp inn s2  vss sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.1u pd=13.5u
+XM1  outn inp s1  vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u   $ wide for the tail's headroom below vcm
+XM2  outp inn s2  vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
 XRD  s1   s2  vss rppd w=1u l=1.3u b=0                                                     $ 400 ohm sets the gain near 0.5
-XMT1 s1   vbn vss vss sg13_lv_nmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.1u pd=33.5u   $ 16 units, 0.8 mA
-XMT2 s2   vbn vss vss sg13_lv_nmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.1u pd=33.5u
+XMT1 s1   vbn vss vss sg13_lv_nmos w=30u l=0.5u ng=4 as=7.95p ad=5.7p ps=47.1u pd=31.5u     $ 15 units, puts tap 0 at the level of the other taps
+XMT2 s2   vbn vss vss sg13_lv_nmos w=30u l=0.5u ng=4 as=7.95p ad=5.7p ps=47.1u pd=31.5u
 
 * tap 0 load
 Xload outp outn tg0 tg1 tg2 vdd vss ttd_load
-XC0P outp vss cap_cmim w=5.1u l=5.1u                                                      $ equal to the cell capacitor
-XC0N outn vss cap_cmim w=5.1u l=5.1u
+XC0PA outp vss cap_cmim w=3.6u l=3.6u                                                     $ two units, equal to the cell capacitor
+XC0PB outp vss cap_cmim w=3.6u l=3.6u
+XC0NA outn vss cap_cmim w=3.6u l=3.6u
+XC0NB outn vss cap_cmim w=3.6u l=3.6u
+Xeq  outp outn vbn vss ttd_equaliser
 
 * tap 0 throw
 Xthrow outp outn selp seln en enb vdd vss ttd_switch
