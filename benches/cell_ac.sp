@@ -51,14 +51,15 @@ let gx_ms      = @n.x0.xdut.xcore2.xeq.xe1.nsg13_lv_nmos[gm] * 1e3
 let core_ma    = (@n.x0.xdut.xcore2.xcell.xmt.nsg13_lv_nmos[ids] + 2 * @n.x0.xdut.xcore2.xcell.xms1.nsg13_lv_nmos[ids] + 2 * @n.x0.xdut.xcore2.xeq.xt1.nsg13_lv_nmos[ids]) * 1e3
 print gm_pair_ms gx_ms core_ma
 
-ac lin 71 0.5g 4g
+ac lin 151 0.5g 8g
 let h = (v(x0.xdut.t2p) - v(x0.xdut.t2n)) / (v(x0.xdut.t1p) - v(x0.xdut.t1n))
 let ytap = 2 / (v(tp) - v(tn))
+let hline = (v(x0.xdut.selp) - v(x0.xdut.seln)) / (v(x0.xdut.t3p) - v(x0.xdut.t3n))
 
 * The operating point's figures ride along as constant columns, so the
 * post-processing reads a single file.
 let gm_pair = real(h) * 0 + op1.gm_pair_ms * 1e-3
 let gx      = real(h) * 0 + op1.gx_ms * 1e-3
-wrdata cell_ac.txt h ytap gm_pair gx
+wrdata cell_ac.txt h ytap hline gm_pair gx
 .endc
 .end

@@ -202,13 +202,46 @@ def test_loop_phase_terms():
     ((1e10, 1.5, PS, PS, [1], []), "whole numbers"),
     ((1e10, 1, 0.0, PS, [1], []), "positive"),
     ((1e10, 1, PS, PS, [], []), "at least 1"),
-    ((1e10, 1, PS, PS, [1, -1], []), "positive"),
+    ((1e10, 1, PS, PS, [1, -1], []), "must delay"),
+    ((1e10, 1, PS, PS, [1, 0], []), "no real part"),
+    ((1e10, 1, PS, PS, [1, 1 + 1j], []), "conjugate pairs"),
     ((1e10, 1, PS, PS, [1], [0.0]), "positive"),
     ((1e10, 1, PS, np.nan, [1], []), "nan"),
 ])
 def test_loop_phase_refuses(arguments, message):
     with pytest.raises(MeasurementError, match=message):
         loop_phase(*arguments)
+
+
+# an equalised cell: lead from a left-half-plane zero, a resonant pole pair
+SECTION = [-0.4, 0.12, 0.64 - 0.36j, 0.64 + 0.36j]
+
+
+def test_loop_phase_of_a_leading_zero_and_a_pole_pair():
+    omega = 2 * np.pi * 3e9
+    scale = 25 * PS
+    pair = 1 + 1j * omega * scale * np.array(SECTION[2:])
+    expected = (-math.atan(omega * 0.4 * scale) + math.atan(omega * 0.12 * scale)
+                + float(np.sum(np.angle(pair))))
+    assert loop_phase(omega, 1, scale, 0.0, SECTION, []) == pytest.approx(expected, rel=1e-12)
+    flipped = [-value for value in SECTION[:2]] + SECTION[2:]
+    assert loop_phase(omega, 1, scale, 0.0, flipped, []) != pytest.approx(expected, rel=1e-3)
+
+
+def test_cell_delay_of_a_section_is_its_phase_slope():
+    scale = 25 * PS
+    f = np.linspace(1e9, 5e9, 401)
+    phase = loop_phase(2 * np.pi * f, np.ones(len(f)), scale, 0.0, SECTION, [])
+    slope = np.gradient(phase, 2 * np.pi * f)
+    np.testing.assert_allclose(cell_delay(f, scale, SECTION)[2:-2], slope[2:-2], rtol=1e-4)
+    assert cell_delay(0.0, scale, SECTION) == pytest.approx(scale * sum(SECTION).real)
+
+
+def test_fit_recovers_scale_and_t0_with_a_section():
+    frequencies = ring_frequencies(25 * PS, 120 * PS, cell_ratios=SECTION)
+    fit = fit_ring(frequencies, STATES, SECTION, FIXED_POLES)
+    assert fit.scale == pytest.approx(25 * PS, rel=1e-6)
+    assert fit.t0 == pytest.approx(120 * PS, rel=1e-6)
 
 
 def test_cell_delay():

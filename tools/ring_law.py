@@ -2,11 +2,12 @@
 # ----------------------------------------------------------------------
 # ring_law.py  Write the tester's ring-law tables from tt AC runs
 # ----------------------------------------------------------------------
-# The cell's time-constant ratio, the per-code ratios and the fixed
-# path's phase offset are what a tester can hold: fixed numbers taken
-# once from simulation at tt. The offset is the constant phase that the
-# loop's peaking stages add across the ring band, solved with T0 from the
-# four tt ring frequencies and the cell law of the tt AC run.
+# The cell's section, the per-code scales and the fixed path's phase
+# are what a tester can hold: fixed numbers taken once from simulation
+# at tt. The cell is the whole tap-to-tap response with its equaliser,
+# fitted as a rational section and scaled by one time constant. The
+# fixed path is the tap line's pole, a pure delay T0 and a constant
+# phase, both solved from the four tt rings at code 3.
 
 import os
 import subprocess
@@ -19,27 +20,46 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from mestau.cellfit import fit_cell  # noqa: E402
-from mestau.ring import loop_phase  # noqa: E402
+from mestau.cellfit import fit_pole  # noqa: E402
+from mestau.delay import delay_at, group_delay  # noqa: E402
+from mestau.errors import MeasurementError  # noqa: E402
+from mestau.ring import cell_delay, loop_phase  # noqa: E402
+from mestau.section import fit_section  # noqa: E402
 from mestau.spicedata import read_wrdata  # noqa: E402
 
-CODES = range(8)
+CODES     = range(8)
 REFERENCE = 3
+F0        = 2e9
+ORDER     = (3, 3)         # zeros and poles of the cell section
+BISECTION = 60
 
 
-def cell_fit(code):
+def cell_run(code):
     folder = ROOT / "build" / "runs" / f"ring_law-code{code}"
     bits = [(code >> bit) & 1 for bit in range(3)]
     params = [f"--param=trim{bit}v={value}" for bit, value in enumerate(bits)]
     subprocess.run([sys.executable, str(ROOT / "tools" / "runspice.py"),
                     str(ROOT / "benches" / "cell_ac.sp"), "--corner", "tt",
                     "--folder", str(folder), *params], check=True, stdout=subprocess.DEVNULL)
-    data = read_wrdata(folder / "cell_ac.txt", ["h"])
-    return fit_cell(data["frequency"], data["h"])
+    return read_wrdata(folder / "cell_ac.txt", ["h", "hline"])
 
 
-def fixed_offset(reference):
-    """Constant phase of the fixed path from the tt rings at code 3."""
+def scale_for(delay, ratios, reference_scale):
+    """Scale of the reference section whose delay at F0 equals `delay`."""
+    low, high = 0.5 * reference_scale, 2.0 * reference_scale
+    if not cell_delay(F0, low, ratios) < delay < cell_delay(F0, high, ratios):
+        raise MeasurementError(f"no scale of the section gives {delay * 1e12:.3f} ps at {F0 / 1e9:g} GHz")
+    for _ in range(BISECTION):
+        middle = (low + high) / 2
+        if cell_delay(F0, middle, ratios) < delay:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def fixed_path(ratios, scale, line_pole):
+    """T0 and the constant phase of the fixed path from the tt rings at code 3."""
     folder = ROOT / "build" / "runs" / "ring_law-ring"
     header = folder / "header.sp"
     subprocess.run([sys.executable, str(ROOT / "tools" / "runspice.py"), "--corner", "tt",
@@ -52,46 +72,62 @@ def fixed_offset(reference):
     frequencies = np.array(trimmed.count_rings(REFERENCE))
     states = np.array(trimmed.STATES)
     omega = 2 * np.pi * frequencies
+
     # the law with no delay and no offset leaves both to the solve
-    known = loop_phase(omega, states, reference.tau_z,
-                       0.0, [1.0, reference.tau_p / reference.tau_z], [reference.tau_p])
+    known = loop_phase(omega, states, scale, 0.0, ratios, [line_pole])
     matrix = np.column_stack([omega, np.ones_like(omega)])
     (t0, offset), *_ = np.linalg.lstsq(matrix, np.pi - known, rcond=None)
     return float(offset), float(t0), frequencies
 
 
 def main(target):
-    fits = {code: cell_fit(code) for code in CODES}
-    reference = fits[REFERENCE]
-    total = {code: fit.tau_z + fit.tau_p for code, fit in fits.items()}
-    offset, t0, frequencies = fixed_offset(reference)
+    runs = {code: cell_run(code) for code in CODES}
+
+    # reference section
+    reference = runs[REFERENCE]
+    section = fit_section(reference["frequency"], reference["h"], *ORDER)
+    scale = float(np.sum(section.lags).real)
+    ratios = np.array(section.lags) / scale
+    line = fit_pole(reference["frequency"], reference["hline"])
+    line_pole = 1 / (2 * np.pi * line.pole)
+
+    # per-code scale from each code's delay at F0
+    delays = {code: delay_at(run["frequency"], group_delay(run["frequency"], run["h"]), F0)
+              for code, run in runs.items()}
+    scales = {code: scale_for(delay, ratios, scale) for code, delay in delays.items()}
+
+    offset, t0, frequencies = fixed_path(ratios, scales[REFERENCE], line_pole)
     lines = [
         "# ring_law.toml  Ring-law tables for the test-mode trim search",
-        "# Generated by tools/ring_law.py from AC runs of benches/cell_ac.sp at tt.",
-        "# Do not edit; run `make ring-law` after a change to the cell.",
+        "# Generated by tools/ring_law.py from AC and ring runs at tt.",
+        "# Do not edit; run `make ring-law` after a change to the chain or the loop.",
         "",
-        "# cell time constants in units of tau_z (tau_z, tau_p)",
-        f"cell_ratios = [1.0, {reference.tau_p / reference.tau_z:.5f}]",
+        f"# cell section, {ORDER[0]} zeros and {ORDER[1]} poles, as signed lag time",
+        "# constants [real, imaginary] in units of the cell's DC delay",
+        f"# ({scale * 1e12:.3f} ps at code 3, fit residual {section.residual:.5f})",
+        "cell_ratios = [" + ", ".join(f"[{ratio.real:.6f}, {ratio.imag:.6f}]" for ratio in ratios) + "]",
         "",
-        "# pole of the input stage, which has the cell's tap, in seconds",
-        f"fixed_poles = [{reference.tau_p:.5e}]",
+        "# pole of the tap throw and shared line, in seconds",
+        f"# ({line.pole / 1e9:.3f} GHz, fit residual {line.residual:.5f})",
+        f"fixed_poles = [{line_pole:.5e}]",
         "",
         "# constant phase of the fixed path in radians, from the tt rings at code 3",
         "# (" + ", ".join(f"{value / 1e9:.4f}" for value in frequencies)
         + f" GHz in states 0 to 3, T0 {t0 * 1e12:.2f} ps)",
         f"fixed_offset = {offset:.5f}",
         "",
-        "# time-constant scale of each code against code 3",
+        "# scale of each code against code 3, matched at 2 GHz",
         "[code_ratios]",
     ]
-    lines += [f'"{code}" = {total[code] / total[REFERENCE]:.5f}' for code in CODES]
-    lines += ["", "# fitted cell at each code, for reference",
-              "[cell_fits]"]
-    lines += [f'"{code}" = {{ gm_rl = {fit.gain:.4f}, tau_z_ps = {fit.tau_z * 1e12:.3f}, '
-              f'tau_p_ps = {fit.tau_p * 1e12:.3f} }}' for code, fit in fits.items()]
+    lines += [f'"{code}" = {scales[code] / scales[REFERENCE]:.5f}' for code in CODES]
+    lines += ["", "# cell delay at 2 GHz of each code, for reference", "[cell_delays_ps]"]
+    lines += [f'"{code}" = {delays[code] * 1e12:.3f}' for code in CODES]
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text("\n".join(lines) + "\n")
 
 
 if __name__ == "__main__":
-    main(Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "benches" / "ring_law.toml")
+    try:
+        main(Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "benches" / "ring_law.toml")
+    except MeasurementError as error:
+        raise SystemExit(f"ring_law: {error}")

@@ -11,6 +11,7 @@ import numpy as np
 
 from .errors import (MeasurementError, check_array, check_count, check_same_length,
                      check_scalar, check_waveform)
+from .section import lag_phase, section_delay
 
 MINIMUM_PERIODS    = 3              # usable ring periods for a frequency
 STOPPED_PERIODS    = 2              # silent tail that marks a stopped ring
@@ -115,11 +116,11 @@ def cycles_per_period(time, ring, divided, mid=None):
 def loop_phase(omega, state, scale, t0, cell_ratios, fixed_poles, fixed_offset=0.0):
     """Phase lag around the ring in radians for `state` cells in the loop.
 
-    omega*t0 + offset + sum_k atan(omega*p_k) + state * sum_j atan(omega*scale*r_j),
+    omega*t0 + offset + sum_k atan(omega*p_k) + state * sum_j angle(1 + j*omega*scale*r_j),
     with p_k the fixed path's pole time constants, offset the fixed path's
     constant phase (the lead of its peaking stages across the ring band)
-    and scale*r_j the cell's time constants. An inverting ring oscillates
-    where this equals pi.
+    and scale*r_j the cell's signed lag time constants (section.py), complex
+    in conjugate pairs. An inverting ring oscillates where this equals pi.
     """
     omega = check_array("omega", omega, ndim=(0, 1))
     if np.any(omega < 0):
@@ -127,7 +128,7 @@ def loop_phase(omega, state, scale, t0, cell_ratios, fixed_poles, fixed_offset=0
     state = _states("state", state, ndim=(0, 1))
     scale = check_scalar("scale", scale, positive=True)
     t0 = check_scalar("t0", t0)
-    ratios = _time_constants("cell_ratios", cell_ratios, allow_empty=False)
+    ratios = _cell_ratios(cell_ratios)
     poles = _time_constants("fixed_poles", fixed_poles, allow_empty=True)
     offset = check_scalar("fixed_offset", fixed_offset)
 
@@ -156,7 +157,7 @@ def fit_ring(frequencies, states, cell_ratios, fixed_poles, scale_range=SCALE_RA
     if distinct < MINIMUM_STATES:
         raise MeasurementError(
             f"states: {distinct} distinct state(s), at least {MINIMUM_STATES} needed")
-    ratios = _time_constants("cell_ratios", cell_ratios, allow_empty=False)
+    ratios = _cell_ratios(cell_ratios)
     poles = _time_constants("fixed_poles", fixed_poles, allow_empty=True)
     offset = check_scalar("fixed_offset", fixed_offset)
     lowest, highest = _scale_range(scale_range)
@@ -207,16 +208,14 @@ def fit_ring(frequencies, states, cell_ratios, fixed_poles, scale_range=SCALE_RA
 
 
 def cell_delay(f, scale, cell_ratios):
-    """Group delay of one cell, sum_j scale*r_j / (1 + (omega*scale*r_j)^2)."""
+    """Group delay of one cell, sum_j Re(scale*r_j / (1 + j*omega*scale*r_j))."""
     f = check_array("f", f, ndim=(0, 1))
     if np.any(f < 0):
         raise MeasurementError("f: negative frequency")
     scale = check_scalar("scale", scale, positive=True)
-    ratios = _time_constants("cell_ratios", cell_ratios, allow_empty=False)
+    ratios = _cell_ratios(cell_ratios)
 
-    taus = scale * ratios
-    omega = 2 * np.pi * f[..., None]
-    delay = np.sum(taus / (1 + (omega * taus) ** 2), axis=-1)
+    delay = section_delay(2 * np.pi * f, scale * ratios)
     return float(delay) if delay.ndim == 0 else delay
 
 
@@ -268,7 +267,14 @@ def _fixed_phase(omega, poles):
 
 
 def _cell_phase(omega, scale, ratios):
-    return np.sum(np.arctan(np.multiply.outer(omega, scale * ratios)), axis=-1)
+    return lag_phase(omega, scale * ratios)
+
+
+def _cell_ratios(values):
+    ratios = check_array("cell_ratios", values, minimum_length=1, complex_ok=True).astype(complex)
+    if np.sum(ratios).real <= 0:
+        raise MeasurementError(f"cell_ratios: the cell must delay, got {ratios!r}")
+    return ratios
 
 
 def _scale_range(scale_range):

@@ -9,25 +9,25 @@ import numpy as np
 from .errors import MeasurementError, check_array, check_count, check_increasing, check_same_length
 
 ITERATIONS = 12        # Sanathanan-Koerner reweighting passes
-COMPLEX    = 1e-6      # imaginary part, relative, that makes a root a pair
+REAL       = 1e-9      # imaginary part, relative, below which a root is real
 
 
 @dataclass(frozen=True)
 class SectionFit:
     gain: float        # response at DC
-    lags: tuple        # signed lag time constants, seconds
+    lags: tuple        # signed lag time constants, seconds, complex in conjugate pairs
     residual: float    # RMS of |fit - data| / |data|
 
 
 def fit_section(freq, h, zeros, poles):
-    """Fit h by a real section of `zeros` zeros and `poles` poles.
+    """Fit h by a section of `zeros` zeros and `poles` poles.
 
-    Each real root becomes a factor (1 + s tau). The result lists every
-    factor as a lag time constant: +tau for a pole, -tau for a zero, so a
-    right-half-plane zero lags (positive) and a left-half-plane zero leads
-    (negative). The phase lag is sum atan(omega lag) and the group delay
-    sum lag / (1 + (omega lag)^2). A complex pair cannot be written so and
-    fails.
+    Each root becomes a factor (1 + s tau). The result lists every factor
+    as a lag time constant: +tau for a pole, -tau for a zero, so a
+    right-half-plane zero lags and a left-half-plane zero leads. Complex
+    roots come as conjugate pairs of complex lags. The phase lag is
+    sum angle(1 + j omega lag), which is atan(omega lag) for a real lag,
+    and the group delay sum Re(lag / (1 + j omega lag)).
     """
     freq = check_array("freq", freq, minimum_length=3)
     h = check_array("h", h, minimum_length=3, complex_ok=True)
@@ -63,21 +63,36 @@ def fit_section(freq, h, zeros, poles):
     lags += list(_time_constants(denominator, reference, "pole"))
     model = np.polyval(numerator[::-1], s) / np.polyval(denominator[::-1], s)
     residual = float(np.sqrt(np.mean(np.abs(model - h) ** 2 / np.abs(h) ** 2)))
-    return SectionFit(float(numerator[0]), tuple(sorted(lags)), residual)
+    return SectionFit(float(numerator[0]), tuple(sorted(lags, key=lambda lag: (lag.real, lag.imag))),
+                      residual)
 
 
 def lag_phase(omega, lags):
-    """Phase lag in radians of a section given by its signed lag time constants."""
+    """Phase lag in radians of a section given by its signed lag time constants.
+
+    A lag with a zero real part would leave the phase of its factor
+    undefined where it crosses the negative axis, and fails.
+    """
     omega = check_array("omega", omega, ndim=(0, 1))
-    lags = check_array("lags", lags, minimum_length=1)
-    return np.sum(np.arctan(np.multiply.outer(omega, lags)), axis=-1)
+    lags = _lags(lags)
+    return np.sum(np.angle(1 + 1j * np.multiply.outer(omega, lags)), axis=-1)
 
 
 def section_delay(omega, lags):
     """Group delay in seconds of a section given by its signed lag time constants."""
     omega = check_array("omega", omega, ndim=(0, 1))
-    lags = check_array("lags", lags, minimum_length=1)
-    return np.sum(lags / (1 + np.multiply.outer(omega, lags) ** 2), axis=-1)
+    lags = _lags(lags)
+    return np.sum((lags / (1 + 1j * np.multiply.outer(omega, lags))).real, axis=-1)
+
+
+def _lags(lags):
+    lags = check_array("lags", lags, minimum_length=1, complex_ok=True).astype(complex)
+    if np.any(lags.real == 0):
+        raise MeasurementError("lags: a lag with no real part")
+    pairs = lags[np.abs(lags.imag) > REAL * np.abs(lags)]
+    if not np.allclose(np.sort_complex(pairs), np.sort_complex(pairs.conj()), rtol=1e-9, atol=0):
+        raise MeasurementError("lags: complex lags must come in conjugate pairs")
+    return lags
 
 
 def _time_constants(coefficients, reference, kind):
@@ -87,8 +102,7 @@ def _time_constants(coefficients, reference, kind):
     if coefficients[-1] == 0:
         raise MeasurementError(f"the highest {kind} coefficient is zero, the order is too high")
     roots = np.roots(coefficients[::-1])
-    if np.any(np.abs(roots.imag) > COMPLEX * np.abs(roots)):
-        raise MeasurementError(f"the {kind}s include a complex pair, not a real section")
-    if np.any(roots.real == 0):
+    if np.any(roots == 0):
         raise MeasurementError(f"a {kind} at DC")
-    return [float(-1.0 / (root.real * reference)) for root in roots]
+    taus = -1.0 / (roots * reference)
+    return [complex(tau.real) if abs(tau.imag) <= REAL * abs(tau) else complex(tau) for tau in taus]
