@@ -1,0 +1,544 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------
+# ttd_core.py  Drawn all-pass core with its tap throw
+# ----------------------------------------------------------------------
+# Run under $PYTHON_EXE (klayout module) with PDK_ROOT set. Writes the GDS
+# named on the command line, build/gds/ttd_core.gds by default.
+
+import os
+import sys
+
+KLAYOUT_TECH = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
+sys.path += [os.path.join(KLAYOUT_TECH, "python"),
+             os.path.join(KLAYOUT_TECH, "python", "pycell4klayout-api", "source", "python")]
+
+import klayout.db as db
+import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+# ----------------------------------------------------------------------
+# Device sizes, as in circuit/ttd_cell.sp, ttd_load.sp and ttd_switch.sp
+# ----------------------------------------------------------------------
+# MOS: total width, length, fingers. rppd: width, length. cmim: side.
+
+MOS = {
+    "XM1":  (12.0, 0.13, 4),
+    "XM2":  (12.0, 0.13, 4),
+    "XMT":  (64.0, 0.50, 8),
+    "XMF1": (24.0, 0.13, 8),
+    "XMF2": (24.0, 0.13, 8),
+    "XMS1": (40.0, 0.50, 8),
+    "XMS2": (40.0, 0.50, 8),
+    "XS2P": (4.8,  0.13, 2),
+    "XS2N": (4.8,  0.13, 2),
+    "XS1P": (2.4,  0.13, 1),
+    "XS1N": (2.4,  0.13, 1),
+    "XS0P": (1.2,  0.13, 1),
+    "XS0N": (1.2,  0.13, 1),
+    "XP1":  (4.0,  0.13, 2),
+    "XP2":  (4.0,  0.13, 2),
+    "XN1":  (1.0,  0.13, 1),
+    "XN2":  (1.0,  0.13, 1),
+}
+
+RPPD = {
+    "XRM1": (5.0, 4.0),
+    "XRM2": (5.0, 4.0),
+    "XB2P": (1.0, 4.0),
+    "XB2N": (1.0, 4.0),
+    "XB1P": (1.0, 8.0),
+    "XB1N": (1.0, 8.0),
+    "XB0P": (1.0, 16.0),
+    "XB0N": (1.0, 16.0),
+}
+
+CMIM_SIDE = 5.1
+
+# ----------------------------------------------------------------------
+# Nets of each device: drain, gate, source
+# ----------------------------------------------------------------------
+
+TERMINALS = {
+    "XM1":  ("outn", "inp", "cs"),
+    "XM2":  ("outp", "inn", "cs"),
+    "XMT":  ("cs",   "vbn", "vss"),
+    "XMF1": ("vdd",  "inp", "fp"),
+    "XMF2": ("vdd",  "inn", "fn"),
+    "XMS1": ("fp",   "vbn", "vss"),
+    "XMS2": ("fn",   "vbn", "vss"),
+    "XS2P": ("outp", "tg2", "b2p"),
+    "XS2N": ("outn", "tg2", "b2n"),
+    "XS1P": ("outp", "tg1", "b1p"),
+    "XS1N": ("outn", "tg1", "b1n"),
+    "XS0P": ("outp", "tg0", "b0p"),
+    "XS0N": ("outn", "tg0", "b0n"),
+    "XP1":  ("outp", "enb", "selp"),
+    "XP2":  ("outn", "enb", "seln"),
+    "XN1":  ("outp", "en",  "selp"),
+    "XN2":  ("outn", "en",  "seln"),
+}
+
+RESISTOR_ENDS = {
+    "XRM1": ("vdd", "outp"), "XRM2": ("vdd", "outn"),
+    "XB2P": ("vdd", "b2p"),  "XB2N": ("vdd", "b2n"),
+    "XB1P": ("vdd", "b1p"),  "XB1N": ("vdd", "b1n"),
+    "XB0P": ("vdd", "b0p"),  "XB0N": ("vdd", "b0n"),
+}
+
+# cmim: top plate, bottom plate
+CAPACITORS = {"XC1": ("outp", "fn"), "XC2": ("outn", "fp")}
+
+PORTS = ["inp", "inn", "outp", "outn", "selp", "seln", "vbn",
+         "tg0", "tg1", "tg2", "en", "enb", "vdd", "vss"]
+
+# ----------------------------------------------------------------------
+# Floorplan
+# ----------------------------------------------------------------------
+# Rows from the bottom, each with the channel of Metal3 tracks below it.
+# Tracks are listed from the bottom. A channel takes the drops going up
+# from the row below on its lower tracks and those coming down from the
+# row above on its upper tracks, so that no two drops of different nets
+# meet on Metal2. The last channel lies above the resistors.
+
+CHANNELS = [
+    ["vbn", "vss"],
+    ["fp", "fn", "cs", "inn", "vss"],
+    ["en", "selp", "seln", "outp", "outn", "inp", "inn", "fp", "fn", "vss"],
+    ["vdd", "outp", "outn", "selp", "seln", "tg0", "tg1", "tg2", "enb"],
+    ["b0p", "b0n", "b1p", "b1n", "b2p", "b2n", "outp", "outn"],
+    ["vdd"],
+]
+
+# Metal4 trunks joining the channels, mirrored about x = 0 where the net
+# has a partner. The MIM plates land on outp, outn, fn and fp.
+CMIM_GAP = 2.0
+CMIM_X   = CMIM_GAP / 2 + CMIM_SIDE      # outer edge of each MIM
+ISLAND   = 1.41                          # top-plate landing beyond the MIM
+TRUNKS = {
+    "outp": -(CMIM_X + ISLAND), "outn": CMIM_X + ISLAND,
+    "fn":   -(CMIM_X - CMIM_SIDE / 2), "fp": CMIM_X - CMIM_SIDE / 2,
+    "selp": -16.0, "seln": 16.0,
+    "inn":  -2.0,
+    "vss":  -1.0,
+    "vdd":  1.0,
+}
+
+DEVICE_GAP = 1.6
+RESISTOR_GAP = 2.0
+
+# ----------------------------------------------------------------------
+# Rules and layers
+# ----------------------------------------------------------------------
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0),
+    "Metal1": (8, 0), "Metal2": (10, 0), "pSD": (14, 0), "Via1": (19, 0),
+    "Metal3": (30, 0), "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
+    "NWell": (31, 0), "Via2": (29, 0), "Via3": (49, 0), "Metal4": (50, 0),
+    "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+}
+
+GRID      = 0.005
+CONT      = 0.16
+VIA       = 0.19
+TOP_VIA   = 0.42
+TRACK     = 0.30
+TRACK_GAP = 0.60
+TRUNK     = 0.30
+DROP      = 0.20
+PAD       = 0.31
+BAR_LOW   = 0.37        # poly bar above the gate ends, one poly space away
+BAR_HIGH  = 0.67
+ROW_MARGIN = 0.9        # device edge to the channel's first or last track
+
+
+class Drawing:
+    """Shapes of the top cell, with the PCells placed as instances."""
+
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("ttd_core")
+        self.layers = {name: self.layout.layer(*number) for name, number in LAYERS.items()}
+        self.pcells = {}
+
+    def box(self, layer, x1, y1, x2, y2):
+        x1, y1, x2, y2 = (snap(v) for v in (x1, y1, x2, y2))
+        self.top.shapes(self.layers[layer]).insert(
+            db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def square(self, layer, x, y, side):
+        x, y = snap(x), snap(y)
+        self.box(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+
+    def text(self, layer, label, x, y):
+        self.top.shapes(self.layers[layer]).insert(db.DText(label, db.DTrans(db.DVector(x, y))))
+
+    def pcell(self, name, params, x, y):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.pcells:
+            cell = self.layout.create_cell(name, "SG13_dev", params)
+            if cell is None:
+                raise SystemExit(f"PCell {name} {params} was not drawn")
+            self.pcells[key] = cell
+        cell = self.pcells[key]
+        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(snap(x), snap(y)))))
+        return cell
+
+    def shapes_of(self, cell, layer):
+        index = self.layers[layer]
+        return sorted((item.shape().dbox.transformed(item.dtrans())
+                       for item in cell.begin_shapes_rec(index)), key=lambda b: (b.left, b.bottom))
+
+
+def snap(value):
+    """Every edge on the 5 nm grid of the kit."""
+    return round(value / GRID) * GRID
+
+
+def size(value):
+    text = f"{value:.4f}".rstrip("0").rstrip(".")
+    return text + "u"
+
+
+# ----------------------------------------------------------------------
+# Placed devices and their pins
+# ----------------------------------------------------------------------
+# A pin is (net, x, y, direction): a point on Metal1 where a Via1 lands
+# and from which a Metal2 drop runs up or down to the net's track.
+
+class MosGroup:
+    """One PCell of equal fingers, each finger's gate and each stripe's net given."""
+
+    def __init__(self, kind, finger, length, gates, stripes, name):
+        self.kind = kind
+        self.finger = finger
+        self.length = length
+        self.gates = gates
+        self.stripes = stripes
+        self.name = name
+        self.pitch = length + 0.38
+        self.width = len(gates) * self.pitch + 0.30
+
+    def draw(self, drawing, x_centre, y, routes):
+        x0 = snap(x_centre - self.width / 2)
+        y = snap(y)
+        params = {"w": size(self.finger * len(self.gates)), "l": size(self.length),
+                  "ng": str(len(self.gates))}
+        cell = drawing.pcell(self.kind, params, x0, y)
+        active = max(drawing.shapes_of(cell, "Activ"), key=lambda b: b.area())
+        height = active.height()
+        stripe_x = [x0 + 0.15 + i * self.pitch for i in range(len(self.stripes))]
+        finger_x = [x0 + 0.30 + 0.04 + i * self.pitch + self.length / 2 for i in range(len(self.gates))]
+        pins = []
+
+        # source and drain stripes
+        for net, x in zip(self.stripes, stripe_x):
+            direction = routes.get(net, "down")
+            via_y = y + 0.30 if direction == "down" else y + height - 0.30
+            drawing.box("Metal1", x - 0.105, via_y - 0.155, x + 0.105, via_y + 0.155)
+            pins.append((net, x, via_y, direction))
+
+        # gate bars, the first gate net above the device and the second below
+        gate_nets = list(dict.fromkeys(self.gates))
+        for side, net in zip(("top", "bottom"), gate_nets):
+            fingers = [fx for fx, g in zip(finger_x, self.gates) if g == net]
+            if side == "top":
+                base, low, high = y + height, y + height + BAR_LOW, y + height + BAR_HIGH
+                via_x = stripe_x[0] - 0.6
+            else:
+                base, low, high = y, y - BAR_LOW, y - BAR_HIGH
+                via_x = stripe_x[-1] + 0.6
+            bar_y = (low + high) / 2
+            for fx in fingers:
+                drawing.box("GatPoly", fx - self.length / 2, base, fx + self.length / 2, bar_y)
+                drawing.square("Cont", fx, bar_y, CONT)
+            drawing.box("GatPoly", fingers[0] - 0.15, low, fingers[-1] + 0.15, high)
+            drawing.box("Metal1", min(fingers[0] - 0.13, via_x), bar_y - 0.08,
+                        max(fingers[-1] + 0.13, via_x), bar_y + 0.08)
+            drawing.square("Metal1", via_x, bar_y, PAD)
+            pins.append((net, via_x, bar_y, routes.get(net, "down")))
+        return pins, (x0, y - BAR_HIGH - 0.1, x0 + self.width, y + height + BAR_HIGH + 0.1)
+
+
+def simple(name):
+    width, length, fingers = MOS[name]
+    drain, gate, source = TERMINALS[name]
+    stripes = [source if i % 2 == 0 else drain for i in range(fingers + 1)]
+    kind = "pmos" if name.startswith(("XS", "XP")) else "nmos"
+    return MosGroup(kind, width / fingers, length, [gate] * fingers, stripes, name)
+
+
+def interdigitated(name_a, name_b):
+    """ABBA fingers of two matched devices that share one terminal."""
+    width, length, fingers = MOS[name_a]
+    assert MOS[name_b] == MOS[name_a] and fingers % 2 == 0
+    drain_a, gate_a, source_a = TERMINALS[name_a]
+    drain_b, gate_b, source_b = TERMINALS[name_b]
+    if source_a == source_b:
+        own, shared = (drain_a, drain_b), source_a
+    else:
+        assert drain_a == drain_b
+        own, shared = (source_a, source_b), drain_a
+    letters = "ABBA" * (fingers // 2)
+    stripes = []
+    for i in range(2 * fingers + 1):
+        if i % 2:
+            stripes.append(shared)
+        else:
+            letter = letters[min(i, 2 * fingers - 1)]
+            stripes.append(own[0] if letter == "A" else own[1])
+    gates = [gate_a if letter == "A" else gate_b for letter in letters]
+    return MosGroup("nmos", width / fingers, length, gates, stripes, name_a + name_b)
+
+
+def dummy(like, kind="nmos"):
+    """Two end fingers at the size of the neighbour, every terminal on vss."""
+    return MosGroup(kind, like.finger, like.length, ["vss"] * 2, ["vss"] * 3, "dummy")
+
+
+# ----------------------------------------------------------------------
+# Drawing
+# ----------------------------------------------------------------------
+
+def row_centres(groups, gap):
+    total = sum(g.width for g in groups) + gap * (len(groups) - 1)
+    x = -total / 2
+    centres = []
+    for group in groups:
+        centres.append(x + group.width / 2)
+        x += group.width + gap
+    return centres
+
+
+class Floorplan:
+    def __init__(self, drawing):
+        self.drawing = drawing
+        self.pins = []          # (channel, net, x, y)
+        self.tracks = {}        # (channel, net) -> y
+        self.extent = [0.0, 0.0, 0.0, 0.0]
+        self.y = 0.0
+        self.channel = 0
+
+    def open_channel(self):
+        nets = CHANNELS[self.channel]
+        first = self.y + ROW_MARGIN
+        for i, net in enumerate(nets):
+            self.tracks[(self.channel, net)] = first + i * TRACK_GAP
+        self.y = first + (len(nets) - 1) * TRACK_GAP + ROW_MARGIN
+
+    def add_pins(self, pins):
+        for net, x, y, direction in pins:
+            channel = self.channel - 1 if direction == "down" else self.channel
+            self.pins.append((channel, net, x, y))
+
+    def grow(self, x1, y1, x2, y2):
+        e = self.extent
+        self.extent = [min(e[0], x1), min(e[1], y1), max(e[2], x2), max(e[3], y2)]
+
+    def mos_row(self, groups, routes, gap=DEVICE_GAP, centres=None):
+        self.open_channel()
+        self.channel += 1
+        low = self.y + BAR_HIGH + 0.1
+        centres = centres or row_centres(groups, gap)
+        top = low
+        for group, x in zip(groups, centres):
+            pins, box = group.draw(self.drawing, x, low, routes)
+            self.add_pins(pins)
+            self.grow(*box)
+            top = max(top, box[3])
+        self.y = top
+        return centres
+
+
+def draw_core():
+    drawing = Drawing()
+    plan = Floorplan(drawing)
+
+    # tails: sources to the channel below, drains up to the pair's channel
+    tails = [simple("XMS1"), simple("XMT"), simple("XMS2")]
+    plan.mos_row(tails, {"vss": "down", "vbn": "down", "fp": "up", "cs": "up", "fn": "up"})
+
+    # pair with end dummies and the NMOS halves of the throw
+    pair = interdigitated("XM1", "XM2")
+    plan.mos_row([simple("XN1"), dummy(pair), pair, dummy(pair), simple("XN2")],
+                 {"cs": "down", "inn": "down", "vss": "down",
+                  "inp": "up", "outp": "up", "outn": "up", "en": "up", "selp": "up", "seln": "up"})
+
+    # followers with end dummies
+    followers = interdigitated("XMF1", "XMF2")
+    plan.mos_row([dummy(followers), followers, dummy(followers)],
+                 {"vdd": "up", "inp": "down", "inn": "down", "fp": "down", "fn": "down", "vss": "down"})
+
+    # resistor columns, each trim switch right under its own branch
+    resistors = ["XB0P", "XB1P", "XB2P", "XRM1", "XRM2", "XB2N", "XB1N", "XB0N"]
+    widths = [RPPD[name][0] for name in resistors]
+    total = sum(widths) + RESISTOR_GAP * (len(widths) - 1)
+    column = {}
+    x = -total / 2
+    for name, width in zip(resistors, widths):
+        column[name] = x + width / 2
+        x += width + RESISTOR_GAP
+
+    # trim switches and the PMOS halves of the throw in one n-well
+    switches = ["XP1", "XS0P", "XS1P", "XS2P", "XS2N", "XS1N", "XS0N", "XP2"]
+    under = {"XS0P": "XB0P", "XS1P": "XB1P", "XS2P": "XB2P",
+             "XS2N": "XB2N", "XS1N": "XB1N", "XS0N": "XB0N"}
+    centres = [column[under[n]] if n in under else None for n in switches]
+    centres[0] = column["XB0P"] - 3.0
+    centres[-1] = column["XB0N"] + 3.0
+    pmos_low = plan.y + ROW_MARGIN
+    routes = {net: "up" for net in ("b0p", "b0n", "b1p", "b1n", "b2p", "b2n")}
+    plan.mos_row([simple(n) for n in switches], routes, centres=centres)
+    pmos_high = plan.y
+    tap_y = pmos_low + (len(CHANNELS[3]) - 1) * TRACK_GAP + ROW_MARGIN + 0.5
+    for x in (column["XRM1"], column["XRM2"]):
+        drawing.pcell("ntap1", {"w": "1u", "l": "1u"}, x - 0.5, tap_y)
+        drawing.box("Metal1", x - 0.42, tap_y + 0.03, x + 0.42, tap_y + 0.97)
+        plan.pins.append((3, "vdd", x, tap_y + 0.5))
+    well_low = tap_y - 0.6
+    drawing.box("NWell", centres[0] - 2.0, well_low, centres[-1] + 2.0, pmos_high + 0.2)
+    plan.grow(centres[0] - 2.0, well_low, centres[-1] + 2.0, pmos_high + 0.2)
+
+    # load resistors
+    plan.open_channel()
+    plan.channel += 1
+    low = plan.y + 0.8
+    length = max(l for _, l in RPPD.values())
+    for name in resistors:
+        width, res_length = RPPD[name]
+        x0 = column[name] - width / 2
+        drawing.pcell("rppd", {"w": size(width), "l": size(res_length), "b": "0"}, x0, low)
+        top_net, bottom_net = RESISTOR_ENDS[name]
+        count = max(1, int(round(width / 0.5)) - 1)
+        heads = [column[name] + 0.5 * (i - (count - 1) / 2) for i in range(count)]
+        for hx in heads:
+            plan.pins.append((plan.channel - 1, bottom_net, hx, low - 0.28))
+            plan.pins.append((plan.channel, top_net, hx, low + res_length + 0.28))
+    plan.grow(column[resistors[0]] - 1, low - 0.6, column[resistors[-1]] + 1, low + length + 0.6)
+    plan.y = low + length + 0.45
+    plan.open_channel()
+
+    # MIM pair above the last channel
+    mim_y = plan.y + 0.8
+    for name, sign in (("XC1", -1), ("XC2", 1)):
+        top_net, bottom_net = CAPACITORS[name]
+        x0 = CMIM_GAP / 2 if sign > 0 else -CMIM_X
+        drawing.pcell("cmim", {"w": size(CMIM_SIDE), "l": size(CMIM_SIDE)}, x0, mim_y)
+        # bottom plate: a Metal5 tab down onto the trunk
+        bx = TRUNKS[bottom_net]
+        drawing.box("Metal5", bx - 0.3, mim_y - 1.6, bx + 0.3, mim_y)
+        drawing.square("Via4", bx, mim_y - 1.3, VIA)
+        plan.pins.append(("mim", bottom_net, bx, mim_y - 1.3))
+        # top plate: TopMetal1 out to a Metal5 island beside the plate
+        tx = TRUNKS[top_net]
+        ty = mim_y + CMIM_SIDE / 2
+        drawing.square("Metal5", tx, ty, 0.62)
+        drawing.square("TopVia1", tx, ty, TOP_VIA)
+        drawing.square("Via4", tx, ty, VIA)
+        inner = x0 + CMIM_SIDE / 2
+        drawing.box("TopMetal1", tx + sign * 0.8, ty - 0.82, inner, ty + 0.82)
+        plan.pins.append(("mim", top_net, tx, ty))
+    plan.grow(-CMIM_X - ISLAND - 1, mim_y - 1.6, CMIM_X + ISLAND + 1, mim_y + CMIM_SIDE + 0.6)
+
+    wire(drawing, plan)
+    ring(drawing, plan)
+    return drawing
+
+
+# ----------------------------------------------------------------------
+# Wiring: Metal2 drops, Metal3 tracks, Metal4 trunks
+# ----------------------------------------------------------------------
+
+def wire(drawing, plan):
+    drops = {}
+    heights = {}
+    for channel, net, x, y in plan.pins:
+        if channel == "mim":
+            heights.setdefault(net, []).append(y)
+            continue
+        track = plan.tracks[(channel, net)]
+        drawing.square("Via1", x, y, VIA)
+        drawing.box("Metal2", x - DROP / 2, min(y, track) - 0.145, x + DROP / 2, max(y, track) + 0.145)
+        drops.setdefault((channel, net), []).append(x)
+
+    # Drops of one net closer than a Metal2 space are joined at the track
+    # and share one Via2, to avoid a notch and merged cuts.
+    for (channel, net), xs in drops.items():
+        track = plan.tracks[(channel, net)]
+        last = None
+        for x in sorted(set(xs)):
+            if last is not None and x - last < DROP + 0.21:
+                drawing.box("Metal2", last, track - 0.145, x, track + 0.145)
+                continue
+            drawing.square("Via2", x, track, VIA)
+            last = x
+
+    track_ends = {}
+    for (channel, net), y in plan.tracks.items():
+        xs = drops.get((channel, net), [])
+        if net in TRUNKS:
+            xs = xs + [TRUNKS[net]]
+            drawing.square("Via3", TRUNKS[net], y, VIA)
+            heights.setdefault(net, []).append(y)
+        if not xs:
+            raise SystemExit(f"track {net} in channel {channel} has no pin")
+        x1, x2 = min(xs) - 0.25, max(xs) + 0.25
+        drawing.box("Metal3", x1, y - TRACK / 2, x2, y + TRACK / 2)
+        track_ends[(channel, net)] = (x1, x2, y)
+
+    for net, x in TRUNKS.items():
+        ys = heights[net]
+        drawing.box("Metal4", x - TRUNK / 2, min(ys) - 0.2, x + TRUNK / 2, max(ys) + 0.2)
+
+    # port labels on the first track of each port
+    for net in PORTS:
+        channel = min(c for c, n in plan.tracks if n == net)
+        x1, x2, y = track_ends[(channel, net)]
+        drawing.box("Metal3.pin", x1, y - TRACK / 2, x2, y + TRACK / 2)
+        drawing.text("Metal3.text", net, (x1 + x2) / 2, y)
+    plan.track_ends = track_ends
+
+
+def ring(drawing, plan):
+    """ptap ring on vss, tied to the vss trunk at the bottom."""
+    x1, y1, x2, y2 = plan.extent
+    for (channel, net), (a, b, y) in plan.track_ends.items():
+        x1, x2 = min(x1, a), max(x2, b)
+        y1, y2 = min(y1, y - 1), max(y2, y + 1)
+    x1, x2 = snap(x1 - 1.5), snap(x2 + 1.5)
+    y1, y2 = snap(y1 - 1.5), snap(y2 + 1.5)
+    side = 1.0
+    inner = y2 - y1 - 2 * side
+    drawing.pcell("ptap1", {"w": size(x2 - x1), "l": size(side)}, x1, y1)
+    drawing.pcell("ptap1", {"w": size(x2 - x1), "l": size(side)}, x1, y2 - side)
+    drawing.pcell("ptap1", {"w": size(side), "l": size(inner)}, x1, y1 + side)
+    drawing.pcell("ptap1", {"w": size(side), "l": size(inner)}, x2 - side, y1 + side)
+    for a, b, c, d in ((x1, y1, x2, y1 + side), (x1, y2 - side, x2, y2),
+                       (x1, y1, x1 + side, y2), (x2 - side, y1, x2, y2)):
+        drawing.box("Metal1", a + 0.08, b + 0.08, c - 0.08, d - 0.08)
+
+    # stack from the ring up to the vss trunk
+    x = TRUNKS["vss"]
+    y = y1 + side / 2
+    drawing.square("Via1", x, y, VIA)
+    drawing.square("Metal2", x, y, 0.45)
+    drawing.square("Via2", x, y, VIA)
+    drawing.square("Metal3", x, y, 0.45)
+    drawing.square("Via3", x, y, VIA)
+    bottom = plan.tracks[(0, "vss")]
+    drawing.box("Metal4", x - TRUNK / 2, y - 0.2, x + TRUNK / 2, bottom)
+    plan.box = (x1, y1, x2, y2)
+
+
+def main():
+    target = sys.argv[1] if len(sys.argv) > 1 else "build/gds/ttd_core.gds"
+    drawing = draw_core()
+    os.makedirs(os.path.dirname(target) or ".", exist_ok=True)
+    drawing.layout.write(target)
+    box = drawing.top.dbbox()
+    print(f"{target}: {box.width():.2f} x {box.height():.2f} um")
+
+
+if __name__ == "__main__":
+    main()
