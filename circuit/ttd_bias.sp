@@ -17,17 +17,19 @@ XMC  pg  pg  vdd vdd sg13_lv_pmos w=80u l=0.5u  ng=8 as=18.2p ad=15.2p ps=104u p
 XMD  ng  pg  vdd vdd sg13_lv_pmos w=80u l=0.5u  ng=8 as=18.2p ad=15.2p ps=104u pd=83u
 
 * Rb, twice each load element
-XRM1 sb  rm  vss rppd w=5u l=4u b=0                                                       $ main, matched segment
-XRM2 rm  vss vss rppd w=5u l=4u b=0
-XSB2 sb  tb2 r2a vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.68u pd=2.68u  $ on share 0.4, as in the loads
-XR2A r2a r2b vss rppd w=1u l=4u b=0
-XR2B r2b vss vss rppd w=1u l=4u b=0
-XSB1 sb  tb1 r1a vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
-XR1A r1a r1b vss rppd w=1u l=8u b=0
-XR1B r1b vss vss rppd w=1u l=8u b=0
-XSB0 sb  tb0 r0a vss sg13_lv_nmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
-XR0A r0a r0b vss rppd w=1u l=16u b=0
-XR0B r0b vss vss rppd w=1u l=16u b=0
+* Each NMOS switch sits at vss with its gate at the full supply and
+* takes the same share of its branch as the PMOS switch of the load.
+XRM1 sb   rm   vss rppd w=5u l=4u     b=0                                                  $ main, matched segment
+XRM2 rm   vss  vss rppd w=5u l=4u     b=0
+XR2A sb   r2a  vss rppd w=1u l=2.53u  b=0                                                  $ weight 0.255
+XR2B r2a  r2b  vss rppd w=1u l=2.53u  b=0
+XSB2 r2b  tb2  vss vss sg13_lv_nmos w=2.3u  l=0.13u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u  $ 294 ohm on, twice the load's switch
+XR1A sb   r1a  vss rppd w=1u l=5.48u  b=0                                                  $ weight 0.124
+XR1B r1a  r1b  vss rppd w=1u l=5.48u  b=0
+XSB1 r1b  tb1  vss vss sg13_lv_nmos w=1.12u l=0.13u ng=1 as=0.381p ad=0.381p ps=2.92u pd=2.92u
+XR0A sb   r0a  vss rppd w=1u l=11.24u b=0                                                  $ weight 0.062
+XR0B r0a  r0b  vss rppd w=1u l=11.24u b=0
+XSB0 r0b  tb0  vss vss sg13_lv_nmos w=0.56u l=0.13u ng=1 as=0.19p  ad=0.19p  ps=1.8u  pd=1.8u
 
 * start-up
 XSU1 su  vss vdd vdd sg13_lv_pmos w=0.3u l=4u   ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ weak pull-up, a few uA

@@ -12,17 +12,19 @@
 * pair and tail
 XM1  outn inp cs  vss sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.1u pd=13.5u   $ gm near 5.6 mS at 0.8 mA, gm RL near 1.03
 XM2  outp inn cs  vss sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.1u pd=13.5u   $ matched to XM1
-XMT  cs   vbn vss vss sg13_lv_nmos w=64u l=0.5u  ng=8 as=14.6p ad=12.2p ps=83.6u pd=67u  $ 32 units of 50 uA, 1.6 mA tail
+XMT  cs   vbn vss vss sg13_lv_nmos w=64u l=0.5u  ng=8 as=14.6p ad=12.2p ps=83.6u pd=67u     $ 32 units of 50 uA, 1.6 mA tail
 
 * followers driving the capacitors
-XMF1 vdd  inp fp  vss sg13_lv_nmos w=24u l=0.13u ng=8 as=5.46p ad=4.56p ps=33.6u pd=27u     $ 1/gm near 110 ohm keeps the follower pole short of tau_z
-XMF2 vdd  inn fn  vss sg13_lv_nmos w=24u l=0.13u ng=8 as=5.46p ad=4.56p ps=33.6u pd=27u     $ matched to XMF1
-XMS1 fp   vbn vss vss sg13_lv_nmos w=40u l=0.5u  ng=8 as=9.1p  ad=7.6p  ps=53.6u pd=43u     $ 20 units, 1 mA
-XMS2 fn   vbn vss vss sg13_lv_nmos w=40u l=0.5u  ng=8 as=9.1p  ad=7.6p  ps=53.6u pd=43u     $ 20 units, 1 mA
+XMF1 vdd  inp fp  vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u   $ near 7 mS at 0.6 mA
+XMF2 vdd  inn fn  vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u   $ matched to XMF1
+XMS1 fp   vbn vss vss sg13_lv_nmos w=24u l=0.5u  ng=4 as=6.36p ad=4.56p ps=38.1u pd=25.5u   $ 12 units, 0.6 mA
+XMS2 fn   vbn vss vss sg13_lv_nmos w=24u l=0.5u  ng=4 as=6.36p ad=4.56p ps=38.1u pd=25.5u
 
 * cross capacitors, bottom plate on the follower
-XC1  outp fn cap_cmim w=5.1u l=5.1u                                                       $ 39 fF sets 25 ps at 2 GHz at code 3
-XC2  outn fp cap_cmim w=5.1u l=5.1u                                                       $ matched to XC1
+XC1A outp fn cap_cmim w=3.6u l=3.6u                                                       $ two 20 fF units, the equaliser's unit
+XC1B outp fn cap_cmim w=3.6u l=3.6u
+XC2A outn fp cap_cmim w=3.6u l=3.6u
+XC2B outn fp cap_cmim w=3.6u l=3.6u
 
 * trimmed loads
 Xload outp outn tg0 tg1 tg2 vdd vss ttd_load

@@ -2,9 +2,10 @@
 * ttd_input.sp  Terminated degenerated input pair, tap 0 and its throw
 * ----------------------------------------------------------------------
 * Tap 0 must look like every other tap, so it has the cell's trimmed
-* load, a MIM equal to the cell capacitor and the same throw.
+* load, equaliser and throw, and a MIM equal to the cell capacitor.
 
 .include ttd_load.sp
+.include ttd_equaliser.sp
 .include ttd_switch.sp
 
 .subckt ttd_input inp inn vcm outp outn selp seln vbn tg0 tg1 tg2 en enb vdd vss
@@ -22,8 +23,11 @@ XMT2 s2   vbn vss vss sg13_lv_nmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.1u 
 
 * tap 0 load
 Xload outp outn tg0 tg1 tg2 vdd vss ttd_load
-XC0P outp vss cap_cmim w=5.1u l=5.1u                                                      $ equal to the cell capacitor
-XC0N outn vss cap_cmim w=5.1u l=5.1u
+XC0PA outp vss cap_cmim w=3.6u l=3.6u                                                     $ two units, equal to the cell capacitor
+XC0PB outp vss cap_cmim w=3.6u l=3.6u
+XC0NA outn vss cap_cmim w=3.6u l=3.6u
+XC0NB outn vss cap_cmim w=3.6u l=3.6u
+Xeq  outp outn vbn vss ttd_equaliser
 
 * tap 0 throw
 Xthrow outp outn selp seln en enb vdd vss ttd_switch
