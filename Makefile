@@ -8,11 +8,15 @@ TRIM    ?= 3
 CORNER  ?= tt
 RUNSPICE = $(PYTHON) tools/runspice.py
 SIGNOFF  = signoff
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+DRC_DECK = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
+CORE_GDS = build/gds/ttd_core.gds
 
 state0 = $(shell echo $$(( $(STATE) & 1 )))
 state1 = $(shell echo $$(( ($(STATE) >> 1) & 1 )))
 
-.PHONY: typ testmode corners mc check test signoff ring-law review crossings clean
+.PHONY: typ testmode corners mc check test signoff ring-law review crossings clean \
+        layout extract layout-png
 
 # ----------------------------------------------------------------------
 # Design runs
@@ -57,10 +61,27 @@ review:
 	$(PYTHON) tools/review_table.py build
 
 # ----------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------
+
+layout:
+	$(KLAYOUT_PYTHON) layout/ttd_core.py $(CORE_GDS)
+
+# kit DRC on one thread, then the quick LVS match and extraction
+extract: layout
+	rm -rf build/drc
+	$(KLAYOUT_PYTHON) $(DRC_DECK) --path=$(CORE_GDS) --topcell=ttd_core \
+	  --run_dir=build/drc --mp=1 --no_density
+	$(SIGNOFF) extract signoff/core.toml ttd_core
+
+layout-png: layout
+	$(KLAYOUT_PYTHON) layout/plot.py $(CORE_GDS) doc/ttd_core_layout.png 450
+
+# ----------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------
 
-check: test signoff
+check: test layout signoff
 
 test:
 	$(PYTHON) -m pytest tests -q

@@ -16,7 +16,7 @@ import klayout.db as db
 import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 
 # ----------------------------------------------------------------------
-# Device sizes, as in circuit/ttd_cell.sp, ttd_load.sp and ttd_switch.sp
+# Device sizes, as in the circuit files of ttd_core
 # ----------------------------------------------------------------------
 # MOS: total width, length, fingers. rppd: width, length. cmim: side.
 
@@ -24,16 +24,20 @@ MOS = {
     "XM1":  (12.0, 0.13, 4),
     "XM2":  (12.0, 0.13, 4),
     "XMT":  (64.0, 0.50, 8),
-    "XMF1": (24.0, 0.13, 8),
-    "XMF2": (24.0, 0.13, 8),
-    "XMS1": (40.0, 0.50, 8),
-    "XMS2": (40.0, 0.50, 8),
-    "XS2P": (4.8,  0.13, 2),
-    "XS2N": (4.8,  0.13, 2),
-    "XS1P": (2.4,  0.13, 1),
-    "XS1N": (2.4,  0.13, 1),
-    "XS0P": (1.2,  0.13, 1),
-    "XS0N": (1.2,  0.13, 1),
+    "XMF1": (16.0, 0.13, 4),
+    "XMF2": (16.0, 0.13, 4),
+    "XMS1": (24.0, 0.50, 4),
+    "XMS2": (24.0, 0.50, 4),
+    "XE1":  (16.0, 0.13, 4),
+    "XE2":  (16.0, 0.13, 4),
+    "XT1":  (14.0, 0.50, 2),
+    "XT2":  (14.0, 0.50, 2),
+    "XS2P": (13.6, 0.13, 4),
+    "XS2N": (13.6, 0.13, 4),
+    "XS1P": (6.6,  0.13, 2),
+    "XS1N": (6.6,  0.13, 2),
+    "XS0P": (3.3,  0.13, 1),
+    "XS0N": (3.3,  0.13, 1),
     "XP1":  (4.0,  0.13, 2),
     "XP2":  (4.0,  0.13, 2),
     "XN1":  (1.0,  0.13, 1),
@@ -43,49 +47,59 @@ MOS = {
 RPPD = {
     "XRM1": (5.0, 4.0),
     "XRM2": (5.0, 4.0),
-    "XB2P": (1.0, 4.0),
-    "XB2N": (1.0, 4.0),
-    "XB1P": (1.0, 8.0),
-    "XB1N": (1.0, 8.0),
-    "XB0P": (1.0, 16.0),
-    "XB0N": (1.0, 16.0),
+    "XB2P": (1.0, 2.53),
+    "XB2N": (1.0, 2.53),
+    "XB1P": (1.0, 5.48),
+    "XB1N": (1.0, 5.48),
+    "XB0P": (1.0, 11.24),
+    "XB0N": (1.0, 11.24),
 }
 
-CMIM_SIDE = 5.1
+CMIM_SIDE = 3.6
 
 # ----------------------------------------------------------------------
-# Nets of each device: drain, gate, source
+# Nets of each device
 # ----------------------------------------------------------------------
+# MOS: drain, gate, source. The drain takes the inner stripes.
 
 TERMINALS = {
-    "XM1":  ("outn", "inp", "cs"),
-    "XM2":  ("outp", "inn", "cs"),
-    "XMT":  ("cs",   "vbn", "vss"),
-    "XMF1": ("vdd",  "inp", "fp"),
-    "XMF2": ("vdd",  "inn", "fn"),
-    "XMS1": ("fp",   "vbn", "vss"),
-    "XMS2": ("fn",   "vbn", "vss"),
-    "XS2P": ("outp", "tg2", "b2p"),
-    "XS2N": ("outn", "tg2", "b2n"),
-    "XS1P": ("outp", "tg1", "b1p"),
-    "XS1N": ("outn", "tg1", "b1n"),
-    "XS0P": ("outp", "tg0", "b0p"),
-    "XS0N": ("outn", "tg0", "b0n"),
-    "XP1":  ("outp", "enb", "selp"),
-    "XP2":  ("outn", "enb", "seln"),
-    "XN1":  ("outp", "en",  "selp"),
-    "XN2":  ("outn", "en",  "seln"),
+    "XM1":  ("outn", "inp",  "cs"),
+    "XM2":  ("outp", "inn",  "cs"),
+    "XMT":  ("cs",   "vbn",  "vss"),
+    "XMF1": ("vdd",  "inp",  "fp"),
+    "XMF2": ("vdd",  "inn",  "fn"),
+    "XMS1": ("fp",   "vbn",  "vss"),
+    "XMS2": ("fn",   "vbn",  "vss"),
+    "XE1":  ("outp", "outn", "sp"),
+    "XE2":  ("outn", "outp", "sn"),
+    "XT1":  ("sp",   "vbn",  "vss"),
+    "XT2":  ("sn",   "vbn",  "vss"),
+    "XS2P": ("b2p",  "tg2",  "vdd"),
+    "XS2N": ("b2n",  "tg2",  "vdd"),
+    "XS1P": ("b1p",  "tg1",  "vdd"),
+    "XS1N": ("b1n",  "tg1",  "vdd"),
+    "XS0P": ("b0p",  "tg0",  "vdd"),
+    "XS0N": ("b0n",  "tg0",  "vdd"),
+    "XP1":  ("outp", "enb",  "selp"),
+    "XP2":  ("outn", "enb",  "seln"),
+    "XN1":  ("outp", "en",   "selp"),
+    "XN2":  ("outn", "en",   "seln"),
 }
 
+# rppd: lower end, upper end
 RESISTOR_ENDS = {
     "XRM1": ("vdd", "outp"), "XRM2": ("vdd", "outn"),
-    "XB2P": ("vdd", "b2p"),  "XB2N": ("vdd", "b2n"),
-    "XB1P": ("vdd", "b1p"),  "XB1N": ("vdd", "b1n"),
-    "XB0P": ("vdd", "b0p"),  "XB0N": ("vdd", "b0n"),
+    "XB2P": ("b2p", "outp"), "XB2N": ("b2n", "outn"),
+    "XB1P": ("b1p", "outp"), "XB1N": ("b1n", "outn"),
+    "XB0P": ("b0p", "outp"), "XB0N": ("b0n", "outn"),
 }
 
-# cmim: top plate, bottom plate
-CAPACITORS = {"XC1": ("outp", "fn"), "XC2": ("outn", "fp")}
+# cmim groups from left to right: units, top plate, bottom plate
+CAPACITORS = [
+    (("XC1A", "XC1B"), "outp", "fn"),
+    (("XCX",),         "sp",   "sn"),
+    (("XC2B", "XC2A"), "outn", "fp"),
+]
 
 PORTS = ["inp", "inn", "outp", "outn", "selp", "seln", "vbn",
          "tg0", "tg1", "tg2", "en", "enb", "vdd", "vss"]
@@ -101,29 +115,41 @@ PORTS = ["inp", "inn", "outp", "outn", "selp", "seln", "vbn",
 
 CHANNELS = [
     ["vbn", "vss"],
-    ["fp", "fn", "cs", "inn", "vss"],
+    ["fp", "sp", "sn", "fn", "cs", "inn", "vss"],
     ["en", "selp", "seln", "outp", "outn", "inp", "inn", "fp", "fn", "vss"],
-    ["vdd", "outp", "outn", "selp", "seln", "tg0", "tg1", "tg2", "enb"],
-    ["b0p", "b0n", "b1p", "b1n", "b2p", "b2n", "outp", "outn"],
-    ["vdd"],
+    ["vdd", "outp", "outn", "sp", "sn", "vss"],
+    ["outp", "outn", "selp", "seln", "tg0", "tg1", "tg2", "enb", "vdd"],
+    ["b0p", "b0n", "b1p", "b1n", "b2p", "b2n", "vdd"],
+    ["outp", "outn"],
 ]
 
+# MIM units: one unit spacing inside a group, wider between groups so
+# that the top plates of different nets keep the TopMetal1 space.
+CMIM_INNER = 1.2
+CMIM_OUTER = 2.0
+ISLAND     = 0.81       # top-plate landing beyond the Metal5 plate
+
 # Metal4 trunks joining the channels, mirrored about x = 0 where the net
-# has a partner. The MIM plates land on outp, outn, fn and fp.
-CMIM_GAP = 2.0
-CMIM_X   = CMIM_GAP / 2 + CMIM_SIDE      # outer edge of each MIM
-ISLAND   = 1.41                          # top-plate landing beyond the MIM
+# has a partner. Those of the MIM nets sit under their plates and landings.
+GROUP_WIDTH = 2 * CMIM_SIDE + CMIM_INNER
+GROUP_EDGE  = CMIM_SIDE / 2 + CMIM_OUTER + GROUP_WIDTH
 TRUNKS = {
-    "outp": -(CMIM_X + ISLAND), "outn": CMIM_X + ISLAND,
-    "fn":   -(CMIM_X - CMIM_SIDE / 2), "fp": CMIM_X - CMIM_SIDE / 2,
-    "selp": -16.0, "seln": 16.0,
-    "inn":  -2.0,
-    "vss":  -1.0,
-    "vdd":  1.0,
+    "outp": -(GROUP_EDGE + 0.6 + ISLAND), "outn": GROUP_EDGE + 0.6 + ISLAND,
+    "fn":   -(GROUP_EDGE - GROUP_WIDTH / 2), "fp": GROUP_EDGE - GROUP_WIDTH / 2,
+    "sp":   -0.4, "sn": 0.8,
+    "selp": -17.0, "seln": 17.0,
+    "inn":  -3.0,
+    "vss":  -2.0,
+    "vdd":  2.0,
 }
 
+# Channels that begin with a ptap strip across the core, which keeps
+# every NMOS within the latch-up distance of a substrate tie.
+TAP_CHANNELS = {1, 3}
+TAP_STRIP    = 0.8
+
 DEVICE_GAP = 1.6
-RESISTOR_GAP = 2.0
+RESISTOR_GAP = 2.4
 
 # ----------------------------------------------------------------------
 # Rules and layers
@@ -261,12 +287,14 @@ class MosGroup:
         return pins, (x0, y - BAR_HIGH - 0.1, x0 + self.width, y + height + BAR_HIGH + 0.1)
 
 
-def simple(name):
+def simple(name, used=None):
+    """Plain fingers of one device, or the first `used` of them."""
     width, length, fingers = MOS[name]
     drain, gate, source = TERMINALS[name]
-    stripes = [source if i % 2 == 0 else drain for i in range(fingers + 1)]
+    count = used or fingers
+    stripes = [source if i % 2 == 0 else drain for i in range(count + 1)]
     kind = "pmos" if name.startswith(("XS", "XP")) else "nmos"
-    return MosGroup(kind, width / fingers, length, [gate] * fingers, stripes, name)
+    return MosGroup(kind, width / fingers, length, [gate] * count, stripes, name)
 
 
 def interdigitated(name_a, name_b):
@@ -316,12 +344,16 @@ class Floorplan:
         self.drawing = drawing
         self.pins = []          # (channel, net, x, y)
         self.tracks = {}        # (channel, net) -> y
+        self.taps = []          # lower edges of the inner substrate strips
         self.extent = [0.0, 0.0, 0.0, 0.0]
         self.y = 0.0
         self.channel = 0
 
     def open_channel(self):
         nets = CHANNELS[self.channel]
+        if self.channel in TAP_CHANNELS:
+            self.taps.append(self.y + 0.4)
+            self.y += 1.2
         first = self.y + ROW_MARGIN
         for i, net in enumerate(nets):
             self.tracks[(self.channel, net)] = first + i * TRACK_GAP
@@ -348,7 +380,7 @@ class Floorplan:
             self.grow(*box)
             top = max(top, box[3])
         self.y = top
-        return centres
+        return low
 
 
 def draw_core():
@@ -356,19 +388,27 @@ def draw_core():
     plan = Floorplan(drawing)
 
     # tails: sources to the channel below, drains up to the pair's channel
-    tails = [simple("XMS1"), simple("XMT"), simple("XMS2")]
-    plan.mos_row(tails, {"vss": "down", "vbn": "down", "fp": "up", "cs": "up", "fn": "up"})
+    tails = [simple(name) for name in ("XMS1", "XT1", "XMT", "XT2", "XMS2")]
+    plan.mos_row(tails, {"vss": "down", "vbn": "down",
+                         "fp": "up", "sp": "up", "cs": "up", "sn": "up", "fn": "up"})
 
     # pair with end dummies and the NMOS halves of the throw
     pair = interdigitated("XM1", "XM2")
     plan.mos_row([simple("XN1"), dummy(pair), pair, dummy(pair), simple("XN2")],
-                 {"cs": "down", "inn": "down", "vss": "down",
-                  "inp": "up", "outp": "up", "outn": "up", "en": "up", "selp": "up", "seln": "up"})
+                 {"cs": "down", "inn": "down", "vss": "down", "inp": "up", "outp": "up",
+                  "outn": "up", "en": "up", "selp": "up", "seln": "up"})
 
     # followers with end dummies
     followers = interdigitated("XMF1", "XMF2")
     plan.mos_row([dummy(followers), followers, dummy(followers)],
-                 {"vdd": "up", "inp": "down", "inn": "down", "fp": "down", "fn": "down", "vss": "down"})
+                 {"vdd": "up", "inp": "down", "inn": "down", "fp": "down", "fn": "down",
+                  "vss": "down"})
+
+    # Equaliser as A BB A blocks, because its halves share no terminal
+    # and cannot share diffusion.
+    half = MOS["XE1"][2] // 2
+    outer = simple("XE1", half)
+    plan.mos_row([dummy(outer), outer, simple("XE2"), simple("XE1", half), dummy(outer)], {})
 
     # resistor columns, each trim switch right under its own branch
     resistors = ["XB0P", "XB1P", "XB2P", "XRM1", "XRM2", "XB2N", "XB1N", "XB0N"]
@@ -387,20 +427,18 @@ def draw_core():
     centres = [column[under[n]] if n in under else None for n in switches]
     centres[0] = column["XB0P"] - 3.0
     centres[-1] = column["XB0N"] + 3.0
-    pmos_low = plan.y + ROW_MARGIN
     routes = {net: "up" for net in ("b0p", "b0n", "b1p", "b1n", "b2p", "b2n")}
-    plan.mos_row([simple(n) for n in switches], routes, centres=centres)
+    pmos_low = plan.mos_row([simple(n) for n in switches], routes, centres=centres)
     pmos_high = plan.y
-    tap_y = pmos_low + (len(CHANNELS[3]) - 1) * TRACK_GAP + ROW_MARGIN + 0.5
     for x in (column["XRM1"], column["XRM2"]):
-        drawing.pcell("ntap1", {"w": "1u", "l": "1u"}, x - 0.5, tap_y)
-        drawing.box("Metal1", x - 0.42, tap_y + 0.03, x + 0.42, tap_y + 0.97)
-        plan.pins.append((3, "vdd", x, tap_y + 0.5))
-    well_low = tap_y - 0.6
-    drawing.box("NWell", centres[0] - 2.0, well_low, centres[-1] + 2.0, pmos_high + 0.2)
-    plan.grow(centres[0] - 2.0, well_low, centres[-1] + 2.0, pmos_high + 0.2)
+        drawing.pcell("ntap1", {"w": "1u", "l": "1u"}, x - 0.5, pmos_low)
+        drawing.box("Metal1", x - 0.42, pmos_low + 0.03, x + 0.42, pmos_low + 0.97)
+        plan.pins.append((plan.channel - 1, "vdd", x, pmos_low + 0.5))
+    well = (centres[0] - 2.0, pmos_low - BAR_HIGH - 0.1, centres[-1] + 2.0, pmos_high + 0.2)
+    drawing.box("NWell", *well)
+    plan.grow(*well)
 
-    # load resistors
+    # load resistors, lower ends to the switches, upper ends to the tap
     plan.open_channel()
     plan.channel += 1
     low = plan.y + 0.8
@@ -409,41 +447,59 @@ def draw_core():
         width, res_length = RPPD[name]
         x0 = column[name] - width / 2
         drawing.pcell("rppd", {"w": size(width), "l": size(res_length), "b": "0"}, x0, low)
-        top_net, bottom_net = RESISTOR_ENDS[name]
+        lower, upper = RESISTOR_ENDS[name]
         count = max(1, int(round(width / 0.5)) - 1)
         heads = [column[name] + 0.5 * (i - (count - 1) / 2) for i in range(count)]
         for hx in heads:
-            plan.pins.append((plan.channel - 1, bottom_net, hx, low - 0.28))
-            plan.pins.append((plan.channel, top_net, hx, low + res_length + 0.28))
+            plan.pins.append((plan.channel - 1, lower, hx, low - 0.28))
+            plan.pins.append((plan.channel, upper, hx, low + res_length + 0.28))
     plan.grow(column[resistors[0]] - 1, low - 0.6, column[resistors[-1]] + 1, low + length + 0.6)
     plan.y = low + length + 0.45
     plan.open_channel()
 
-    # MIM pair above the last channel
-    mim_y = plan.y + 0.8
-    for name, sign in (("XC1", -1), ("XC2", 1)):
-        top_net, bottom_net = CAPACITORS[name]
-        x0 = CMIM_GAP / 2 if sign > 0 else -CMIM_X
-        drawing.pcell("cmim", {"w": size(CMIM_SIDE), "l": size(CMIM_SIDE)}, x0, mim_y)
-        # bottom plate: a Metal5 tab down onto the trunk
-        bx = TRUNKS[bottom_net]
-        drawing.box("Metal5", bx - 0.3, mim_y - 1.6, bx + 0.3, mim_y)
-        drawing.square("Via4", bx, mim_y - 1.3, VIA)
-        plan.pins.append(("mim", bottom_net, bx, mim_y - 1.3))
-        # top plate: TopMetal1 out to a Metal5 island beside the plate
-        tx = TRUNKS[top_net]
-        ty = mim_y + CMIM_SIDE / 2
-        drawing.square("Metal5", tx, ty, 0.62)
-        drawing.square("TopVia1", tx, ty, TOP_VIA)
-        drawing.square("Via4", tx, ty, VIA)
-        inner = x0 + CMIM_SIDE / 2
-        drawing.box("TopMetal1", tx + sign * 0.8, ty - 0.82, inner, ty + 0.82)
-        plan.pins.append(("mim", top_net, tx, ty))
-    plan.grow(-CMIM_X - ISLAND - 1, mim_y - 1.6, CMIM_X + ISLAND + 1, mim_y + CMIM_SIDE + 0.6)
-
+    mim_row(drawing, plan, plan.y + 1.2)
     wire(drawing, plan)
     ring(drawing, plan)
     return drawing
+
+
+def mim_row(drawing, plan, y):
+    """C and Cx units side by side, each group's plates joined."""
+    side = CMIM_SIDE
+    widths = [len(units) * side + (len(units) - 1) * CMIM_INNER for units, _, _ in CAPACITORS]
+    x = -(sum(widths) + CMIM_OUTER * (len(widths) - 1)) / 2
+    for (units, top_net, bottom_net), width in zip(CAPACITORS, widths):
+        starts = [x + i * (side + CMIM_INNER) for i in range(len(units))]
+        for start in starts:
+            cell = drawing.pcell("cmim", {"w": size(side), "l": size(side)}, start, y)
+        inset = drawing.shapes_of(cell, "TopMetal1")[0].left
+        drawing.box("Metal5", x - 0.6, y - 0.6, x + width + 0.6, y + side + 0.6)
+        for left, right in zip(starts, starts[1:]):
+            drawing.box("TopMetal1", left + side - inset, y + inset, right + inset, y + side - inset)
+
+        # bottom plate: a Metal5 tab down onto its trunk
+        bx = TRUNKS[bottom_net]
+        drawing.box("Metal5", bx - 0.3, y - 1.6, bx + 0.3, y)
+        drawing.square("Via4", bx, y - 1.3, VIA)
+        plan.pins.append(("mim", bottom_net, bx, y - 1.3))
+
+        # top plate: TopMetal1 out to a Metal5 landing on its trunk, sideways
+        # for the outer groups and upwards for the middle one
+        tx = TRUNKS[top_net]
+        if abs(tx) > abs(x + width / 2) + width / 2:
+            ty = y + side / 2
+            inner = starts[0] + side / 2 if tx < 0 else starts[-1] + side / 2
+            end = tx - 0.8 if tx < 0 else tx + 0.8
+            drawing.box("TopMetal1", end, ty - 0.82, inner, ty + 0.82)
+        else:
+            ty = y + side + 0.6 + ISLAND
+            drawing.box("TopMetal1", tx - 0.82, y + side / 2, tx + 0.82, ty + 0.8)
+        drawing.square("Metal5", tx, ty, 0.62)
+        drawing.square("TopVia1", tx, ty, TOP_VIA)
+        drawing.square("Via4", tx, ty, VIA)
+        plan.pins.append(("mim", top_net, tx, ty))
+        plan.grow(min(x, tx) - 1.0, y - 1.6, max(x + width, tx) + 1.0, max(y + side + 0.6, ty + 0.8))
+        x += width + CMIM_OUTER
 
 
 # ----------------------------------------------------------------------
@@ -517,6 +573,12 @@ def ring(drawing, plan):
     for a, b, c, d in ((x1, y1, x2, y1 + side), (x1, y2 - side, x2, y2),
                        (x1, y1, x1 + side, y2), (x2 - side, y1, x2, y2)):
         drawing.box("Metal1", a + 0.08, b + 0.08, c - 0.08, d - 0.08)
+
+    for y in plan.taps:
+        drawing.pcell("ptap1", {"w": size(x2 - x1 - 2 * side - 0.6), "l": size(TAP_STRIP)},
+                      x1 + side + 0.3, y)
+        drawing.box("Metal1", x1 + 0.08, y + 0.08, x2 - 0.08, y + TAP_STRIP - 0.08)
+        drawing.box("pSD", x1, y - 0.03, x2, y + TAP_STRIP + 0.03)
 
     # stack from the ring up to the vss trunk
     x = TRUNKS["vss"]
