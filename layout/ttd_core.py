@@ -88,10 +88,10 @@ TERMINALS = {
 
 # rppd: lower end, upper end
 RESISTOR_ENDS = {
-    "XRM1": ("vdd", "outp"), "XRM2": ("vdd", "outn"),
-    "XB2P": ("b2p", "outp"), "XB2N": ("b2n", "outn"),
-    "XB1P": ("b1p", "outp"), "XB1N": ("b1n", "outn"),
-    "XB0P": ("b0p", "outp"), "XB0N": ("b0n", "outn"),
+    "XRM1": ("outp", "vdd"), "XRM2": ("outn", "vdd"),
+    "XB2P": ("outp", "b2p"), "XB2N": ("outn", "b2n"),
+    "XB1P": ("outp", "b1p"), "XB1N": ("outn", "b1n"),
+    "XB0P": ("outp", "b0p"), "XB0N": ("outn", "b0n"),
 }
 
 # cmim groups from left to right: units, top plate, bottom plate
@@ -116,11 +116,12 @@ PORTS = ["inp", "inn", "outp", "outn", "selp", "seln", "vbn",
 CHANNELS = [
     ["vbn", "vss"],
     ["fp", "sp", "sn", "fn", "cs", "inn", "vss"],
-    ["en", "selp", "seln", "outp", "outn", "inp", "inn", "fp", "fn", "vss"],
-    ["vdd", "outp", "outn", "sp", "sn", "vss"],
-    ["outp", "outn", "selp", "seln", "tg0", "tg1", "tg2", "enb", "vdd"],
-    ["b0p", "b0n", "b1p", "b1n", "b2p", "b2n", "vdd"],
+    ["en", "enb", "vdd", "selp", "seln", "outp", "outn", "inp", "inn", "fp", "fn", "vss"],
+    ["vdd"],
+    ["sp", "sn", "vss", "outp", "outn"],
     ["outp", "outn"],
+    ["b0p", "b0n", "b1p", "b1n", "b2p", "b2n", "vdd"],
+    ["vdd", "tg0", "tg1", "tg2"],
 ]
 
 # MIM units: one unit spacing inside a group, wider between groups so
@@ -130,23 +131,28 @@ CMIM_OUTER = 2.0
 ISLAND     = 0.81       # top-plate landing beyond the Metal5 plate
 
 # Metal4 trunks joining the channels, mirrored about x = 0 where the net
-# has a partner. Those of the MIM nets sit under their plates and landings.
-GROUP_WIDTH = 2 * CMIM_SIDE + CMIM_INNER
-GROUP_EDGE  = CMIM_SIDE / 2 + CMIM_OUTER + GROUP_WIDTH
+# has a partner. The MIM nets land on theirs above the inner unit of each
+# group (top plates) and between the units (bottom plates).
+INNER_UNIT = CMIM_SIDE + CMIM_OUTER
 TRUNKS = {
-    "outp": -(GROUP_EDGE + 0.6 + ISLAND), "outn": GROUP_EDGE + 0.6 + ISLAND,
-    "fn":   -(GROUP_EDGE - GROUP_WIDTH / 2), "fp": GROUP_EDGE - GROUP_WIDTH / 2,
+    "outp": -INNER_UNIT, "outn": INNER_UNIT,
+    "fn":   -(INNER_UNIT + (CMIM_SIDE + CMIM_INNER) / 2),
+    "fp":   INNER_UNIT + (CMIM_SIDE + CMIM_INNER) / 2,
     "sp":   -0.4, "sn": 0.8,
-    "selp": -17.0, "seln": 17.0,
     "inn":  -3.0,
-    "vss":  -2.0,
-    "vdd":  2.0,
+    "vss":  -13.8,
+    "vdd":  13.8,
 }
 
 # Channels that begin with a ptap strip across the core, which keeps
 # every NMOS within the latch-up distance of a substrate tie.
-TAP_CHANNELS = {1, 3}
+TAP_CHANNELS = {1, 3, 4}
 TAP_STRIP    = 0.8
+
+# Tracks of the tap and the capacitor nets keep a wider pitch, which
+# trades channel height for less coupling on the nodes that set the delay.
+QUIET     = {"outp", "outn", "sp", "sn", "fp", "fn"}
+QUIET_GAP = 1.2
 
 DEVICE_GAP = 1.6
 RESISTOR_GAP = 2.4
@@ -287,6 +293,19 @@ class MosGroup:
         return pins, (x0, y - BAR_HIGH - 0.1, x0 + self.width, y + height + BAR_HIGH + 0.1)
 
 
+class NTap:
+    """n-well tie, 1 um wide for the buried-layer rule of the kit."""
+
+    width = 1.0
+
+    def draw(self, drawing, x_centre, y, routes):
+        x0, y = snap(x_centre - 0.5), snap(y)
+        drawing.pcell("ntap1", {"w": "1u", "l": "1u"}, x0, y)
+        drawing.box("Metal1", x0 + 0.08, y + 0.03, x0 + 0.92, y + 0.97)
+        pins = [("vdd", x0 + 0.5, y + 0.5, routes.get("vdd", "down"))]
+        return pins, (x0, y, x0 + 1.0, y + 1.0)
+
+
 def simple(name, used=None):
     """Plain fingers of one device, or the first `used` of them."""
     width, length, fingers = MOS[name]
@@ -354,10 +373,13 @@ class Floorplan:
         if self.channel in TAP_CHANNELS:
             self.taps.append(self.y + 0.4)
             self.y += 1.2
-        first = self.y + ROW_MARGIN
+        y = self.y + ROW_MARGIN
         for i, net in enumerate(nets):
-            self.tracks[(self.channel, net)] = first + i * TRACK_GAP
-        self.y = first + (len(nets) - 1) * TRACK_GAP + ROW_MARGIN
+            if i and (net in QUIET or nets[i - 1] in QUIET):
+                y += QUIET_GAP - TRACK_GAP
+            self.tracks[(self.channel, net)] = y
+            y += TRACK_GAP
+        self.y = y - TRACK_GAP + ROW_MARGIN
 
     def add_pins(self, pins):
         for net, x, y, direction in pins:
@@ -369,18 +391,29 @@ class Floorplan:
         self.extent = [min(e[0], x1), min(e[1], y1), max(e[2], x2), max(e[3], y2)]
 
     def mos_row(self, groups, routes, gap=DEVICE_GAP, centres=None):
+        """One row of devices; returns the box of each group."""
         self.open_channel()
         self.channel += 1
         low = self.y + BAR_HIGH + 0.1
         centres = centres or row_centres(groups, gap)
         top = low
+        boxes = []
         for group, x in zip(groups, centres):
             pins, box = group.draw(self.drawing, x, low, routes)
             self.add_pins(pins)
             self.grow(*box)
+            boxes.append(box)
             top = max(top, box[3])
         self.y = top
-        return low
+        return boxes
+
+    def nwell(self, *boxes):
+        x1 = min(b[0] for b in boxes) - 0.5
+        x2 = max(b[2] for b in boxes) + 0.5
+        y1 = min(b[1] for b in boxes) - 0.2
+        y2 = max(b[3] for b in boxes) + 0.2
+        self.drawing.box("NWell", x1, y1, x2, y2)
+        self.grow(x1, y1, x2, y2)
 
 
 def draw_core():
@@ -388,15 +421,18 @@ def draw_core():
     plan = Floorplan(drawing)
 
     # tails: sources to the channel below, drains up to the pair's channel
-    tails = [simple(name) for name in ("XMS1", "XT1", "XMT", "XT2", "XMS2")]
+    tails = [simple(name) for name in ("XMS2", "XT1", "XMT", "XT2", "XMS1")]
     plan.mos_row(tails, {"vss": "down", "vbn": "down",
                          "fp": "up", "sp": "up", "cs": "up", "sn": "up", "fn": "up"})
 
-    # pair with end dummies and the NMOS halves of the throw
+    # pair with end dummies, and the throw beside it with its PMOS in n-well islands
     pair = interdigitated("XM1", "XM2")
-    plan.mos_row([simple("XN1"), dummy(pair), pair, dummy(pair), simple("XN2")],
-                 {"cs": "down", "inn": "down", "vss": "down", "inp": "up", "outp": "up",
-                  "outn": "up", "en": "up", "selp": "up", "seln": "up"})
+    row = [NTap(), simple("XP1"), simple("XN1"), dummy(pair), pair,
+           dummy(pair), simple("XN2"), simple("XP2"), NTap()]
+    routes = {net: "up" for net in ("inp", "outp", "outn", "en", "enb", "selp", "seln", "vdd")}
+    boxes = plan.mos_row(row, routes | {"cs": "down", "inn": "down", "vss": "down"})
+    plan.nwell(*boxes[:2])
+    plan.nwell(*boxes[-2:])
 
     # followers with end dummies
     followers = interdigitated("XMF1", "XMF2")
@@ -404,13 +440,18 @@ def draw_core():
                  {"vdd": "up", "inp": "down", "inn": "down", "fp": "down", "fn": "down",
                   "vss": "down"})
 
+    # C and Cx between the followers and the equaliser, close to both
+    plan.open_channel()
+    plan.channel += 1
+    plan.y = mim_row(drawing, plan, plan.y + 2.0)
+
     # Equaliser as A BB A blocks, because its halves share no terminal
     # and cannot share diffusion.
     half = MOS["XE1"][2] // 2
     outer = simple("XE1", half)
     plan.mos_row([dummy(outer), outer, simple("XE2"), simple("XE1", half), dummy(outer)], {})
 
-    # resistor columns, each trim switch right under its own branch
+    # resistor columns, lower ends on the tap, each switch right above its branch
     resistors = ["XB0P", "XB1P", "XB2P", "XRM1", "XRM2", "XB2N", "XB1N", "XB0N"]
     widths = [RPPD[name][0] for name in resistors]
     total = sum(widths) + RESISTOR_GAP * (len(widths) - 1)
@@ -420,25 +461,6 @@ def draw_core():
         column[name] = x + width / 2
         x += width + RESISTOR_GAP
 
-    # trim switches and the PMOS halves of the throw in one n-well
-    switches = ["XP1", "XS0P", "XS1P", "XS2P", "XS2N", "XS1N", "XS0N", "XP2"]
-    under = {"XS0P": "XB0P", "XS1P": "XB1P", "XS2P": "XB2P",
-             "XS2N": "XB2N", "XS1N": "XB1N", "XS0N": "XB0N"}
-    centres = [column[under[n]] if n in under else None for n in switches]
-    centres[0] = column["XB0P"] - 3.0
-    centres[-1] = column["XB0N"] + 3.0
-    routes = {net: "up" for net in ("b0p", "b0n", "b1p", "b1n", "b2p", "b2n")}
-    pmos_low = plan.mos_row([simple(n) for n in switches], routes, centres=centres)
-    pmos_high = plan.y
-    for x in (column["XRM1"], column["XRM2"]):
-        drawing.pcell("ntap1", {"w": "1u", "l": "1u"}, x - 0.5, pmos_low)
-        drawing.box("Metal1", x - 0.42, pmos_low + 0.03, x + 0.42, pmos_low + 0.97)
-        plan.pins.append((plan.channel - 1, "vdd", x, pmos_low + 0.5))
-    well = (centres[0] - 2.0, pmos_low - BAR_HIGH - 0.1, centres[-1] + 2.0, pmos_high + 0.2)
-    drawing.box("NWell", *well)
-    plan.grow(*well)
-
-    # load resistors, lower ends to the switches, upper ends to the tap
     plan.open_channel()
     plan.channel += 1
     low = plan.y + 0.8
@@ -448,16 +470,25 @@ def draw_core():
         x0 = column[name] - width / 2
         drawing.pcell("rppd", {"w": size(width), "l": size(res_length), "b": "0"}, x0, low)
         lower, upper = RESISTOR_ENDS[name]
-        count = max(1, int(round(width / 0.5)) - 1)
-        heads = [column[name] + 0.5 * (i - (count - 1) / 2) for i in range(count)]
+        count = max(1, int(round(width / 1.5)))
+        heads = [column[name] + 1.5 * (i - (count - 1) / 2) for i in range(count)]
         for hx in heads:
             plan.pins.append((plan.channel - 1, lower, hx, low - 0.28))
             plan.pins.append((plan.channel, upper, hx, low + res_length + 0.28))
     plan.grow(column[resistors[0]] - 1, low - 0.6, column[resistors[-1]] + 1, low + length + 0.6)
     plan.y = low + length + 0.45
+
+    # trim switches in one n-well, ties at its ends
+    switches = ["XS0P", "XS1P", "XS2P", "XS2N", "XS1N", "XS0N"]
+    over = {"XS0P": "XB0P", "XS1P": "XB1P", "XS2P": "XB2P",
+            "XS2N": "XB2N", "XS1N": "XB1N", "XS0N": "XB0N"}
+    row = [NTap()] + [simple(name) for name in switches] + [NTap()]
+    centres = [column["XB0P"] - 2.5] + [column[over[n]] for n in switches] + [column["XB0N"] + 2.5]
+    routes = {net: "up" for net in ("vdd", "tg0", "tg1", "tg2")}
+    boxes = plan.mos_row(row, routes, centres=centres)
+    plan.nwell(*boxes)
     plan.open_channel()
 
-    mim_row(drawing, plan, plan.y + 1.2)
     wire(drawing, plan)
     ring(drawing, plan)
     return drawing
@@ -483,23 +514,17 @@ def mim_row(drawing, plan, y):
         drawing.square("Via4", bx, y - 1.3, VIA)
         plan.pins.append(("mim", bottom_net, bx, y - 1.3))
 
-        # top plate: TopMetal1 out to a Metal5 landing on its trunk, sideways
-        # for the outer groups and upwards for the middle one
+        # top plate: TopMetal1 up to a Metal5 landing above the plate
         tx = TRUNKS[top_net]
-        if abs(tx) > abs(x + width / 2) + width / 2:
-            ty = y + side / 2
-            inner = starts[0] + side / 2 if tx < 0 else starts[-1] + side / 2
-            end = tx - 0.8 if tx < 0 else tx + 0.8
-            drawing.box("TopMetal1", end, ty - 0.82, inner, ty + 0.82)
-        else:
-            ty = y + side + 0.6 + ISLAND
-            drawing.box("TopMetal1", tx - 0.82, y + side / 2, tx + 0.82, ty + 0.8)
+        ty = y + side + 0.6 + ISLAND
+        drawing.box("TopMetal1", tx - 0.82, y + side / 2, tx + 0.82, ty + 0.8)
         drawing.square("Metal5", tx, ty, 0.62)
         drawing.square("TopVia1", tx, ty, TOP_VIA)
         drawing.square("Via4", tx, ty, VIA)
         plan.pins.append(("mim", top_net, tx, ty))
         plan.grow(min(x, tx) - 1.0, y - 1.6, max(x + width, tx) + 1.0, max(y + side + 0.6, ty + 0.8))
         x += width + CMIM_OUTER
+    return y + side + 0.6 + ISLAND + 0.8
 
 
 # ----------------------------------------------------------------------
