@@ -3,8 +3,8 @@
 * ----------------------------------------------------------------------
 * The gm-setting devices are NMOS at the cell pair's length and current
 * density, so gm of every pair tracks 1/Rb with both device types free
-* to skew. Rb is two copies in series of each load element with the
-* same branch weights, so gm RL holds at every code.
+* to skew. Rb is built from the load's rppd and switch types, so gm RL
+* holds over corners and codes.
 
 .include ttd_load.sp
 
@@ -16,20 +16,24 @@ XMB  pg  ng  sb  vss sg13_lv_nmos w=36u l=0.13u ng=12 as=7.74p ad=6.84p ps=47.2u
 XMC  pg  pg  vdd vdd sg13_lv_pmos w=80u l=0.5u  ng=8 as=18.2p ad=15.2p ps=104u pd=83u        $ wide and long, low Vsg for the 1.08 V stack
 XMD  ng  pg  vdd vdd sg13_lv_pmos w=80u l=0.5u  ng=8 as=18.2p ad=15.2p ps=104u pd=83u
 
-* Rb, twice each load element
-* Each NMOS switch sits at vss with its gate at the full supply and
-* takes the same share of its branch as the PMOS switch of the load.
-XRM1 sb   rm   vss rppd w=5u l=4u     b=0                                                  $ main, matched segment
-XRM2 rm   vss  vss rppd w=5u l=4u     b=0
-XR2A sb   r2a  vss rppd w=1u l=2.53u  b=0                                                  $ weight 0.255
-XR2B r2a  r2b  vss rppd w=1u l=2.53u  b=0
-XSB2 r2b  tb2  vss vss sg13_lv_nmos w=2.3u  l=0.13u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u  $ 294 ohm on, twice the load's switch
-XR1A sb   r1a  vss rppd w=1u l=5.48u  b=0                                                  $ weight 0.124
-XR1B r1a  r1b  vss rppd w=1u l=5.48u  b=0
-XSB1 r1b  tb1  vss vss sg13_lv_nmos w=1.12u l=0.13u ng=1 as=0.381p ad=0.381p ps=2.92u pd=2.92u
-XR0A sb   r0a  vss rppd w=1u l=11.24u b=0                                                  $ weight 0.062
-XR0B r0a  r0b  vss rppd w=1u l=11.24u b=0
-XSB0 r0b  tb0  vss vss sg13_lv_nmos w=0.56u l=0.13u ng=1 as=0.19p  ad=0.19p  ps=1.8u  pd=1.8u
+* Rb
+* The core's gm falls short of 1/Rb as its current rises (short-channel
+* devices, mirror output resistance), about as Rb to the power -0.56.
+* The Rb branches are therefore stronger than the load branches, with
+* weights fitted so that Rb follows the load to the power 1.79 and
+* gm RL holds across codes. Each NMOS switch sits at vss with its gate at
+* the full supply and takes about 0.2 of its branch.
+XRM1 sb   rm   vss rppd w=5u l=4.39u  b=0                                                  $ 239 ohm, half of the main Rb
+XRM2 rm   vss  vss rppd w=5u l=4.39u  b=0
+XR2A sb   r2a  vss rppd w=1u l=1.42u  b=0                                                  $ weight 0.44
+XR2B r2a  r2b  vss rppd w=1u l=1.42u  b=0
+XSB2 r2b  tb2  vss vss sg13_lv_nmos w=3.13u l=0.13u ng=1 as=1.06p ad=1.06p ps=6.94u pd=6.94u  $ 218 ohm on
+XR1A sb   r1a  vss rppd w=1u l=3.24u  b=0                                                  $ weight 0.212
+XR1B r1a  r1b  vss rppd w=1u l=3.24u  b=0
+XSB1 r1b  tb1  vss vss sg13_lv_nmos w=1.5u  l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ 452 ohm on
+XR0A sb   r0a  vss rppd w=1u l=6.63u  b=0                                                  $ weight 0.108
+XR0B r0a  r0b  vss rppd w=1u l=6.63u  b=0
+XSB0 r0b  tb0  vss vss sg13_lv_nmos w=0.767u l=0.13u ng=1 as=0.261p ad=0.261p ps=2.21u pd=2.21u  $ 887 ohm on
 
 * start-up
 XSU1 su  vss vdd vdd sg13_lv_pmos w=0.3u l=4u   ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ weak pull-up, a few uA

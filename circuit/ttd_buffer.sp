@@ -6,8 +6,8 @@
 * corner, and no row sets absolute gain.
 
 .subckt ttd_buffer inp inn outp outn vdd vss
-XM1 vdd inp outp vss sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u         $ gm near 20 mS at 2.5 mA against 50 ohm a side
-XM2 vdd inn outn vss sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u
+XM1 vdd inp outp vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u         $ half the first cut, its input capacitance set the line pole
+XM2 vdd inn outn vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u
 XR1 outp vss vss rppd w=5u l=3.2u b=0                                                      $ 180 ohm, 2.5 mA from a 0.45 V output
 XR2 outn vss vss rppd w=5u l=3.2u b=0
 .ends ttd_buffer
