@@ -4,9 +4,11 @@
 * ----------------------------------------------------------------------
 * The core under test is driven from a 100 ohm source centred on the
 * bias block's tap replica. Its tap drives the next core, which drives a
-* last one, and its throw is on the shared line with three off throws,
-* the line load and the output buffer into 100 ohm and the next stage.
-* The delay is the group delay from the core's input to its tap.
+* last one. Its throw is off, as for every cell inside a selected path,
+* and joins the shared line with the other throws, the line load and
+* the output buffer into 100 ohm and the next stage. The last core's
+* throw is on. The delay is the group delay from the core's input to
+* its tap.
 
 .include ../circuit/ttd_core.sp
 .include ../circuit/ttd_switch.sp
@@ -38,10 +40,10 @@ Vsrc emf 0 dc 0 ac 1
 Rsp sp ip 50
 Rsn sn in 50
 
-* core under test, its throw on, and the chain after it
-Xdut  ip in tp tn selp seln vbn tg0 tg1 tg2 on 0  vdd 0 ttd_core
+* core under test and the chain after it, the last tap selected
+Xdut  ip in tp tn selp seln vbn tg0 tg1 tg2 0  on vdd 0 ttd_core
 Xnext tp tn np nn selp seln vbn tg0 tg1 tg2 0  on vdd 0 ttd_core
-Xlast np nn lp ln selp seln vbn tg0 tg1 tg2 0  on vdd 0 ttd_core
+Xlast np nn lp ln selp seln vbn tg0 tg1 tg2 on 0  vdd 0 ttd_core
 Xtap0 ap an selp seln 0 on vdd 0 ttd_switch
 Rap   ap vcm 200
 Ran   an vcm 200

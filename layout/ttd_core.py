@@ -21,38 +21,38 @@ import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 # MOS: total width, length, fingers. rppd: width, length. cmim: side.
 
 MOS = {
-    "XM1":  (12.0, 0.13, 4),
-    "XM2":  (12.0, 0.13, 4),
-    "XMT":  (64.0, 0.50, 8),
-    "XMF1": (16.0, 0.13, 4),
-    "XMF2": (16.0, 0.13, 4),
-    "XMS1": (24.0, 0.50, 4),
-    "XMS2": (24.0, 0.50, 4),
-    "XE1":  (16.0, 0.13, 4),
-    "XE2":  (16.0, 0.13, 4),
-    "XT1":  (14.0, 0.50, 2),
-    "XT2":  (14.0, 0.50, 2),
-    "XS2P": (13.6, 0.13, 4),
-    "XS2N": (13.6, 0.13, 4),
-    "XS1P": (6.6,  0.13, 2),
-    "XS1N": (6.6,  0.13, 2),
-    "XS0P": (3.3,  0.13, 1),
-    "XS0N": (3.3,  0.13, 1),
-    "XP1":  (4.0,  0.13, 2),
-    "XP2":  (4.0,  0.13, 2),
-    "XN1":  (1.0,  0.13, 1),
-    "XN2":  (1.0,  0.13, 1),
+    "XM1":  (14.0,  0.13, 4),
+    "XM2":  (14.0,  0.13, 4),
+    "XMT":  (64.0,  0.50, 8),
+    "XMF1": (16.0,  0.13, 4),
+    "XMF2": (16.0,  0.13, 4),
+    "XMS1": (24.0,  0.50, 4),
+    "XMS2": (24.0,  0.50, 4),
+    "XE1":  (20.0,  0.13, 4),
+    "XE2":  (20.0,  0.13, 4),
+    "XT1":  (12.0,  0.50, 2),
+    "XT2":  (12.0,  0.50, 2),
+    "XS2P": (10.95, 0.13, 4),
+    "XS2N": (10.95, 0.13, 4),
+    "XS1P": (5.36,  0.13, 2),
+    "XS1N": (5.36,  0.13, 2),
+    "XS0P": (2.69,  0.13, 1),
+    "XS0N": (2.69,  0.13, 1),
+    "XP1":  (16.0,  0.13, 4),
+    "XP2":  (16.0,  0.13, 4),
+    "XN1":  (2.0,   0.13, 2),
+    "XN2":  (2.0,   0.13, 2),
 }
 
 RPPD = {
-    "XRM1": (5.0, 4.0),
-    "XRM2": (5.0, 4.0),
-    "XB2P": (1.0, 2.53),
-    "XB2N": (1.0, 2.53),
-    "XB1P": (1.0, 5.48),
-    "XB1N": (1.0, 5.48),
-    "XB0P": (1.0, 11.24),
-    "XB0N": (1.0, 11.24),
+    "XRM1": (5.0, 3.61),
+    "XRM2": (5.0, 3.61),
+    "XB2P": (1.0, 2.57),
+    "XB2N": (1.0, 2.57),
+    "XB1P": (1.0, 5.54),
+    "XB1N": (1.0, 5.54),
+    "XB0P": (1.0, 11.28),
+    "XB0N": (1.0, 11.28),
 }
 
 CMIM_SIDE = 3.6
@@ -111,12 +111,16 @@ PORTS = ["inp", "inn", "outp", "outn", "selp", "seln", "vbn",
 # Tracks are listed from the bottom. A channel takes the drops going up
 # from the row below on its lower tracks and those coming down from the
 # row above on its upper tracks, so that no two drops of different nets
-# meet on Metal2. The last channel lies above the resistors.
+# meet on Metal2. The last channel lies above the trim switches.
+#
+# The tap's stripes leave a device on the side opposite to the stripes
+# they alternate with (the throw's line side, the equaliser's sources),
+# because side-by-side drops of the two nets added several fF to the tap.
 
 CHANNELS = [
     ["vbn", "vss"],
-    ["fp", "sp", "sn", "fn", "cs", "inn", "vss"],
-    ["en", "enb", "vdd", "selp", "seln", "outp", "outn", "inp", "inn", "fp", "fn", "vss"],
+    ["fp", "sp", "sn", "fn", "cs", "selp", "seln", "vss"],
+    ["outp", "outn", "en", "enb", "vdd", "inp", "inn", "fp", "fn", "vss"],
     ["vdd"],
     ["sp", "sn", "vss", "outp", "outn"],
     ["outp", "outn"],
@@ -139,7 +143,6 @@ TRUNKS = {
     "fn":   -(INNER_UNIT + (CMIM_SIDE + CMIM_INNER) / 2),
     "fp":   INNER_UNIT + (CMIM_SIDE + CMIM_INNER) / 2,
     "sp":   -0.4, "sn": 0.8,
-    "inn":  -3.0,
     "vss":  -13.8,
     "vdd":  13.8,
 }
@@ -251,6 +254,7 @@ class MosGroup:
         self.name = name
         self.pitch = length + 0.38
         self.width = len(gates) * self.pitch + 0.30
+        self.height = finger
 
     def draw(self, drawing, x_centre, y, routes):
         x0 = snap(x_centre - self.width / 2)
@@ -289,7 +293,7 @@ class MosGroup:
             drawing.box("Metal1", min(fingers[0] - 0.13, via_x), bar_y - 0.08,
                         max(fingers[-1] + 0.13, via_x), bar_y + 0.08)
             drawing.square("Metal1", via_x, bar_y, PAD)
-            pins.append((net, via_x, bar_y, routes.get(net, "down")))
+            pins.append((net, via_x, bar_y, routes.get(("gate", net), routes.get(net, "down"))))
         return pins, (x0, y - BAR_HIGH - 0.1, x0 + self.width, y + height + BAR_HIGH + 0.1)
 
 
@@ -297,6 +301,7 @@ class NTap:
     """n-well tie, 1 um wide for the buried-layer rule of the kit."""
 
     width = 1.0
+    height = 1.0
 
     def draw(self, drawing, x_centre, y, routes):
         x0, y = snap(x_centre - 0.5), snap(y)
@@ -390,21 +395,22 @@ class Floorplan:
         e = self.extent
         self.extent = [min(e[0], x1), min(e[1], y1), max(e[2], x2), max(e[3], y2)]
 
-    def mos_row(self, groups, routes, gap=DEVICE_GAP, centres=None):
-        """One row of devices; returns the box of each group."""
+    def mos_row(self, groups, routes, gap=DEVICE_GAP, centres=None, top=False):
+        """One row of devices, bottoms aligned or, where most pins go up,
+        tops aligned; returns the box of each group."""
         self.open_channel()
         self.channel += 1
         low = self.y + BAR_HIGH + 0.1
         centres = centres or row_centres(groups, gap)
-        top = low
+        tallest = max(group.height for group in groups)
         boxes = []
         for group, x in zip(groups, centres):
-            pins, box = group.draw(self.drawing, x, low, routes)
+            y = low + (tallest - group.height if top else 0.0)
+            pins, box = group.draw(self.drawing, x, y, routes)
             self.add_pins(pins)
             self.grow(*box)
             boxes.append(box)
-            top = max(top, box[3])
-        self.y = top
+        self.y = max(box[3] for box in boxes)
         return boxes
 
     def nwell(self, *boxes):
@@ -425,12 +431,12 @@ def draw_core():
     plan.mos_row(tails, {"vss": "down", "vbn": "down",
                          "fp": "up", "sp": "up", "cs": "up", "sn": "up", "fn": "up"})
 
-    # pair with end dummies, and the throw beside it with its PMOS in n-well islands
+    # pair with end dummies, the throw beside it with its PMOS in n-well islands
     pair = interdigitated("XM1", "XM2")
     row = [NTap(), simple("XP1"), simple("XN1"), dummy(pair), pair,
            dummy(pair), simple("XN2"), simple("XP2"), NTap()]
-    routes = {net: "up" for net in ("inp", "outp", "outn", "en", "enb", "selp", "seln", "vdd")}
-    boxes = plan.mos_row(row, routes | {"cs": "down", "inn": "down", "vss": "down"})
+    routes = {net: "up" for net in ("inp", "inn", "outp", "outn", "en", "enb", "vdd")}
+    boxes = plan.mos_row(row, routes, top=True)
     plan.nwell(*boxes[:2])
     plan.nwell(*boxes[-2:])
 
@@ -449,7 +455,8 @@ def draw_core():
     # and cannot share diffusion.
     half = MOS["XE1"][2] // 2
     outer = simple("XE1", half)
-    plan.mos_row([dummy(outer), outer, simple("XE2"), simple("XE1", half), dummy(outer)], {})
+    plan.mos_row([dummy(outer), outer, simple("XE2"), simple("XE1", half), dummy(outer)],
+                 {"outp": "up", "outn": "up"}, top=True)
 
     # resistor columns, lower ends on the tap, each switch right above its branch
     resistors = ["XB0P", "XB1P", "XB2P", "XRM1", "XRM2", "XB2N", "XB1N", "XB0N"]
