@@ -20,20 +20,20 @@ XMD  ng  pg  vdd vdd sg13_lv_pmos w=80u l=0.5u  ng=8 as=18.2p ad=15.2p ps=104u p
 * The core's gm falls short of 1/Rb as its current rises (short-channel
 * devices, mirror output resistance), about as Rb to the power -0.56.
 * The Rb branches are therefore stronger than the load branches, with
-* weights fitted so that Rb follows the load to the power 1.79 and
-* gm RL holds across codes. Each NMOS switch sits at vss with its gate at
-* the full supply and takes about 0.2 of its branch.
-XRM1 sb   rm   vss rppd w=5u l=4.39u  b=0                                                  $ 239 ohm, half of the main Rb
-XRM2 rm   vss  vss rppd w=5u l=4.39u  b=0
-XR2A sb   r2a  vss rppd w=1u l=1.42u  b=0                                                  $ weight 0.44
-XR2B r2a  r2b  vss rppd w=1u l=1.42u  b=0
-XSB2 r2b  tb2  vss vss sg13_lv_nmos w=3.13u l=0.13u ng=1 as=1.06p ad=1.06p ps=6.94u pd=6.94u  $ 218 ohm on
-XR1A sb   r1a  vss rppd w=1u l=3.24u  b=0                                                  $ weight 0.212
-XR1B r1a  r1b  vss rppd w=1u l=3.24u  b=0
-XSB1 r1b  tb1  vss vss sg13_lv_nmos w=1.5u  l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ 452 ohm on
-XR0A sb   r0a  vss rppd w=1u l=6.63u  b=0                                                  $ weight 0.108
-XR0B r0a  r0b  vss rppd w=1u l=6.63u  b=0
-XSB0 r0b  tb0  vss vss sg13_lv_nmos w=0.767u l=0.13u ng=1 as=0.261p ad=0.261p ps=2.21u pd=2.21u  $ 887 ohm on
+* weights fitted to the simulated gm RL of all eight codes at tt, so that
+* Rb follows the load to about the power 1.8. Each NMOS switch sits at
+* vss with its gate at the full supply and takes about 0.2 of its branch.
+XRM1 sb   rm   vss rppd w=5u l=4.56u  b=0                                                  $ 249 ohm, half of the main Rb
+XRM2 rm   vss  vss rppd w=5u l=4.56u  b=0
+XR2A sb   r2a  vss rppd w=1u l=1.33u  b=0                                                  $ weight 0.465
+XR2B r2a  r2b  vss rppd w=1u l=1.33u  b=0
+XSB2 r2b  tb2  vss vss sg13_lv_nmos w=3.3u  l=0.13u ng=1 as=1.12p ad=1.12p ps=7.28u pd=7.28u  $ 206 ohm on
+XR1A sb   r1a  vss rppd w=1u l=3u     b=0                                                  $ weight 0.228
+XR1B r1a  r1b  vss rppd w=1u l=3u     b=0
+XSB1 r1b  tb1  vss vss sg13_lv_nmos w=1.615u l=0.13u ng=1 as=0.549p ad=0.549p ps=3.91u pd=3.91u  $ 421 ohm on
+XR0A sb   r0a  vss rppd w=1u l=6.38u  b=0                                                  $ weight 0.112
+XR0B r0a  r0b  vss rppd w=1u l=6.38u  b=0
+XSB0 r0b  tb0  vss vss sg13_lv_nmos w=0.795u l=0.13u ng=1 as=0.27p ad=0.27p ps=2.27u pd=2.27u  $ 855 ohm on
 
 * start-up
 XSU1 su  vss vdd vdd sg13_lv_pmos w=0.3u l=4u   ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ weak pull-up, a few uA

@@ -10,8 +10,8 @@
 .subckt ttd_cell inp inn outp outn vbn tg0 tg1 tg2 vdd vss
 
 * pair and tail
-XM1  outn inp cs  vss sg13_lv_nmos w=14u l=0.13u ng=4 as=3.71p ad=2.66p ps=23.1u pd=15.5u   $ below the core's density for headroom, gm RL set by Rb
-XM2  outp inn cs  vss sg13_lv_nmos w=14u l=0.13u ng=4 as=3.71p ad=2.66p ps=23.1u pd=15.5u   $ matched to XM1
+XM1  outn inp cs  vss sg13_lv_nmos w=15u l=0.13u ng=4 as=3.98p ad=2.85p ps=24.6u pd=16.5u   $ below the core's density for headroom, gm RL set by Rb
+XM2  outp inn cs  vss sg13_lv_nmos w=15u l=0.13u ng=4 as=3.98p ad=2.85p ps=24.6u pd=16.5u   $ matched to XM1
 XMT  cs   vbn vss vss sg13_lv_nmos w=64u l=0.5u  ng=8 as=14.6p ad=12.2p ps=83.6u pd=67u     $ 32 units of 50 uA, 1.6 mA tail
 
 * followers driving the capacitors

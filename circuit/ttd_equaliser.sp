@@ -16,6 +16,6 @@ XT1 sp   vbn  vss vss sg13_lv_nmos w=12u l=0.5u  ng=2 as=4.08p ad=2.28p ps=25.4u
 XT2 sn   vbn  vss vss sg13_lv_nmos w=12u l=0.5u  ng=2 as=4.08p ad=2.28p ps=25.4u pd=12.8u
 
 * source capacitor
-XCX sp   sn   cap_cmim w=3.6u l=3.6u                                                      $ one 20 fF unit, the unit of the cell capacitor
+XCX sp   sn   cap_cmim w=3.75u l=3.75u                                                    $ 21.7 fF, the cell capacitor's unit drawn 4% larger for a flat delay at tt
 
 .ends ttd_equaliser
