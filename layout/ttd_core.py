@@ -21,8 +21,8 @@ import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 # MOS: total width, length, fingers. rppd: width, length. cmim: side.
 
 MOS = {
-    "XM1":  (14.0,  0.13, 4),
-    "XM2":  (14.0,  0.13, 4),
+    "XM1":  (15.0,  0.13, 4),
+    "XM2":  (15.0,  0.13, 4),
     "XMT":  (64.0,  0.50, 8),
     "XMF1": (16.0,  0.13, 4),
     "XMF2": (16.0,  0.13, 4),
@@ -55,7 +55,13 @@ RPPD = {
     "XB0N": (1.0, 11.28),
 }
 
-CMIM_SIDE = 3.6
+CMIM = {
+    "XC1A": 3.6,
+    "XC1B": 3.6,
+    "XC2A": 3.6,
+    "XC2B": 3.6,
+    "XCX":  3.75,
+}
 
 # ----------------------------------------------------------------------
 # Nets of each device
@@ -134,14 +140,32 @@ CMIM_INNER = 1.2
 CMIM_OUTER = 2.0
 ISLAND     = 0.81       # top-plate landing beyond the Metal5 plate
 
+
+
+def mim_groups():
+    """Left edge of each unit and its side, per group, centred on x = 0."""
+    widths = [sum(CMIM[u] for u in units) + (len(units) - 1) * CMIM_INNER
+              for units, _, _ in CAPACITORS]
+    x = -(sum(widths) + CMIM_OUTER * (len(widths) - 1)) / 2
+    groups = []
+    for (units, top_net, bottom_net), width in zip(CAPACITORS, widths):
+        starts = []
+        for unit in units:
+            starts.append((x + sum(CMIM[u] for u in units[:len(starts)]) + len(starts) * CMIM_INNER,
+                           CMIM[unit]))
+        groups.append((starts, width, top_net, bottom_net))
+        x += width + CMIM_OUTER
+    return groups
+
+
 # Metal4 trunks joining the channels, mirrored about x = 0 where the net
 # has a partner. The MIM nets land on theirs above the inner unit of each
 # group (top plates) and between the units (bottom plates).
-INNER_UNIT = CMIM_SIDE + CMIM_OUTER
+INNER_UNIT = mim_groups()[-1][0][0][0] + mim_groups()[-1][0][0][1] / 2
+BETWEEN    = mim_groups()[-1][0][0][0] + mim_groups()[-1][1] / 2
 TRUNKS = {
     "outp": -INNER_UNIT, "outn": INNER_UNIT,
-    "fn":   -(INNER_UNIT + (CMIM_SIDE + CMIM_INNER) / 2),
-    "fp":   INNER_UNIT + (CMIM_SIDE + CMIM_INNER) / 2,
+    "fn":   -BETWEEN, "fp": BETWEEN,
     "sp":   -0.4, "sn": 0.8,
     "vss":  -13.8,
     "vdd":  13.8,
@@ -503,17 +527,16 @@ def draw_core():
 
 def mim_row(drawing, plan, y):
     """C and Cx units side by side, each group's plates joined."""
-    side = CMIM_SIDE
-    widths = [len(units) * side + (len(units) - 1) * CMIM_INNER for units, _, _ in CAPACITORS]
-    x = -(sum(widths) + CMIM_OUTER * (len(widths) - 1)) / 2
-    for (units, top_net, bottom_net), width in zip(CAPACITORS, widths):
-        starts = [x + i * (side + CMIM_INNER) for i in range(len(units))]
-        for start in starts:
+    for starts, width, top_net, bottom_net in mim_groups():
+        x = starts[0][0]
+        for start, side in starts:
             cell = drawing.pcell("cmim", {"w": size(side), "l": size(side)}, start, y)
-        inset = drawing.shapes_of(cell, "TopMetal1")[0].left
+            inset = drawing.shapes_of(cell, "TopMetal1")[0].left
+        side = max(side for _, side in starts)
         drawing.box("Metal5", x - 0.6, y - 0.6, x + width + 0.6, y + side + 0.6)
-        for left, right in zip(starts, starts[1:]):
-            drawing.box("TopMetal1", left + side - inset, y + inset, right + inset, y + side - inset)
+        for (left, left_side), (right, _) in zip(starts, starts[1:]):
+            drawing.box("TopMetal1", left + left_side - inset, y + inset,
+                        right + inset, y + side - inset)
 
         # bottom plate: a Metal5 tab down onto its trunk
         bx = TRUNKS[bottom_net]
@@ -530,8 +553,7 @@ def mim_row(drawing, plan, y):
         drawing.square("Via4", tx, ty, VIA)
         plan.pins.append(("mim", top_net, tx, ty))
         plan.grow(min(x, tx) - 1.0, y - 1.6, max(x + width, tx) + 1.0, max(y + side + 0.6, ty + 0.8))
-        x += width + CMIM_OUTER
-    return y + side + 0.6 + ISLAND + 0.8
+    return y + max(CMIM.values()) + 0.6 + ISLAND + 0.8
 
 
 # ----------------------------------------------------------------------
