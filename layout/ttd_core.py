@@ -538,10 +538,18 @@ def mim_row(drawing, plan, y):
             drawing.box("TopMetal1", left + left_side - inset, y + inset,
                         right + inset, y + side - inset)
 
-        # bottom plate: a Metal5 tab down onto its trunk
+        # Bottom plate: a Metal5 tab down onto its trunk where the trunk
+        # runs under the plate, else from the group's middle and along
+        # Metal3 below the row, which holds no track.
         bx = TRUNKS[bottom_net]
-        drawing.box("Metal5", bx - 0.3, y - 1.6, bx + 0.3, y)
-        drawing.square("Via4", bx, y - 1.3, VIA)
+        tab = bx if x - 0.3 < bx < x + width + 0.3 else x + width / 2
+        drawing.box("Metal5", tab - 0.3, y - 1.6, tab + 0.3, y)
+        drawing.square("Via4", tab, y - 1.3, VIA)
+        if tab != bx:
+            drawing.square("Metal4", tab, y - 1.3, 0.45)
+            for end in (tab, bx):
+                drawing.square("Via3", end, y - 1.3, VIA)
+            drawing.box("Metal3", min(tab, bx) - 0.25, y - 1.45, max(tab, bx) + 0.25, y - 1.15)
         plan.pins.append(("mim", bottom_net, bx, y - 1.3))
 
         # top plate: TopMetal1 up to a Metal5 landing above the plate
