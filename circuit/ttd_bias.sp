@@ -19,21 +19,23 @@ XMD  ng  pg  vdd vdd sg13_lv_pmos w=80u l=0.5u  ng=8 as=18.2p ad=15.2p ps=104u p
 * Rb
 * The core's gm falls short of 1/Rb as its current rises (short-channel
 * devices, mirror output resistance), about as Rb to the power -0.56.
+* Rb keeps the core near 0.41 mA at code 3, so the test-mode reference
+* is unchanged, and XME is widened to give the cells their current.
 * The Rb branches are therefore stronger than the load branches, with
 * weights fitted to the simulated gm RL of all eight codes at tt, so that
 * Rb follows the load to about the power 1.8. Each NMOS switch sits at
 * vss with its gate at the full supply and takes about 0.2 of its branch.
-XRM1 sb   rm   vss rppd w=5u l=4.56u  b=0                                                  $ 249 ohm, half of the main Rb
-XRM2 rm   vss  vss rppd w=5u l=4.56u  b=0
-XR2A sb   r2a  vss rppd w=1u l=1.33u  b=0                                                  $ weight 0.465
-XR2B r2a  r2b  vss rppd w=1u l=1.33u  b=0
-XSB2 r2b  tb2  vss vss sg13_lv_nmos w=3.3u  l=0.13u ng=1 as=1.12p ad=1.12p ps=7.28u pd=7.28u  $ 206 ohm on
-XR1A sb   r1a  vss rppd w=1u l=3u     b=0                                                  $ weight 0.228
-XR1B r1a  r1b  vss rppd w=1u l=3u     b=0
-XSB1 r1b  tb1  vss vss sg13_lv_nmos w=1.615u l=0.13u ng=1 as=0.549p ad=0.549p ps=3.91u pd=3.91u  $ 421 ohm on
-XR0A sb   r0a  vss rppd w=1u l=6.38u  b=0                                                  $ weight 0.112
-XR0B r0a  r0b  vss rppd w=1u l=6.38u  b=0
-XSB0 r0b  tb0  vss vss sg13_lv_nmos w=0.795u l=0.13u ng=1 as=0.27p ad=0.27p ps=2.27u pd=2.27u  $ 855 ohm on
+XRM1 sb   rm   vss rppd w=5u l=5.14u  b=0                                                  $ 278 ohm, half of the main Rb
+XRM2 rm   vss  vss rppd w=5u l=5.14u  b=0
+XR2A sb   r2a  vss rppd w=1u l=1.657u b=0                                                  $ weight 0.449
+XR2B r2a  r2b  vss rppd w=1u l=1.657u b=0
+XSB2 r2b  tb2  vss vss sg13_lv_nmos w=2.741u l=0.13u ng=1 as=0.932p ad=0.932p ps=6.16u pd=6.16u  $ 248 ohm on
+XR1A sb   r1a  vss rppd w=1u l=3.65u  b=0                                                  $ weight 0.221
+XR1B r1a  r1b  vss rppd w=1u l=3.65u  b=0
+XSB1 r1b  tb1  vss vss sg13_lv_nmos w=1.348u l=0.13u ng=1 as=0.458p ad=0.458p ps=3.38u pd=3.38u  $ 504 ohm on
+XR0A sb   r0a  vss rppd w=1u l=7.929u b=0                                                  $ weight 0.106
+XR0B r0a  r0b  vss rppd w=1u l=7.929u b=0
+XSB0 r0b  tb0  vss vss sg13_lv_nmos w=0.646u l=0.13u ng=1 as=0.22p ad=0.22p ps=1.97u pd=1.97u  $ 1050 ohm on
 
 * start-up
 XSU1 su  vss vdd vdd sg13_lv_pmos w=0.3u l=4u   ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ weak pull-up, a few uA
@@ -42,7 +44,7 @@ XSU3 pg  su  vss vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.6
 XCN  ng  vss cap_cmim w=32u l=32u                                                         $ 1.5 pF, holds ng through supply ramps and steps
 
 * cell bias
-XME  vbn pg  vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p  ad=1.9p  ps=21.4u pd=10.8u     $ one eighth of the core, 53 uA
+XME  vbn pg  vdd vdd sg13_lv_pmos w=11.7u l=0.5u ng=2 as=3.98p ad=2.22p ps=24.8u pd=12.5u     $ 0.15 of the core, 62 uA
 XMR  vbn vbn vss vss sg13_lv_nmos w=2u  l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ unit reference, 50 uA
 XCB  vbn vss cap_cmim w=20u l=20u                                                         $ 600 fF, holds vbn under tail switching
 

@@ -5,10 +5,11 @@
 * with the code. Each switch sits at the supply end of its branch with
 * its gate swung to vss, so an on branch puts no junction on the tap and
 * an off branch hides its junction behind the branch resistor. Branch
-* conductances are 0.054, 0.107 and 0.219 of the main one, not the
+* conductances are 0.051, 0.104 and 0.212 of the main one, not the
 * 0.062, 0.124 and 0.255 that a delay proportional to RL would take,
-* because the simulated delay goes as RL to the power 1.15. Each switch
-* takes about 0.2 of its branch.
+* because the simulated delay grows faster than RL and the off branches
+* add tap capacitance. The weights were fitted to the simulated delays
+* of all eight codes at tt. Each switch takes about 0.2 of its branch.
 
 .subckt ttd_load outp outn tg0 tg1 tg2 vdd vss
 
@@ -17,21 +18,21 @@ XRM1 vdd  outp vss rppd w=5u l=3.61u  b=0                                       
 XRM2 vdd  outn vss rppd w=5u l=3.61u  b=0
 
 * branch of weight 0.255
-XS2P b2p  tg2  vdd vdd sg13_lv_pmos w=10.95u l=0.13u ng=4 as=2.9p ad=2.08p ps=18.5u pd=12.5u  $ 183 ohm on
-XS2N b2n  tg2  vdd vdd sg13_lv_pmos w=10.95u l=0.13u ng=4 as=2.9p ad=2.08p ps=18.5u pd=12.5u
-XB2P b2p  outp vss rppd w=1u l=2.57u  b=0                                                  $ 731 ohm, 914 ohm with the switch
-XB2N b2n  outn vss rppd w=1u l=2.57u  b=0
+XS2P b2p  tg2  vdd vdd sg13_lv_pmos w=10.62u l=0.13u ng=4 as=2.81p ad=2.02p ps=18u pd=12.1u  $ 188 ohm on
+XS2N b2n  tg2  vdd vdd sg13_lv_pmos w=10.62u l=0.13u ng=4 as=2.81p ad=2.02p ps=18u pd=12.1u
+XB2P b2p  outp vss rppd w=1u l=2.66u  b=0                                                  $ 754 ohm, 942 ohm with the switch
+XB2N b2n  outn vss rppd w=1u l=2.66u  b=0
 
 * branch of weight 0.124
-XS1P b1p  tg1  vdd vdd sg13_lv_pmos w=5.36u l=0.13u ng=2 as=1.82p ad=1.02p ps=12.1u pd=6.12u  $ 373 ohm on
-XS1N b1n  tg1  vdd vdd sg13_lv_pmos w=5.36u l=0.13u ng=2 as=1.82p ad=1.02p ps=12.1u pd=6.12u
-XB1P b1p  outp vss rppd w=1u l=5.54u  b=0                                                  $ 1493 ohm
-XB1N b1n  outn vss rppd w=1u l=5.54u  b=0
+XS1P b1p  tg1  vdd vdd sg13_lv_pmos w=5.21u l=0.13u ng=2 as=1.77p ad=0.99p ps=11.8u pd=5.97u  $ 384 ohm on
+XS1N b1n  tg1  vdd vdd sg13_lv_pmos w=5.21u l=0.13u ng=2 as=1.77p ad=0.99p ps=11.8u pd=5.97u
+XB1P b1p  outp vss rppd w=1u l=5.7u   b=0                                                  $ 1536 ohm
+XB1N b1n  outn vss rppd w=1u l=5.7u   b=0
 
 * branch of weight 0.062
-XS0P b0p  tg0  vdd vdd sg13_lv_pmos w=2.69u l=0.13u ng=1 as=0.915p ad=0.915p ps=6.06u pd=6.06u  $ 743 ohm on
-XS0N b0n  tg0  vdd vdd sg13_lv_pmos w=2.69u l=0.13u ng=1 as=0.915p ad=0.915p ps=6.06u pd=6.06u
-XB0P b0p  outp vss rppd w=1u l=11.28u b=0                                                  $ 2970 ohm
-XB0N b0n  outn vss rppd w=1u l=11.28u b=0
+XS0P b0p  tg0  vdd vdd sg13_lv_pmos w=2.55u l=0.13u ng=1 as=0.867p ad=0.867p ps=5.78u pd=5.78u  $ 783 ohm on
+XS0N b0n  tg0  vdd vdd sg13_lv_pmos w=2.55u l=0.13u ng=1 as=0.867p ad=0.867p ps=5.78u pd=5.78u
+XB0P b0p  outp vss rppd w=1u l=11.92u b=0                                                  $ 3133 ohm
+XB0N b0n  outn vss rppd w=1u l=11.92u b=0
 
 .ends ttd_load
