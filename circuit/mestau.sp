@@ -3,6 +3,7 @@
 * ----------------------------------------------------------------------
 * Wire loads are estimates for the floorplan of one core pitch per tap,
 * with the shared tap line and the bias lines running the whole chain.
+* Taps 1 to 4 have none, because the drawn core's extraction covers them.
 
 .include ttd_input.sp
 .include ttd_core.sp
@@ -33,14 +34,6 @@ Xdiv    ringp ringn test vbt div_out vdd vss ttd_divider
 * wire loads
 XW0P t0p   vss cparasitic c=3f
 XW0N t0n   vss cparasitic c=3f
-XW1P t1p   vss cparasitic c=3f
-XW1N t1n   vss cparasitic c=3f
-XW2P t2p   vss cparasitic c=3f
-XW2N t2n   vss cparasitic c=3f
-XW3P t3p   vss cparasitic c=3f
-XW3N t3n   vss cparasitic c=3f
-XW4P t4p   vss cparasitic c=3f
-XW4N t4n   vss cparasitic c=3f
 XWSP selp  vss cparasitic c=25f
 XWSN seln  vss cparasitic c=25f
 XWIP inp   vss cparasitic c=10f
