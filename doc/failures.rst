@@ -110,3 +110,87 @@ a test-mode operating point that does not converge, which a 1 Tohm
 shunt on every node and more gmin and source steps did not mend, and in
 one sample a ring run stalls on tiny time steps until the bench's time
 limit ends it. These four samples give no figure and are listed.
+
+9. Equaliser current took the tail headroom
+-------------------------------------------
+
+The first equaliser, 16 um devices at 0.35 mA beside a 12 um pair, left
+the cell tail 0.140 V at slow and hot (ss, 1.08 V, 85 C), code 0. A
+PMOS return for the equaliser current was tried on paper from a device
+run: an sg13_lv_pmos of 10u/0.5u at 0.15 V and 0.55 V Vsg carries 26 uA
+with gds/Id of 2 per volt, so returning 0.47 mA needs about 180 um and
+leaves 1.1 kohm, against the 20 RL (3.7 kohm) the tap needs. The
+equaliser runs at a higher gx/Id instead (20 um at 0.30 mA, about 13
+per volt) with a 15 um pair, and the tail keeps 0.155 V there
+(`make review`, schematic).
+
+10. Constant-gm core does not hold gm Rb across codes
+-----------------------------------------------------
+
+With the load branch weights copied into Rb, gm RL ran from 0.924 to
+1.085 across the codes at tt, because the core's gm goes about as
+Rb^-0.56 and not as 1/Rb. The Rb branch weights were fitted to all
+eight codes (0.449, 0.221 and 0.106 of the main conductance), which
+gives 1.026 to 1.056 at tt. Across corners gm RL still runs from 0.97
+(slow) to 1.07 (fast) and to 0.86 at slow and hot, where the core's own
+gm Rb spreads from 0.92 to 1.03. Wider tails, a 1 um core mirror and
+core devices of twice the width each left the slow-to-tt ratio near
+0.94.
+
+11. Trim weights by the plan gave a wide span
+---------------------------------------------
+
+The minimax weights of the plan gave a span of 0.855 to 1.256 of the tt
+target, because the delay grows faster than RL and an off branch adds
+about 10 fF at code 7. The weights were fitted to the simulated codes
+(0.051, 0.104 and 0.212). The span is 0.849 to 1.230 with steps of 4.3
+to 6.7%. The largest step, code 6 to 7, stays above the 6.2% aim after
+three fits (7.2%, 6.8%, 6.7%).
+
+12. typ bench never left state 0
+--------------------------------
+
+Its state pins were PWL sources at 0 V at time zero, and the operating
+point and the AC run take a PWL source at that value, so every `make
+typ` ran state 0 at code 0. The 57.2 ps of the first README was state
+0. The pins are now DC sources.
+
+13. Tap line pole at 2.3 GHz
+----------------------------
+
+With the equalised cell the throw and the shared line formed a pole at
+2.30 GHz. The buffer's 40 um followers were the largest load. Halving
+them moved the pole to 4.97 GHz, and a 16 um throw then took it to
+7.4 GHz (`make typ`, tt, schematic).
+
+14. Tap 0 sat low
+-----------------
+
+Tap 0 sat 10 mV below the other taps, which raised its throw's
+resistance and made the first step about 0.4 ps short. The input pair's
+tails were set to 15 units so that tap 0 sits at the other taps' level.
+
+15. Drawn taps carry 20 fF of wiring
+------------------------------------
+
+The first drawing of the core put 27.8 and 30.3 fF of wiring on outp
+and outn, where the schematic had assumed 3 fF, because of long Metal4
+trunks to a MIM row at the top of the cell, tracks out to far trunks
+and side-by-side drops of the tap and its neighbours. Moving the MIM
+row between the followers and the equaliser, the throw beside the pair
+and the resistors' tap ends into line brought it to 22.8 fF, and drops
+leaving opposite to their neighbours to 19.0 fF. About 5.5 fF is
+stripe coupling inside the pair, the throw and the equaliser, so the
+extracted core stayed 13 to 16% slower than the schematic (core_delay,
+tt code 3, 27.80 ps extracted against 24.32 ps schematic) and the slow
+corner could not be trimmed to 25 ps (28.09 ps at code 0). The cell was
+then re-centred for the drawn wiring (item 17).
+
+16. Cell fault no longer reached the simulated core
+---------------------------------------------------
+
+Once ttd_core had its layout key, the planted capacitor fault, which
+changed only the schematic, no longer reached the extracted core that
+the benches simulate, and tone_delay stayed at 50.67 ps. The fault now
+plants the same slip in the layout script as well, and is caught at tt
+(42.61 ps).
