@@ -45,9 +45,17 @@ With 150 fF on the NMOS gate line the core started on both supply ramps
 even with the start-up device's gate tied off, so the planted start-up
 fault was not caught. The PMOS mirror's drain junction lifts the gate
 line with the supply and the core leaves its zero state from there.
-The line now carries 1.5 pF, which also holds it through supply steps.
-The core then stays off without the start-up device (1994 ns and more
-in `startup`) and starts within 13 ns with it.
+The first fix raised the line to 1.5 pF, which made the fault
+catchable by choosing a capacitor for it, and was undone. The
+`startup` bench now also starts a second chip from the zero-current
+state with its supply already up, where no supply edge can kick the
+core. The line carries 200 fF, chosen as the core loop's dominant pole
+(`bias_step` settles in 85 ns at slow and 27 ns at fast). At tt the
+core without its start-up device still leaves the zero state by
+leakage within about 100 ns, but at the slow corner (-40 C) it stays
+off for the whole run (1994 ns and more), so the fault is caught there.
+With the start-up device the worst start is 171 ns at tt and 220 ns at
+slow (`signoff sim`, schematic, before the equaliser work).
 
 4. Common-mode replica too weak for the board
 ---------------------------------------------
