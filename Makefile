@@ -13,6 +13,9 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 DRC_DECK = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 CORE_GDS = build/gds/ttd_core.gds
 
+# design runs simulate the extracted core, as sign-off does
+EXTRACTED = MESTAU_EXTRACTED=1
+
 state0 = $(shell echo $$(( $(STATE) & 1 )))
 state1 = $(shell echo $$(( ($(STATE) >> 1) & 1 )))
 
@@ -23,8 +26,8 @@ state1 = $(shell echo $$(( ($(STATE) >> 1) & 1 )))
 # Design runs
 # ----------------------------------------------------------------------
 
-typ:
-	$(RUNSPICE) benches/typ.sp --corner $(CORNER) --folder build/typ-$(STATE) \
+typ: extract
+	$(EXTRACTED) $(RUNSPICE) benches/typ.sp --corner $(CORNER) --folder build/typ-$(STATE) \
 	  --param state0v=$(state0) --param state1v=$(state1)
 	$(PYTHON) benches/typ_post.py build/typ-$(STATE) $(STATE)
 
@@ -45,8 +48,8 @@ corners:
 mc:
 	$(SIGNOFF) sim signoff/mestau.toml trimmed --corner tt
 
-ring-law:
-	$(PYTHON) tools/ring_law.py
+ring-law: extract
+	$(EXTRACTED) $(PYTHON) tools/ring_law.py
 
 # shortest block benches at the range crossings, once, outside sign-off
 crossings:
@@ -56,9 +59,9 @@ crossings:
 REVIEW_POINTS = $(foreach code,0 1 2 3 4 5 6 7,tt-$(code)) \
                 $(foreach corner,slow fast slow_hot,$(foreach code,0 3 6 7,$(corner)-$(code)))
 
-review:
+review: extract
 	rm -rf build/review
-	$(MAKE) -j$(JOBS) $(REVIEW_POINTS:%=build/review/%.txt)
+	$(EXTRACTED) $(MAKE) -j$(JOBS) $(REVIEW_POINTS:%=build/review/%.txt)
 	$(PYTHON) tools/review_table.py build/review
 
 # one review point, named CORNER-CODE

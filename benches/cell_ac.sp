@@ -4,6 +4,8 @@
 * ----------------------------------------------------------------------
 .include fixture.sp
 .include ../circuit/mestau.sp
+.include ../circuit/ttd_cell.sp
+.include ../circuit/ttd_equaliser.sp
 
 .param trim0v=1 trim1v=1 trim2v=0
 
@@ -24,10 +26,18 @@ X0 emf hi hi t0 t1 t2 0 op on dout vdd 0 tb_mestau
 Xtbias t0 t1 t2 0 tvbn tvbt tvcm tg0 tg1 tg2 vdd 0 ttd_bias
 Xtdrv  tvcm tvcm tp tn lp1 ln1 tvbn tg0 tg1 tg2 0 vdd vdd 0 ttd_core
 Xtload tp tn tp2 tn2 lp2 ln2 tvbn tg0 tg1 tg2 0 vdd vdd 0 ttd_core
-XWTP   tp  0 cparasitic c=3f
-XWTN   tn  0 cparasitic c=3f
 Iinp   0 tp dc 0 ac 1
 Iinn   0 tn dc 0 ac 1 180
+
+* operating-point replica
+* Headroom and device gm are read from a schematic cell and equaliser at
+* the lone tap's bias, because an extracted core has flat, renamed
+* devices. The replica is the second of two, so its inputs sit at a
+* tap's level as in the chain, not at vcm.
+Xrfirst tvcm tvcm rq rm tvbn tg0 tg1 tg2 vdd 0 ttd_cell
+Xrfeq   rq rm rqs rms tvbn 0 ttd_equaliser
+Xrcell  rq rm rp rn tvbn tg0 tg1 tg2 vdd 0 ttd_cell
+Xreq    rp rn rsp rsn tvbn 0 ttd_equaliser
 
 .control
 set num_threads=1
@@ -37,18 +47,18 @@ op
 
 * headroom
 let tail_vds_input = v(x0.xdut.xinput.s1)
-let tail_vds_cell  = v(x0.xdut.xcore2.xcell.cs)
-let tail_vds_eq    = v(x0.xdut.xcore2.xeq.sp)
-let tail_vds_eq0   = v(x0.xdut.xinput.xeq.sp)
-let follower_vds   = v(x0.xdut.xcore2.xcell.fp)
+let tail_vds_cell  = v(xrcell.cs)
+let tail_vds_eq    = v(rsp)
+let tail_vds_eq0   = v(x0.xdut.xinput.esp)
+let follower_vds   = v(xrcell.fp)
 let tap_level      = v(x0.xdut.t2p)
 let vcm_level      = v(x0.xdut.vcm)
 print tail_vds_input tail_vds_cell tail_vds_eq tail_vds_eq0 follower_vds tap_level vcm_level
 
-* devices of the measured cell
-let gm_pair_ms = @n.x0.xdut.xcore2.xcell.xm1.nsg13_lv_nmos[gm] * 1e3
-let gx_ms      = @n.x0.xdut.xcore2.xeq.xe1.nsg13_lv_nmos[gm] * 1e3
-let core_ma    = (@n.x0.xdut.xcore2.xcell.xmt.nsg13_lv_nmos[ids] + 2 * @n.x0.xdut.xcore2.xcell.xms1.nsg13_lv_nmos[ids] + 2 * @n.x0.xdut.xcore2.xeq.xt1.nsg13_lv_nmos[ids]) * 1e3
+* replica devices
+let gm_pair_ms = @n.xrcell.xm1.nsg13_lv_nmos[gm] * 1e3
+let gx_ms      = @n.xreq.xe1.nsg13_lv_nmos[gm] * 1e3
+let core_ma    = (@n.xrcell.xmt.nsg13_lv_nmos[ids] + 2 * @n.xrcell.xms1.nsg13_lv_nmos[ids] + 2 * @n.xreq.xt1.nsg13_lv_nmos[ids]) * 1e3
 print gm_pair_ms gx_ms core_ma
 
 ac lin 151 0.5g 8g

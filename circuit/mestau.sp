@@ -32,8 +32,6 @@ Xloop   selp seln inp inn ringp ringn test vbt vdd vss ttd_loop
 Xdiv    ringp ringn test vbt div_out vdd vss ttd_divider
 
 * wire loads
-XW0P t0p   vss cparasitic c=3f
-XW0N t0n   vss cparasitic c=3f
 XWSP selp  vss cparasitic c=25f
 XWSN seln  vss cparasitic c=25f
 XWIP inp   vss cparasitic c=10f

@@ -8,6 +8,6 @@
 
 .subckt ttd_core inp inn outp outn selp seln vbn tg0 tg1 tg2 en enb vdd vss
 Xcell   inp  inn  outp outn vbn tg0 tg1 tg2 vdd vss ttd_cell
-Xeq     outp outn vbn vss                            ttd_equaliser
+Xeq     outp outn sp sn vbn vss                      ttd_equaliser
 Xthrow  outp outn selp seln en  enb vdd vss          ttd_switch
 .ends ttd_core

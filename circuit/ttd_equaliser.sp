@@ -4,8 +4,10 @@
 * Each side sees about -2 Cx below gx/(2 Cx) and tends to -gx above it,
 * which cancels part of the tap capacitance and lifts the delay at the
 * top of the band. Cx blocks the DC loop, so the pair cannot latch.
+* The sources are ports only so that an undrawn tap can load them with
+* its estimated wiring.
 
-.subckt ttd_equaliser outp outn vbn vss
+.subckt ttd_equaliser outp outn sp sn vbn vss
 
 * cross-coupled pair
 XE1 outp outn sp  vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p  ad=3.8p  ps=32.1u pd=21.5u   $ gx RL near 0.65 at 0.3 mA, below the pair's density to spare the tail headroom
@@ -16,6 +18,6 @@ XT1 sp   vbn  vss vss sg13_lv_nmos w=12u l=0.5u  ng=2 as=4.08p ad=2.28p ps=25.4u
 XT2 sn   vbn  vss vss sg13_lv_nmos w=12u l=0.5u  ng=2 as=4.08p ad=2.28p ps=25.4u pd=12.8u
 
 * source capacitor
-XCX sp   sn   cap_cmim w=3.75u l=3.75u                                                    $ 21.7 fF, the cell capacitor's unit drawn 4% larger for a flat delay at tt
+XCX sp   sn   cap_cmim w=3.0u l=3.0u                                                    $ 14.0 fF, set for a flat delay at tt code 3 on the extracted core
 
 .ends ttd_equaliser

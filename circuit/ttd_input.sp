@@ -2,7 +2,9 @@
 * ttd_input.sp  Terminated degenerated input pair, tap 0 and its throw
 * ----------------------------------------------------------------------
 * Tap 0 must look like every other tap, so it has the cell's trimmed
-* load, equaliser and throw, and a MIM equal to the cell capacitor.
+* load, equaliser and throw, and a MIM equal to the cell capacitor. It
+* is not drawn, so it carries the wiring of the extracted core's tap and
+* equaliser sources as estimated loads.
 
 .include ttd_load.sp
 .include ttd_equaliser.sp
@@ -23,11 +25,17 @@ XMT2 s2   vbn vss vss sg13_lv_nmos w=30u l=0.5u ng=4 as=7.95p ad=5.7p ps=47.1u p
 
 * tap 0 load
 Xload outp outn tg0 tg1 tg2 vdd vss ttd_load
-XC0PA outp vss cap_cmim w=3.6u l=3.6u                                                     $ two units, equal to the cell capacitor
-XC0PB outp vss cap_cmim w=3.6u l=3.6u
-XC0NA outn vss cap_cmim w=3.6u l=3.6u
-XC0NB outn vss cap_cmim w=3.6u l=3.6u
-Xeq  outp outn vbn vss ttd_equaliser
+XC0PA outp vss cap_cmim w=2.7u l=2.7u                                                     $ two units, equal to the cell capacitor
+XC0PB outp vss cap_cmim w=2.7u l=2.7u
+XC0NA outn vss cap_cmim w=2.7u l=2.7u
+XC0NB outn vss cap_cmim w=2.7u l=2.7u
+Xeq  outp outn esp esn vbn vss ttd_equaliser
+
+* tap 0 wiring
+XWTP outp vss cparasitic c=20f                                                            $ extracted core: outp 19.1 fF, outn 21.0 fF
+XWTN outn vss cparasitic c=20f
+XWSP esp  vss cparasitic c=12f                                                            $ extracted core: sp 12.9 fF, sn 11.6 fF
+XWSN esn  vss cparasitic c=12f
 
 * tap 0 throw
 Xthrow outp outn selp seln en enb vdd vss ttd_switch

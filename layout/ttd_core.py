@@ -56,11 +56,11 @@ RPPD = {
 }
 
 CMIM = {
-    "XC1A": 3.6,
-    "XC1B": 3.6,
-    "XC2A": 3.6,
-    "XC2B": 3.6,
-    "XCX":  3.75,
+    "XC1A": 2.7,
+    "XC1B": 2.7,
+    "XC2A": 2.7,
+    "XC2B": 2.7,
+    "XCX":  3.0,
 }
 
 # ----------------------------------------------------------------------
@@ -618,6 +618,17 @@ def wire(drawing, plan):
     plan.track_ends = track_ends
 
 
+def contact_margin(length):
+    """Space from the end of a 1 um wide ptap1 strip to its first contact."""
+    probe = db.Layout()
+    probe.dbu = 0.001
+    cell = probe.create_cell("ptap1", "SG13_dev", {"w": "1u", "l": size(length)})
+    layer = probe.layer(*LAYERS["Cont"])
+    bottoms = [item.shape().dbox.transformed(item.dtrans()).bottom
+               for item in cell.begin_shapes_rec(layer)]
+    return min(bottoms)
+
+
 def ring(drawing, plan):
     """ptap ring on vss, tied to the vss trunk at the bottom."""
     x1, y1, x2, y2 = plan.extent
@@ -627,6 +638,11 @@ def ring(drawing, plan):
     x1, x2 = snap(x1 - 1.5), snap(x2 + 1.5)
     y1, y2 = snap(y1 - 1.5), snap(y2 + 1.5)
     side = 1.0
+
+    # The side strips' PCell centres its contacts, so the ring is grown
+    # until the end contacts clear those of the bottom and top strips.
+    while contact_margin(y2 - y1 - 2 * side) < 0.12:
+        y2 = snap(y2 + 0.05)
     inner = y2 - y1 - 2 * side
     drawing.pcell("ptap1", {"w": size(x2 - x1), "l": size(side)}, x1, y1)
     drawing.pcell("ptap1", {"w": size(x2 - x1), "l": size(side)}, x1, y2 - side)

@@ -5,6 +5,9 @@
 # Design runs that no sign-off row reads (review runs, make targets) go
 # through here. The corners come from the locked limits, the models from
 # the kit, and every .include is inlined so the run folder stands alone.
+# With --extracted, or MESTAU_EXTRACTED=1 in the environment, the
+# schematic ttd_core is replaced by the netlist extracted from the drawn
+# core, as in sign-off.
 
 import argparse
 import os
@@ -17,6 +20,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "mestau.limits.toml"
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
+CORE = ROOT / "circuit" / "ttd_core.sp"
+CORE_GDS = ROOT / "build" / "gds" / "ttd_core.gds"
+CORE_EXTRACTED = ROOT / "build" / "extracted" / "ttd_core.spice"
 
 # kit corner names for process, resistor and capacitor settings
 MOS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
@@ -66,11 +72,30 @@ def write_spiceinit(folder, kit):
         + "".join(f"osdi '{osdi / name}'\n" for name in ("psp103.osdi", "r3_cmc.osdi")))
 
 
-def inline(path, seen=None):
+def extracted_core():
+    """Path of the extracted core, refused when missing or older than its GDS."""
+    if not CORE_EXTRACTED.is_file():
+        raise SystemExit(f"runspice: {CORE_EXTRACTED} is missing; run make extract")
+    if not CORE_GDS.is_file() or CORE_EXTRACTED.stat().st_mtime < CORE_GDS.stat().st_mtime:
+        raise SystemExit(f"runspice: {CORE_EXTRACTED} is older than {CORE_GDS}; run make extract")
+    return CORE_EXTRACTED
+
+
+def core_lines(extracted):
+    """The schematic core's includes, then the extracted core in place of its subcircuit."""
+    lines = [line for line in CORE.read_text().splitlines() if INCLUDE.match(line)]
+    return lines + [f"* extracted core {extracted}"] + extracted.read_text().splitlines()
+
+
+def inline(path, seen=None, extracted=None):
     """The deck's text with every .include replaced by the file itself, once."""
     seen = set() if seen is None else seen
     out = []
-    for line in path.read_text().splitlines():
+    if extracted and path.resolve() == CORE:
+        text = core_lines(extracted)
+    else:
+        text = path.read_text().splitlines()
+    for line in text:
         match = INCLUDE.match(line)
         if not match:
             out.append(line)
@@ -81,7 +106,7 @@ def inline(path, seen=None):
         if target not in seen:
             seen.add(target)
             out.append(f"* from {target}")
-            out.append(inline(target, seen))
+            out.append(inline(target, seen, extracted))
     return "\n".join(out)
 
 
@@ -92,6 +117,9 @@ def main():
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE")
     parser.add_argument("--folder", type=Path, help="run folder (default build/runs/DECK-CORNER)")
     parser.add_argument("--header", type=Path, help="write the corner's model header here and stop")
+    parser.add_argument("--extracted", action="store_true",
+                        default=os.environ.get("MESTAU_EXTRACTED", "") not in ("", "0"),
+                        help="simulate the extracted core (also MESTAU_EXTRACTED=1)")
     arguments = parser.parse_args()
 
     kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
@@ -108,7 +136,8 @@ def main():
     folder = arguments.folder or ROOT / "build" / "runs" / f"{deck.stem}-{arguments.corner}"
     folder.mkdir(parents=True, exist_ok=True)
 
-    body = inline(deck).splitlines()
+    extracted = extracted_core() if arguments.extracted else None
+    body = inline(deck, extracted=extracted).splitlines()
     params = [f".param {item}" for item in arguments.param]
     text = "\n".join([body[0], header(table[arguments.corner], kit), *body[1:]])
     if params:
@@ -123,7 +152,7 @@ def main():
     if failed:
         sys.stderr.write(result.stdout[-3000:])
         raise SystemExit(f"runspice: ngspice failed in {folder}")
-    print(f"# run folder {folder}")
+    print(f"# run folder {folder}, {'extracted' if extracted else 'schematic'} core")
     for line in result.stdout.splitlines():
         if re.match(r"^[A-Za-z_][\w.]* *= *[-+0-9.eE]+\s*$", line):
             print(line.strip())
