@@ -32,7 +32,7 @@ XC0NB outn vss cap_cmim w=2.7u l=2.7u
 Xeq  outp outn esp esn vbn vss ttd_equaliser
 
 * tap 0 wiring
-XWTP outp vss cparasitic c=20f                                                            $ extracted core: outp 19.1 fF, outn 21.0 fF
+XWTP outp vss cparasitic c=20f                                                            $ extracted core: outp 19.1 fF, outn 21.0 fF, 1.9 fF of it to the line
 XWTN outn vss cparasitic c=20f
 XWSP esp  vss cparasitic c=12f                                                            $ extracted core: sp 12.9 fF, sn 11.6 fF
 XWSN esn  vss cparasitic c=12f

@@ -76,7 +76,9 @@ def extracted_core():
     """Path of the extracted core, refused when missing or older than its GDS."""
     if not CORE_EXTRACTED.is_file():
         raise SystemExit(f"runspice: {CORE_EXTRACTED} is missing; run make extract")
-    if not CORE_GDS.is_file() or CORE_EXTRACTED.stat().st_mtime < CORE_GDS.stat().st_mtime:
+    if not CORE_GDS.is_file():
+        raise SystemExit(f"runspice: {CORE_GDS} is missing; run make extract")
+    if CORE_EXTRACTED.stat().st_mtime < CORE_GDS.stat().st_mtime:
         raise SystemExit(f"runspice: {CORE_EXTRACTED} is older than {CORE_GDS}; run make extract")
     return CORE_EXTRACTED
 
