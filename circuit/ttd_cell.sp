@@ -21,10 +21,10 @@ XMS1 fp   vbn vss vss sg13_lv_nmos w=24u l=0.5u  ng=4 as=6.36p ad=4.56p ps=38.1u
 XMS2 fn   vbn vss vss sg13_lv_nmos w=24u l=0.5u  ng=4 as=6.36p ad=4.56p ps=38.1u pd=25.5u
 
 * cross capacitors, bottom plate on the follower
-XC1A outp fn cap_cmim w=2.7u l=2.7u                                                       $ two 11.4 fF units, cut from 40 fF for the drawn tap's wiring
-XC1B outp fn cap_cmim w=2.7u l=2.7u
-XC2A outn fp cap_cmim w=2.7u l=2.7u
-XC2B outn fp cap_cmim w=2.7u l=2.7u
+XC1A outp fn cap_cmim w=2.75u l=2.75u                                                     $ two 11.8 fF units, cut from 40 fF for the drawn tap's wiring
+XC1B outp fn cap_cmim w=2.75u l=2.75u
+XC2A outn fp cap_cmim w=2.75u l=2.75u
+XC2B outn fp cap_cmim w=2.75u l=2.75u
 
 * trimmed loads
 Xload outp outn tg0 tg1 tg2 vdd vss ttd_load

@@ -25,16 +25,16 @@ XMT2 s2   vbn vss vss sg13_lv_nmos w=30u l=0.5u ng=4 as=7.95p ad=5.7p ps=47.1u p
 
 * tap 0 load
 Xload outp outn tg0 tg1 tg2 vdd vss ttd_load
-XC0PA outp vss cap_cmim w=2.7u l=2.7u                                                     $ two units, equal to the cell capacitor
-XC0PB outp vss cap_cmim w=2.7u l=2.7u
-XC0NA outn vss cap_cmim w=2.7u l=2.7u
-XC0NB outn vss cap_cmim w=2.7u l=2.7u
+XC0PA outp vss cap_cmim w=2.75u l=2.75u                                                     $ two units, equal to the cell capacitor
+XC0PB outp vss cap_cmim w=2.75u l=2.75u
+XC0NA outn vss cap_cmim w=2.75u l=2.75u
+XC0NB outn vss cap_cmim w=2.75u l=2.75u
 Xeq  outp outn esp esn vbn vss ttd_equaliser
 
 * tap 0 wiring
-XWTP outp vss cparasitic c=20f                                                            $ extracted core: outp 19.1 fF, outn 21.0 fF, 1.9 fF of it to the line
+XWTP outp vss cparasitic c=20f                                                            $ extracted core: outp 19.3 fF, outn 21.2 fF, 1.9 fF of it to the line
 XWTN outn vss cparasitic c=20f
-XWSP esp  vss cparasitic c=12f                                                            $ extracted core: sp 12.9 fF, sn 11.6 fF
+XWSP esp  vss cparasitic c=12f                                                            $ extracted core: sp 13.1 fF, sn 11.7 fF
 XWSN esn  vss cparasitic c=12f
 
 * tap 0 throw

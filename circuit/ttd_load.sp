@@ -14,25 +14,25 @@
 .subckt ttd_load outp outn tg0 tg1 tg2 vdd vss
 
 * main loads
-XRM1 vdd  outp vss rppd w=5u l=3.61u  b=0                                                  $ code 7 alone, 200 ohm
-XRM2 vdd  outn vss rppd w=5u l=3.61u  b=0
+XRM1 vdd  outp vss rppd w=5u l=3.52u  b=0                                                  $ code 7 alone, 195 ohm, 2.5% under 200 to centre gm RL at tt
+XRM2 vdd  outn vss rppd w=5u l=3.52u  b=0
 
 * branch of weight 0.212
 XS2P b2p  tg2  vdd vdd sg13_lv_pmos w=10.62u l=0.13u ng=4 as=2.81p ad=2.02p ps=18u pd=12.1u  $ 188 ohm on
 XS2N b2n  tg2  vdd vdd sg13_lv_pmos w=10.62u l=0.13u ng=4 as=2.81p ad=2.02p ps=18u pd=12.1u
-XB2P b2p  outp vss rppd w=1u l=2.66u  b=0                                                  $ 754 ohm, 942 ohm with the switch
-XB2N b2n  outn vss rppd w=1u l=2.66u  b=0
+XB2P b2p  outp vss rppd w=1u l=2.59u  b=0                                                  $ 735 ohm, 923 ohm with the switch
+XB2N b2n  outn vss rppd w=1u l=2.59u  b=0
 
 * branch of weight 0.104
 XS1P b1p  tg1  vdd vdd sg13_lv_pmos w=5.21u l=0.13u ng=2 as=1.77p ad=0.99p ps=11.8u pd=5.97u  $ 384 ohm on
 XS1N b1n  tg1  vdd vdd sg13_lv_pmos w=5.21u l=0.13u ng=2 as=1.77p ad=0.99p ps=11.8u pd=5.97u
-XB1P b1p  outp vss rppd w=1u l=5.7u   b=0                                                  $ 1536 ohm
-XB1N b1n  outn vss rppd w=1u l=5.7u   b=0
+XB1P b1p  outp vss rppd w=1u l=5.56u   b=0                                                  $ 1498 ohm
+XB1N b1n  outn vss rppd w=1u l=5.56u   b=0
 
 * branch of weight 0.051
 XS0P b0p  tg0  vdd vdd sg13_lv_pmos w=2.55u l=0.13u ng=1 as=0.867p ad=0.867p ps=5.78u pd=5.78u  $ 783 ohm on
 XS0N b0n  tg0  vdd vdd sg13_lv_pmos w=2.55u l=0.13u ng=1 as=0.867p ad=0.867p ps=5.78u pd=5.78u
-XB0P b0p  outp vss rppd w=1u l=11.92u b=0                                                  $ 3133 ohm
-XB0N b0n  outn vss rppd w=1u l=11.92u b=0
+XB0P b0p  outp vss rppd w=1u l=11.61u b=0                                                  $ 3055 ohm
+XB0N b0n  outn vss rppd w=1u l=11.61u b=0
 
 .ends ttd_load
