@@ -32,10 +32,12 @@ XC0NB outn vss cap_cmim w=2.75u l=2.75u
 Xeq  outp outn esp esn vbn vss ttd_equaliser
 
 * tap 0 wiring
-XWTP outp vss cparasitic c=20f                                                            $ extracted core: outp 19.3 fF, outn 21.2 fF, 1.9 fF of it to the line
-XWTN outn vss cparasitic c=20f
-XWSP esp  vss cparasitic c=12f                                                            $ extracted core: sp 13.1 fF, sn 11.7 fF
-XWSN esn  vss cparasitic c=12f
+XWTP outp vss  cparasitic c=18f                                                           $ extracted core: outp 19.3 fF, outn 21.2 fF
+XWTN outn vss  cparasitic c=18f
+XWLP outp selp cparasitic c=2f                                                            $ 1.9 fF of the drawn tap couples to the line
+XWLN outn seln cparasitic c=2f
+XWSP esp  vss  cparasitic c=12f                                                           $ extracted core: sp 13.1 fF, sn 11.7 fF
+XWSN esn  vss  cparasitic c=12f
 
 * tap 0 throw
 Xthrow outp outn selp seln en enb vdd vss ttd_switch
