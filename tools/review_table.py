@@ -18,6 +18,7 @@ COLUMNS = (
 CORNERS = ("tt", "slow", "fast", "slow_hot")
 NAME = re.compile(r"^(\w+?)-(\d)\.txt$")
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)$")
+NETLIST = re.compile(r"^# run folder .*, (\w+) core$")
 
 
 def read(path):
@@ -26,6 +27,11 @@ def read(path):
         match = FIGURE.match(line.strip())
         if match:
             values[match.group(1)] = float(match.group(2))
+        match = NETLIST.match(line.strip())
+        if match:
+            values["netlist"] = match.group(1)
+    if "netlist" not in values:
+        raise SystemExit(f"review_table: {path} does not name its core netlist")
     missing = [name for name, _ in COLUMNS if name not in values]
     if missing:
         raise SystemExit(f"review_table: {path} lacks {', '.join(missing)}")
@@ -41,6 +47,9 @@ def main(folder):
     if not rows:
         raise SystemExit(f"review_table: no review runs in {folder}")
     rows.sort()
+    netlists = {values["netlist"] for *_, values in rows}
+    if len(netlists) != 1:
+        raise SystemExit(f"review_table: runs mix {' and '.join(sorted(netlists))} cores")
     print("| corner | code | " + " | ".join(title for _, title in COLUMNS) + " |")
     print("|---|---|" + "---|" * len(COLUMNS))
     for _, code, corner, values in rows:
@@ -49,6 +58,7 @@ def main(folder):
             digits = 2 if name.endswith(("_ps", "_db", "_ff", "_ma")) else 3
             cells.append(f"{values[name]:.{digits}f}")
         print(f"| {corner} | {code} | " + " | ".join(cells) + " |")
+    print(f"\nEvery point simulates the {netlists.pop()} core.")
 
 
 if __name__ == "__main__":
