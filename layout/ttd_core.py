@@ -28,8 +28,8 @@ MOS = {
     "XMF2": (16.0,  0.13, 4),
     "XMS1": (24.0,  0.50, 4),
     "XMS2": (24.0,  0.50, 4),
-    "XE1":  (20.0,  0.13, 4),
-    "XE2":  (20.0,  0.13, 4),
+    "XE1":  (21.0,  0.13, 4),
+    "XE2":  (21.0,  0.13, 4),
     "XT1":  (12.0,  0.50, 2),
     "XT2":  (12.0,  0.50, 2),
     "XS2P": (10.62, 0.13, 4),
@@ -45,22 +45,22 @@ MOS = {
 }
 
 RPPD = {
-    "XRM1": (5.0, 3.61),
-    "XRM2": (5.0, 3.61),
-    "XB2P": (1.0, 2.66),
-    "XB2N": (1.0, 2.66),
-    "XB1P": (1.0, 5.7),
-    "XB1N": (1.0, 5.7),
-    "XB0P": (1.0, 11.92),
-    "XB0N": (1.0, 11.92),
+    "XRM1": (5.0, 3.52),
+    "XRM2": (5.0, 3.52),
+    "XB2P": (1.0, 2.59),
+    "XB2N": (1.0, 2.59),
+    "XB1P": (1.0, 5.56),
+    "XB1N": (1.0, 5.56),
+    "XB0P": (1.0, 11.61),
+    "XB0N": (1.0, 11.61),
 }
 
 CMIM = {
-    "XC1A": 3.6,
-    "XC1B": 3.6,
-    "XC2A": 3.6,
-    "XC2B": 3.6,
-    "XCX":  3.75,
+    "XC1A": 2.75,
+    "XC1B": 2.75,
+    "XC2A": 2.75,
+    "XC2B": 2.75,
+    "XCX":  3.0,
 }
 
 # ----------------------------------------------------------------------
@@ -618,6 +618,17 @@ def wire(drawing, plan):
     plan.track_ends = track_ends
 
 
+def contact_margin(length):
+    """Space from the end of a 1 um wide ptap1 strip to its first contact."""
+    probe = db.Layout()
+    probe.dbu = 0.001
+    cell = probe.create_cell("ptap1", "SG13_dev", {"w": "1u", "l": size(length)})
+    layer = probe.layer(*LAYERS["Cont"])
+    bottoms = [item.shape().dbox.transformed(item.dtrans()).bottom
+               for item in cell.begin_shapes_rec(layer)]
+    return min(bottoms)
+
+
 def ring(drawing, plan):
     """ptap ring on vss, tied to the vss trunk at the bottom."""
     x1, y1, x2, y2 = plan.extent
@@ -627,6 +638,11 @@ def ring(drawing, plan):
     x1, x2 = snap(x1 - 1.5), snap(x2 + 1.5)
     y1, y2 = snap(y1 - 1.5), snap(y2 + 1.5)
     side = 1.0
+
+    # The side strips' PCell centres its contacts, so the ring is grown
+    # until the end contacts clear those of the bottom and top strips.
+    while contact_margin(y2 - y1 - 2 * side) < 0.12:
+        y2 = snap(y2 + 0.05)
     inner = y2 - y1 - 2 * side
     drawing.pcell("ptap1", {"w": size(x2 - x1), "l": size(side)}, x1, y1)
     drawing.pcell("ptap1", {"w": size(x2 - x1), "l": size(side)}, x1, y2 - side)
