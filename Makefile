@@ -31,9 +31,9 @@ typ: extract
 	  --param state0v=$(state0) --param state1v=$(state1)
 	$(PYTHON) benches/typ_post.py build/typ-$(STATE) $(STATE)
 
-testmode:
+testmode: extract
 	$(RUNSPICE) --corner $(CORNER) --header build/testmode/header.sp
-	: > build/testmode/netlist.sp
+	echo ".include $(CURDIR)/build/extracted/ttd_core.spice" > build/testmode/netlist.sp
 	SIGNOFF_HEADER=$(CURDIR)/build/testmode/header.sp \
 	SIGNOFF_NETLIST=$(CURDIR)/build/testmode/netlist.sp \
 	SIGNOFF_DIR=$(CURDIR)/build/testmode \
@@ -52,7 +52,7 @@ ring-law: extract
 	$(EXTRACTED) $(PYTHON) tools/ring_law.py
 
 # shortest block benches at the range crossings, once, outside sign-off
-crossings:
+crossings: extract
 	$(PYTHON) tools/crossings.py --jobs 3
 
 # cell response, trim sweep and headroom for the design review

@@ -4,7 +4,7 @@
 # ----------------------------------------------------------------------
 # Each crossing of the supply, temperature and passive ranges that the
 # sign-off corners leave out gets the shortest bench of every block
-# once. The table is written to doc/crossings.rst.
+# once, on the extracted core. The table is written to doc/crossings.rst.
 
 import argparse
 import os
@@ -17,7 +17,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
-from runspice import CROSSINGS  # noqa: E402
+from runspice import CROSSINGS, extracted_core  # noqa: E402
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 RING   = re.compile(r"^state (\d): ring ([0-9.]+) GHz.*ring cycles per divided period \[([0-9, ]*)\]")
@@ -85,7 +85,7 @@ def testmode_bench(crossing):
     code, _ = run([sys.executable, "tools/runspice.py", "--corner", crossing, "--header", str(header)], folder)
     if code:
         return {}, "no header"
-    (folder / "netlist.sp").write_text("* every cell comes from the circuit files\n")
+    (folder / "netlist.sp").write_text(f".include {extracted_core()}\n")
     environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(folder / "netlist.sp"),
                        SIGNOFF_DIR=str(folder), SPICE_USERINIT_DIR=str(folder))
     code, text = run([sys.executable, "benches/trimmed.py", "--testmode", "3"], folder, environment)
@@ -149,7 +149,7 @@ def table(results):
         "Crossings",
         "=========",
         "",
-        "Each block's shortest bench was run once on the schematic at the",
+        "Each block's shortest bench was run once, with the extracted core, at the",
         "crossings below, which the sign-off corners leave out. Trim code 3.",
         "",
         ".. list-table::",
@@ -181,6 +181,7 @@ def table(results):
 
 
 def main():
+    os.environ["MESTAU_EXTRACTED"] = "1"
     parser = argparse.ArgumentParser()
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--output", type=Path, default=ROOT / "doc" / "crossings.rst")

@@ -7,7 +7,8 @@
 # at tt. The cell is the whole tap-to-tap response with its equaliser,
 # fitted as a rational section and scaled by one time constant. The
 # fixed path is the tap line's pole, a pure delay T0 and a constant
-# phase, both solved from the four tt rings at code 3.
+# phase, both solved from the four tt rings at code 3. Every run
+# simulates the extracted core, as the sign-off benches do.
 
 import os
 import subprocess
@@ -19,6 +20,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tools"))
 
 from mestau.cellfit import fit_pole  # noqa: E402
 from mestau.delay import delay_at, group_delay  # noqa: E402
@@ -26,6 +28,7 @@ from mestau.errors import MeasurementError  # noqa: E402
 from mestau.ring import cell_delay, loop_phase  # noqa: E402
 from mestau.section import fit_section  # noqa: E402
 from mestau.spicedata import read_wrdata  # noqa: E402
+from runspice import extracted_core  # noqa: E402
 
 CODES     = range(8)
 REFERENCE = 3
@@ -64,8 +67,9 @@ def fixed_path(ratios, scale, line_pole):
     header = folder / "header.sp"
     subprocess.run([sys.executable, str(ROOT / "tools" / "runspice.py"), "--corner", "tt",
                     "--header", str(header)], check=True, stdout=subprocess.DEVNULL)
+    # the first definition of ttd_core wins, so the extracted one goes first
     netlist = folder / "netlist.sp"
-    netlist.write_text("* no cells beyond the circuit files\n")
+    netlist.write_text(f".include {extracted_core()}\n")
     os.environ.update(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
                       SIGNOFF_DIR=str(folder), SPICE_USERINIT_DIR=str(folder))
     import trimmed
@@ -81,6 +85,7 @@ def fixed_path(ratios, scale, line_pole):
 
 
 def main(target):
+    os.environ["MESTAU_EXTRACTED"] = "1"
     runs = {code: cell_run(code) for code in CODES}
 
     # reference section
