@@ -7,10 +7,10 @@ ttd_divider block bench
 * Corner
 * ----------------------------------------------------------------------
 * The deck runs tt as written. The slow corner takes mos_ss, res_wcs and
-* cap_wcs with vsup 1.08, unit 37.5u, swing 0.54 and -40 C, and the fast
-* corner mos_ff, res_bcs and cap_bcs with vsup 1.32, unit 67.5u, swing 0.79
-* and 85 C. The unit current stands in for the constant-gm bias, and the
-* swing is that of the ring buffer in ttd_loop at the same corner.
+* cap_wcs with vsup 1.08, swing 0.4 and -40 C, and the fast corner mos_ff,
+* res_bcs and cap_bcs with vsup 1.32, swing 0.79 and 85 C. The unit current
+* stands in for the local bias of ttd_loop, and the swing is that of its
+* ring buffer at the same corner.
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
@@ -32,9 +32,9 @@ vdd   vdd     0  {vsup}
 vtest test_s  0  pwl(0 0 {ton} 0 {ton+100p} {vsup})
 rtest test_s  test  100
 
-* vbt from a unit reference, at vss while test is low
-iref  vdd     vbt  pwl(0 0 {ton} 0 {ton+100p} {unit})
-XMR   vbt     vbt  0  0  sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* local bias from eight units, at vss while test is low
+iref  vdd     bias pwl(0 0 {ton} 0 {ton+100p} {8*unit})
+XMR   bias    bias 0  0  sg13_lv_nmos w=8u l=0.2u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
 
 * ring drive, 50 ohm a side
 vrp   ring_sp 0  sin({vsup-swing/2} {swing/2}  {fin})
@@ -42,7 +42,7 @@ vrn   ring_sn 0  sin({vsup-swing/2} {-swing/2} {fin})
 rrp   ring_sp ringp  50
 rrn   ring_sn ringn  50
 
-XDUT  ringp ringn test vbt div_out vdd 0 ttd_divider
+XDUT  ringp ringn test bias div_out vdd 0 ttd_divider
 XCL   div_out 0  cparasitic c=50f
 
 * ----------------------------------------------------------------------
@@ -61,7 +61,7 @@ echo "idle_ua = $&idle_ua"
 
 * ring cycles per div_out period
 set freqs = ( 2e9 5e9 )
-set stops = ( 56n 36n )
+set stops = ( 46n 26n )
 set k = 0
 foreach tag 2ghz 5ghz
   let k = $k + 1
@@ -71,13 +71,13 @@ foreach tag 2ghz 5ghz
   tran 2p $stops[$k] 0 4p
   meas tran out_off max v(div_out) from=0.5n to=1.9n
 
-  * vbt charges the tail gates within 20 ns of test
-  meas tran top max v(div_out) from=20n
+  * the first divided period is left out while the later stages start
+  meas tran top max v(div_out) from=10n
   let half = top/2
-  meas tran edge1 when v(div_out)=$&half rise=1 td=20n
-  meas tran edge2 when v(div_out)=$&half rise=2 td=20n
-  meas tran edge3 when v(div_out)=$&half rise=3 td=20n
-  meas tran edge4 when v(div_out)=$&half rise=4 td=20n
+  meas tran edge1 when v(div_out)=$&half rise=1 td=10n
+  meas tran edge2 when v(div_out)=$&half rise=2 td=10n
+  meas tran edge3 when v(div_out)=$&half rise=3 td=10n
+  meas tran edge4 when v(div_out)=$&half rise=4 td=10n
   meas tran idd_on avg i(vdd) from=edge1 to=edge4
   meas tran out_high max v(div_out) from=edge1 to=edge4
   meas tran out_low min v(div_out) from=edge1 to=edge4

@@ -7,13 +7,12 @@
 # tester would have: the four ring frequencies and the tables in
 # ring_law.toml. S21 is then taken at the chosen code.
 #
-# The pins are held at DC levels from the operating point on, because
-# the test-mode bias line takes about 20 ns to charge after test rises,
-# far longer than a ring run. The ring is counted at the ring buffer,
-# which feeds the divider, because under mismatch the chip output
-# carries a DC offset larger than its ring swing. A 1 Tohm shunt on
-# every node helps the test-mode operating point converge; three of the
-# eight mismatch samples still fail it.
+# Every ring run starts from the operating point with test low, where no
+# loop or divider current flows, and test then rises through the pin's
+# own 1 kohm source. The closed ring has only an unstable balance point,
+# which no operating point solver should be asked to find. The ring is
+# counted at the ring buffer, which feeds the divider, because under
+# mismatch the chip output carries a DC offset larger than its ring swing.
 
 import os
 import re
@@ -37,13 +36,16 @@ STATES      = (0, 1, 2, 3)
 REFERENCE   = 3            # trim code of the first count
 F0          = 2e9
 STEP        = 25e-12
-RING_STOP   = 4e-9         # ring transient length, four periods after start-up at slow
-RING_SKIP   = 2            # start-up crossings dropped
+TEST_RISE   = 100e-12      # test pin edge, after the operating point
+RING_START  = 3e-9         # local bias settled and ring grown at slow
+RING_STOP   = 6e-9         # ring transient length
+RING_SKIP   = 1            # crossings after RING_START dropped
 RING_STEP   = 4e-12        # largest time step of a ring run
 DIVIDE_STOP = 48e-9        # divider check, three divided periods at 1.4 GHz
-DIVIDE_SKIP = 0            # periods run from edge to edge, so none is partial
+DIVIDE_SKIP = 1            # first divided period, while the later stages start
 DIVISION    = 16
 GATE        = 1024 / 100e6   # counter gate, 1024 cycles of the 100 MHz clock
+EXTREMES    = ((0, 0), (7, 3))   # fastest and slowest ring, (code, state)
 
 
 # ----------------------------------------------------------------------
@@ -70,8 +72,9 @@ def deck(title, body, control):
         f".include {ROOT / 'circuit' / 'mestau.sp'}",
         "Vdd vdd 0 {vdd}",
         "Vhi hi  0 {vdd}",
+        f"Vtest test 0 pwl(0 0 {TEST_RISE:g} 0 {TEST_RISE + 50e-12:g} {{vdd}})",
         body,
-        ".option method=gear reltol=1e-4 rshunt=1e12",
+        ".option method=gear reltol=1e-4",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -82,16 +85,26 @@ def deck(title, body, control):
     ]) + "\n"
 
 
-def ring_deck(code, states, stop):
-    # a 20 ps kick on the source starts every ring at once
-    lines = ["Vsrc emf 0 pwl(0 0 10p 50m 30p 50m 40p 0)"]
-    for state in states:
-        lines.append(f"X{state} emf {state_pins(state)} {pins(code)} hi o{state}p o{state}n "
-                     f"d{state} vdd 0 tb_mestau")
-        lines.append(f"B{state} y{state} 0 v=v(x{state}.xdut.ringp)-v(x{state}.xdut.ringn)")
-    saves = " ".join(f"y{state} d{state}" for state in states)
-    control = f"save {saves}\ntran {RING_STEP:g} {stop:g} 0 {RING_STEP:g}\nwrdata ring.txt {saves}"
-    return deck(f"ring at trim code {code}", "\n".join(lines), control)
+def ring_deck(cases, stop, step=RING_STEP):
+    """One circuit for each (code, state) in cases, test rising after the operating point."""
+    lines = ["Vsrc emf 0 0"]
+    saves = []
+    for code, state in cases:
+        name = f"{code}{state}"
+        lines.append(f"X{name} emf {state_pins(state)} {pins(code)} test o{name}p o{name}n "
+                     f"d{name} vdd 0 tb_mestau")
+        lines.append(f"B{name} y{name} 0 v=v(x{name}.xdut.ringp)-v(x{name}.xdut.ringn)")
+        saves += [f"y{name}", f"d{name}"]
+    saves = " ".join(saves)
+    control = f"save {saves}\ntran {step:g} {stop:g} 0 {step:g}\nwrdata ring.txt {saves}"
+    title = ", ".join(f"code {code} state {state}" for code, state in cases)
+    return deck(f"rings at {title}", "\n".join(lines), control)
+
+
+def settled(time, values):
+    """The part of a ring record after the local bias has settled."""
+    keep = time >= RING_START
+    return time[keep], values[keep]
 
 
 def ac_deck(code):
@@ -122,10 +135,11 @@ def run(name, text):
 # ----------------------------------------------------------------------
 
 def count_rings(code):
-    folder = run(f"ring_code{code}", ring_deck(code, STATES, RING_STOP))
-    names = [f"y{state}" for state in STATES]
+    cases = [(code, state) for state in STATES]
+    folder = run(f"ring_code{code}", ring_deck(cases, RING_STOP))
+    names = [f"y{code}{state}" for state in STATES]
     data = read_wrdata(folder / "ring.txt", names)
-    return [ring_frequency(data["time"], data[name], RING_SKIP) for name in names]
+    return [ring_frequency(*settled(data["time"], data[name]), RING_SKIP) for name in names]
 
 
 def fit_step(law, frequencies):
@@ -134,25 +148,31 @@ def fit_step(law, frequencies):
     return fit, cell_delay(F0, fit.scale, law["cell_ratios"])
 
 
-def check_divider():
-    """Every full divided period at the fastest and slowest rings spans 16 ring cycles."""
-    cases = ((0, 0), (7, 3))
-    lines = ["Vsrc emf 0 pwl(0 0 10p 50m 30p 50m 40p 0)"]
-    for code, state in cases:
-        lines.append(f"X{code}{state} emf {state_pins(state)} {pins(code)} hi o{code}p o{code}n "
-                     f"d{code} vdd 0 tb_mestau")
-        lines.append(f"B{code} y{code} 0 v=v(x{code}{state}.xdut.ringp)-v(x{code}{state}.xdut.ringn)")
-    saves = " ".join(f"y{code} d{code}" for code, _ in cases)
-    control = f"save {saves}\ntran 5p {DIVIDE_STOP:g} 0 5p\nwrdata divide.txt {saves}"
-    folder = run("divider", deck("divider at the ring extremes", "\n".join(lines), control))
-    names = [f"y{code}" for code, _ in cases] + [f"d{code}" for code, _ in cases]
-    data = read_wrdata(folder / "divide.txt", names)
-    for code, state in cases:
-        counts = cycles_per_period(data["time"], data[f"y{code}"], data[f"d{code}"])[DIVIDE_SKIP:]
-        print(f"# divider, code {code} state {state}: ring cycles per divided period {counts.tolist()}")
-        if len(counts) < 3 or np.any(counts != DIVISION):
-            raise MeasurementError(
-                f"divider at code {code}, state {state} does not divide by {DIVISION}: {counts.tolist()}")
+def check_extremes():
+    """Fastest and slowest rings of the window, and divided periods that are not 16 rings.
+
+    A divider that misses is counted, not raised, so the rows that do not
+    depend on it still get their figures. Fewer than three divided periods
+    count as misses too.
+    """
+    folder = run("extremes", ring_deck(EXTREMES, DIVIDE_STOP, 5e-12))
+    names = [f"{kind}{code}{state}" for code, state in EXTREMES for kind in "yd"]
+    data = read_wrdata(folder / "ring.txt", names)
+    frequencies, misses = [], 0
+    for code, state in EXTREMES:
+        time, ring = settled(data["time"], data[f"y{code}{state}"])
+        divided = settled(data["time"], data[f"d{code}{state}"])[1]
+        frequencies.append(ring_frequency(time, ring, RING_SKIP))
+        try:
+            counts = cycles_per_period(time, ring, divided)[DIVIDE_SKIP:]
+        except MeasurementError as error:
+            print(f"# code {code} state {state}: no divided period, {error}")
+            counts = np.array([], dtype=int)
+        misses += int(np.count_nonzero(counts != DIVISION)) + max(0, 3 - len(counts))
+        shown = counts.tolist() if len(counts) <= 12 else counts[:12].tolist() + ["..."]
+        print(f"# code {code} state {state}: ring {frequencies[-1] / 1e9:.4f} GHz, "
+              f"ring cycles per divided period {shown}")
+    return frequencies, misses
 
 
 def s21(code):
@@ -164,12 +184,14 @@ def s21(code):
 
 def testmode(code):
     """Rings of all four states at one code, each with its divided output."""
-    folder = run(f"testmode_code{code}", ring_deck(code, STATES, DIVIDE_STOP))
-    names = [f"y{state}" for state in STATES] + [f"d{state}" for state in STATES]
+    folder = run(f"testmode_code{code}", ring_deck([(code, state) for state in STATES], DIVIDE_STOP))
+    names = [f"{kind}{code}{state}" for state in STATES for kind in "yd"]
     data = read_wrdata(folder / "ring.txt", names)
     for state in STATES:
-        frequency = ring_frequency(data["time"], data[f"y{state}"], RING_SKIP)
-        counts = cycles_per_period(data["time"], data[f"y{state}"], data[f"d{state}"])[DIVIDE_SKIP:]
+        time, ring = settled(data["time"], data[f"y{code}{state}"])
+        divided = settled(data["time"], data[f"d{code}{state}"])[1]
+        frequency = ring_frequency(time, ring, RING_SKIP)
+        counts = cycles_per_period(time, ring, divided)[DIVIDE_SKIP:]
         word = int(frequency / DIVISION * GATE)
         print(f"state {state}: ring {frequency / 1e9:.4f} GHz, divided {frequency / DIVISION / 1e6:.2f} MHz, "
               f"ring cycles per divided period {counts.tolist()}, expected counter word {word}")
@@ -196,10 +218,11 @@ def main():
     code = min(fitted, key=lambda key: (abs(fitted[key][1] - STEP), key))
     fit, fitted_step = fitted[code]
 
-    # The divider check runs at each corner. The mismatch samples leave it
-    # out to hold the CPU budget, so the divider is not checked under mismatch.
+    # The window and divider check runs at each corner. The mismatch samples
+    # leave it out to hold the CPU budget, so neither is checked under mismatch.
+    extremes = None
     if not os.environ.get("SIGNOFF_SEED"):
-        check_divider()
+        extremes = check_extremes()
 
     # S21 at the chosen code
     freq, response = s21(code)
@@ -215,6 +238,11 @@ def main():
         print(f"# code {key} ring GHz: " + " ".join(f"{f / 1e9:.4f}" for f in counted[key]))
     for key in sorted(fitted):
         print(f"# code {key} fitted step {fitted[key][1] * 1e12:.3f} ps")
+    if extremes:
+        (fastest, slowest), misses = extremes
+        print(f"ring_fastest_ghz = {fastest / 1e9:.4f}")
+        print(f"ring_slowest_ghz = {slowest / 1e9:.4f}")
+        print(f"divider_misses = {misses}")
     print(f"chosen_code = {code}")
     for index, value in enumerate(step_list, start=1):
         print(f"step{index}_ps = {value * 1e12:.3f}")

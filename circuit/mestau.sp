@@ -27,8 +27,8 @@ Xdummy  t3p t3n t4p t4n selp seln vbn tg0 tg1 tg2 vss vdd  vdd vss ttd_core
 Xbuffer selp seln outp outn vdd vss ttd_buffer
 
 * test loop
-Xloop   selp seln inp inn ringp ringn test vbt vdd vss ttd_loop
-Xdiv    ringp ringn test vbt div_out vdd vss ttd_divider
+Xloop   selp seln t0p t0n ringp ringn test vbt vbl vdd vss ttd_loop
+Xdiv    ringp ringn test vbl div_out vdd vss ttd_divider
 
 * wire loads
 XW0P t0p   vss cparasitic c=3f
@@ -51,6 +51,7 @@ XWRP ringp vss cparasitic c=5f
 XWRN ringn vss cparasitic c=5f
 XWBN vbn   vss cparasitic c=30f
 XWBT vbt   vss cparasitic c=10f
+XWBL vbl   vss cparasitic c=15f
 XWCM vcm   vss cparasitic c=5f
 XWG0 tg0   vss cparasitic c=15f
 XWG1 tg1   vss cparasitic c=15f
