@@ -7,10 +7,11 @@ ttd_divider block bench
 * Corner
 * ----------------------------------------------------------------------
 * The deck runs tt as written. The slow corner takes mos_ss, res_wcs and
-* cap_wcs with vsup 1.08, swing 0.4 and -40 C, and the fast corner mos_ff,
-* res_bcs and cap_bcs with vsup 1.32, swing 0.79 and 85 C. The unit current
-* stands in for the local bias of ttd_loop, and the swing is that of its
-* ring buffer at the same corner.
+* cap_wcs with vsup 1.08, unit 34u, swing 0.4 and -40 C, and the fast
+* corner mos_ff, res_bcs and cap_bcs with vsup 1.32, unit 73u, swing 0.79
+* and 85 C. The unit current stands in for the vbt unit that feeds the
+* mirror of ttd_loop, and the swing is that of its ring buffer at the
+* same corner.
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
@@ -32,9 +33,9 @@ vdd   vdd     0  {vsup}
 vtest test_s  0  pwl(0 0 {ton} 0 {ton+100p} {vsup})
 rtest test_s  test  100
 
-* local bias from eight units, at vss while test is low
-iref  vdd     bias pwl(0 0 {ton} 0 {ton+100p} {8*unit})
-XMR   bias    bias 0  0  sg13_lv_nmos w=8u l=0.2u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
+* the loop's mirror diode at four units, off while test is low
+iref  mirror  0    pwl(0 0 {ton} 0 {ton+100p} {4*unit})
+XMR   mirror  mirror vdd vdd sg13_lv_pmos w=8u l=0.2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 
 * ring drive, 50 ohm a side
 vrp   ring_sp 0  sin({vsup-swing/2} {swing/2}  {fin})
@@ -42,7 +43,7 @@ vrn   ring_sn 0  sin({vsup-swing/2} {-swing/2} {fin})
 rrp   ring_sp ringp  50
 rrn   ring_sn ringn  50
 
-XDUT  ringp ringn test bias div_out vdd 0 ttd_divider
+XDUT  ringp ringn test mirror div_out vdd 0 ttd_divider
 XCL   div_out 0  cparasitic c=50f
 
 * ----------------------------------------------------------------------

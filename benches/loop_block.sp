@@ -7,18 +7,18 @@ ttd_loop block bench
 * Corner
 * ----------------------------------------------------------------------
 * The deck runs tt as written. The slow corner takes mos_ss, res_wcs and
-* cap_wcs with vsup 1.08, unit 33u, vsel 0.98, vin 0.92 and -40 C, and the
+* cap_wcs with vsup 1.08, unit 33u, vsel 0.98, vtap 0.96 and -40 C, and the
 * fast corner mos_ff, res_bcs and cap_bcs with vsup 1.32, unit 72u, vsel
-* 1.15, vin 1.1 and 85 C. The unit current stands in for the constant-gm
-* bias at code 3. vsel is the tap-line common mode and vin the input-node
-* common mode that vcm sets with test low.
+* 1.15, vtap 1.12 and 85 C. The unit current stands in for the constant-gm
+* bias at code 3. vsel is the tap-line common mode and vtap the tap-0
+* level with test low.
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .param vsup  = 1.2
 .param unit  = 50u
 .param vsel  = 1.05
-.param vin   = 1.0
+.param vtap  = 1.03
 .temp 27
 
 .include ../circuit/ttd_loop.sp
@@ -31,10 +31,8 @@ ttd_loop block bench
 .param asine = 0
 .param fsine = 3e9
 .param acsel = 0
-.param acin  = 0
-* rshunt gives every node a DC path. Without it the slow operating point
-* falls back to a transient one that leaves the gain chain wrongly biased.
-.option method=gear reltol=1e-4 rshunt=1e12
+.param actap = 0
+.option method=gear reltol=1e-4
 
 vloop  vdd_loop    0  {vsup}
 vdiv   vdd_div     0  {vsup}
@@ -53,14 +51,16 @@ esn    sel_sn      sel_cm  sel_d 0  -0.5
 rsp    sel_sp      selp  50
 rsn    sel_sn      seln  50
 
-* input nodes, termination and source in parallel
-vinp   in_sp       0     dc {vin} ac {acin}
-vinn   in_sn       0     dc {vin} ac {acin} 180
-rinp   in_sp       inp   25
-rinn   in_sn       inn   25
+* tap 0, its trimmed load at code 3 and its node capacitance
+vtpp   tap_sp      0     dc {vtap} ac {actap}
+vtpn   tap_sn      0     dc {vtap} ac {actap} 180
+rtpp   tap_sp      tapp  190
+rtpn   tap_sn      tapn  190
+ctpp   tapp        0     85f
+ctpn   tapn        0     85f
 
-XDUT   selp seln inp inn ringp ringn test vbt vdd_loop 0 ttd_loop
-XDIV   ringp ringn test vbt div_out vdd_div 0 ttd_divider
+XDUT   selp seln tapp tapn ringp ringn test vbt mirror vdd_loop 0 ttd_loop
+XDIV   ringp ringn test mirror div_out vdd_div 0 ttd_divider
 XCL    div_out     0     cparasitic c=50f
 
 * ----------------------------------------------------------------------
@@ -72,51 +72,49 @@ pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
 pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
 set num_threads=1
 
-* test low, currents and input-node load
+* test low, currents and tap-0 load
 alterparam on = 0
-alterparam acin = 1
+alterparam actap = 1
 reset
 op
 let idle_ua = -i(vloop)*1e6
-let inject_off_na = (i(vinp) + i(vinn))*1e9
+let inject_off_na = -(i(vtpp) + i(vtpn))*1e9
 echo "idle_ua = $&idle_ua"
 echo "inject_off_na = $&inject_off_na"
 ac lin 1 2e9 2e9
 let w = 2*pi*2e9
-let cinp = imag((v(in_sp) - v(inp))/25/v(inp))/w*1e15
-let cinn = imag((v(in_sn) - v(inn))/25/v(inn))/w*1e15
-echo "inp_cap_off_ff = $&cinp"
-echo "inn_cap_off_ff = $&cinn"
+let cload = imag((v(tap_sp) - v(tapp))/190/v(tapp))/w*1e15 - 85
+echo "tap_cap_off_ff = $&cload"
 
 * test high, currents and DC polarity
 alterparam on = 1
-alterparam acin = 0
+alterparam actap = 0
 alterparam acsel = 1
 reset
 op
 let loop_ma = -i(vloop)*1e3
 let divider_ma = -i(vdiv)*1e3
-let cm_error_ua = (i(vinp) + i(vinn))*1e6
+let tap_cm_ua = -(i(vtpp) + i(vtpn))*1e6
 echo "loop_ma = $&loop_ma"
 echo "divider_ma = $&divider_ma"
-echo "cm_error_ua = $&cm_error_ua"
+echo "tap_cm_ua = $&tap_cm_ua"
 dc vsine -0.01 0.01 0.001
-let vo = v(inp) - v(inn)
+let vo = v(tapp) - v(tapn)
 let dc_gain = (vo[20] - vo[0])/0.02
 echo "dc_gain = $&dc_gain"
 dc vsine -0.2 0.2 0.01
-let vo = v(inp) - v(inn)
+let vo = v(tapp) - v(tapn)
 let out_high_mv = vo[0]*1e3
 let out_low_mv = vo[40]*1e3
 echo "out_at_minus200mv_mv = $&out_high_mv"
 echo "out_at_plus200mv_mv = $&out_low_mv"
 
-* gain and phase delay, tap line to input nodes
+* gain and phase delay, tap line to tap 0
 * The DC inversion is taken out before the phase becomes a delay. The
 * tap-line load is taken differentially, because the long load of gain
 * stage 1 returns a small common-mode current to the limiter gates.
 ac lin 5 1e9 5e9
-let h = -(v(inp) - v(inn))/(v(selp) - v(seln))
+let h = -(v(tapp) - v(tapn))/(v(selp) - v(seln))
 let gain = mag(h)
 let delay_ps = -cph(h)/(2*pi*real(frequency))*1e12
 let csel = imag(((v(sel_sp) - v(selp)) - (v(sel_sn) - v(seln)))/50/(v(selp) - v(seln)))/(2*pi*real(frequency))*1e15
@@ -142,7 +140,7 @@ foreach tag 50mv 150mv
   alterparam asine = $amps[$k]
   reset
   tran 1p 4.5n 0 2p
-  let vo = v(inp) - v(inn)
+  let vo = v(tapp) - v(tapn)
   let wt = 2*pi*3e9*time
   let re = vo*cos(wt)
   let im = vo*sin(wt)
