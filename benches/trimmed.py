@@ -127,6 +127,11 @@ def run(name, text):
     (folder / "run.log").write_text(result.stdout)
     if result.returncode != 0 or re.search(r"^\s*Error", result.stdout, re.MULTILINE):
         raise MeasurementError(f"ngspice failed in {folder}")
+
+    # A ring started from a transient operating point may start from an
+    # unsettled node, so its figures are not taken.
+    if re.search(r"Transient op started", result.stdout):
+        raise MeasurementError(f"operating point only by the transient fallback in {folder}")
     return folder
 
 
