@@ -205,6 +205,8 @@ def testmode(code):
 def main():
     with open(ROOT / "benches" / "ring_law.toml", "rb") as handle:
         law = tomllib.load(handle)
+    # the cell section's lags come as [real, imaginary] pairs
+    law["cell_ratios"] = [complex(*pair) for pair in law["cell_ratios"]]
     ratios = {int(code): ratio for code, ratio in law["code_ratios"].items()}
 
     # count at code 3, fit, pick a code

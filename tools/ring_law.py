@@ -110,7 +110,7 @@ def main(target):
         f"# cell section, {ORDER[0]} zeros and {ORDER[1]} poles, as signed lag time",
         "# constants [real, imaginary] in units of the cell's DC delay",
         f"# ({scale * 1e12:.3f} ps at code 3, fit residual {section.residual:.5f})",
-        "cell_ratios = [" + ", ".join(f"[{ratio.real:.6f}, {ratio.imag:.6f}]" for ratio in ratios) + "]",
+        "cell_ratios = [" + ", ".join(f"[{round(ratio.real, 6) + 0.0:.6f}, {round(ratio.imag, 6) + 0.0:.6f}]" for ratio in ratios) + "]",
         "",
         "# pole of the tap throw and shared line, in seconds",
         f"# ({line.pole / 1e9:.3f} GHz, fit residual {line.residual:.5f})",
