@@ -202,3 +202,96 @@ changed only the schematic, no longer reached the extracted core that
 the benches simulate, and tone_delay stayed at 50.67 ps. The fault now
 plants the same slip in the layout script as well, and is caught at tt
 (42.61 ps).
+
+17. Extracted core too slow for the slow corner
+-----------------------------------------------
+
+With 19 to 21 fF of drawn wiring on each tap the extracted core gave
+28.11 ps at tt, code 3, and 28.09 ps at slow, code 0, so core_delay
+missed at slow. The cell capacitor was cut from two 3.6 um units to two
+2.75 um units a side, the load by 2.5% and Cx to a 3.0 um unit. The
+extracted core now gives 24.54 and 25.84 ps at tt, codes 3 and 4,
+25.35 ps at slow, code 1, and 25.67 ps at fast, code 6
+(`signoff run signoff/core.toml`).
+
+18. Equaliser over-compensated after the capacitor cut
+------------------------------------------------------
+
+With C at 2.8 um and Cx still at 3.75 um the cell delay rose with
+frequency (22.76, 23.78 and 24.96 ps at 1, 2 and 3 GHz, tt, code 3). A
+3.0 um Cx made it flat (24.32, 24.35 and 24.32 ps). Slow and fast move
+in opposite directions with Cx (3.3 um gave 2.09 ps of spread at slow,
+code 0, and 0.23 ps at fast, code 7; 2.8 um gave 0.75 and 1.45 ps), so
+the spread across corners is not a matter of Cx alone.
+
+19. Headroom read from a replica at vcm was optimistic
+------------------------------------------------------
+
+The extracted core's devices are flat and renamed, so `cell_ac` reads
+gm, gx and the tail voltages from a schematic replica cell. With its
+inputs at vcm the replica read the cell tail 44 mV high. It now takes
+its inputs from a first replica cell at a tap's level and reads
+0.156 V at slow and hot, code 0, against 0.155 V in the chain.
+
+20. Steps grow along the extracted chain
+----------------------------------------
+
+Each drawn core couples its tap to the shared line by 1.9 fF, on top of
+its off throw, and in state k the line feeds back into every tap
+before it. The AC steps at tt, code 3, are 22.23, 23.79 and 24.71 ps on
+the extracted chain, against 21.56, 21.13 and 21.25 ps with schematic
+cores. Tap 0 was given the drawn tap's wiring (18 fF to ground, 2 fF to
+the line, 12 fF on the equaliser sources), which brought the first step
+from 21.63 to 22.23 ps. The rest of the skew is open.
+
+21. Operating point lost to floating test-mode nodes
+----------------------------------------------------
+
+At slow the four-chip tone deck failed gmin and source stepping and
+reached its operating point only by the transient fallback. Solving
+with rshunt at 1e9 and 1e13 ohm showed which nodes were held only by
+leakage with test low: the common-mode amplifier (its level shift moved
+0.50 V), the gain-stage tails (0.17 V) and the divider's mirror and
+latch nodes (up to 0.20 V). The amplifier was removed with the move of
+the injector to tap 0, every gain-stage and divider tail is held at
+vdd by a test-gated PMOS, and the injector and ring-buffer tails are
+held at vss. Every bench now solves directly at tt, slow and fast, and
+all eight mismatch samples of `trimmed` give figures.
+
+22. Test-mode bias took 20 ns to charge
+---------------------------------------
+
+vbt (53 uA) charged the gates of 68 divider tail units. vbt now feeds
+only a 4-unit mirror of 0.2 um PMOS, and the divider has its own diode
+at 0.4 mA, so vbt settles in about 0.5 ns and the local bias in about
+1.5 ns. The rings start from a test-low operating point and close by
+raising test through its pin's 1 kohm source.
+
+23. Divider starved by short tails
+----------------------------------
+
+With 1u/0.2u tail units the tails sat below the diode's drain voltage
+and the currents fell, so stage 2 swung only 0.04 V at slow, code 0,
+state 0. The divider went back to 2u/0.5u units on a local diode.
+
+24. Divider holds balance at the slowest ring
+---------------------------------------------
+
+At slow, code 7, state 3 the ring grows only after about 9 ns, and the
+clocks of stages 2 to 4 swing 0.36 V (0.72 to 1.08 V), which does not
+fully switch their clock pairs. A latch can hold a full state there but
+does not leave balance in a noiseless run. A hold side 15% wider, a
+7 ns RC on the tail gates, a 26 ns delayed enable, a diode and delay
+for each stage, and a start pulse on inp with skewed loads each left
+stage 2 stuck. The likely fix is a swing-controlled bias for the
+divider, because the constant-gm current at slow and -40 C is 0.66 of
+tt.
+
+25. Loop gain at slow limits the stage count
+--------------------------------------------
+
+The loop gain from the tap line to tap 0 at 2 GHz falls from 16 at tt
+to 4.4 at slow. With nine stages and a 2 um or a 4 um injector, and
+with ten stages and 140 fF stage capacitors, the slow ring at code 7,
+state 3 did not start within 8 ns. Ten stages start there and ring at
+1.98 GHz with the first-cut tap line (schematic cores).
