@@ -9,8 +9,10 @@ Design review
 The plan was reviewed before design work by passes that had only the
 specification and the plan, each working concrete failing cases through
 it by hand. A second reading of the plan added three cases (R1 to R3).
-The table below gives each finding with its fix and the run that shows
-it today. Figures are schematic, tt unless named, from the runs given.
+A review of the first cut added findings 10 to 15, and a pass over the
+revised plan findings 16 to 20. The table below gives each finding with
+its fix and the run that shows it today. Figures are tt unless named,
+from the runs given, on the extracted core where the run says so.
 
 .. list-table::
    :header-rows: 1
@@ -123,3 +125,92 @@ it today. Figures are schematic, tt unless named, from the runs given.
        0 and code 7, state 3 for three divided periods at every corner
        and fails unless each period spans exactly 16 ring cycles.
      - `trimmed` (the divider lines of its log).
+   * - 10
+     - The tap's own capacitance (about 70 fF) spoils the all-pass:
+       tau_p/tau_z near 4.4, 2.5 ps of droop across the band.
+     - high
+     - Delay equaliser on every tap (cross-coupled pair, split tails
+       from vbn, Cx between the sources). On the extracted core the
+       cell is flat within 0.11 ps from 1 to 3 GHz at tt, code 3, and
+       within 0.6 ps at every tt code. Slow (up to 1.24 ps) and fast,
+       code 7 (0.98 ps) still miss the 0.6 ps budget, because slow and
+       fast move in opposite directions with Cx.
+     - `make review` (extracted core), `tap_kick`, the `trimmed` rows.
+   * - 11
+     - The trim spans 0.96 to 1.08 of code 3 where the corners need
+       0.86 to 1.18, and the tap-end switches load the taps.
+     - high
+     - Switches at the AC-ground end at full gate drive, branch weights
+       fitted to the simulated codes. Span 0.844 to 1.245 of 25 ps on
+       the extracted core, steps 4.3 to 6.8%. The core trims to
+       25 +- 0.7 ps at tt, slow and fast (core_delay).
+     - `make review`, `signoff/core.toml` (core_delay).
+   * - 12
+     - The throw and the shared line form a 2.8 GHz pole, 58 ps of the
+       loop's fixed delay.
+     - medium
+     - Buffer followers halved and a 16 um throw; the line pole is at
+       6.7 GHz on the extracted chain (ring-law fit) and 7.4 GHz on the
+       schematic (`make typ`).
+     - `make typ` (absolute delay and gain, line pole), `ring_law.toml`.
+   * - 13
+     - tone, p1db and bias_step reach their operating point only by the
+       transient fallback at slow; four mismatch samples give no figure.
+     - medium
+     - Every node that test mode leaves floating is held with test low,
+       the common-mode amplifier is gone, and rings start from a
+       test-low operating point. Every bench solves directly, and all
+       eight samples give figures.
+     - The sign-off run (no fallback note), `trimmed` (refuses a ring
+       whose log shows a transient operating point).
+   * - 14
+     - The start-up fault was caught only because the gate line was
+       raised to 1.5 pF for it.
+     - medium
+     - `startup` also starts a second chip from the zero-current state
+       with its supply up. The line is 200 fF, chosen as the core
+       loop's dominant pole. The fault is caught at slow.
+     - `startup` and the start-up fault.
+   * - 15
+     - The loop's common-mode amplifier has no stability check.
+     - medium
+     - The injector now drives tap 0, whose loads return its 114 uA of
+       common-mode current, so the PMOS sources and their amplifier
+       are gone and no feedback amplifier is left in test mode. No
+       settling row was added, because there is nothing to step.
+     - `loop_block` (tap 0 level in test mode).
+   * - 16
+     - The equaliser's current takes the tail's headroom (0.08 V at ss,
+       1.08 V, 85 C).
+     - high
+     - Higher gx/Id (a PMOS return gave too little output resistance).
+       The cell tail keeps 0.156 V at slow and hot, code 0.
+     - `make review` (slow_hot, code 0).
+   * - 17
+     - Parallel branches cannot give equal 6% steps.
+     - medium
+     - Weights fitted to the simulated codes. The largest step, code 6
+       to 7, stays near 6.8%, above the 6.2% aim.
+     - `make review`, `ring_law.toml` (code ratios).
+   * - 18
+     - Off branches still load the tap, about 10 fF at code 7.
+     - medium
+     - Switches at a fifth of their branch, equaliser set for the
+       middle codes. tt, code 7 is flat within 0.55 ps on the extracted
+       core; fast, code 7 droops 0.98 ps.
+     - `make review` at fast, codes 6 and 7.
+   * - 19
+     - A first-order law biases the fit of an equalised cell by 0.3 to
+       0.7 ps.
+     - medium
+     - The ring law uses the cell's whole section, three zeros and
+       three poles with a complex pole pair, fitted to the tt AC run
+       and scaled by one time constant.
+     - `trimmed` (fit_error_ps at every corner and sample).
+   * - 20
+     - The ring window has no margin at the extreme codes.
+     - medium
+     - Injector at tap 0, ten stages instead of twelve, and the faster
+       tap line. The window is printed as two rows of the project's
+       own at every corner.
+     - `trimmed` (ring_fastest_ghz, ring_slowest_ghz, divider_misses).
