@@ -6,7 +6,7 @@
 .include ../circuit/mestau.sp
 
 Vdd  vdd 0 pwl(0 {vdd} 20n {vdd} 20.1n {vdd+0.05})
-Vhi  hi  0 pwl(0 0 100p {vdd})
+Vhi  hi  0 {vdd}
 Vsrc emf 0 0
 
 X0 emf 0 0 hi hi 0 0 op on dout vdd 0 tb_mestau

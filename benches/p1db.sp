@@ -10,7 +10,7 @@
 .param fin=2g dwell=1.5n first=-20 rise=2 count=14
 
 Vdd  vdd 0 {vdd}
-Vhi  hi  0 pwl(0 0 100p {vdd})
+Vhi  hi  0 {vdd}
 Bsrc emf 0 v = 2*sqrt(0.2*pow(10, (first + rise*min(floor(time/dwell), count-1))/10)) * sin(2*pi*fin*time)
 
 X0 emf 0  0  hi hi 0 0 o0p o0n d0 vdd 0 tb_mestau

@@ -8,7 +8,7 @@
 .include ../circuit/mestau.sp
 
 Vdd  vdd 0 {vdd}
-Vhi  hi  0 pwl(0 0 100p {vdd})
+Vhi  hi  0 {vdd}
 Vsrc emf 0 0
 
 X0 emf 0 0 hi hi 0 0 op on dout vdd 0 tb_mestau

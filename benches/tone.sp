@@ -9,7 +9,7 @@
 
 * supplies and levels
 Vdd  vdd 0 {vdd}
-Vhi  hi  0 pwl(0 0 100p {vdd})
+Vhi  hi  0 {vdd}
 Vsrc emf 0 sin(0 {emf} {fin})
 
 * one circuit a state, trim code 3
