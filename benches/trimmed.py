@@ -167,7 +167,16 @@ def check_extremes():
     for code, state in EXTREMES:
         time, ring = settled(data["time"], data[f"y{code}{state}"])
         divided = settled(data["time"], data[f"d{code}{state}"])[1]
-        frequencies.append(ring_frequency(time, ring, RING_SKIP))
+
+        # A ring that never starts gives no frequency, and its divider
+        # counts as three missed periods.
+        try:
+            frequencies.append(ring_frequency(time, ring, RING_SKIP))
+        except MeasurementError as error:
+            print(f"# code {code} state {state}: no ring, {error}")
+            frequencies.append(None)
+            misses += 3
+            continue
         try:
             counts = cycles_per_period(time, ring, divided)[DIVIDE_SKIP:]
         except MeasurementError as error:
@@ -247,8 +256,10 @@ def main():
         print(f"# code {key} fitted step {fitted[key][1] * 1e12:.3f} ps")
     if extremes:
         (fastest, slowest), misses = extremes
-        print(f"ring_fastest_ghz = {fastest / 1e9:.4f}")
-        print(f"ring_slowest_ghz = {slowest / 1e9:.4f}")
+        if fastest is not None:
+            print(f"ring_fastest_ghz = {fastest / 1e9:.4f}")
+        if slowest is not None:
+            print(f"ring_slowest_ghz = {slowest / 1e9:.4f}")
         print(f"divider_misses = {misses}")
     print(f"chosen_code = {code}")
     for index, value in enumerate(step_list, start=1):
