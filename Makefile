@@ -12,6 +12,7 @@ SIGNOFF  = signoff
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 DRC_DECK = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 CORE_GDS = build/gds/ttd_core.gds
+CORE_NETLIST = build/extracted/ttd_core.spice
 
 # design runs simulate the extracted core, as sign-off does
 EXTRACTED = MESTAU_EXTRACTED=1
@@ -80,8 +81,15 @@ build/review/%.txt:
 layout:
 	$(KLAYOUT_PYTHON) layout/ttd_core.py $(CORE_GDS)
 
+# The design runs take the drawn core only when its sources change,
+# because a redrawn GDS stops every run that is using the old netlist.
+$(CORE_GDS): layout/ttd_core.py
+	$(KLAYOUT_PYTHON) layout/ttd_core.py $(CORE_GDS)
+
 # kit DRC on one thread, then the quick LVS match and extraction
-extract: layout
+extract: $(CORE_NETLIST)
+
+$(CORE_NETLIST): $(CORE_GDS) $(wildcard circuit/ttd_*.sp) signoff/core.toml
 	rm -rf build/drc
 	$(KLAYOUT_PYTHON) $(DRC_DECK) --path=$(CORE_GDS) --topcell=ttd_core \
 	  --run_dir=build/drc --mp=1 --no_density
