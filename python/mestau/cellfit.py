@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .errors import MeasurementError, check_array, check_increasing, check_same_length
+from .errors import MeasurementError, check_array, check_increasing, check_response, check_same_length
 
 
 @dataclass(frozen=True)
@@ -24,14 +24,7 @@ def fit_cell(freq, h):
     K, K tau_z and tau_p. A zero in the left half plane comes back as a
     negative tau_z.
     """
-    freq = check_array("freq", freq, minimum_length=3)
-    h = check_array("h", h, minimum_length=3, complex_ok=True)
-    check_same_length(("freq", "h"), (freq, h))
-    check_increasing("freq", freq)
-    if freq[0] <= 0:
-        raise MeasurementError("freq: frequencies must be positive")
-    if np.any(h == 0):
-        raise MeasurementError("h: zero response")
+    freq, h = check_response(freq, h)
 
     s = 2j * np.pi * freq
     columns = np.column_stack([np.ones_like(s), -s, -s * h])
@@ -73,14 +66,7 @@ class PoleFit:
 
 def fit_pole(freq, h):
     """Fit h = K / (1 + s / wp) by linear least squares in K and 1/wp."""
-    freq = check_array("freq", freq, minimum_length=3)
-    h = check_array("h", h, minimum_length=3, complex_ok=True)
-    check_same_length(("freq", "h"), (freq, h))
-    check_increasing("freq", freq)
-    if freq[0] <= 0:
-        raise MeasurementError("freq: frequencies must be positive")
-    if np.any(h == 0):
-        raise MeasurementError("h: zero response")
+    freq, h = check_response(freq, h)
 
     s = 2j * np.pi * freq
     columns = np.column_stack([np.ones_like(s), -s * h])

@@ -89,3 +89,16 @@ def check_waveform(time, values, name):
     check_same_length(("time", name), (time, values))
     check_increasing("time", time)
     return time, values
+
+
+def check_response(freq, h):
+    """Return a positive, strictly increasing frequency axis and its non-zero response."""
+    freq = check_array("freq", freq, minimum_length=3)
+    h = check_array("h", h, minimum_length=3, complex_ok=True)
+    check_same_length(("freq", "h"), (freq, h))
+    check_increasing("freq", freq)
+    if freq[0] <= 0:
+        raise MeasurementError("freq: frequencies must be positive")
+    if np.any(h == 0):
+        raise MeasurementError("h: zero response")
+    return freq, h

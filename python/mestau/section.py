@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .errors import MeasurementError, check_array, check_count, check_increasing, check_same_length
+from .errors import MeasurementError, check_array, check_count, check_response
 
 ITERATIONS = 12        # Sanathanan-Koerner reweighting passes
 REAL       = 1e-9      # imaginary part, relative, below which a root is real
@@ -29,16 +29,9 @@ def fit_section(freq, h, zeros, poles):
     sum angle(1 + j omega lag), which is atan(omega lag) for a real lag,
     and the group delay sum Re(lag / (1 + j omega lag)).
     """
-    freq = check_array("freq", freq, minimum_length=3)
-    h = check_array("h", h, minimum_length=3, complex_ok=True)
-    check_same_length(("freq", "h"), (freq, h))
-    check_increasing("freq", freq)
+    freq, h = check_response(freq, h)
     zeros = check_count("zeros", zeros, 0)
     poles = check_count("poles", poles, 1)
-    if freq[0] <= 0:
-        raise MeasurementError("freq: frequencies must be positive")
-    if np.any(h == 0):
-        raise MeasurementError("h: zero response")
     if 2 * len(freq) < zeros + poles + 1:
         raise MeasurementError("too few points for the order")
 
