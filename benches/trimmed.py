@@ -29,7 +29,7 @@ sys.path.insert(0, str(ROOT / "python"))
 from mestau.delay import gain_spread, group_delay, rms_delay_error, steps  # noqa: E402
 from mestau.errors import MeasurementError  # noqa: E402
 from mestau.ring import (choose_code, cycles_per_period, cell_delay, fit_ring,  # noqa: E402
-                         ring_frequency)
+                         ring_frequency, steady_start)
 from mestau.spicedata import read_wrdata  # noqa: E402
 
 STATES      = (0, 1, 2, 3)
@@ -37,9 +37,10 @@ REFERENCE   = 3            # trim code of the first count
 F0          = 2e9
 STEP        = 25e-12
 TEST_RISE   = 100e-12      # test pin edge, after the operating point
-RING_START  = 5e-9         # local bias settled and ring grown at slow, code 3
-RING_STOP   = 8e-9         # ring transient length
-RING_SKIP   = 1            # crossings after RING_START dropped
+RING_START  = 2e-9         # local bias settled
+RING_WINDOW = 0.5e-9       # slice for the ring's swing, a period at 2 GHz
+RING_STOP   = 10e-9        # ring transient length, a late ring at slow steady by 7 ns
+RING_SKIP   = 1            # crossings after the steady start dropped
 RING_STEP   = 4e-12        # largest time step of a ring run
 DIVIDE_STOP = 48e-9        # divider check, three divided periods at 1.4 GHz
 DIVIDE_SKIP = 1            # first divided period, while the later stages start
@@ -101,10 +102,15 @@ def ring_deck(cases, stop, step=RING_STEP):
     return deck(f"rings at {title}", "\n".join(lines), control)
 
 
-def settled(time, values):
-    """The part of a ring record after the local bias has settled."""
-    keep = time >= RING_START
-    return time[keep], values[keep]
+def settled(time, ring, *others):
+    """The part of a ring record from where the ring keeps its final swing.
+
+    A ring still growing runs nearer its small-signal frequency, and at
+    slow a ring can take 7 ns to grow, so the start is found for each
+    ring and not fixed.
+    """
+    keep = time >= steady_start(time, ring, RING_START, RING_WINDOW)
+    return (time[keep], ring[keep]) + tuple(values[keep] for values in others)
 
 
 def ac_deck(code):
@@ -165,12 +171,10 @@ def check_extremes():
     data = read_wrdata(folder / "ring.txt", names)
     frequencies, misses = [], 0
     for code, state in EXTREMES:
-        time, ring = settled(data["time"], data[f"y{code}{state}"])
-        divided = settled(data["time"], data[f"d{code}{state}"])[1]
-
         # A ring that never starts gives no frequency, and its divider
         # counts as three missed periods.
         try:
+            time, ring, divided = settled(data["time"], data[f"y{code}{state}"], data[f"d{code}{state}"])
             frequencies.append(ring_frequency(time, ring, RING_SKIP))
         except MeasurementError as error:
             print(f"# code {code} state {state}: no ring, {error}")
@@ -202,8 +206,7 @@ def testmode(code):
     names = [f"{kind}{code}{state}" for state in STATES for kind in "yd"]
     data = read_wrdata(folder / "ring.txt", names)
     for state in STATES:
-        time, ring = settled(data["time"], data[f"y{code}{state}"])
-        divided = settled(data["time"], data[f"d{code}{state}"])[1]
+        time, ring, divided = settled(data["time"], data[f"y{code}{state}"], data[f"d{code}{state}"])
         frequency = ring_frequency(time, ring, RING_SKIP)
         counts = cycles_per_period(time, ring, divided)[DIVIDE_SKIP:]
         word = int(frequency / DIVISION * GATE)

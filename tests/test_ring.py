@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from mestau import (MeasurementError, cell_delay, choose_code, cycles_per_period, fit_ring,
-                    loop_phase, ring_frequency, rising_crossings)
+                    loop_phase, ring_frequency, rising_crossings, steady_start)
 
 PS = 1e-12
 STATES = [0, 1, 2, 3]
@@ -422,3 +422,46 @@ def test_code_tie_goes_to_lower_code():
 def test_code_refuses(table, reference, message):
     with pytest.raises(MeasurementError, match=message):
         choose_code(10 * PS, table, 2e9, 25 * PS, CELL_RATIOS, reference)
+
+
+# ----------------------------------------------------------------------
+# Steady ring
+# ----------------------------------------------------------------------
+
+def growing_ring(grown_at, stop=10e-9, frequency=2.5e9):
+    """A ring whose swing rises linearly until `grown_at`, then holds."""
+    time = uneven_time(stop, 2 * PS)
+    envelope = np.clip(time / grown_at, 0.01, 1.0)
+    return time, 0.4 * envelope * np.sin(2 * np.pi * frequency * time)
+
+
+@pytest.mark.parametrize("grown_at", [3e-9, 6e-9])
+def test_steady_start_after_growth(grown_at):
+    time, v = growing_ring(grown_at)
+    start = steady_start(time, v, 1e-9, 1e-9)
+    # 90% of the swing is reached at 0.9 grown_at; slices are 1 ns from 1 ns
+    assert 0.9 * grown_at - 1e-9 <= start <= 0.9 * grown_at + 1e-9
+    assert start < 7e-9
+
+
+def test_steady_start_later_for_a_later_ring():
+    early = steady_start(*growing_ring(3e-9), 1e-9, 1e-9)
+    late = steady_start(*growing_ring(6e-9), 1e-9, 1e-9)
+    assert late - early == pytest.approx(3e-9, abs=1.01e-9)
+
+
+def test_steady_start_of_a_settled_ring_is_the_start():
+    time, v = growing_ring(0.5e-9)
+    assert steady_start(time, v, 2e-9, 1e-9) == pytest.approx(2e-9)
+
+
+def test_steady_start_refuses():
+    time, v = growing_ring(3e-9)
+    with pytest.raises(MeasurementError):
+        steady_start(time, v, 9.5e-9, 1e-9)
+    with pytest.raises(MeasurementError):
+        steady_start(time, np.zeros_like(v), 1e-9, 1e-9)
+    bad = v.copy()
+    bad[10] = np.nan
+    with pytest.raises(MeasurementError):
+        steady_start(time, bad, 1e-9, 1e-9)

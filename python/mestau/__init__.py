@@ -7,7 +7,7 @@ from .compression import (crossing_delay, dbm_from_peak, input_p1db, peak_from_d
 from .delay import delay_at, gain_spread, group_delay, rms_delay_error, step_error, steps
 from .errors import MeasurementError
 from .ring import (CodeChoice, RingFit, cell_delay, choose_code, cycles_per_period,
-                   fit_ring, loop_phase, ring_frequency, rising_crossings)
+                   fit_ring, loop_phase, ring_frequency, rising_crossings, steady_start)
 from .spicedata import read_wrdata
 
 __all__ = [
@@ -15,5 +15,5 @@ __all__ = [
     "crossing_delay", "cycles_per_period", "dbm_from_peak", "delay_at", "fit_ring",
     "gain_spread", "group_delay", "input_p1db", "loop_phase", "peak_from_dbm",
     "read_wrdata", "ring_frequency", "rising_crossings", "rms_delay_error",
-    "step_error", "steps", "tone_amplitude",
+    "steady_start", "step_error", "steps", "tone_amplitude",
 ]

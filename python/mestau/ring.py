@@ -80,6 +80,37 @@ def ring_frequency(time, v, skip):
     return float(frequency)
 
 
+def steady_start(time, v, start, window, fraction=0.9):
+    """First time after `start` from which v keeps its final swing.
+
+    The swing is the peak-to-peak of v over each `window`-long slice, and
+    the final swing is that of the last slice. The result is the start of
+    the first slice from which every later slice swings at least
+    `fraction` of the final one. A ring frequency is taken from there,
+    because a ring still growing runs at its small-signal frequency.
+    """
+    time, v = check_waveform(time, v, "v")
+    start = check_scalar("start", start)
+    window = check_scalar("window", window, positive=True)
+    fraction = check_scalar("fraction", fraction, positive=True)
+    if not time[0] <= start < time[-1] - window:
+        raise MeasurementError(
+            f"start {start:.6g} s leaves no {window:.6g} s window before the record ends at {time[-1]:.6g} s")
+    edges = np.arange(start, time[-1] - window / 2, window)
+    swings = []
+    for edge in edges:
+        inside = (time >= edge) & (time < edge + window)
+        if inside.sum() < 2:
+            raise MeasurementError(f"fewer than two samples in the slice at {edge:.6g} s")
+        swings.append(float(np.ptp(v[inside])))
+    final = swings[-1]
+    if final == 0:
+        raise MeasurementError("v: flat at the end of the record, no ring")
+    low = [index for index, swing in enumerate(swings) if swing < fraction * final]
+    first = low[-1] + 1 if low else 0
+    return float(edges[first])
+
+
 def cycles_per_period(time, ring, divided, mid=None):
     """Rising zero crossings of ring inside each full period of divided.
 
