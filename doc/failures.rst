@@ -295,3 +295,51 @@ to 4.4 at slow. With nine stages and a 2 um or a 4 um injector, and
 with ten stages and 140 fF stage capacitors, the slow ring at code 7,
 state 3 did not start within 8 ns. Ten stages start there and ring at
 1.98 GHz with the first-cut tap line (schematic cores).
+
+26. Compression read from a settling bias
+-----------------------------------------
+
+The `p1db` bench gave -12.45 dBm at slow and -12.57 dBm at fast in state
+3, with the gain falling by 0.26 dB a step even at -20 dBm. Its pins
+were PWL sources at 0 V at time zero, so the operating point held code
+0 and state 0, and the bias and the input common mode were still
+settling to code 3 through the run. A larger input degeneration (600
+ohm) made it worse (-13.0 dBm), which pointed away from the cells'
+swing. With the pins at DC the slow corner gives -3.73 dBm. The tone,
+bias_step and power benches had the same pins and were changed alike.
+
+27. Ring fit biased at slow
+---------------------------
+
+At slow the test-mode fit reads the steps about 1.6 ps short (25.51 ps
+fitted against 27.14 ps from S21 at code 3), so the search keeps code 3
+and the chain's steps are 26.1 to 28.2 ps. Three attempts are recorded
+at slow:
+
+- The first cut, with the narrow trim: step error 2.93 ps, RMS delay
+  error 8.13 ps, gain spread 3.54 dB.
+- The equalised cell with the wider trim on the extracted core, rings
+  counted from 5 ns: 3.25 ps, 4.80 ps and 2.33 dB, fit error 1.60 ps.
+- Rings counted from where each keeps its final swing, in 10 ns runs,
+  because at code 4 the slow rings grow until 7 ns: 3.25 ps, 4.80 ps and
+  2.33 dB again, fit error 1.63 ps.
+
+The growth was therefore not the cause. The fixed path's phase is
+calibrated at tt, and at slow the loop's peaking stages lead by a
+different amount. A fit with the constant phase left free was tried on
+the slow and tt rings and does not converge (the phase runs to the end
+of its range), because T0 and a constant phase are nearly the same term
+over 2.2 to 2.7 GHz. The gain spread at slow comes from the cells, each
+losing 0.4 to 0.65 dB, where the constant-gm core holds gm RL at 0.96
+to 0.99. Under mismatch at tt the same fit picks code 5 over code 4 in
+two of the eight samples (3.29 and 2.70 ps of step error).
+
+28. Trimmed bench too slow on the extracted core
+------------------------------------------------
+
+The extracted core has 95 devices, one a finger, against 40 in the
+schematic, and four such cores in each of four chips make every ring
+run about twice as long. The `trimmed` bench stopped at its 15-minute
+limit at every corner under a full machine. Its limit was raised to 30
+minutes. A corner run takes about 17 CPU minutes and a mismatch sample
+about 7.
