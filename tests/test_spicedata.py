@@ -73,3 +73,23 @@ def test_bad_name_list(cases, names):
 def test_refused_files(cases, file_name, message):
     with pytest.raises(MeasurementError, match=message):
         read_wrdata(cases / file_name, ["v(out)"])
+
+
+def test_repeated_last_row_is_dropped(cases, tmp_path):
+    lines = (cases / "wrdata_tran.txt").read_text().splitlines()
+    path = tmp_path / "repeated.txt"
+    path.write_text("\n".join(lines + [lines[-1]]) + "\n")
+    data = read_wrdata(path, ["v(out)"])
+    assert len(data["time"]) == 258
+    assert np.all(np.diff(data["time"]) > 0)
+
+
+def test_repeated_time_with_other_values_is_kept(cases, tmp_path):
+    lines = (cases / "wrdata_tran.txt").read_text().splitlines()
+    fields = lines[-1].split()
+    fields[1] = "9.99999999e-01"
+    path = tmp_path / "clash.txt"
+    path.write_text("\n".join(lines + [" ".join(fields)]) + "\n")
+    data = read_wrdata(path, ["v(in)"])
+    assert len(data["time"]) == 259
+    assert data["time"][-1] == data["time"][-2]

@@ -48,6 +48,12 @@ def read_wrdata(path, names):
     rows = _data_rows(path, lines, header_index, len(header))
     data = np.array(rows)
 
+    # ngspice can write the last time point twice; only a row that
+    # repeats its predecessor in every column is dropped
+    if len(data) > 1:
+        repeated = np.all(data[1:] == data[:-1], axis=1)
+        data = data[np.concatenate([[True], ~repeated])]
+
     result = {scale: data[:, 0]}
     for name in names:
         if name.lower() == scale:
