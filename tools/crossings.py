@@ -7,6 +7,7 @@
 # once, on the extracted core. The table is written to doc/crossings.rst.
 
 import argparse
+import json
 import os
 import re
 import subprocess
@@ -125,7 +126,19 @@ def one(job):
     else:
         figures, failure = deck_bench(name, deck, post, crossing)
     missed = [failure] if failure else judge(name, figures)
+    folder = ROOT / "build" / "crossings" / f"{crossing}-{name}"
+    (folder / "result.json").write_text(json.dumps({"figures": figures, "missed": missed}))
     return crossing, name, blocks, figures, missed
+
+
+def stored(job):
+    """The result that the last run of a job left in its folder."""
+    crossing, (name, _, _, blocks) = job
+    path = ROOT / "build" / "crossings" / f"{crossing}-{name}" / "result.json"
+    if not path.is_file():
+        return crossing, name, blocks, {}, ["not run"]
+    result = json.loads(path.read_text())
+    return crossing, name, blocks, result["figures"], result["missed"]
 
 
 SHOWN = {
@@ -185,18 +198,25 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--output", type=Path, default=ROOT / "doc" / "crossings.rst")
-    parser.add_argument("--only", help="CROSSING:BENCH, one run while designing; writes no table")
+    parser.add_argument("--only", help="BENCH or CROSSING:BENCH, runs of one bench again")
+    parser.add_argument("--table", action="store_true",
+                        help="write the table from the results the runs left in their folders")
     arguments = parser.parse_args()
     jobs = [(crossing, bench) for crossing in CROSSINGS for bench in BENCHES]
     if arguments.only:
-        jobs = [job for job in jobs if f"{job[0]}:{job[1][0]}" == arguments.only]
+        jobs = [job for job in jobs if arguments.only in (job[1][0], f"{job[0]}:{job[1][0]}")]
         if not jobs:
             raise SystemExit(f"crossings: no run {arguments.only}")
-        crossing, name, _, figures, missed = one(jobs[0])
-        print(figures, missed)
-        return 1 if missed else 0
-    with ThreadPoolExecutor(arguments.jobs) as pool:
-        results = list(pool.map(one, jobs))
+        with ThreadPoolExecutor(arguments.jobs) as pool:
+            results = list(pool.map(one, jobs))
+        for crossing, name, _, figures, missed in results:
+            print(crossing, name, figures, missed)
+        return 1 if any(missed for *_, missed in results) else 0
+    if arguments.table:
+        results = [stored(job) for job in jobs]
+    else:
+        with ThreadPoolExecutor(arguments.jobs) as pool:
+            results = list(pool.map(one, jobs))
     for crossing, name, _, figures, missed in results:
         print(f"{crossing:17s} {name:10s} " + " ".join(f"{k}={v:.4g}" for k, v in figures.items())
               + (f"  MISSED: {'; '.join(missed)}" if missed else ""))
