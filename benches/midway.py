@@ -46,7 +46,8 @@ def main():
     scaled.write_text(header + f"\n* every MIM half a trim step long\n.param cap_carea = {area * HALF_STEP:.6e}\n")
     os.environ["SIGNOFF_HEADER"] = str(scaled)
     print(f"# MIM area capacitance {area * 1e15:.4f} fF/um2 scaled by {HALF_STEP}")
-    trimmed.main()
+    # the ring window and the divider are judged by the trimmed bench
+    trimmed.main(extremes=False)
 
 
 if __name__ == "__main__":

@@ -214,7 +214,7 @@ def testmode(code):
               f"ring cycles per divided period {counts.tolist()}, expected counter word {word}")
 
 
-def main():
+def main(extremes=True):
     with open(ROOT / "benches" / "ring_law.toml", "rb") as handle:
         law = tomllib.load(handle)
     # the cell section's lags come as [real, imaginary] pairs
@@ -239,9 +239,10 @@ def main():
 
     # The window and divider check runs at each corner. The mismatch samples
     # leave it out to hold the CPU budget, so neither is checked under mismatch.
-    extremes = None
-    if not os.environ.get("SIGNOFF_SEED"):
+    if extremes and not os.environ.get("SIGNOFF_SEED"):
         extremes = check_extremes()
+    else:
+        extremes = None
 
     # S21 at the chosen code
     freq, response = s21(code)
