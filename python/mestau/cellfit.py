@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .errors import MeasurementError, check_array, check_increasing, check_response, check_same_length
+from .errors import MeasurementError, check_response
 
 
 @dataclass(frozen=True)
@@ -45,12 +45,7 @@ def tap_capacitance(freq, admittance, f0):
     A negative figure means the equaliser has more than cancelled the
     tap's own capacitance.
     """
-    freq = check_array("freq", freq, minimum_length=2)
-    admittance = check_array("admittance", admittance, minimum_length=2, complex_ok=True)
-    check_same_length(("freq", "admittance"), (freq, admittance))
-    check_increasing("freq", freq)
-    if freq[0] <= 0:
-        raise MeasurementError("freq: frequencies must be positive")
+    freq, admittance = check_response(freq, admittance, "admittance", 2)
     if not freq[0] <= f0 <= freq[-1]:
         raise MeasurementError(f"f0: {f0:.4g} Hz lies outside {freq[0]:.4g} to {freq[-1]:.4g} Hz")
     capacitance = np.imag(admittance) / (2 * np.pi * freq)

@@ -91,14 +91,14 @@ def check_waveform(time, values, name):
     return time, values
 
 
-def check_response(freq, h):
+def check_response(freq, h, name="h", minimum_length=3):
     """Return a positive, strictly increasing frequency axis and its non-zero response."""
-    freq = check_array("freq", freq, minimum_length=3)
-    h = check_array("h", h, minimum_length=3, complex_ok=True)
-    check_same_length(("freq", "h"), (freq, h))
+    freq = check_array("freq", freq, minimum_length=minimum_length)
+    h = check_array(name, h, minimum_length=minimum_length, complex_ok=True)
+    check_same_length(("freq", name), (freq, h))
     check_increasing("freq", freq)
     if freq[0] <= 0:
         raise MeasurementError("freq: frequencies must be positive")
     if np.any(h == 0):
-        raise MeasurementError("h: zero response")
+        raise MeasurementError(f"{name}: zero response")
     return freq, h

@@ -5,11 +5,16 @@ wideband phased-array receiver on IHP SG13G2. It delays a differential RF
 signal by 0, 25, 50 or 75 ps, flat from 1 to 3 GHz. Three identical Gm-C
 first-order all-pass cells are cascaded, and a single-pole four-throw
 selector of transmission gates taps the chain after zero to three cells,
-so the delay is linear in the state code. A constant-gm bias holds gm RL
-of every cell pair fixed, and a 3-bit trim scales every load and the bias
-resistor together. In test mode the chain is closed into an inverting
-ring through a limiter, the ring is divided by 16 in CML, and a
-SystemVerilog counter turns the divided ring into a 14-bit word.
+so the delay is linear in the state code. Every tap carries a delay
+equaliser, a cross-coupled pair with a MIM between its split sources,
+which cancels part of the tap's own capacitance and keeps the cell
+delay flat across the band. A constant-gm bias holds gm RL of every cell
+pair fixed, and a 3-bit trim scales every load and the bias resistor
+together. In test mode the chain is closed into an inverting ring
+through a limiter whose injector drives tap 0, the ring is divided by 16
+in CML, and a SystemVerilog counter turns the divided ring into a 14-bit
+word. The core (one cell, its equaliser and its throw) is drawn, and
+every sign-off bench simulates its extracted netlist.
 
 The block diagram below shows the signal path, the test loop and the
 bias.
@@ -17,143 +22,288 @@ bias.
 ```
             +---------+ tap0 +------+ tap1 +------+ tap2 +------+ tap3 +-------+
  inp/inn -->| input   |--+-->| cell |--+-->| cell |--+-->| cell |--+-->| dummy |
- 100 ohm    | gain 0.5|  |   |  1   |  |   |  2   |  |   |  3   |  |   | core  |
+ 100 ohm    | gain 0.5|  |   | + eq |  |   | + eq |  |   | + eq |  |   | core  |
             +---------+  |   +------+  |   +------+  |   +------+  |   +-------+
-                 ^      sw0           sw1           sw2           sw3
-                 |       +------------+------+------+-------------+
-                 |                           | shared tap line
-                 |                           v
-                 |                     +-----------+
-                 |                     | buffer SF |---> outp/outn, 100 ohm and C_next
-                 |                     +-----------+
-                 |  injector             | (test only)
-                 +------------<------ limiter, CML stages ---> CML /16 ---> div_out ---> counter
+                        eq    sw1           sw2           sw3
+                        sw0      |             |             |
+                         +-------+------+------+-------------+
+                         ^              | shared tap line
+                         |              v
+                         |        +-----------+
+                         |        | buffer SF |---> outp/outn, 100 ohm and C_next
+                         |        +-----------+
+                         | injector     | (test only)
+                         +------<--- limiter, ten CML stages ---> CML /16 ---> div_out ---> counter
    state[1:0] --> decoder --> sw0..sw3         trim[2:0] --> bias --> vbn, vbt, vcm, loads
 ```
 
 ## 1 Results
 
 The table below holds every row of the specification with its worst
-figure over the corners. Every figure is from the schematic (transistor
-netlists with junction areas and estimated wire loads, no layout yet),
-from the run named under the table. Rows not yet met stand in
+figure over the corners. The core is simulated from its extracted
+netlist in every bench, and every other block from its schematic with
+junction areas and estimated wire loads. Rows not yet met stand in
 `signoff/pending` with their reasons.
 
-| Row | Limit | Worst | Where | Netlist | State |
+| Row | Limit | tt | slow | fast | Worst | Where | State |
+|---|---|---|---|---|---|---|---|
+| delay_step | <= 2.5 ps | 1.179 | 3.247 | 1.35 | 3.247 ps | slow | missed |
+| rms_delay_error | <= 3 ps | 1.321 | 4.802 | 1.046 | 4.802 ps | slow | missed |
+| gain_spread | <= 2 dB | 0.651 | 2.332 | 0.771 | 2.332 dB | slow | missed |
+| input_p1db | >= -12 dBm | -1.695 | -3.727 | 0.339 | -3.727 dBm | slow | met |
+| fit_agreement | <= 2 ps | 0.246 | 1.63 | 0.721 | 1.63 ps | slow | met |
+| idle_power | <= 34 mW | 29.62 |  |  | 29.62 mW | tt | met |
+| model_agreement | <= 1 ps | | | | | | not measured, pending |
+| delay_step_mc | <= 2.5 ps |  |  |  | 3.29 ps | tt sample 2 | missed |
+| rms_delay_error_mc | <= 3 ps |  |  |  | 3.356 ps | tt sample 2 | missed |
+| gain_spread_mc | <= 2 dB |  |  |  | 1.894 dB | tt sample 1 | met |
+| tone_delay | >= 45 and <= 55 ps | 46.12 |  |  | 46.12 ps | tt | met |
+| tone_steps | <= 10 ps | 2.821 | 2.311 | 5.303 | 5.303 ps | fast | met |
+| bias_startup | <= 1000 ns | 134.3 | 169.7 | 114.2 | 169.7 ns | slow | met |
+| bias_stability | <= 200 ns | 28.25 | 51.85 | 18.35 | 51.85 ns | slow | met |
+| counter_bench | <= 0  | 0 |  |  | 0  | tt | met |
+| counter_reset | <= 0  | 0 |  |  | 0  | tt | met |
+| counter_setup_slack | >= 0 ns | | | | | | not measured, pending |
+| counter_hold_slack | >= 0 ns | | | | | | not measured, pending |
+| counter_route | <= 0  | | | | | | not measured, pending |
+| rms_delay_error_tight | <= 1.5 ps | 1.321 | 4.802 | 1.046 | 4.802 ps | slow | stretch, missed |
+| rms_delay_error_4ghz | <= 3 ps | 1.321 | 4.965 | 1.734 | 4.965 ps | slow | stretch, missed |
+
+Generated by tools/results_table.py from the sign-off run of `.ci/run` on a clean clone of commit 5d3e070 with an empty HOME.
+
+The sign-off tool labels these figures schematic because every block
+but the core is simulated from its schematic. The trimmed rows are met
+at tt and fast, and at tt they meet the stretch rows too. At slow the
+test-mode fit reads the steps 1.6 ps short, the search keeps code 3
+where code 1 or 2 was needed, and the delay step, the RMS delay error
+and the gain spread are missed (doc/failures.rst, item 27). Six of the
+eight mismatch samples meet every row, and samples 2 and 8 miss the
+step and RMS rows because the search keeps code 5 over code 4. Every
+bench found its operating point directly, and every sample gave its
+figures. The planted faults were all caught in that run: the cell
+capacitor tied to its own side (tone_delay, in schematic and layout),
+the start-up device with its gate tied off (bias_startup), the counter
+gate of 1023 cycles (counter_bench) and the contact left out of the
+drawn core (LVS).
+
+The rows of the project's own are given in the following table, from
+the same run.
+
+| Row | Limit | tt | slow | fast | State |
 |---|---|---|---|---|---|
-| delay_step | <= 2.5 ps | 2.93 ps | slow | schematic | missed |
-| rms_delay_error | <= 3 ps | 8.133 ps | slow | schematic | missed |
-| gain_spread | <= 2 dB | 3.543 dB | slow | schematic | missed |
-| input_p1db | >= -12 dBm | -7.863 dBm | slow | schematic | met |
-| fit_agreement | <= 2 ps | 1.67 ps | slow | schematic | met |
-| idle_power | <= 34 mW | 28.19 mW | tt | schematic | met |
-| model_agreement | <= 1 ps | | | | not measured, pending |
-| delay_step_mc | <= 2.5 ps | | | | not measured, pending |
-| rms_delay_error_mc | <= 3 ps | | | | not measured, pending |
-| gain_spread_mc | <= 2 dB | | | | not measured, pending |
-| tone_delay | >= 45 and <= 55 ps | 51.33 ps | tt | schematic | met |
-| tone_steps | <= 10 ps | 5.662 ps | slow | schematic | met |
-| bias_startup | <= 1000 ns | 212.8 ns | slow | schematic | met |
-| bias_stability | <= 200 ns | 84.79 ns | slow | schematic | met |
-| counter_bench | <= 0  | 0  | tt | configured | met |
-| counter_reset | <= 0  | 0  | tt | configured | met |
-| counter_setup_slack | >= 0 ns | | | | not measured, pending |
-| counter_hold_slack | >= 0 ns | | | | not measured, pending |
-| counter_route | <= 0  | | | | not measured, pending |
-| rms_delay_error_tight | <= 1.5 ps | 8.133 ps | slow | schematic | stretch, missed |
-| rms_delay_error_4ghz | <= 3 ps | 8.133 ps | slow | schematic | stretch, missed |
+| tap_decay | <= 400 ps | 274.5 | 303.5 | 247.5 | met |
+| midway_rms_delay_error | <= 3 ps | 1.146 | | | met |
+| ring_fastest | <= 5 GHz | 3.083 | 2.679 | 3.495 | met |
+| ring_slowest | >= 2 GHz | 2.345 | no ring | 2.686 | missed |
+| divider_count | <= 0 | 401 | 3 | 0 | missed |
+| core_delay (core.toml) | 23.5 to 26.5 ps | 24.54 | 25.35 | 25.67 | met |
 
-Generated by tools/results_table.py from the sign-off run of `.ci/run` on a clean clone of this tree at commit 9b29913 (schematic netlists).
+tap_decay is the slowest decay to 1% of any tap after a current kick at
+codes 0 and 7, which must fit in two periods of the fastest ring.
+midway_rms_delay_error is the RMS delay error at tt of a part with every
+MIM half a trim step long. ring_fastest and ring_slowest are the rings
+at code 0, state 0 and code 7, state 3, and divider_count counts the
+divided periods at both that are not 16 ring cycles long.
 
-At tt alone the same run gives a delay step error of 0.61 ps at the
-chosen code 4, an RMS delay error of 2.79 ps, a gain spread of 1.05 dB
-and a fit agreement of 0.40 ps, so the trimmed rows are met at tt. The
-delay step is missed at slow, and the RMS delay error and the gain
-spread at slow and fast. The cell's delay falls 2.5 ps from 1 to 3 GHz
-and the trim spans only 0.96 to 1.08 of code 3 (doc/failures.rst, items
-1 and 5). Four of the eight mismatch samples give no figure, and the
-four that ran give RMS delay errors of 3.1 to 3.9 ps. The planted faults
-(a cell capacitor tied to its own side, a start-up device with its gate
-tied off, a counter gate of 1023 cycles) were all caught in that run.
+## 2 Chip response
 
-## 2 Use
+The chip's absolute delay and gain from the source to the 100 ohm load
+at tt, code 3, are given in the following table. They come from
+`make typ STATE=0` to `STATE=3` on commit 9174df8 (extracted core). The
+line pole is that of the selected tap's throw and the shared line.
+
+| State | Delay at 1, 2, 3 GHz (ps) | Gain at 1, 2, 3 GHz (dB) | Line pole (GHz) |
+|---|---|---|---|
+| 0 | 65.20, 53.43, 42.94 | -19.16, -20.29, -21.78 | 6.96 |
+| 1 | 87.31, 75.97, 66.20 | -18.91, -20.13, -21.78 | 7.22 |
+| 2 | 111.25, 99.76, 89.75 | -18.66, -20.06, -22.00 | 7.25 |
+| 3 | 135.58, 124.47, 114.42 | -18.42, -19.99, -22.25 | 7.12 |
+
+The steps at 2 GHz are 22.54, 23.79 and 24.71 ps at code 3 before
+trim. The slope common to every state comes from the input stage, whose
+tap is a plain pole node, and from the line. The buffer's gain and the
+input stage's gain of 0.5 put the insertion loss near -20 dB.
+
+## 3 Cell review
+
+One cell's response from tap 1 to tap 2 inside the whole chip, with the
+extracted core, is given in the following table (`make review` on
+commit 74f6f98). The delay budget is 0.6 ps of spread from 1 to 3 GHz,
+the gain budget 0.25 dB about its 2 GHz value, gm RL 1.03 +- 0.03 and gx
+RL 0.6 to 0.75. slow_hot is the crossing ss, 1.08 V, 85 C.
+
+| Corner | Code | Delay 1/2/3 GHz (ps) | Gain 1/2/3 GHz (dB) | gm RL | gx RL | Tap C (fF) | Cell tail (V) | Eq. tail (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 20.44/20.63/20.90 | 0.10/0.03/-0.10 | 1.022 | 0.695 | 118.3 | 0.192 | 0.339 |
+| tt | 1 | 21.60/21.72/21.87 | 0.17/0.08/-0.08 | 1.032 | 0.684 | 121.5 | 0.201 | 0.347 |
+| tt | 2 | 22.57/22.73/22.91 | 0.22/0.12/-0.05 | 1.040 | 0.671 | 122.2 | 0.213 | 0.358 |
+| tt | 3 | 23.95/24.02/24.05 | 0.26/0.14/-0.07 | 1.046 | 0.659 | 125.5 | 0.225 | 0.369 |
+| tt | 4 | 25.11/25.28/25.38 | 0.23/0.11/-0.12 | 1.046 | 0.641 | 125.3 | 0.244 | 0.385 |
+| tt | 5 | 26.82/26.88/26.75 | 0.20/0.04/-0.24 | 1.043 | 0.628 | 128.8 | 0.262 | 0.399 |
+| tt | 6 | 28.37/28.50/28.32 | 0.08/-0.09/-0.41 | 1.033 | 0.610 | 129.7 | 0.284 | 0.418 |
+| tt | 7 | 30.48/30.47/29.93 | -0.05/-0.26/-0.65 | 1.021 | 0.594 | 133.2 | 0.306 | 0.435 |
+| slow | 0 | 23.00/23.59/24.25 | -0.47/-0.54/-0.68 | 0.964 | 0.664 | 116.3 | 0.125 | 0.239 |
+| slow | 3 | 26.91/27.48/27.84 | -0.28/-0.40/-0.65 | 0.992 | 0.631 | 123.1 | 0.147 | 0.263 |
+| slow | 6 | 31.92/32.78/32.74 | -0.45/-0.63/-1.02 | 0.982 | 0.581 | 127.1 | 0.192 | 0.302 |
+| slow | 7 | 34.29/35.05/34.42 | -0.60/-0.83/-1.30 | 0.969 | 0.565 | 130.6 | 0.209 | 0.316 |
+| fast | 0 | 18.31/18.31/18.36 | 0.12/0.05/-0.07 | 1.020 | 0.714 | 120.1 | 0.262 | 0.438 |
+| fast | 3 | 21.44/21.30/21.13 | 0.33/0.22/0.04 | 1.049 | 0.682 | 127.4 | 0.303 | 0.473 |
+| fast | 6 | 25.37/25.15/24.80 | 0.28/0.12/-0.15 | 1.048 | 0.638 | 131.7 | 0.373 | 0.530 |
+| fast | 7 | 27.26/26.89/26.28 | 0.19/-0.00/-0.32 | 1.040 | 0.624 | 135.2 | 0.398 | 0.550 |
+| slow_hot | 0 | 24.53/25.06/25.52 | -1.53/-1.62/-1.81 | 0.855 | 0.622 | 119.6 | 0.156 | 0.278 |
+| slow_hot | 3 | 28.09/28.57/28.66 | -1.29/-1.43/-1.72 | 0.884 | 0.599 | 125.6 | 0.172 | 0.299 |
+| slow_hot | 6 | 32.72/33.43/33.05 | -1.24/-1.44/-1.86 | 0.897 | 0.554 | 128.6 | 0.209 | 0.334 |
+| slow_hot | 7 | 34.95/35.51/34.50 | -1.29/-1.54/-2.05 | 0.896 | 0.540 | 132.0 | 0.224 | 0.347 |
+
+The cell is flat within 0.6 ps at every tt code. The budgets still
+missed are the flatness at slow (up to 1.24 ps) and at fast, code 7
+(0.98 ps), gm RL at slow (0.964 to 0.992) and at slow_hot (0.855 to
+0.897), gx RL at the highest codes, and the gain flatness at codes 5 to
+7. The trim spans 0.844 to 1.245 of 25 ps at tt with steps of 4.3 to
+6.8%. The full table, with the input, follower and tap-0 tails, the tap
+level and the core current, is printed by `make review`.
+
+## 4 Test mode
+
+With `test` high the limiter takes the shared line, ten source-degenerated
+CML stages and a drive stage follow, and an injector of 0.15 mA drives
+tap 0 with inverted sign. The ring is counted at the ring buffer that
+clocks the divider. Every ring run starts from an operating point with
+`test` low and raises `test` through its pin's 1 kohm source. A ring's
+frequency is taken from where it keeps its final swing, because a ring
+still growing runs nearer its small-signal frequency.
+
+The rings at code 3 and the chosen code, from the `trimmed` runs of the
+same clean-clone run, are given in the following table. The counter word is the ring frequency over 16
+times the 10.24 us gate.
+
+| Corner | Rings at code 3, states 0 to 3 (GHz) | Words at code 3 | Chosen code | Fastest, code 0, state 0 (GHz) | Slowest, code 7, state 3 (GHz) |
+|---|---|---|---|---|---|
+| tt | 3.0786, 2.8577, 2.6604, 2.4914 | 1970, 1828, 1702, 1594 | 4 | 3.0832 | 2.3449 |
+| slow | 2.6442, 2.4685, 2.3117, 2.1778 | 1692, 1579, 1479, 1393 | 3 | 2.6788 | no ring |
+| fast | 3.5102, 3.2504, 3.0171, 2.8159 | 2246, 2080, 1930, 1802 | 6 | 3.4954 | 2.6857 |
+
+The divider divides by 16 at both extremes at fast and at code 0, state
+0 everywhere. At code 7, state 3 it holds its balanced state at tt, and
+at slow that ring does not start within 48 ns, so the window's floor
+and the divider are open (`signoff/pending`). The fixed delay of the
+loop, fitted with the cell's own section, is 284 ps at tt. The
+common-mode amplifier of the first loop is gone with the move of the
+injector to tap 0, whose loads return its 114 uA of common-mode
+current, so no feedback amplifier is left to step.
+
+## 5 Use
 
 The work is run through make targets, listed in the following table.
+The design runs simulate the extracted core, so they build and extract
+the layout first.
 
 | Target | Work |
 |---|---|
-| `make typ STATE=2` | 2 GHz tone and S21 of one state at tt, group delay from the S21 phase |
+| `make typ STATE=2` | 2 GHz tone and S21 of one state at tt, absolute delay and gain at 1, 2 and 3 GHz, line pole |
 | `make testmode TRIM=3` | ring closure, ring frequency, divided output and expected counter word per state, on transistors |
 | `make corners` | tone, compression and trimmed benches at slow, typical and fast |
 | `make mc` | the trimmed bench with eight fixed-seed mismatch samples at tt |
 | `make review` | per-cell AC, trim sweep and tail headroom at tt, slow, fast and slow-hot |
-| `make ring-law` | rewrites `benches/ring_law.toml` from AC runs at tt |
-| `make check` | the tests, then `signoff run` on each configuration in `signoff/` |
+| `make ring-law` | rewrites `benches/ring_law.toml` from AC and ring runs at tt |
+| `make crossings` | each block's shortest bench at the range crossings, written to `doc/crossings.rst` |
+| `make layout` | draws the core into `build/gds/ttd_core.gds` |
+| `make extract` | kit DRC on one thread, then the LVS match and the extracted netlist |
+| `make layout-png` | the picture of the drawn core in `doc/ttd_core_layout.png` |
+| `make check` | the tests, the layout, then `signoff run` on each configuration in `signoff/` |
 
 `make check` is the test command, and `make typ STATE=2` is the run
-command. At tt, code 3, `make testmode TRIM=3` gave rings of 2.704,
-2.517, 2.358 and 2.221 GHz in states 0 to 3, every divided period 16
-ring cycles long, and expected counter words of 1730, 1610, 1509 and
-1421. `make typ STATE=2` gave a group delay of 57.2 ps at 2 GHz from
-the source to the output, which includes the input stage, the shared
-line and the buffer. `.ci/run` installs what the checks need and runs `make check`.
+command. `.ci/run` installs what the checks need and runs `make check`.
 
-## 3 Sign-off
+## 6 Sign-off
 
 The project needs `signoff`, the sign-off tool of this workplace, on the
 path (`signoff help` describes it). `signoff run signoff/mestau.toml`
 simulates every bench at the slow, typical and fast corners, with eight
 fixed-seed mismatch samples where matching matters, holds each figure to
 the specification, and plants the faults listed in the configuration.
-Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF
+`signoff run signoff/core.toml` judges the drawn core alone: the kit's
+DRC, the LVS match, the extraction and one row, the core's delay at
+2 GHz in the chain's load at the trim code nearest 25 ps. The last line
+of each run is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed stands in `signoff/pending` with
-its reason, which is the state of this first cut.
+its reason.
 
 The locked limits are copied unchanged to `signoff/mestau.limits.toml`
 and included by `signoff/mestau.toml`, which adds the cells, benches,
-faults and the rebuilt ring-law table.
+the project's own rows, faults and the rebuilt ring-law table. The
+planted faults are a cell capacitor tied to its own side (in the
+schematic and the layout script), a start-up device with its gate tied
+off, a counter gate of 1023 cycles, and a contact left out of the
+drawn core.
 
-## 4 Contents
+## 7 Drawn core
+
+`layout/ttd_core.py` draws `ttd_core` with the kit's PCells: the pair,
+the followers and the equaliser interdigitated with end dummies, the
+cell capacitors and Cx as MIM units side by side, the differential nets
+as mirror images, a substrate ring and ports labelled on Metal3. The
+core measures 41.9 um by 100.1 um (4183 um2). Each tap carries about
+20 fF of drawn wiring, for which the cell was re-centred. The picture
+below was made by `make layout-png`.
+
+![drawn core](doc/ttd_core_layout.png)
+
+`signoff run signoff/core.toml` in the same run found no DRC error in
+the kit's deck, matched the layout to the schematic (34 devices, 14
+ports), extracted 173 fF of wiring and caught the planted missing
+contact. Its row holds the extracted core, loaded as in the chain, to
+25 +- 1.5 ps at the trim code nearest 25 ps: 24.54 ps at code 3 (tt),
+25.35 ps at code 1 (slow) and 25.67 ps at code 6 (fast).
+
+## 8 Contents
 
 The repository is laid out as in the following table.
 
 | Path | Contents |
 |---|---|
 | `circuit/` | one SPICE subcircuit a block, and the top `mestau.sp` |
+| `layout/` | the klayout.db script of the drawn core and its picture script |
 | `logic/` | the test-mode counter and its Icarus benches |
 | `benches/` | sign-off decks and command benches, the fixture around the chip |
-| `python/mestau/` | measurements: group delay, RMS delay error, gain spread, ring frequency, ring fit and code search, compression, settling, cell fit |
-| `tools/` | design-run helpers, the ring-law generator, bench times |
+| `python/mestau/` | measurements: group delay, RMS delay error, gain spread, ring frequency, ring fit and code search, section fit, compression, settling and decay, cell fit |
+| `tools/` | design-run helpers, the ring-law generator, crossings, bench times |
 | `tests/` | pytest tests of the measurements and scripts, `cases/` inputs, `faults/` planted bugs |
-| `signoff/` | configuration, locked limits and the pending list |
-| `doc/` | design review table and design failures |
+| `signoff/` | configurations, locked limits and the pending list |
+| `doc/` | design review table, design failures, crossings and the layout picture |
 
-## 5 Tools
+## 9 Tools
 
-ngspice 45 with the kit's OSDI models, Icarus Verilog, Yosys, Python 3.11
-with numpy and pytest, `signoff`, and the IHP SG13G2 kit under
-`$PDK_ROOT/ihp-sg13g2`. `.ci/run` installs make, patch and rsync from
-Debian and the Python packages from `requirements.txt`; the simulators,
+ngspice 45 with the kit's OSDI models, Icarus Verilog, Yosys, KLayout's
+Python module, Magic and Netgen, Python 3.11 with numpy and pytest,
+`signoff`, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
+`.ci/run` installs make, patch and rsync from Debian and the Python
+packages from `requirements.txt`. The simulators, the layout tools,
 `signoff` and the kit come with the machine image.
 
-## 6 CPU time
+## 10 CPU time
 
-The table below gives the CPU time of each bench in the `.ci/run` of
-commit 5c92246 on a clean clone, one ngspice thread a run, summed over
-corners and samples. `make check` took 23 minutes of wall time on 8
-cores, most of it one mismatch sample whose ring run stalled until the
-trimmed bench's 15-minute limit. The planted faults took 160 s of wall
-time within it.
+The table below gives the CPU time of each bench in the same run, one
+ngspice thread a run, summed over corners and samples. `make check` took
+44 minutes of wall time on 8 cores, with the crossings of section 11
+running beside it on three cores. The whole run took 241 CPU minutes,
+against the 150 of the plan, because the extracted core makes every
+ring run about twice as long (doc/failures.rst, item 28). Since that
+run the midway part no longer repeats the ring-window run, which saves
+about 6 CPU minutes.
 
 ```
 configuration                    bench             runs  CPU min
-mestau                           bias_step            3      3.9
-mestau                           counter_bench        2      0.1
+core                             core                 3      0.3
+mestau                           bias_step            3      5.3
+mestau                           counter_bench        2      0.0
 mestau                           counter_reset        1      0.0
-mestau                           p1db                 3     17.2
-mestau                           power                1      0.6
-mestau                           startup              6      5.3
-mestau                           tone                 4     11.8
-mestau                           trimmed             11     72.9
-total                                                      111.7
+mestau                           midway               1     15.1
+mestau                           p1db                 3     21.9
+mestau                           power                1      0.7
+mestau                           startup              6     12.3
+mestau                           tap_kick             3      7.5
+mestau                           tone                 4     10.8
+mestau                           trimmed             11    167.4
+total                                                      241.2
 ```
