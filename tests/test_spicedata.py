@@ -84,6 +84,15 @@ def test_repeated_last_row_is_dropped(cases, tmp_path):
     assert np.all(np.diff(data["time"]) > 0)
 
 
+def test_repeated_last_row_rounded_apart_is_dropped(cases, tmp_path):
+    lines = (cases / "wrdata_tran.txt").read_text().splitlines()
+    fields = lines[-1].split()
+    fields[2] = f"{float(fields[2]) * (1 + 1e-9):.8e}"
+    path = tmp_path / "rounded.txt"
+    path.write_text("\n".join(lines + [" ".join(fields)]) + "\n")
+    assert len(read_wrdata(path, ["v(out)"])["time"]) == 258
+
+
 def test_repeated_time_with_other_values_is_kept(cases, tmp_path):
     lines = (cases / "wrdata_tran.txt").read_text().splitlines()
     fields = lines[-1].split()

@@ -48,11 +48,13 @@ def read_wrdata(path, names):
     rows = _data_rows(path, lines, header_index, len(header))
     data = np.array(rows)
 
-    # ngspice can write the last time point twice; only a row that
-    # repeats its predecessor in every column is dropped
+    # ngspice can write the last time point twice, with the last digit of
+    # a value rounded apart; only a row at its predecessor's time with the
+    # same values to one part in a million is dropped
     if len(data) > 1:
-        repeated = np.all(data[1:] == data[:-1], axis=1)
-        data = data[np.concatenate([[True], ~repeated])]
+        same_time = data[1:, 0] == data[:-1, 0]
+        same_values = np.all(np.isclose(data[1:, 1:], data[:-1, 1:], rtol=1e-6, atol=1e-15), axis=1)
+        data = data[np.concatenate([[True], ~(same_time & same_values)])]
 
     result = {scale: data[:, 0]}
     for name in names:
