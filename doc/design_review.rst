@@ -85,8 +85,10 @@ from the runs given, on the extracted core where the run says so.
    * - 8
      - The CPU budget was short by a factor of two.
      - medium
-     - Ring runs of 4 ns with four states in one run, one stepped
-       transient for the compression point.
+     - Ring runs with four states in one run, one stepped transient for
+       the compression point. On the extracted core the clean-clone run
+       took 241 CPU minutes, over the 150 of the plan, because every
+       ring run is about twice as long. Open, listed.
      - Bench times printed by .ci/run and recorded in the README.
    * - 9
      - The ring leaves 2 to 5 GHz at the extreme codes.

@@ -281,11 +281,27 @@ Python module, Magic and Netgen, Python 3.11 with numpy and pytest,
 packages from `requirements.txt`. The simulators, the layout tools,
 `signoff` and the kit come with the machine image.
 
-## 10 CPU time
+## 10 Crossings
+
+`make crossings` ran each block's shortest bench once, with the
+extracted core at trim code 3, at the crossings that the sign-off
+corners leave out: ss at 1.08 V and 85 C, ss at 1.32 V and -40 C, ff at
+1.08 V and 85 C, ff at 1.08 V and -40 C, ss with rppd and MIM at their
+fast corner, and ff with them at their slow corner. The table is in
+`doc/crossings.rst`. The tone steps stay within 4.8 ps of 25 ps, the bias
+starts within 180 ns and settles after a supply step within 67 ns, every
+tap decays within 313 ps, and the cell is flat within 0.6 ps at every
+crossing. gm RL falls to 0.88 at ss, 1.08 V, 85 C and rises to 1.17 at
+ss, 1.32 V, -40 C, so the cell gain leaves its budget there. In test
+mode the ring runs in every state, but the divider does not divide by
+16 at code 3 at the crossings listed in `doc/crossings.rst`, which is the
+divider fault of section 4, listed in `signoff/pending`.
+
+## 11 CPU time
 
 The table below gives the CPU time of each bench in the same run, one
 ngspice thread a run, summed over corners and samples. `make check` took
-44 minutes of wall time on 8 cores, with the crossings of section 11
+44 minutes of wall time on 8 cores, with the crossings of section 10
 running beside it on three cores. The whole run took 241 CPU minutes,
 against the 150 of the plan, because the extracted core makes every
 ring run about twice as long (doc/failures.rst, item 28). Since that
