@@ -39,8 +39,8 @@ bias.
 
 ## 1 Results
 
-The table below holds every row of the specification with its worst
-figure over the corners. The core is simulated from its extracted
+The table below holds every row of the specification with its figure
+at each corner and its worst. The core is simulated from its extracted
 netlist in every bench, and every other block from its schematic with
 junction areas and estimated wire loads. Rows not yet met stand in
 `signoff/pending` with their reasons.
