@@ -285,7 +285,10 @@ does not leave balance in a noiseless run. A hold side 15% wider, a
 for each stage, and a start pulse on inp with skewed loads each left
 stage 2 stuck. The likely fix is a swing-controlled bias for the
 divider, because the constant-gm current at slow and -40 C is 0.66 of
-tt.
+tt. On the final chain the divider also holds balance at tt, code 7,
+state 3 (401 missed periods), and at code 3 at the crossings of 1.08 V
+and 85 C (`make crossings`), while it divides by 16 at every fast case
+and at ss with 1.32 V and -40 C.
 
 25. Loop gain at slow limits the stage count
 --------------------------------------------

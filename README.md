@@ -293,9 +293,11 @@ starts within 180 ns and settles after a supply step within 67 ns, every
 tap decays within 313 ps, and the cell is flat within 0.6 ps at every
 crossing. gm RL falls to 0.88 at ss, 1.08 V, 85 C and rises to 1.17 at
 ss, 1.32 V, -40 C, so the cell gain leaves its budget there. In test
-mode the ring runs in every state, but the divider does not divide by
-16 at code 3 at the crossings listed in `doc/crossings.rst`, which is the
-divider fault of section 4, listed in `signoff/pending`.
+mode at code 3 the divider divides by 16 at ss with 1.32 V and -40 C, at
+ff with 1.08 V and -40 C and at ff with slow passives. It does not at
+ss and at ff with 1.08 V and 85 C, and at ss with fast passives one
+state's ring does not start. This is the divider fault of section 4,
+listed in `signoff/pending`.
 
 ## 11 CPU time
 
