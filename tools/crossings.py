@@ -18,7 +18,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
-from runspice import CROSSINGS, extracted_core  # noqa: E402
+from runspice import CROSSINGS, command_environment  # noqa: E402
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 RING   = re.compile(r"^state (\d): ring ([0-9.]+) GHz.*ring cycles per divided period \[([0-9, ]*)\]")
@@ -81,14 +81,7 @@ def deck_bench(name, deck, post, crossing):
 
 def testmode_bench(crossing):
     folder = ROOT / "build" / "crossings" / f"{crossing}-testmode"
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.sp"
-    code, _ = run([sys.executable, "tools/runspice.py", "--corner", crossing, "--header", str(header)], folder)
-    if code:
-        return {}, "no header"
-    (folder / "netlist.sp").write_text(f".include {extracted_core()}\n")
-    environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(folder / "netlist.sp"),
-                       SIGNOFF_DIR=str(folder), SPICE_USERINIT_DIR=str(folder))
+    environment = dict(os.environ, **command_environment(folder, crossing))
     code, text = run([sys.executable, "benches/trimmed.py", "--testmode", "3"], folder, environment)
     rings = [RING.match(line) for line in text.splitlines()]
     rings = [match for match in rings if match]

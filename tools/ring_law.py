@@ -28,7 +28,7 @@ from mestau.errors import MeasurementError  # noqa: E402
 from mestau.ring import cell_delay, loop_phase  # noqa: E402
 from mestau.section import fit_section  # noqa: E402
 from mestau.spicedata import read_wrdata  # noqa: E402
-from runspice import extracted_core  # noqa: E402
+from runspice import command_environment  # noqa: E402
 
 CODES     = range(8)
 REFERENCE = 3
@@ -63,15 +63,7 @@ def scale_for(delay, ratios, reference_scale):
 
 def fixed_path(ratios, scale, line_pole):
     """T0 and the constant phase of the fixed path from the tt rings at code 3."""
-    folder = ROOT / "build" / "runs" / "ring_law-ring"
-    header = folder / "header.sp"
-    subprocess.run([sys.executable, str(ROOT / "tools" / "runspice.py"), "--corner", "tt",
-                    "--header", str(header)], check=True, stdout=subprocess.DEVNULL)
-    # the first definition of ttd_core wins, so the extracted one goes first
-    netlist = folder / "netlist.sp"
-    netlist.write_text(f".include {extracted_core()}\n")
-    os.environ.update(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
-                      SIGNOFF_DIR=str(folder), SPICE_USERINIT_DIR=str(folder))
+    os.environ.update(command_environment(ROOT / "build" / "runs" / "ring_law-ring", "tt"))
     import trimmed
     frequencies = np.array(trimmed.count_rings(REFERENCE))
     states = np.array(trimmed.STATES)

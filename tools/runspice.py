@@ -112,6 +112,26 @@ def inline(path, seen=None, extracted=None):
     return "\n".join(out)
 
 
+def command_environment(folder, corner_name):
+    """Header, netlist and environment for a command bench run outside sign-off.
+
+    The netlist holds the extracted core, which wins over the schematic
+    one because ngspice keeps the first definition of a subcircuit.
+    """
+    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+    table = corners()
+    if corner_name not in table:
+        raise SystemExit(f"runspice: unknown corner {corner_name}; known: {', '.join(table)}")
+    folder.mkdir(parents=True, exist_ok=True)
+    header_path = folder / "header.sp"
+    header_path.write_text(header(table[corner_name], kit))
+    write_spiceinit(folder, kit)
+    netlist = folder / "netlist.sp"
+    netlist.write_text(f".include {extracted_core()}\n")
+    return {"SIGNOFF_HEADER": str(header_path), "SIGNOFF_NETLIST": str(netlist),
+            "SIGNOFF_DIR": str(folder), "SPICE_USERINIT_DIR": str(folder)}
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("deck", type=Path, nargs="?")
