@@ -49,7 +49,17 @@ XMR  vbn vbn vss vss sg13_lv_nmos w=2u  l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u p
 XCB  vbn vss cap_cmim w=20u l=20u                                                         $ 600 fF, holds vbn under tail switching
 
 * test-mode bias
-XMF  tf  pg  vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p  ad=1.9p  ps=21.4u pd=10.8u     $ 53 uA
+* The core current falls from 1.30 to 0.62 of code 3 across the codes,
+* which starved the loop and the divider at code 7. Each trim bit
+* therefore adds its own mirror branch, weighted to undo that bit's
+* share, and vbt stays within 0.93 to 1.08 of its old code-3 value.
+XMF  tf  pg  vdd vdd sg13_lv_pmos w=7u l=0.5u ng=2 as=2.38p ad=1.33p ps=15.4u pd=7.76u      $ 0.70 of 53 uA
+XMF0 tf0 pg  vdd vdd sg13_lv_pmos w=1.15u l=0.5u ng=1 as=0.39p ad=0.39p ps=2.98u pd=2.98u   $ 0.115 with trim0
+XMF1 tf1 pg  vdd vdd sg13_lv_pmos w=2.4u l=0.5u ng=1 as=0.82p ad=0.82p ps=5.48u pd=5.48u    $ 0.24 with trim1
+XMF2 tf2 pg  vdd vdd sg13_lv_pmos w=4.7u l=0.5u ng=1 as=1.6p ad=1.6p ps=10.1u pd=10.1u      $ 0.47 with trim2
+XMS0 tf  tb0 tf0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ on with trim0 high
+XMS1 tf  tb1 tf1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ on with trim1 high
+XMS2 tf  tb2 tf2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ on with trim2 high
 XMG  vbt testb tf vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ passes it in test mode
 XMH  vbt vbt vss vss sg13_lv_nmos w=2u  l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ unit reference
 XMI  vbt testb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ holds every loop current off
