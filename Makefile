@@ -21,7 +21,7 @@ state0 = $(shell echo $$(( $(STATE) & 1 )))
 state1 = $(shell echo $$(( ($(STATE) >> 1) & 1 )))
 
 .PHONY: typ testmode corners mc check test signoff ring-law review crossings clean \
-        layout extract layout-png
+        layout extract layout-png counter-flow
 
 # ----------------------------------------------------------------------
 # Design runs
@@ -97,6 +97,14 @@ $(CORE_NETLIST): $(CORE_GDS) $(wildcard circuit/ttd_*.sp) signoff/core.toml
 
 layout-png: layout
 	$(KLAYOUT_PYTHON) layout/plot.py $(CORE_GDS) doc/ttd_core_layout.png 450
+
+# ----------------------------------------------------------------------
+# Counter flow
+# ----------------------------------------------------------------------
+
+# ORFS from synthesis to the routed counter, then OpenSTA at slow and fast
+counter-flow:
+	bash flow/counter.sh
 
 # ----------------------------------------------------------------------
 # Checks
