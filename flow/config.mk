@@ -26,13 +26,15 @@ export CORNERS           = slow fast
 export HOLD_SLACK_MARGIN = 0.10
 
 # Clock tree
-# Liberty's fanout limit of 8 binds the tree's leaves too.
+# Liberty's fanout limit of 8 binds the tree too. The H-tree's segments
+# here are about 19 um long, and with buffers 100 um apart the root drove
+# all 16 leaf buffers, so buffers are placed every 20 um.
 export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+export CTS_BUF_DISTANCE = 20
 
 # Routing
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
-# Decap cells placed before detailed routing leave it clean, so only
-# plain fill is placed after it.
+# Fill comes after detailed routing and is not checked again, so it uses
+# plain fill cells without the platform's decap cells.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

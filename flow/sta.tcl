@@ -2,8 +2,11 @@
 # sta.tcl  Routed counter timed at one corner
 # ----------------------------------------------------------------------
 
-foreach name {STA_CORNER STA_LIBERTY STA_NETLIST STA_SPEF STA_SDC} {
-  if {![info exists ::env($name)] || ![file readable $::env($name)] && $name ne "STA_CORNER"} {
+if {![info exists ::env(STA_CORNER)]} {
+  error "STA_CORNER is unset"
+}
+foreach name {STA_LIBERTY STA_NETLIST STA_SPEF STA_SDC} {
+  if {![info exists ::env($name)] || ![file readable $::env($name)]} {
     error "$name is unset or names no readable file"
   }
 }
@@ -81,9 +84,15 @@ report_checks -path_delay max -group_path_count 3 -format end
 report_checks -path_delay min -group_path_count 3 -format end
 report_checks -path_delay max -digits 3 -fields {slew cap input_pins}
 report_checks -path_delay min -digits 3 -fields {slew cap input_pins}
+report_check_types -max_slew -max_capacitance -max_fanout -violators
+
+set electrical [expr {[sta::max_slew_violation_count]
+                      + [sta::max_capacitance_violation_count]
+                      + [sta::max_fanout_violation_count]}]
 
 puts "corner $::env(STA_CORNER)"
 puts "setup_warnings $setup_warnings"
 puts "unannotated_nets $unannotated"
+puts "electrical_violations $electrical"
 puts "setup_slack_ns [format %.4f [worst_slack -max]]"
 puts "hold_slack_ns [format %.4f [worst_slack -min]]"

@@ -8,12 +8,14 @@ from mestau.errors import MeasurementError
 from mestau.flowreport import CornerTiming, corner_timing, main, route_violations, worst
 
 
-def timing_log(corner="slow", setup="0.0822", hold="0.0987", warnings="0", unannotated="0"):
+def timing_log(corner="slow", setup="0.0822", hold="0.0987", warnings="0", unannotated="0",
+               electrical="0"):
     return (f"Found 6 unannotated drivers.\n clkload0/Y\n"
             f"ring_domain.gray[5]$_DFFE_PN0P_/D (sg13g2_dfrbpq_1)    3.18    3.09    0.08 (MET)\n"
             f"corner {corner}\n"
             f"setup_warnings {warnings}\n"
             f"unannotated_nets {unannotated}\n"
+            f"electrical_violations {electrical}\n"
             f"setup_slack_ns {setup}\n"
             f"hold_slack_ns {hold}\n")
 
@@ -38,8 +40,8 @@ violation type: Metal Spacing
 # ----------------------------------------------------------------------
 
 def test_corner_slacks_keep_value_and_sign():
-    timing = corner_timing(timing_log(setup="-0.2500", hold="0.1250"), "slow")
-    assert timing == CornerTiming(setup=-0.25, hold=0.125)
+    timing = corner_timing(timing_log(setup="-0.2500", hold="0.1250", electrical="3"), "slow")
+    assert timing == CornerTiming(setup=-0.25, hold=0.125, electrical=3)
 
 
 def test_wrong_corner_fails():
@@ -65,6 +67,7 @@ def test_failed_own_check_fails(changes):
     timing_log().replace("0.0822", "0.08 ns"),
     timing_log() + "hold_slack_ns 0.5\n",
     timing_log().replace("unannotated_nets 0\n", ""),
+    timing_log().replace("electrical_violations 0\n", ""),
 ])
 def test_garbled_timing_log_fails(log):
     with pytest.raises(MeasurementError):
@@ -73,9 +76,9 @@ def test_garbled_timing_log_fails(log):
 
 @pytest.mark.parametrize("order", [("slow", "fast"), ("fast", "slow")])
 def test_worst_takes_each_minimum_in_either_order(order):
-    timings = {"slow": CornerTiming(setup=0.08, hold=0.30),
-               "fast": CornerTiming(setup=1.80, hold=0.12)}
-    assert worst({corner: timings[corner] for corner in order}) == CornerTiming(0.08, 0.12)
+    timings = {"slow": CornerTiming(setup=0.08, hold=0.30, electrical=2),
+               "fast": CornerTiming(setup=1.80, hold=0.12, electrical=0)}
+    assert worst({corner: timings[corner] for corner in order}) == CornerTiming(0.08, 0.12, 2)
 
 
 # ----------------------------------------------------------------------
@@ -122,8 +125,10 @@ def write_run(folder, slow=None, fast=None):
 def test_command_prints_worst_figures(tmp_path, capsys):
     assert main(write_run(tmp_path)) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert lines == ["# slow: setup 0.0822 ns, hold 0.0987 ns",
-                     "# fast: setup 1.8402 ns, hold 0.1211 ns",
+    assert lines == ["# slow: setup 0.0822 ns, hold 0.0987 ns, "
+                     "0 slew, capacitance or fanout violations",
+                     "# fast: setup 1.8402 ns, hold 0.1211 ns, "
+                     "0 slew, capacitance or fanout violations",
                      "setup_slack_ns = 0.0822",
                      "hold_slack_ns = 0.0987",
                      "route_violations = 0"]

@@ -16,8 +16,9 @@ SLACK_LIMIT   = 1000.0          # ns; OpenSTA gives a huge slack where no path i
 
 
 class CornerTiming(NamedTuple):
-    setup: float        # worst setup or recovery slack, ns
-    hold: float         # worst hold or removal slack, ns
+    setup: float            # worst setup or recovery slack, ns
+    hold: float             # worst hold or removal slack, ns
+    electrical: int = 0     # slew, capacitance and fanout violations
 
 
 # ----------------------------------------------------------------------
@@ -53,7 +54,8 @@ def corner_timing(text, corner, source="timing log"):
         if not math.isfinite(slack) or abs(slack) >= SLACK_LIMIT:
             raise MeasurementError(f"{source}: {key} {slack} means no timed path")
         slacks.append(slack)
-    return CornerTiming(*slacks)
+    electrical = int(single_value(text, "electrical_violations", r"\d+", source))
+    return CornerTiming(*slacks, electrical)
 
 
 def route_violations(route_log, drc_report, source="route log"):
@@ -79,7 +81,8 @@ def worst(timings):
     if not timings:
         raise MeasurementError("no corner timed")
     return CornerTiming(min(timing.setup for timing in timings.values()),
-                        min(timing.hold for timing in timings.values()))
+                        min(timing.hold for timing in timings.values()),
+                        max(timing.electrical for timing in timings.values()))
 
 
 # ----------------------------------------------------------------------
@@ -104,7 +107,8 @@ def report(route_log, drc_report, corner_logs):
     violations = route_violations(read_text(route_log), read_text(drc_report), str(route_log))
     total = worst(timings)
 
-    lines = [f"# {corner}: setup {timing.setup:.4f} ns, hold {timing.hold:.4f} ns"
+    lines = [f"# {corner}: setup {timing.setup:.4f} ns, hold {timing.hold:.4f} ns, "
+             f"{timing.electrical} slew, capacitance or fanout violations"
              for corner, timing in timings.items()]
     lines += [f"setup_slack_ns = {total.setup:.4f}",
               f"hold_slack_ns = {total.hold:.4f}",
