@@ -34,7 +34,7 @@ sta::redirect_string_begin
 check_setup -verbose
 set setup_report [string trim [sta::redirect_string_end]]
 puts $setup_report
-set setup_warnings [llength [regexp -all -inline -line {^Warning|^Error|^\S.*:$} $setup_report]]
+set setup_warnings [regexp -all -line {^(Warning|Error)} $setup_report]
 if {$setup_report ne "" && $setup_warnings == 0} {
   set setup_warnings 1
 }

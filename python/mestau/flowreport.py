@@ -12,7 +12,7 @@ from typing import NamedTuple
 from .errors import MeasurementError
 
 CORNERS       = ("slow", "fast")
-SLACK_LIMIT   = 1000.0          # ns; OpenSTA gives a huge slack where no path is timed
+SLACK_LIMIT   = 1000.0          # ns, beyond any real slack (OpenSTA's figure for no path)
 
 
 class CornerTiming(NamedTuple):
