@@ -346,3 +346,34 @@ run about twice as long. The `trimmed` bench stopped at its 15-minute
 limit at every corner under a full machine. Its limit was raised to 30
 minutes. A corner run takes about 17 CPU minutes and a mismatch sample
 about 7.
+
+29. Test-mode bias followed the trim code
+-----------------------------------------
+
+vbt was mirrored from the constant-gm core, whose current falls as Rb
+grows with the code, so vbt ran from 67 uA at code 0 to 32 uA at code 7
+at tt (0.41 to 0.62 of those at slow). At code 7, state 3 the divider
+held its balance at tt (401 missed periods) and the slow ring did not
+start. Each trim bit now adds a mirror branch weighted to undo its own
+share, which holds vbt at 48 to 56 uA over the codes at tt (32 to 37 uA
+at slow). The extremes at tt then divide by 16, and at slow the ring at
+code 7, state 3 starts and runs at 2.057 GHz and divides by 16, while
+code 0, state 0 at slow (now 32 uA instead of 45 uA) leaves stages 2 to
+4 at balance (451 missed periods).
+
+30. Route violation at the counter's ring pin
+---------------------------------------------
+
+The pin placer put `ring` on Metal3 at the left edge, between the
+stacked vias of the Metal1 rails. One spacing violation against VDD
+held detailed routing for about 20 passes (4.7 CPU minutes for the
+flow). The pins now sit on the bottom (inputs) and top (outputs) edges,
+and routing clears in 4 passes (1.7 CPU minutes).
+
+31. Counter clock root over its fanout
+--------------------------------------
+
+With clock buffers 100 um apart the clock tree's short segments got no
+inner buffers, so the root drove all 16 leaf buffers against the
+Liberty limit of 8. Buffers every 20 um gave 31 and 15 buffers in the
+`clk` and `ring` trees and no slew, capacitance or fanout violation.
