@@ -18,7 +18,6 @@ import os
 import re
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -28,8 +27,8 @@ sys.path.insert(0, str(ROOT / "python"))
 
 from mestau.delay import gain_spread, group_delay, rms_delay_error, steps  # noqa: E402
 from mestau.errors import MeasurementError  # noqa: E402
-from mestau.ring import (choose_code, cycles_per_period, cell_delay, fit_ring,  # noqa: E402
-                         ring_frequency, steady_start)
+from mestau.ring import (cycles_per_period, read_ring_law, ring_frequency,  # noqa: E402
+                         search_trim, steady_start)
 from mestau.spicedata import read_wrdata  # noqa: E402
 
 STATES      = (0, 1, 2, 3)
@@ -153,12 +152,6 @@ def count_rings(code):
     return [ring_frequency(*settled(data["time"], data[name]), RING_SKIP) for name in names]
 
 
-def fit_step(law, frequencies):
-    fit = fit_ring(frequencies, STATES, law["cell_ratios"], law["fixed_poles"],
-                   fixed_offset=law["fixed_offset"])
-    return fit, cell_delay(F0, fit.scale, law["cell_ratios"])
-
-
 def check_extremes():
     """Fastest and slowest rings of the window, and divided periods that are not 16 rings.
 
@@ -215,27 +208,10 @@ def testmode(code):
 
 
 def main(extremes=True):
-    with open(ROOT / "benches" / "ring_law.toml", "rb") as handle:
-        law = tomllib.load(handle)
-    # the cell section's lags come as [real, imaginary] pairs
-    law["cell_ratios"] = [complex(*pair) for pair in law["cell_ratios"]]
-    ratios = {int(code): ratio for code, ratio in law["code_ratios"].items()}
-
-    # count at code 3, fit, pick a code
-    counted = {REFERENCE: count_rings(REFERENCE)}
-    fit, _ = fit_step(law, counted[REFERENCE])
-    choice = choose_code(fit.scale, ratios, F0, STEP, law["cell_ratios"], REFERENCE)
-
-    # count again around the pick and keep the nearest
-    fitted = {}
-    for code in (choice.code - 1, choice.code, choice.code + 1):
-        if code not in ratios:
-            continue
-        if code not in counted:
-            counted[code] = count_rings(code)
-        fitted[code] = fit_step(law, counted[code])
-    code = min(fitted, key=lambda key: (abs(fitted[key][1] - STEP), key))
-    fit, fitted_step = fitted[code]
+    law = read_ring_law(ROOT / "benches" / "ring_law.toml")
+    search = search_trim(count_rings, law, STATES, REFERENCE, F0, STEP)
+    counted, fitted, code, fit, fitted_step = (search.counted, search.fitted, search.code,
+                                               search.fit, search.step)
 
     # The window and divider check runs at each corner. The mismatch samples
     # leave it out to hold the CPU budget, so neither is checked under mismatch.

@@ -4,6 +4,7 @@
 
 import math
 import numbers
+import tomllib
 from collections.abc import Mapping
 from typing import NamedTuple
 
@@ -30,6 +31,14 @@ class RingFit(NamedTuple):
 class CodeChoice(NamedTuple):
     code: int
     predictions: dict   # trim code to predicted cell delay, s
+
+
+class TrimSearch(NamedTuple):
+    code: int           # chosen trim code
+    fit: RingFit        # ring fit at the chosen code
+    step: float         # fitted cell delay at f0 at the chosen code, s
+    counted: dict       # trim code to its ring frequencies, Hz
+    fitted: dict        # trim code to (RingFit, fitted cell delay at f0)
 
 
 # ----------------------------------------------------------------------
@@ -273,6 +282,63 @@ def choose_code(scale_at_reference, code_ratios, f0, target, cell_ratios, refere
     }
     code = min(predictions, key=lambda key: (abs(predictions[key] - target), key))
     return CodeChoice(code, predictions)
+
+
+def search_trim(count, law, states, reference_code, f0, target):
+    """Tester's trim search from ring counts and the ring-law tables.
+
+    count(code) returns the ring frequencies of `states` at a trim code.
+    The rings at reference_code are fitted and a code is chosen from the
+    tables. That code and its neighbours are then counted, each fitted
+    again, and the code whose fitted cell delay at f0 is nearest target
+    is kept, the lower code on a tie. law holds cell_ratios,
+    fixed_poles, fixed_offset and code_ratios (trim code to ratio).
+    """
+    if not callable(count):
+        raise MeasurementError(f"count: expected a function of the trim code, got {count!r}")
+    try:
+        cell_ratios = law["cell_ratios"]
+        fixed_poles = law["fixed_poles"]
+        fixed_offset = law["fixed_offset"]
+        ratios = _code_ratios(law["code_ratios"])
+    except (KeyError, TypeError) as error:
+        raise MeasurementError(f"law: missing or garbled table ({error!r})") from None
+
+    def fit_step(frequencies):
+        fit = fit_ring(frequencies, states, cell_ratios, fixed_poles, fixed_offset=fixed_offset)
+        return fit, cell_delay(f0, fit.scale, cell_ratios)
+
+    # count at the reference, fit, pick a code
+    counted = {reference_code: count(reference_code)}
+    fit, _ = fit_step(counted[reference_code])
+    choice = choose_code(fit.scale, ratios, f0, target, cell_ratios, reference_code)
+
+    # count again around the pick and keep the nearest
+    fitted = {}
+    for code in (choice.code - 1, choice.code, choice.code + 1):
+        if code not in ratios:
+            continue
+        if code not in counted:
+            counted[code] = count(code)
+        fitted[code] = fit_step(counted[code])
+    code = min(fitted, key=lambda key: (abs(fitted[key][1] - target), key))
+    fit, step = fitted[code]
+    return TrimSearch(code, fit, step, counted, fitted)
+
+
+def read_ring_law(path):
+    """The ring-law tables of a TOML file, lags as complex numbers and codes as integers."""
+    try:
+        with open(path, "rb") as handle:
+            law = tomllib.load(handle)
+        law["cell_ratios"] = [complex(*pair) for pair in law["cell_ratios"]]
+        law["code_ratios"] = {int(code): ratio for code, ratio in law["code_ratios"].items()}
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise MeasurementError(f"{path}: not a ring-law table ({error!r})") from None
+    missing = {"fixed_poles", "fixed_offset"} - law.keys()
+    if missing:
+        raise MeasurementError(f"{path}: not a ring-law table, no {', '.join(sorted(missing))}")
+    return law
 
 
 # ----------------------------------------------------------------------

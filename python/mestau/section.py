@@ -17,6 +17,8 @@ class SectionFit:
     gain: float        # response at DC
     lags: tuple        # signed lag time constants, seconds, complex in conjugate pairs
     residual: float    # RMS of |fit - data| / |data|
+    zeros: tuple = ()  # time constants tau of the numerator's factors (1 + s tau)
+    poles: tuple = ()  # time constants tau of the denominator's factors (1 + s tau)
 
 
 def fit_section(freq, h, zeros, poles):
@@ -52,12 +54,13 @@ def fit_section(freq, h, zeros, poles):
 
     if numerator[0] == 0:
         raise MeasurementError("fit gives zero gain at DC")
-    lags = [-tau for tau in _time_constants(numerator, reference, "zero")]
-    lags += list(_time_constants(denominator, reference, "pole"))
+    zero_taus = _time_constants(numerator, reference, "zero")
+    pole_taus = _time_constants(denominator, reference, "pole")
+    lags = [-tau for tau in zero_taus] + list(pole_taus)
     model = np.polyval(numerator[::-1], s) / np.polyval(denominator[::-1], s)
     residual = float(np.sqrt(np.mean(np.abs(model - h) ** 2 / np.abs(h) ** 2)))
     return SectionFit(float(numerator[0]), tuple(sorted(lags, key=lambda lag: (lag.real, lag.imag))),
-                      residual)
+                      residual, tuple(zero_taus), tuple(pole_taus))
 
 
 def lag_phase(omega, lags):
