@@ -24,7 +24,7 @@ sys.path.insert(0, str(ROOT / "python"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import trimmed  # noqa: E402
-from mestau.blockfit import fit_admittance, section_factors, stage_root  # noqa: E402
+from mestau.blockfit import fit_admittance, section_factors, stage_factors, stage_root  # noqa: E402
 from mestau.delay import delay_at, group_delay, steps  # noqa: E402
 from mestau.errors import MeasurementError  # noqa: E402
 from mestau.ring import read_ring_law, ring_frequency, search_trim  # noqa: E402
@@ -36,8 +36,9 @@ CODES        = range(8)
 REFERENCE    = trimmed.REFERENCE
 F0           = trimmed.F0
 STEP         = trimmed.STEP
-CHAIN_SWEEP  = "lin 141 0.5g 4.5g"     # the transistor S21 sweep of trimmed.py
-LOOP_SWEEP   = "lin 111 0.5g 6g"
+CHAIN_SWEEP  = "lin 191 0.5g 10g"      # to the ring's third harmonic
+LOOP_SWEEP   = "lin 81 0.5g 4.5g"
+THROW_TOP    = 4.5e9                   # throws fitted below this
 SOURCE       = ROOT / "model" / "mestau.va"
 
 # zeros and poles that each block's section may take
@@ -50,8 +51,8 @@ ORDERS = {
 }
 FACTORS      = 2            # second-order factors a block holds
 LOOP_STAGES  = 12           # limiter, ten gain stages, drive
-TAP_SWING    = 0.026        # tap 0 with the injector fully switched, 150 uA into the tap load
-RING_BAND    = 2.7e9        # stage gain taken here for the saturation levels
+TAP_SWING    = 0.021        # tap 0 with the injector fully switched
+SATURATION   = 1.8          # swing of each loop stage over that of the next, set at tt
 OFFSET       = 1e-3         # limiter input offset, starts the ring as the long load does
 
 MODEL_STEP   = 2e-12        # largest time step of a model ring run
@@ -137,7 +138,7 @@ def loop_run(code):
 # Fits
 # ----------------------------------------------------------------------
 
-def section(freq, h, kind):
+def section(freq, h, kind, top=None):
     """A block's section, the closest fit of its orders whose poles are stable.
 
     The line collects every tap through the throws' off capacitance, so
@@ -145,6 +146,9 @@ def section(freq, h, kind):
     a pole and a zero close together in the right half plane, which a
     transient would grow.
     """
+    if top is not None:
+        inside = freq <= top
+        freq, h = freq[inside], h[inside]
     kept, failures = None, []
     for zeros, poles in ORDERS[kind]:
         fit = fit_section(freq, h, zeros, poles)
@@ -177,17 +181,24 @@ def fit_code(chain, loop):
         "input": section(freq, input_h, "input") | {"resistance": resistance,
                                                       "capacitance": capacitance},
         "cells": [section(freq, cell, "cell") for cell in cells],
-        "throws": [section(freq, chain[f"line{state}"] / chain[f"vin{state}"] / unloaded[state], "throw")
-                   for state in STATES],
+        "throws": [section(freq, chain[f"line{state}"] / chain[f"vin{state}"] / unloaded[state], "throw",
+                           THROW_TOP) for state in STATES],
         "buffer": section(freq, chain["out0"] / chain["line0"], "buffer"),
     }
 
-    # loop as equal stages, each saturating where the chain of them
-    # leaves the injector fully switched
+    # Loop as equal stages, saturating from the injector back. SATURATION
+    # was set once, at tt and code 3, so that the tester's fit reads the
+    # same cell delay from the model's rings as from the transistors'
+    # rings in ring_law.toml (24.04 against 24.02 ps). The model's rings
+    # then lie about 3% below the transistors'. Driven transients of the
+    # transistor loop at 20 mV on the line lag their small-signal phase by
+    # 18 degrees at 2.4 GHz but 10 at 3.1 GHz, which equal stages do not
+    # follow, so level and spread cannot both be matched.
     root = stage_root(loop["frequency"], loop["loop"], LOOP_STAGES)
     stage = section(loop["frequency"], root, "stage")
-    band_gain = float(np.abs(np.interp(RING_BAND, loop["frequency"], root)))
-    stage["swings"] = [TAP_SWING * band_gain ** (index - LOOP_STAGES)
+    fit = fit_section(loop["frequency"], root, *stage["order"])
+    stage["factors"] = [list(factor) for factor in stage_factors(fit.zeros, fit.poles)]
+    stage["swings"] = [TAP_SWING * SATURATION ** (LOOP_STAGES - index)
                        for index in range(1, LOOP_STAGES + 1)]
     parameters["stage"] = stage
     return parameters
@@ -252,6 +263,14 @@ def factor_values(block):
     return values
 
 
+def stage_values(stage):
+    """A loop stage's degeneration, from its peaking zero and pole, and its load pole."""
+    (zero, _, pole, _), load = stage["factors"]
+    values = factor_values({"gain": stage["gain"], "factors": [[0.0, 0.0, 0.0, 0.0], load]})
+    del values["zero_sum_a"], values["zero_product_a"], values["pole_sum_a"], values["pole_product_a"]
+    return values | {"degeneration": zero / pole, "degeneration_time": zero}
+
+
 def card(name, module, values):
     return f".model {name} {module} " + " ".join(f"{key}={value:.9g}" for key, value in values.items())
 
@@ -270,7 +289,7 @@ def cards(parameters, code):
           for state, throw in enumerate(block["throws"])),
         card(f"buffer_{code}", "ttd_buffer_model", factor_values(block["buffer"])),
         *(card(f"stage{index}_{code}", "ttd_stage_model",
-               factor_values(stage) | {"swing": swing, "offset": OFFSET if index == 1 else 0.0})
+               stage_values(stage) | {"swing": swing, "offset": OFFSET if index == 1 else 0.0})
           for index, swing in enumerate(stage["swings"], start=1)),
         ".model line_sum ttd_line_model",
         ".model injector ttd_injector_model",

@@ -175,32 +175,39 @@ endmodule
 // Loop stage
 // ----------------------------------------------------------------------
 // The limiter, the ten gain stages and the drive stage are equal
-// sections, each saturating as a tanh at its own swing. The limiter is
-// the first, with the input offset that starts the ring.
+// degenerated pairs. The pair's current steers as a tanh of its input
+// less the voltage on its source network, which is that current through
+// the source resistor and MIM, so the peaking's lead fades as the pair
+// saturates. Factor b is the load pole. The limiter is the first, with
+// the input offset that starts the ring.
 
 module ttd_stage_model(stage_in, stage_out);
     inout stage_in, stage_out;
     electrical stage_in, stage_out;
-    electrical w1, v1, w2, v2;
+    electrical current, source, w2, v2;
 
-    parameter real gain   = 1.0;
-    parameter real swing  = 1.0 from (0:inf);
-    parameter real offset = 0.0;
-    parameter real zero_sum_a     = 0.0;
-    parameter real zero_product_a = 0.0;
-    parameter real pole_sum_a     = 0.0 from [0:inf);
-    parameter real pole_product_a = 0.0 from [0:inf);
-    parameter real zero_sum_b     = 0.0;
-    parameter real zero_product_b = 0.0;
-    parameter real pole_sum_b     = 0.0 from [0:inf);
-    parameter real pole_product_b = 0.0 from [0:inf);
+    parameter real gain              = 1.0;
+    parameter real swing             = 1.0 from (0:inf);
+    parameter real offset            = 0.0;
+    parameter real degeneration      = 1.0 from (0:inf);
+    parameter real degeneration_time = 0.0 from [0:inf);
+    parameter real zero_sum_b        = 0.0;
+    parameter real zero_product_b    = 0.0;
+    parameter real pole_sum_b        = 0.0 from [0:inf);
+    parameter real pole_product_b    = 0.0 from [0:inf);
 
-    real first, second;
+    real open_gain, second;
 
     analog begin
-        `FACTOR(V(stage_in) + offset, first, w1, v1, zero_sum_a, zero_product_a, pole_sum_a, pole_product_a)
-        `FACTOR(first, second, w2, v2, zero_sum_b, zero_product_b, pole_sum_b, pole_product_b)
-        V(stage_out) <+ swing * tanh(gain * second / swing);
+        // small-signal gain times (1 + s T) / (1 + s T / degeneration)
+        open_gain = gain * degeneration;
+        I(current) <+ `STATE_CONDUCTANCE * (V(current)
+                       - swing * tanh(open_gain * (V(stage_in) + offset - V(source)) / swing));
+        I(source) <+ `STATE_CONDUCTANCE * (V(source) + degeneration_time * ddt(V(source))
+                      - (degeneration - 1.0) / open_gain * V(current));
+
+        `FACTOR(V(current), second, w2, v2, zero_sum_b, zero_product_b, pole_sum_b, pole_product_b)
+        V(stage_out) <+ second;
     end
 endmodule
 

@@ -46,6 +46,29 @@ def section_factors(zeros, poles, count):
     return [_sums(zeros_of) + _sums(poles_of) for zeros_of, poles_of in factors]
 
 
+def stage_factors(zeros, poles):
+    """A peaked stage's degeneration factor and load factor.
+
+    The degeneration factor holds the real zero and the pole nearest it
+    on a log scale, and the load factor the other pole, if any, as
+    (zero_sum, zero_product, pole_sum, pole_product) each. A stage
+    saturates between the two, where its current does.
+    """
+    zeros = check_array("zeros", zeros, complex_ok=True).astype(complex)
+    poles = check_array("poles", poles, complex_ok=True).astype(complex)
+    if len(zeros) != 1 or not 1 <= len(poles) <= 2:
+        raise MeasurementError(f"stage: one zero and one or two poles expected, got {len(zeros)} and {len(poles)}")
+    if np.any(np.abs(zeros.imag) > REAL * np.abs(zeros)) or np.any(np.abs(poles.imag) > REAL * np.abs(poles)):
+        raise MeasurementError("stage: complex time constants, not a peaked stage")
+    zero, poles = zeros[0].real, poles.real
+    if zero == 0 or np.any(poles <= 0):
+        raise MeasurementError(f"stage: zero {zero:.6g} s or poles {poles!r} not a stable stage")
+    nearest = int(np.argmin(np.abs(np.log(poles / abs(zero)))))
+    load = [pole for index, pole in enumerate(poles) if index != nearest]
+    return [(float(zero), 0.0, float(poles[nearest]), 0.0),
+            (0.0, 0.0, float(load[0]) if load else 0.0, 0.0)]
+
+
 def stage_root(freq, h, count):
     """Response of one of `count` equal stages whose cascade inverts to h.
 
