@@ -56,6 +56,7 @@ SATURATION   = 1.8          # swing of each loop stage over that of the next, se
 OFFSET       = 1e-3         # limiter input offset, starts the ring as the long load does
 
 MODEL_STEP   = 2e-12        # largest time step of a model ring run
+MODEL_STOP   = 30e-9        # model ring length, a weak ring at slow grows for 15 ns
 
 
 # ----------------------------------------------------------------------
@@ -399,7 +400,7 @@ def model_rings(parameters, osdi, code):
         body += chip(code, state, f"_{state}")
     names = [f"y{state}" for state in STATES]
     control = "\n".join([
-        f"tran {MODEL_STEP:g} {trimmed.RING_STOP:g} 0 {MODEL_STEP:g}",
+        f"tran {MODEL_STEP:g} {MODEL_STOP:g} 0 {MODEL_STEP:g}",
         *(f"let y{state} = v(ringp_{state})-v(ringn_{state})" for state in STATES),
         f"wrdata ring.txt {' '.join(names)}",
     ])

@@ -3,12 +3,14 @@
 # ----------------------------------------------------------------------
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from mestau import (MeasurementError, cell_delay, choose_code, cycles_per_period, fit_ring,
                     loop_phase, ring_frequency, rising_crossings, steady_start)
+from mestau.ring import read_ring_law, search_trim
 
 PS = 1e-12
 STATES = [0, 1, 2, 3]
@@ -422,6 +424,95 @@ def test_code_tie_goes_to_lower_code():
 def test_code_refuses(table, reference, message):
     with pytest.raises(MeasurementError, match=message):
         choose_code(10 * PS, table, 2e9, 25 * PS, CELL_RATIOS, reference)
+
+
+# ----------------------------------------------------------------------
+# Trim search
+# ----------------------------------------------------------------------
+
+LAW = {"cell_ratios": CELL_RATIOS, "fixed_poles": FIXED_POLES, "fixed_offset": 0.0,
+       "code_ratios": DESIGN_TABLE}
+
+
+def part(scales, t0=120 * PS):
+    """A count function for a part whose cell scale at each code is given, and its log."""
+    log = []
+
+    def count(code):
+        log.append(code)
+        return ring_frequencies(scales[code], t0)
+    return count, log
+
+
+def test_search_keeps_the_table_code_on_a_part_as_designed():
+    scales = {code: 10 * PS * ratio for code, ratio in DESIGN_TABLE.items()}
+    count, log = part(scales)
+    search = search_trim(count, LAW, STATES, 3, 2e9, target_for(1.12))
+
+    assert search.code == 5
+    assert log == [3, 4, 5, 6]
+    assert search.fit.scale == pytest.approx(11.2 * PS, rel=1e-6)
+    assert search.step == pytest.approx(target_for(1.12), rel=1e-6)
+    assert sorted(search.fitted) == [4, 5, 6]
+
+
+@pytest.mark.parametrize("slope, expected", [(0.5, 6), (2.0, 4)])
+def test_search_recount_moves_off_the_table_code(slope, expected):
+    # The part's trim is shallower or steeper than the table, so the code
+    # picked from the count at code 3 (5) is off, and the recount moves
+    # one code up or down. Only the pick's neighbours are counted, so the
+    # shallow part stops at 6 although 7 would be nearer.
+    scales = {code: 10 * PS * (1 + slope * (ratio - 1)) for code, ratio in DESIGN_TABLE.items()}
+    count, log = part(scales)
+    search = search_trim(count, LAW, STATES, 3, 2e9, target_for(1.12))
+    assert search.code == expected
+    assert log == [3, 4, 5, 6]
+    assert search.fit.scale == pytest.approx(scales[expected], rel=1e-6)
+
+
+@pytest.mark.parametrize("lower, upper, expected", [
+    (11.0, 11.0, 4),
+    (11.0, 11.1, 6),
+    (11.1, 11.0, 4),
+])
+def test_search_keeps_the_nearer_neighbour(lower, upper, expected):
+    # The count at code 3 picks code 5, which is far off, and its
+    # neighbours 4 and 6 decide; equal errors go to the lower code.
+    scales = {code: 10 * PS * ratio for code, ratio in DESIGN_TABLE.items()}
+    scales[4], scales[5], scales[6] = lower * PS, 13 * PS, upper * PS
+    count, _ = part(scales)
+    search = search_trim(count, LAW, STATES, 3, 2e9, target_for(1.12))
+    assert search.code == expected
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda law: {key: value for key, value in law.items() if key != "fixed_poles"}, "missing"),
+    (lambda law: law | {"code_ratios": {}}, "non-empty"),
+    (lambda law: law | {"cell_ratios": [np.nan]}, "NaN"),
+])
+def test_search_refuses_a_garbled_law(change, message):
+    count, _ = part({code: 10 * PS * ratio for code, ratio in DESIGN_TABLE.items()})
+    with pytest.raises(MeasurementError, match=message):
+        search_trim(count, change(LAW), STATES, 3, 2e9, 25 * PS)
+
+
+def test_search_refuses_a_count_that_is_not_a_function():
+    with pytest.raises(MeasurementError, match="function"):
+        search_trim([3e9, 2.8e9, 2.6e9, 2.5e9], LAW, STATES, 3, 2e9, 25 * PS)
+
+
+def test_committed_ring_law_reads():
+    law = read_ring_law(Path(__file__).resolve().parent.parent / "benches" / "ring_law.toml")
+    assert sorted(law["code_ratios"]) == list(range(8))
+    assert law["code_ratios"][3] == pytest.approx(1.0)
+    assert all(isinstance(ratio, complex) for ratio in law["cell_ratios"])
+    assert law["fixed_offset"] < 0
+
+
+@pytest.mark.parametrize("name", ["garbled_empty.txt", "garbled_no_header.txt", "missing.toml"])
+def test_ring_law_refuses(cases, name):
+    with pytest.raises(MeasurementError, match="ring-law"):
+        read_ring_law(cases / name)
 
 
 # ----------------------------------------------------------------------
