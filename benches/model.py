@@ -182,8 +182,8 @@ def fit_code(chain, loop):
         "input": section(freq, input_h, "input") | {"resistance": resistance,
                                                       "capacitance": capacitance},
         "cells": [section(freq, cell, "cell") for cell in cells],
-        "throws": [section(freq, chain[f"line{state}"] / chain[f"vin{state}"] / unloaded[state], "throw",
-                           THROW_TOP) for state in STATES],
+        "throws": [section(freq, chain[f"line{state}"] / chain[f"vin{state}"] / unloaded[state],
+                           "throw", THROW_TOP) for state in STATES],
         "buffer": section(freq, chain["out0"] / chain["line0"], "buffer"),
     }
 
@@ -192,9 +192,10 @@ def fit_code(chain, loop):
     # same cell delay from the model's rings as from the transistors'
     # rings in ring_law.toml (24.04 against 24.02 ps). The model's rings
     # then lie about 3% below the transistors'. Driven transients of the
-    # transistor loop at 20 mV on the line lag their small-signal phase by
-    # 18 degrees at 2.4 GHz but 10 at 3.1 GHz, which equal stages do not
-    # follow, so level and spread cannot both be matched.
+    # transistor loop, run once at tt outside this bench, lag their
+    # small-signal phase by 18 degrees at 2.4 GHz but 10 at 3.1 GHz with
+    # 20 mV on the line. Equal stages do not follow that, so the rings'
+    # level and spread cannot both be matched.
     root = stage_root(loop["frequency"], loop["loop"], LOOP_STAGES)
     stage = section(loop["frequency"], root, "stage")
     fit = fit_section(loop["frequency"], root, *stage["order"])
@@ -266,10 +267,10 @@ def factor_values(block):
 
 def stage_values(stage):
     """A loop stage's degeneration, from its peaking zero and pole, and its load pole."""
-    (zero, _, pole, _), load = stage["factors"]
-    values = factor_values({"gain": stage["gain"], "factors": [[0.0, 0.0, 0.0, 0.0], load]})
-    del values["zero_sum_a"], values["zero_product_a"], values["pole_sum_a"], values["pole_product_a"]
-    return values | {"degeneration": zero / pole, "degeneration_time": zero}
+    (zero, _, pole, _), (zero_sum, zero_product, pole_sum, pole_product) = stage["factors"]
+    return {"gain": stage["gain"], "degeneration": zero / pole, "degeneration_time": zero,
+            "zero_sum_b": zero_sum, "zero_product_b": zero_product,
+            "pole_sum_b": pole_sum, "pole_product_b": pole_product}
 
 
 def card(name, module, values):

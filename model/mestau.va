@@ -1,18 +1,15 @@
 // ----------------------------------------------------------------------
 // mestau.va  Behavioural blocks of the true-time delay
 // ----------------------------------------------------------------------
-// Every signal inside the model is one differential voltage on a node
-// referred to ground. Each block's transfer is a section, a gain times
-// up to two second-order factors
+// Each signal inside the model is one differential voltage on a node
+// referred to ground, and each block a gain times second-order factors
 //
 //   (1 + s zero_sum + s^2 zero_product) / (1 + s pole_sum + s^2 pole_product)
 //
-// whose sums and products come from the fitted zero and pole time
-// constants, so a complex pair stays real here. The factors are written
-// as state equations with ddt, because OpenVAF compiles laplace_nd with
-// the wrong phase (an all-pass of 20 ps came out as 10 ps). The state
-// v is T times the derivative of w, with T a fixed 10 ps so that both
-// states stay near the signal level.
+// The factors are written as ddt state equations, because OpenVAF
+// compiles laplace_nd with the wrong phase (an all-pass of 20 ps gave
+// 10 ps in AC and transient). The state v is T times the derivative of
+// w, with T a fixed 10 ps so that both stay near the signal level.
 
 `include "disciplines.vams"
 
@@ -35,8 +32,9 @@
 // ----------------------------------------------------------------------
 // Input stage and tap 0
 // ----------------------------------------------------------------------
-// The pins carry the measured termination, split about ground. tap0 is the input stage's
-// tap with every throw off, plus the injector's voltage in test mode.
+// The pins carry the measured termination, split about ground. tap0 is
+// the input stage's tap with every throw off, plus the injector's
+// voltage in test mode.
 
 module ttd_input_model(inp, inn, inject, tap0);
     inout inp, inn, inject, tap0;
@@ -224,13 +222,13 @@ module ttd_injector_model(drive, inject, ringp, ringn, test, vdd, vss);
 
     parameter real logic_width = 0.02 from (0:inf);
     parameter real ring_swing  = 0.55 from (0:inf);
-    parameter real ring_gain   = 20.0 from (0:inf);
+    parameter real steer_level = 5e-3 from (0:inf);
 
     real enable, steer;
 
     analog begin
         enable = `LEVEL(test);
-        steer = tanh(ring_gain * V(drive) / ring_swing);
+        steer = tanh(V(drive) / steer_level);
         V(inject) <+ -enable * V(drive);
         V(ringp) <+ V(vdd) - 0.5 * enable * ring_swing * (1.0 - steer);
         V(ringn) <+ V(vdd) - 0.5 * enable * ring_swing * (1.0 + steer);
