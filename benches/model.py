@@ -433,6 +433,8 @@ def main():
     for state in STATES:
         print(f"# state {state}: transistors {transistor_delays[state] * 1e12:.3f} ps, "
               f"model {model_delays[state] * 1e12:.3f} ps at 2 GHz")
+    print(f"# model cell delay at code {REFERENCE}: "
+          f"{(model_delays[-1] - model_delays[0]) / 3 * 1e12:.3f} ps at 2 GHz")
 
     # test procedure on the model
     law = read_ring_law(ROOT / "benches" / "ring_law.toml")
