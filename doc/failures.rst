@@ -377,3 +377,68 @@ With clock buffers 100 um apart the clock tree's short segments got no
 inner buffers, so the root drove all 16 leaf buffers against the
 Liberty limit of 8. Buffers every 20 um gave 31 and 15 buffers in the
 `clk` and `ring` trees and no slew, capacitance or fanout violation.
+
+32. laplace_nd compiled wrong by OpenVAF
+----------------------------------------
+
+A first-order all-pass of 20 ps written with `laplace_nd` gave 10 ps in
+both AC and transient. The same all-pass written as a ddt state gave
+19.9 ps, so every section of the model is written as ddt states.
+
+33. Unstable section fits in the model
+--------------------------------------
+
+The (3,3) cell fits and the (2,3) throw fits placed a pole in the right
+half plane (a lag of -4.6 ps), because the line collects every tap
+through the off throws and a throw's ratio is not quite a section of
+its own tap. Falling back to (0,1) for throw 3 left state 3 4.4 ps off.
+Each block now takes the closest stable fit from a list of orders, and
+the throws are fitted below 4.5 GHz. The worst state error at tt fell to
+0.20 ps.
+
+34. Model rings too fast, so the model trimmed to the wrong code
+----------------------------------------------------------------
+
+The first model put linear loop sections behind one tanh. Its rings at
+tt, code 3 were 3.173 to 2.577 GHz, the fit read a 22.82 ps step, the
+search chose code 5 and the model's step error was 3.04 ps. Driven
+transients of 20 mV on the line showed the transistor loop lagging its
+small-signal phase by 17.9 degrees at 2.4 GHz, 14.7 at 2.7 GHz and 9.6
+at 3.1 GHz. The loop stages are now degenerated pairs with the tanh
+inside the source feedback, saturating from the injector back, and the
+chain is fitted to 10 GHz to carry the ring's harmonics. The attempts
+at tt, code 3 are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop model
+     - Rings, states 0 and 3 (GHz)
+     - Fitted step (ps)
+   * - linear sections and one tanh
+     - 3.173, 2.577
+     - 22.82
+   * - equal overdrive in every stage
+     - 2.986, 2.422
+     - not computed
+   * - each stage at 3 times the next stage's swing, loop fitted to 10 GHz
+     - 3.085, 2.502
+     - 23.67
+   * - the same, loop fitted to 4.5 GHz
+     - 3.027, 2.474
+     - 23.11
+   * - each stage at 1.8 times the next stage's swing (kept)
+     - 2.983, 2.427
+     - 24.04
+
+The ratio of 1.8 was set once at tt, code 3, where the transistor rings
+fit to 24.02 ps. The model's rings lie 1.6 to 3.3% below the
+transistors' at the three corners, because with equal stages the
+rings' level and their spread across states cannot both be matched.
+
+35. Model ring still growing at 10 ns
+-------------------------------------
+
+With the planted cell fault at slow, code 5, the model's state-3 ring
+reached its full swing only after about 15 ns. The model's ring runs
+last 30 ns.
