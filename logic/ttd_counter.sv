@@ -3,6 +3,31 @@
 // ----------------------------------------------------------------------
 
 // ======================================================================
+// Reset synchroniser
+// ======================================================================
+
+// Asserts at once and releases on the second clock edge.
+module ttd_reset_sync (
+  input  logic clk,
+  input  logic clear_n,
+  output logic reset_n
+);
+
+  logic reset_meta;
+
+  always_ff @(posedge clk or negedge clear_n) begin
+    if (!clear_n) begin
+      reset_meta <= 1'b0;
+      reset_n    <= 1'b0;
+    end else begin
+      reset_meta <= 1'b1;
+      reset_n    <= reset_meta;
+    end
+  end
+
+endmodule
+
+// ======================================================================
 // Ring domain
 // ======================================================================
 
@@ -15,23 +40,17 @@ module ttd_counter_ring #(
   output logic [WIDTH-1:0] gray
 );
 
-  logic             reset_meta;
   logic             reset_n;
   logic             gate_meta;
   logic             gate_sync;
   logic [WIDTH-1:0] count;
   logic [WIDTH-1:0] count_next;
 
-  // Reset synchroniser
-  always_ff @(posedge ring or negedge clear_n) begin
-    if (!clear_n) begin
-      reset_meta <= 1'b0;
-      reset_n    <= 1'b0;
-    end else begin
-      reset_meta <= 1'b1;
-      reset_n    <= reset_meta;
-    end
-  end
+  ttd_reset_sync ring_reset (
+    .clk     (ring),
+    .clear_n (clear_n),
+    .reset_n (reset_n)
+  );
 
   assign count_next = count + 1'b1;
 
@@ -93,7 +112,6 @@ module ttd_counter (
 
   state_t                state;
   logic [TIMER_BITS-1:0] timer;
-  logic                  reset_meta;
   logic                  reset_n;
   logic                  clear_ring;
   logic                  gate;
@@ -114,16 +132,11 @@ module ttd_counter (
     return value;
   endfunction
 
-  // Reset synchroniser
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      reset_meta <= 1'b0;
-      reset_n    <= 1'b0;
-    end else begin
-      reset_meta <= 1'b1;
-      reset_n    <= reset_meta;
-    end
-  end
+  ttd_reset_sync clk_reset (
+    .clk     (clk),
+    .clear_n (rst_n),
+    .reset_n (reset_n)
+  );
 
   // Ring domain clear
   // The raw rst_n is used here so that the ring domain is cleared even
