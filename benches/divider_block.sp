@@ -1,24 +1,18 @@
 ttd_divider block bench
 * ----------------------------------------------------------------------
-* divider_block.sp  ttd_divider alone, ring at 2 and 5 GHz
+* divider_block.sp  ttd_divider alone, ring at 2 and 5 GHz and at rest
 * ----------------------------------------------------------------------
 
 * ----------------------------------------------------------------------
 * Corner
 * ----------------------------------------------------------------------
-* The deck runs tt as written. The slow corner takes mos_ss, res_wcs and
-* cap_wcs with vsup 1.08, unit 34u, swing 0.4 and -40 C, and the fast
-* corner mos_ff, res_bcs and cap_bcs with vsup 1.32, unit 73u, swing 0.79
-* and 85 C. The unit current stands in for the vbt unit that feeds the
-* mirror of ttd_loop, and the swing is that of its ring buffer at the
-* same corner.
-.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.param vsup  = 1.2
+* tools/runspice.py supplies the models and vdd of the corner. The unit
+* current stands in for the vbt unit that feeds the mirror of ttd_loop,
+* and the swing is that of its ring buffer at the same corner: unit 50u
+* and swing 0.7 at tt, 32u and 0.4 at slow, 73u and 0.79 at fast
+* (--param unit=32u --param swing=0.4).
 .param unit  = 50u
 .param swing = 0.7
-.temp 27
 
 .include ../circuit/ttd_divider.sp
 
@@ -27,10 +21,11 @@ ttd_divider block bench
 * ----------------------------------------------------------------------
 .param fin   = 2e9
 .param ton   = 2n
+.param amp   = 1
 .option method=gear reltol=1e-4
 
-vdd   vdd     0  {vsup}
-vtest test_s  0  pwl(0 0 {ton} 0 {ton+100p} {vsup})
+vdd   vdd     0  {vdd}
+vtest test_s  0  pwl(0 0 {ton} 0 {ton+100p} {vdd})
 rtest test_s  test  100
 
 * the loop's mirror diode at four units, off while test is low
@@ -38,8 +33,8 @@ iref  mirror  0    pwl(0 0 {ton} 0 {ton+100p} {4*unit})
 XMR   mirror  mirror vdd vdd sg13_lv_pmos w=8u l=0.2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 
 * ring drive, 50 ohm a side
-vrp   ring_sp 0  sin({vsup-swing/2} {swing/2}  {fin})
-vrn   ring_sn 0  sin({vsup-swing/2} {-swing/2} {fin})
+vrp   ring_sp 0  sin({vdd-swing/2} {amp*swing/2}  {fin})
+vrn   ring_sn 0  sin({vdd-swing/2} {-amp*swing/2} {fin})
 rrp   ring_sp ringp  50
 rrn   ring_sn ringn  50
 
@@ -50,9 +45,6 @@ XCL   div_out 0  cparasitic c=50f
 * Runs
 * ----------------------------------------------------------------------
 .control
-* kit device models
-pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
-pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
 set num_threads=1
 
 * test low, idle current
@@ -102,6 +94,19 @@ foreach tag 2ghz 5ghz
   echo "div_out_test_low_$tag = $&out_off"
   echo "test_ma_$tag = $&test_ma"
 end
+
+* The ring at rest sits at its common mode, as in the chip before the ring
+* grows. Every stage must run free there, or a stage can settle at its
+* balance point and stay there once the ring has grown.
+alterparam amp = 0
+reset
+tran 2p 26n 0 4p
+meas tran rest_high max v(div_out) from=10n
+meas tran rest_low min v(div_out) from=10n
+meas tran rest_stage4 pp v(xdut.slave4p) from=10n
+echo "div_out_rest_high = $&rest_high"
+echo "div_out_rest_low = $&rest_low"
+echo "stage4_rest_swing = $&rest_stage4"
 .endc
 
 .end
