@@ -22,10 +22,9 @@ XM83  div_bias        div_bias        vss             vss  sg13_lv_nmos w=16u l=
 * started from its symmetric operating point stays there in a noiseless
 * simulation, so the skew sets a defined initial state.
 * Every hold pair is 1.5 times its data pair, so each latch regenerates
-* with its clock at balance and the stage runs free there. The chip's ring
-* grows from nothing after the divider is biased, and with weaker hold
-* pairs stages 2 to 4 settled at their balance point at slow and never
-* left it.
+* with its clock at balance and the stage runs free there. The ring grows
+* only after the divider is biased, and a stage that can rest at its
+* balance point stays there once the ring is full.
 * master, tracks while inp is high, takes the inverted slave output
 XM1   tail_master1    div_bias        vss             vss  sg13_lv_nmos w=32u l=0.5u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u  $ 16 units, 0.72 mA
 XM72  tail_master1    test            vdd             vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ holds the tail high with test low
