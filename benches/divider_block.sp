@@ -107,6 +107,14 @@ meas tran rest_stage4 pp v(xdut.slave4p) from=10n
 echo "div_out_rest_high = $&rest_high"
 echo "div_out_rest_low = $&rest_low"
 echo "stage4_rest_swing = $&rest_stage4"
+
+* A dead ring leaves div_out at this rate, which must read as a ring
+* outside 2 to 5 GHz, so that it cannot pass for a count.
+let rest_half = rest_high/2
+meas tran rest_edge1 when v(div_out)=$&rest_half rise=1 td=10n
+meas tran rest_edge3 when v(div_out)=$&rest_half rise=3 td=10n
+let rest_ring_ghz = 16*2/(rest_edge3 - rest_edge1)/1e9
+echo "rest_ring_equivalent_ghz = $&rest_ring_ghz"
 .endc
 
 .end
