@@ -183,13 +183,15 @@ XM74  tail_injector   test_b          vss             vss  sg13_lv_nmos w=0.5u l
 * ----------------------------------------------------------------------
 * Ring buffer
 * ----------------------------------------------------------------------
-* The cross pair gives the buffer some hysteresis. A stopped ring then
-* leaves ringp and ringn fully apart, so the divider, which runs free on a
-* balanced clock, holds still. The buffer takes the drive stage, whose
-* swing stays full at 5 GHz, and keeps the hysteresis out of the loop.
-* Its current comes from an rppd off vdd, not from vbt, because the divider
-* at slow and code 7 only counts on a clock near 0.55 V full swing with its
-* top at vdd, and a vbt tail moves 2.9 times across corners and codes.
+* The cross pair gives the buffer some hysteresis, so that a stopped ring
+* leaves ringp and ringn apart and the divider, which runs free on a
+* balanced clock, holds still. At ss with fast passives, 1.08 V and -40 C,
+* a ring that never started left them only 0.06 V apart, and the divider
+* ran free at 5.65 GHz in ring terms, above the ring window. The buffer
+* takes the drive stage, whose swing stays full at 5 GHz, and keeps the
+* hysteresis out of the loop. Its current comes from an rppd off vdd, not
+* from vbt, so that the divider's clock holds its swing with its top at
+* vdd across corners.
 XM75  ring_top        test_b          vdd             vdd  sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u    $ switch, 50 mV at 0.2 mA
 XR37  ring_top        ring_bias       vss             rppd w=1u l=9.008u b=0                                                      $ 2400 ohm, 0.2 mA at tt
 XM76  ring_bias       ring_bias       vss             vss  sg13_lv_nmos w=4u l=0.2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u      $ 4 local units

@@ -442,3 +442,22 @@ rings' level and their spread across states cannot both be matched.
 With the planted cell fault at slow, code 5, the model's state-3 ring
 reached its full swing only after about 15 ns. The model's ring runs
 last 30 ns.
+
+36. Divider rested at balance while the ring grew
+-------------------------------------------------
+
+With the test-mode bias held across codes, slow, code 0, state 0 gave
+451 missed periods with `div_out` stuck at vdd. A probe of the chip
+showed stage 1 dividing with 0.36 V on its slaves, stage 2 nearly still
+(0.04 V) and stages 3 and 4 at their balance point (0.89 V on both
+sides). A block bench whose ring grows from balance divided by 16, so
+growth alone was not the cause. With the ring held at balance, stages 3
+and 4 stayed there and stages 1 and 2 swung only about 0.1 V: the hold
+loop gain at half tail was below one, so balance was a stable state
+that the ring, once grown, did not leave. Every hold pair is now 1.5
+times its data pair, so every latch runs free with its clock at
+balance and locks to the clock once the ring is full. The chip divides
+by 16 at both ring extremes at tt, slow and fast, and in every state at
+code 3 at the crossings ss and ff with 1.08 V and 85 C. A ring that
+never starts now leaves the divider running free at 5.2 to 6.5 GHz in
+ring terms (block bench), above the ring window, instead of stuck.
