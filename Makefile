@@ -21,7 +21,7 @@ state0 = $(shell echo $$(( $(STATE) & 1 )))
 state1 = $(shell echo $$(( ($(STATE) >> 1) & 1 )))
 
 .PHONY: typ testmode corners mc check test signoff ring-law review crossings clean \
-        layout extract layout-png counter-flow
+        layout extract layout-png datasheet-plots counter-flow
 
 # ----------------------------------------------------------------------
 # Design runs
@@ -97,6 +97,11 @@ $(CORE_NETLIST): $(CORE_GDS) $(wildcard circuit/ttd_*.sp) signoff/core.toml
 
 layout-png: layout
 	$(KLAYOUT_PYTHON) layout/plot.py $(CORE_GDS) doc/ttd_core_layout.png 450
+
+# datasheet curves from the last whole sign-off run and ring-law runs
+# (needs the packages of doc/requirements.txt)
+datasheet-plots:
+	$(PYTHON) tools/datasheet_plots.py build/signoff/mestau build/runs doc
 
 # ----------------------------------------------------------------------
 # Counter flow
