@@ -4,6 +4,7 @@
 
 PYTHON  ?= python3
 STATE   ?= 2
+MODEL   ?= benches/model.py
 TRIM    ?= 3
 CORNER  ?= tt
 JOBS    ?= 2
@@ -20,7 +21,7 @@ EXTRACTED = MESTAU_EXTRACTED=1
 state0 = $(shell echo $$(( $(STATE) & 1 )))
 state1 = $(shell echo $$(( ($(STATE) >> 1) & 1 )))
 
-.PHONY: typ testmode corners mc check test signoff ring-law review crossings clean \
+.PHONY: typ testmode testmode-model corners mc check test signoff ring-law review crossings clean \
         layout extract layout-png
 
 # ----------------------------------------------------------------------
@@ -40,6 +41,10 @@ testmode: extract
 	SIGNOFF_DIR=$(CURDIR)/build/testmode \
 	SPICE_USERINIT_DIR=$(CURDIR)/build/testmode \
 	  $(PYTHON) benches/trimmed.py --testmode $(TRIM)
+
+# counter words on the model through d_cosim, every corner, code and state
+testmode-model: extract
+	$(PYTHON) tools/testmode_model.py --model $(MODEL)
 
 corners:
 	$(SIGNOFF) sim signoff/mestau.toml tone

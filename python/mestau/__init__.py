@@ -4,6 +4,7 @@
 
 from .compression import (crossing_delay, dbm_from_peak, input_p1db, peak_from_dbm,
                           tone_amplitude)
+from .cosim import Trace, decode_word, read_vcd, ring_from_word
 from .delay import delay_at, gain_spread, group_delay, rms_delay_error, step_error, steps
 from .errors import MeasurementError
 from .ring import (CodeChoice, RingFit, cell_delay, choose_code, cycles_per_period,
@@ -11,9 +12,9 @@ from .ring import (CodeChoice, RingFit, cell_delay, choose_code, cycles_per_peri
 from .spicedata import read_wrdata
 
 __all__ = [
-    "CodeChoice", "MeasurementError", "RingFit", "cell_delay", "choose_code",
-    "crossing_delay", "cycles_per_period", "dbm_from_peak", "delay_at", "fit_ring",
-    "gain_spread", "group_delay", "input_p1db", "loop_phase", "peak_from_dbm",
-    "read_wrdata", "ring_frequency", "rising_crossings", "rms_delay_error",
-    "steady_start", "step_error", "steps", "tone_amplitude",
+    "CodeChoice", "MeasurementError", "RingFit", "Trace", "cell_delay", "choose_code",
+    "crossing_delay", "cycles_per_period", "dbm_from_peak", "decode_word", "delay_at",
+    "fit_ring", "gain_spread", "group_delay", "input_p1db", "loop_phase", "peak_from_dbm",
+    "read_vcd", "read_wrdata", "ring_frequency", "ring_from_word", "rising_crossings",
+    "rms_delay_error", "steady_start", "step_error", "steps", "tone_amplitude",
 ]

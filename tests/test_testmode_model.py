@@ -1,0 +1,112 @@
+# ----------------------------------------------------------------------
+# test_testmode_model.py  Trim search on counter words
+# ----------------------------------------------------------------------
+
+import functools
+import importlib.util
+import math
+from pathlib import Path
+
+import pytest
+
+from mestau.ring import cell_delay, loop_phase
+
+SCRIPT = Path(__file__).resolve().parent.parent / "tools" / "testmode_model.py"
+spec = importlib.util.spec_from_file_location("testmode_model", SCRIPT)
+testmode_model = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(testmode_model)
+
+LAW = testmode_model.load_law()
+SCALE = 23.955e-12       # cell scale at code 3, tt
+T0 = 284.45e-12
+WORD_PER_HZ = 1024 / 100e6 / 16
+
+
+@functools.lru_cache(maxsize=None)
+def ring(scale, state):
+    """Ring frequency where the law's loop phase reaches pi, by bisection."""
+    def excess(frequency):
+        return loop_phase(2 * math.pi * frequency, state, scale, T0, LAW["cell_ratios"],
+                          LAW["fixed_poles"], LAW["fixed_offset"]) - math.pi
+
+    low, high = 0.5e9, 10e9
+    for _ in range(80):
+        middle = (low + high) / 2
+        if excess(low) * excess(middle) <= 0:
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
+def code_scale(factor, code):
+    ratios = LAW["code_ratios"]
+    return SCALE * factor * ratios[code] / ratios[3]
+
+
+def words_for(factors):
+    """Counter words of every code and state, each code at its own scale factor."""
+    return {(code, state): int(ring(code_scale(factors[code], code), state) * WORD_PER_HZ)
+            for code in range(8) for state in range(4)}
+
+
+def true_step(factor, code):
+    return cell_delay(2e9, code_scale(factor, code), LAW["cell_ratios"])
+
+
+# ----------------------------------------------------------------------
+# Search
+# ----------------------------------------------------------------------
+
+def test_words_at_tt():
+    words = words_for([1.0] * 8)
+    assert [words[(3, state)] for state in range(4)] == [1971, 1827, 1703, 1594]
+
+
+@pytest.mark.parametrize("factor, expected", [(1.0, 4), (0.9, 6), (1.12, 2)])
+def test_search_keeps_the_nearest_code(factor, expected):
+    code, fitted, failures = testmode_model.search(words_for([factor] * 8), LAW)
+
+    assert failures == []
+    assert code == expected
+    assert fitted[code] == pytest.approx(true_step(factor, code), abs=0.15e-12)
+    assert fitted[3] == pytest.approx(true_step(factor, 3), abs=0.15e-12)
+
+
+@pytest.mark.parametrize("neighbours, expected", [((1.12, 1.12), 3), ((0.9, 0.9), 5)])
+def test_pick_among_neighbours_both_ways(neighbours, expected):
+    # code 3 counts at tt and asks for 4; codes 4 and 5 count at another scale
+    factors = [1.0, 1.0, 1.0, 1.0, *neighbours, 1.0, 1.0]
+    code, fitted, failures = testmode_model.search(words_for(factors), LAW)
+
+    assert failures == []
+    assert set(fitted) == {3, 4, 5}
+    assert code == expected
+
+
+def test_missing_reference_word():
+    words = words_for([1.0] * 8)
+    words[(3, 2)] = None
+    code, fitted, failures = testmode_model.search(words, LAW)
+
+    assert code is None and fitted == {}
+    assert failures == ["code 3: no fit, no word in state(s) [2]"]
+
+
+def test_missing_neighbour_word_is_listed():
+    words = words_for([1.0] * 8)
+    words[(5, 0)] = None
+    code, fitted, failures = testmode_model.search(words, LAW)
+
+    assert code == 4
+    assert set(fitted) == {3, 4}
+    assert failures == ["code 5: no fit, no word in state(s) [0]"]
+
+
+def test_zero_word_fails_the_fit():
+    words = words_for([1.0] * 8)
+    words[(3, 0)] = 0
+    code, _, failures = testmode_model.search(words, LAW)
+
+    assert code is None
+    assert len(failures) == 1 and "fit failed" in failures[0]
