@@ -3,11 +3,11 @@
 # cosim_gate.py  Full counter gate through d_cosim on a ring netlist
 # ----------------------------------------------------------------------
 # The divider and counter run in Icarus inside ngspice through the
-# d_cosim code model and the Icarus shim (simulation="ivlng"), as in
-# the Icarus Verilog examples of ngspice (examples/xspice/icarus_verilog).
-# The shim passes each port as one vector with its first node the MSB,
-# and takes its time tick from the Verilog time precision, so the
-# wrapper carries a timescale of 1 ns / 1 ps.
+# d_cosim code model and its Icarus shim (simulation="ivlng"), set up as
+# in the Icarus Verilog examples that come with ngspice. The shim's
+# source shows that each port is one vector with its first node the MSB,
+# that inputs start at 0, and that its time tick is the Verilog time
+# precision, so the wrapper carries a timescale of 1 ns / 1 ps.
 
 import argparse
 import re

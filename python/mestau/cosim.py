@@ -100,7 +100,7 @@ def _header(path, header):
         fields = declaration.group(1).split()
         if len(fields) < 4:
             raise MeasurementError(f"{path}: garbled $var {declaration.group(1)!r}")
-        kind, width, code, name = fields[:4]
+        _, width, code, name = fields[:4]
         if width != "1":
             raise MeasurementError(f"{path}: {name} is {width} bits wide, only scalars are read")
         identifiers[name] = code
