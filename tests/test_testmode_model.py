@@ -69,8 +69,9 @@ def test_search_keeps_the_nearest_code(factor, expected):
 
     assert failures == []
     assert code == expected
-    assert fitted[code] == pytest.approx(true_step(factor, code), abs=0.15e-12)
-    assert fitted[3] == pytest.approx(true_step(factor, 3), abs=0.15e-12)
+    assert set(fitted) == {expected - 1, expected, expected + 1}
+    for fitted_code, step in fitted.items():
+        assert step == pytest.approx(true_step(factor, fitted_code), abs=0.15e-12)
 
 
 @pytest.mark.parametrize("neighbours, expected", [((1.12, 1.12), 3), ((0.9, 0.9), 5)])
@@ -90,17 +91,16 @@ def test_missing_reference_word():
     code, fitted, failures = testmode_model.search(words, LAW)
 
     assert code is None and fitted == {}
-    assert failures == ["code 3: no fit, no word in state(s) [2]"]
+    assert failures == ["search failed: code 3: no word in state(s) [2]"]
 
 
-def test_missing_neighbour_word_is_listed():
+def test_missing_neighbour_word_fails_the_search():
     words = words_for([1.0] * 8)
     words[(5, 0)] = None
     code, fitted, failures = testmode_model.search(words, LAW)
 
-    assert code == 4
-    assert set(fitted) == {3, 4}
-    assert failures == ["code 5: no fit, no word in state(s) [0]"]
+    assert code is None and fitted == {}
+    assert failures == ["search failed: code 5: no word in state(s) [0]"]
 
 
 def test_zero_word_fails_the_fit():
@@ -109,4 +109,4 @@ def test_zero_word_fails_the_fit():
     code, _, failures = testmode_model.search(words, LAW)
 
     assert code is None
-    assert len(failures) == 1 and "fit failed" in failures[0]
+    assert len(failures) == 1 and "frequencies: must be positive" in failures[0]

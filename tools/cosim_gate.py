@@ -35,8 +35,12 @@ SEQUENCE_CYCLES = 4 + 4 + 1024 + 8 + 8 + 14    # clear, arm, gate, settle, reads
 STOP            = START_FALL + (SEQUENCE_CYCLES + 6) * CLOCK_PERIOD
 
 # Analog steps and bridges
+# The step limit reads a ring slow, roughly as the square of step times
+# frequency. On the model ring at 3.17 GHz the trapezoidal rule at 5 ps
+# counts 2 below the converged 2032 and gear at the same step 7 below,
+# so the gates run trapezoidal.
 RING_CEILING      = 5e9     # top of the ring window
-POINTS_PER_PERIOD = 20
+POINTS_PER_PERIOD = 40
 MAX_STEP          = 1 / (RING_CEILING * POINTS_PER_PERIOD)
 BRIDGE_DELAY      = 2e-12
 PIN_LEVEL         = 1.2
@@ -70,8 +74,12 @@ def pin(name, wave):
     ]
 
 
-def gate_deck(title, netlist, vvp):
-    """The ring netlist with the comparator, the cosimulated counter and its pins."""
+def gate_deck(title, netlist, vvp, control=()):
+    """The ring netlist with the comparator, the cosimulated counter and its pins.
+
+    control holds lines that must open the .control section, such as the
+    pre_osdi line of a compiled model.
+    """
     high, edge = PIN_LEVEL, PIN_EDGE
     half = CLOCK_PERIOD / 2 - edge
     lines = [f"* {title}", *netlist, ""]
@@ -97,7 +105,9 @@ def gate_deck(title, netlist, vvp):
         f'.model counter_logic d_cosim simulation="ivlng" sim_args=["{vvp}"] '
         f"delay={BRIDGE_DELAY:g}",
         "",
+        ".option method=trap reltol=1e-4",
         ".control",
+        *control,
         "set num_threads=1",
         "save counter_clk_pin",
         f"tran {MAX_STEP:g} {STOP:g} 0 {MAX_STEP:g}",
@@ -123,7 +133,7 @@ def compile_counter(folder):
     return vvp
 
 
-def run_gate(folder, netlist, title):
+def run_gate(folder, netlist, title, control=()):
     """One full gate on a netlist that drives ringp and ringn, decoded from sdo."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -131,7 +141,7 @@ def run_gate(folder, netlist, title):
         (folder / stale).unlink(missing_ok=True)
     vvp = compile_counter(folder)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
-    (folder / "run.sp").write_text(gate_deck(title, netlist, vvp))
+    (folder / "run.sp").write_text(gate_deck(title, netlist, vvp, control))
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, text=True,

@@ -14,7 +14,6 @@ import resource
 import subprocess
 import sys
 import time
-import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
@@ -49,6 +48,7 @@ def write_netlists(model_path, folder):
     parameters = model.fit_parameters()
     osdi = model.compile_model(folder / "osdi")
     (folder / "parameters.json").write_text(json.dumps(parameters, indent=1, default=str) + "\n")
+    (folder / "control.sp").write_text(model.osdi_line(osdi) + "\n")
     for code in CODES:
         for state in STATES:
             text = model.model_netlist(parameters, osdi, code, state)
@@ -85,9 +85,10 @@ def gate(corner, code, state):
 
     folder = BUILD / corner
     netlist = (folder / f"model_code{code}_state{state}.sp").read_text().splitlines()
+    control = (folder / "control.sp").read_text().splitlines()
     title = f"counter gate on the model at {corner}, code {code}, state {state}"
     try:
-        result = run_gate(folder / f"code{code}_state{state}", netlist, title)
+        result = run_gate(folder / f"code{code}_state{state}", netlist, title, control)
     except (MeasurementError, OSError) as error:
         return None, 0.0, str(error)
     if result.word == 0:
@@ -100,55 +101,31 @@ def gate(corner, code, state):
 # ----------------------------------------------------------------------
 
 def load_law():
-    with open(ROOT / "benches" / "ring_law.toml", "rb") as handle:
-        law = tomllib.load(handle)
-    law["cell_ratios"] = [complex(*pair) for pair in law["cell_ratios"]]
-    law["code_ratios"] = {int(code): ratio for code, ratio in law["code_ratios"].items()}
-    return law
+    from mestau.ring import read_ring_law
+
+    return read_ring_law(ROOT / "benches" / "ring_law.toml")
 
 
 def search(words, law):
-    """Chosen code and fitted steps from the words, as benches/trimmed.py runs it.
+    """Chosen code and fitted steps from the words, by the search that benches/trimmed.py runs.
 
     Returns (code or None, {code: fitted step}, failures).
     """
     from mestau.cosim import ring_from_word
     from mestau.errors import MeasurementError
-    from mestau.ring import cell_delay, choose_code, fit_ring
+    from mestau.ring import search_trim
 
-    failures = []
-    fitted = {}
-
-    def fit_step(code):
+    def count(code):
         missing = [state for state in STATES if words.get((code, state)) is None]
         if missing:
-            failures.append(f"code {code}: no fit, no word in state(s) {missing}")
-            return None
-        frequencies = [ring_from_word(words[(code, state)]) for state in STATES]
-        try:
-            fit = fit_ring(frequencies, STATES, law["cell_ratios"], law["fixed_poles"],
-                           fixed_offset=law["fixed_offset"])
-        except MeasurementError as error:
-            failures.append(f"code {code}: fit failed, {error}")
-            return None
-        fitted[code] = cell_delay(F0, fit.scale, law["cell_ratios"])
-        return fit
+            raise MeasurementError(f"code {code}: no word in state(s) {missing}")
+        return [ring_from_word(words[(code, state)]) for state in STATES]
 
-    # count at code 3, fit, pick a code
-    fit = fit_step(REFERENCE)
-    if fit is None:
-        return None, fitted, failures
-    choice = choose_code(fit.scale, law["code_ratios"], F0, STEP, law["cell_ratios"], REFERENCE)
-
-    # the pick and its neighbours, keep the nearest
-    for code in (choice.code - 1, choice.code, choice.code + 1):
-        if code in law["code_ratios"] and code not in fitted:
-            fit_step(code)
-    candidates = [code for code in (choice.code - 1, choice.code, choice.code + 1) if code in fitted]
-    if not candidates:
-        return None, fitted, failures
-    code = min(candidates, key=lambda key: (abs(fitted[key] - STEP), key))
-    return code, fitted, failures
+    try:
+        result = search_trim(count, law, STATES, REFERENCE, F0, STEP)
+    except MeasurementError as error:
+        return None, {}, [f"search failed: {error}"]
+    return result.code, {code: step for code, (_, step) in result.fitted.items()}, []
 
 
 # ----------------------------------------------------------------------
