@@ -36,9 +36,9 @@ STOP            = START_FALL + (SEQUENCE_CYCLES + 6) * CLOCK_PERIOD
 
 # Analog steps and bridges
 # The step limit reads a ring slow, roughly as the square of step times
-# frequency. On the model ring at 3.17 GHz the trapezoidal rule at 5 ps
-# counts 2 below the converged 2032 and gear at the same step 7 below,
-# so the gates run trapezoidal.
+# frequency. On the model ring at 2.98 GHz (tt, code 3, state 0) gear at
+# 1 ps gives a word of 1910, the trapezoidal rule at 5 ps 2 less and
+# gear at 5 ps 7 less, so the gates run trapezoidal.
 RING_CEILING      = 5e9     # top of the ring window
 POINTS_PER_PERIOD = 40
 MAX_STEP          = 1 / (RING_CEILING * POINTS_PER_PERIOD)
