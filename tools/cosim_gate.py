@@ -33,6 +33,7 @@ START_RISE      = 200e-9
 START_FALL      = 250e-9
 SEQUENCE_CYCLES = 4 + 4 + 1024 + 8 + 8 + 14    # clear, arm, gate, settle, reads, shift
 STOP            = START_FALL + (SEQUENCE_CYCLES + 6) * CLOCK_PERIOD
+GATE_WINDOW     = (START_FALL, START_FALL + (4 + 4 + 1024 + 2) * CLOCK_PERIOD)
 
 # Analog steps and bridges
 # The step limit reads a ring slow, roughly as the square of step times
@@ -133,6 +134,38 @@ def compile_counter(folder):
     return vvp
 
 
+def reversals(log):
+    """Times of the Icarus shim's time reversals in an ngspice log."""
+    pattern = r"^\s*Error: time reversal \(([-+0-9.eE]+)->[-+0-9.eE]+\) in Icarus Shim VPI!"
+    return [float(time) for time in re.findall(pattern, log, re.MULTILINE)]
+
+
+def check_gate(folder, log):
+    """The word of a finished run, refused on any ngspice error or a reversal inside the gate.
+
+    The Icarus shim reports a time reversal when ngspice cuts a step back
+    after the counter has run ahead, by about a picosecond in these runs,
+    at clock edges where the counter drives an output. Outside the gate
+    no ring edge is counted, so a reversal there is accepted.
+    """
+    inside = [time for time in reversals(log) if GATE_WINDOW[0] <= time <= GATE_WINDOW[1]]
+    if inside:
+        raise MeasurementError(f"time reversal inside the gate at {inside[0] * 1e9:.3f} ns in {folder}")
+    rest = "\n".join(line for line in log.splitlines() if "in Icarus Shim VPI!" not in line)
+    if re.search(r"^\s*Error", rest, re.MULTILINE):
+        raise MeasurementError(f"ngspice error in {folder}")
+
+    # A vvp file the shim cannot load leaves d_cosim without ports, which
+    # ngspice reports only as a warning before it runs on.
+    if re.search(r"Unable to open input file|mismatched XSPICE/co-simulator", log):
+        raise MeasurementError(f"the counter did not load into d_cosim in {folder}")
+    if re.search(r"Transient op started", log):
+        raise MeasurementError(f"operating point only by the transient fallback in {folder}")
+
+    record = read_vcd(folder / "counter.vcd", ["counter_clk", "counter_sdo", "counter_frame"])
+    return decode_word(record["counter_clk"], record["counter_sdo"], record["counter_frame"])
+
+
 def run_gate(folder, netlist, title, control=()):
     """One full gate on a netlist that drives ringp and ringn, decoded from sdo."""
     folder = Path(folder).resolve()
@@ -149,18 +182,9 @@ def run_gate(folder, netlist, title, control=()):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     (folder / "run.log").write_text(result.stdout)
-    if result.returncode != 0 or re.search(r"^\s*Error", result.stdout, re.MULTILINE):
-        raise MeasurementError(f"ngspice failed ({result.returncode}) in {folder}")
-
-    # A vvp file the shim cannot load leaves d_cosim without ports, which
-    # ngspice reports only as a warning before it runs on.
-    if re.search(r"Unable to open input file|mismatched XSPICE/co-simulator", result.stdout):
-        raise MeasurementError(f"the counter did not load into d_cosim in {folder}")
-    if re.search(r"Transient op started", result.stdout):
-        raise MeasurementError(f"operating point only by the transient fallback in {folder}")
-
-    record = read_vcd(folder / "counter.vcd", ["counter_clk", "counter_sdo", "counter_frame"])
-    word = decode_word(record["counter_clk"], record["counter_sdo"], record["counter_frame"])
+    if result.returncode != 0:
+        raise MeasurementError(f"ngspice exited with {result.returncode} in {folder}")
+    word = check_gate(folder, result.stdout)
     return Gate(word, ring_from_word(word), seconds, folder)
 
 

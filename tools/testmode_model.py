@@ -96,6 +96,34 @@ def gate(corner, code, state):
     return result.word, result.seconds, None
 
 
+def decode(corner, code, state):
+    """The word of a finished gate from its run folder, checked as run_gate checks it."""
+    sys.path.insert(0, str(ROOT / "tools"))
+    from cosim_gate import check_gate
+    from mestau.errors import MeasurementError
+
+    folder = BUILD / corner / f"code{code}_state{state}"
+    try:
+        word = check_gate(folder, (folder / "run.log").read_text())
+    except (MeasurementError, OSError) as error:
+        return None, None, str(error)
+    if word == 0:
+        return None, None, "word 0, no ring counted"
+    return word, None, None
+
+
+def simulate(model_path, corners):
+    """Setups, then every gate, on WORKERS processes."""
+    with ProcessPoolExecutor(max_workers=WORKERS) as pool:
+        setups = {corner: pool.submit(prepare_corner, model_path, corner) for corner in corners}
+        setup_failures = {corner: future.result() for corner, future in setups.items()}
+        runs = {(corner, code, state): pool.submit(gate, corner, code, state)
+                for corner in corners if setup_failures[corner] is None
+                for code in CODES for state in STATES}
+        results = {key: future.result() for key, future in runs.items()}
+    return results, setup_failures
+
+
 # ----------------------------------------------------------------------
 # Test procedure on the words
 # ----------------------------------------------------------------------
@@ -146,7 +174,8 @@ def corner_table(corner, words, code, fitted, failures, seconds):
         lines.append("No code chosen.")
     else:
         lines.append(f"Chosen code {code}, fitted step {fitted[code] * 1e12:.3f} ps.")
-    lines.append(f"Gate runs took {seconds / 60:.1f} CPU minutes.")
+    if seconds is not None:
+        lines.append(f"Gate runs took {seconds / 60:.1f} CPU minutes.")
     lines.append("")
     if failures:
         lines.append("Failures:")
@@ -161,6 +190,8 @@ def main():
     parser = argparse.ArgumentParser(description="counter words and trim search on the chip model")
     parser.add_argument("--model", type=Path, default=ROOT / "benches" / "model.py")
     parser.add_argument("--corner", action="append", choices=CORNERS)
+    parser.add_argument("--decode", action="store_true",
+                        help="decode the run folders of the last run again, without simulating")
     parser.add_argument("--netlists", type=Path, help=argparse.SUPPRESS)
     arguments = parser.parse_args()
 
@@ -175,14 +206,12 @@ def main():
     start = time.monotonic()
     law = load_law()
 
-    with ProcessPoolExecutor(max_workers=WORKERS) as pool:
-        setups = {corner: pool.submit(prepare_corner, arguments.model.resolve(), corner)
-                  for corner in corners}
-        setup_failures = {corner: future.result() for corner, future in setups.items()}
-        runs = {(corner, code, state): pool.submit(gate, corner, code, state)
-                for corner in corners if setup_failures[corner] is None
-                for code in CODES for state in STATES}
-        results = {key: future.result() for key, future in runs.items()}
+    if arguments.decode:
+        setup_failures = {corner: None for corner in corners}
+        results = {(corner, code, state): decode(corner, code, state)
+                   for corner in corners for code in CODES for state in STATES}
+    else:
+        results, setup_failures = simulate(arguments.model.resolve(), corners)
 
     tables = []
     failed = False
@@ -196,18 +225,22 @@ def main():
         failures = [f"code {code} state {state}: {results[(corner, code, state)][2]}"
                     for code in CODES for state in STATES if results[(corner, code, state)][2]]
         code, fitted, search_failures = search(words, law)
-        seconds = sum(results[(corner, code_, state)][1] for code_ in CODES for state in STATES)
+        seconds = None if arguments.decode else sum(
+            results[(corner, row, state)][1] for row in CODES for state in STATES)
         tables.append(corner_table(corner, words, code, fitted, failures + search_failures, seconds))
         failed = failed or bool(failures or search_failures) or code is None
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    cpu = usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
-    summary = (f"Whole target: {cpu / 60:.1f} CPU minutes, {(time.monotonic() - start) / 60:.1f} "
-               f"minutes of wall time on {WORKERS} processes.\n")
+    if arguments.decode:
+        summary = "Decoded again from the run folders, nothing simulated.\n"
+    else:
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        own = resource.getrusage(resource.RUSAGE_SELF)
+        cpu = usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
+        summary = (f"Whole target: {cpu / 60:.1f} CPU minutes, {(time.monotonic() - start) / 60:.1f} "
+                   f"minutes of wall time on {WORKERS} processes.\n")
     report = "\n".join(tables) + "\n" + summary
     BUILD.mkdir(parents=True, exist_ok=True)
-    (BUILD / "table.md").write_text(report)
+    (BUILD / ("table-decoded.md" if arguments.decode else "table.md")).write_text(report)
     print(report, end="")
     sys.exit(1 if failed else 0)
 
