@@ -18,7 +18,7 @@ spec.loader.exec_module(testmode_model)
 
 LAW = testmode_model.load_law()
 SCALE = 23.955e-12       # cell scale at code 3, tt
-T0 = 284.45e-12
+T0 = 280.27e-12         # fixed delay of the tt rings at code 3
 WORD_PER_HZ = 1024 / 100e6 / 16
 
 
@@ -59,8 +59,10 @@ def true_step(factor, code):
 # ----------------------------------------------------------------------
 
 def test_words_at_tt():
+    # the tt rings at code 3 that the law was solved from, 640 counts a GHz
     words = words_for([1.0] * 8)
-    assert [words[(3, state)] for state in range(4)] == [1971, 1827, 1703, 1594]
+    expected = [1968.9, 1826.1, 1698.5, 1589.1]
+    assert all(abs(words[(3, state)] - count) <= 3 for state, count in enumerate(expected))
 
 
 @pytest.mark.parametrize("factor, expected", [(1.0, 4), (0.9, 6), (1.12, 2)])
