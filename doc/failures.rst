@@ -461,3 +461,38 @@ by 16 at both ring extremes at tt, slow and fast, and in every state at
 code 3 at the crossings ss and ff with 1.08 V and 85 C. A ring that
 never starts now leaves the divider running free at 5.2 to 6.5 GHz in
 ring terms (block bench), above the ring window, instead of stuck.
+
+37. d_cosim loaded no counter
+-----------------------------
+
+The counter's vvp path was relative to the repository, but ngspice runs
+in the run folder. Icarus printed "Unable to open input file" and
+d_cosim only warned of mismatched input counts (4 against 0), so the run
+finished with every output at 0 and the decoder refused the record for
+want of a frame. The path is now absolute, and the log is checked for
+both messages. The 3.3 GHz stand-in then gave 2112.
+
+38. save none crashed ngspice
+-----------------------------
+
+With `save none` ngspice 45 ran no transient and then stopped on a
+segmentation fault, leaving a VCD record without its definitions, which
+the reader refused. One pin node is saved instead, which keeps the run
+at 37 MB against 156 MB with every node saved.
+
+39. Step limit read the model's ring slow
+-----------------------------------------
+
+At tt, code 3, state 0 the word converged near 1910 with a 1 ps gear
+step. Gear at 5 ps read 1903 and trapezoidal at 5 ps 1908, and an
+earlier model read 1.1% low at 10 ps. Gates run trapezoidal at 5 ps,
+which reads about 2 counts low at about twice the cost of 10 ps.
+
+40. Shim time reversals failed valid gates
+------------------------------------------
+
+The Icarus shim printed a time reversal of about 1 ps at clock edges
+where the counter drives an output, near 205 ns and between 10.61 and
+10.76 us, never inside the gate. Counted as failures, they failed 24 of
+96 gates whose words were valid. A reversal inside the gate (250 ns to
+10.59 us) still fails the run, and one outside it is accepted.
