@@ -10,7 +10,9 @@ The plan was reviewed before design work by passes that had only the
 specification and the plan, each working concrete failing cases through
 it by hand. A second reading of the plan added three cases (R1 to R3).
 A review of the first cut added findings 10 to 15, and a pass over the
-revised plan findings 16 to 20. The table below gives each finding with
+revised plan findings 16 to 20. Findings 21 to 23 came from the
+runs of the model and the test mode on the drawn core, and change the
+plan's bias, divider and model. The table below gives each finding with
 its fix and the run that shows it today. Figures are tt unless named,
 from the runs given, on the extracted core where the run says so.
 
@@ -216,3 +218,33 @@ from the runs given, on the extracted core where the run says so.
        tap line. The window is printed as two rows of the project's
        own at every corner.
      - `trimmed` (ring_fastest_ghz, ring_slowest_ghz, divider_misses).
+   * - 21
+     - The test-mode bias is mirrored from the constant-gm core, whose
+       current falls by half from code 0 to code 7, so at code 7,
+       state 3 the slow ring does not start and the divider holds
+       balance at tt.
+     - high
+     - Each trim bit adds a mirror branch weighted to undo its own
+       share. vbt stays within 0.93 to 1.08 of its old code-3 value
+       over the codes.
+     - `trimmed` (ring_slowest_ghz, divider_misses at every corner).
+   * - 22
+     - A CML latch with a weak hold pair can rest at balance while the
+       ring grows from nothing, and the 0.36 V clock of stage 1 at slow
+       never kicks stages 2 to 4 out of it.
+     - high
+     - Hold pairs at 1.5 times the data pairs, so every stage runs free
+       with its clock at balance and locks once the ring is full. A
+       ring that never starts then leaves `div_out` running at 5.2 to
+       6.5 GHz in ring terms, above the window, so a word above 3200
+       reads as a dead ring.
+     - `divider_block` (run with the ring at rest), `trimmed`
+       (divider_misses), `make crossings`.
+   * - 23
+     - A model with linear loop sections and one limiter rings 3% fast
+       and trims to the wrong code, because the saturated CML stages
+       lag their small-signal phase by 10 to 18 degrees.
+     - medium
+     - Each model loop stage is a degenerated pair with its tanh inside
+       the source feedback, saturating from the injector back.
+     - `model` (model_trim_step at every corner).
