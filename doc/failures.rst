@@ -496,3 +496,17 @@ where the counter drives an output, near 205 ns and between 10.61 and
 10.76 us, never inside the gate. Counted as failures, they failed 24 of
 96 gates whose words were valid. A reversal inside the gate (250 ns to
 10.59 us) still fails the run, and one outside it is accepted.
+
+41. Model's trim row missed at slow and fast
+--------------------------------------------
+
+In the clean-clone run of commit 20f985d the model's own procedure gave
+3.15 ps of step error at slow and 2.78 ps at fast, against 1.30 ps at tt.
+At slow the model's rings trim it to code 3, as the transistor rings trim
+the chip (a fitted step of 25.62 ps against a model S21 step near 27.2
+ps), so the model repeats the fit bias of item 27. At fast it keeps code
+5 where the transistors keep code 6. Runs made before the test-mode
+bias was held across codes and the ring-law tables were rebuilt gave
+1.43 ps at slow and 1.38 ps at fast, so the row moves with the tables'
+constant phase. The attempts on the loop model that set the
+model's rings are those of item 34. The row stays in the pending list.

@@ -7,7 +7,8 @@
 # SIGNOFF_FOLDER is build/signoff/mestau of a whole sign-off run, whose
 # trimmed bench leaves S21 at the chosen code for each corner.
 # RING_LAW_RUNS is build/runs of the same checkout, where the ring-law
-# tables leave the cell's AC response at every trim code at tt.
+# tables leave the cell's AC response at every trim code at tt. The
+# datasheet's response and trim tables are printed as reStructuredText.
 
 import sys
 from pathlib import Path
@@ -101,6 +102,32 @@ def trim_plot(ring_law_runs, target):
     return delays
 
 
+def list_table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return "\n".join(lines)
+
+
+def response_table(runs):
+    """Absolute delay and gain of every state at 1, 2 and 3 GHz, at each corner's code."""
+    rows = []
+    for corner, (freq, response, code) in runs.items():
+        delay = group_delay(freq, response)
+        for state in STATES:
+            delays = [delay_at(freq, delay[state], f) * 1e12 for f in (1e9, 2e9, 3e9)]
+            gains = [20 * np.log10(np.abs(np.interp(f, freq, response[state]))) for f in (1e9, 2e9, 3e9)]
+            rows.append([corner, str(code), str(state), ", ".join(f"{value:.2f}" for value in delays),
+                         ", ".join(f"{value:.2f}" for value in gains)])
+    return list_table(["Corner", "Code", "State", "Delay at 1, 2, 3 GHz (ps)", "Gain at 1, 2, 3 GHz (dB)"], rows)
+
+
+def trim_table(delays):
+    rows = [[str(code), f"{delay:.2f}", f"{delay / delays[3]:.3f}"] for code, delay in zip(CODES, delays)]
+    return list_table(["Code", "Cell delay at 2 GHz (ps)", "Against code 3"], rows)
+
+
 def main(argv):
     if len(argv) != 4:
         raise SystemExit("usage: datasheet_plots.py SIGNOFF_FOLDER RING_LAW_RUNS OUTPUT_FOLDER")
@@ -109,9 +136,9 @@ def main(argv):
     delay_plot(runs, output / "group_delay.png")
     gain_plot(runs, output / "gain.png")
     delays = trim_plot(ring_law_runs, output / "trim.png")
-    for corner, (_, _, code) in runs.items():
-        print(f"# {corner}: trimmed code {code}")
-    print("# cell delay at 2 GHz by code, tt: " + " ".join(f"{value:.3f}" for value in delays))
+    print(response_table(runs))
+    print()
+    print(trim_table(delays))
 
 
 if __name__ == "__main__":

@@ -210,6 +210,9 @@ the layout first.
 | `make layout` | draws the core into `build/gds/ttd_core.gds` |
 | `make extract` | kit DRC on one thread, then the LVS match and the extracted netlist |
 | `make layout-png` | the picture of the drawn core in `doc/ttd_core_layout.png` |
+| `make testmode-model` | the model's ring at every corner, code and state, the full counter gate through d_cosim, the fit and the code search |
+| `make counter-flow` | the counter through the stock OpenROAD flow, slack at slow and fast with 5% derate, routed violations |
+| `make datasheet-plots` | the datasheet's curves from the last whole sign-off run (needs `doc/requirements.txt`) |
 | `make check` | the tests, the layout, then `signoff run` on each configuration in `signoff/` |
 
 `make check` is the test command, and `make typ STATE=2` is the run
@@ -232,10 +235,13 @@ its reason.
 The locked limits are copied unchanged to `signoff/mestau.limits.toml`
 and included by `signoff/mestau.toml`, which adds the cells, benches,
 the project's own rows, faults and the rebuilt ring-law table. The
-planted faults are a cell capacitor tied to its own side (in the
-schematic and the layout script), a start-up device with its gate tied
-off, a counter gate of 1023 cycles, and a contact left out of the
-drawn core.
+`model` bench fits the Verilog-A model at the corner it runs at and
+compares it with the transistors, and `counter_flow` takes the counter
+through the stock OpenROAD flow. The planted faults are a cell
+capacitor tied to its own side (in the schematic and the layout
+script), caught by `tone_delay` and again by the model's trim row, a
+start-up device with its gate tied off, a counter gate of 1023 cycles,
+and a contact left out of the drawn core.
 
 ## 7 Drawn core
 
@@ -265,21 +271,26 @@ The repository is laid out as in the following table.
 | `circuit/` | one SPICE subcircuit a block, and the top `mestau.sp` |
 | `layout/` | the klayout.db script of the drawn core and its picture script |
 | `logic/` | the test-mode counter and its Icarus benches |
+| `model/` | the Verilog-A model and the SystemVerilog divider and wrapper for d_cosim |
+| `flow/` | the counter's OpenROAD flow script, its settings and constraints |
 | `benches/` | sign-off decks and command benches, the fixture around the chip |
-| `python/mestau/` | measurements: group delay, RMS delay error, gain spread, ring frequency, ring fit and code search, section fit, compression, settling and decay, cell fit |
-| `tools/` | design-run helpers, the ring-law generator, crossings, bench times |
+| `python/mestau/` | measurements: group delay, RMS delay error, gain spread, ring frequency, ring fit and code search, section and block fits, compression, settling and decay, cell fit, counter record decoding, flow reports |
+| `tools/` | design-run helpers, the ring-law generator, crossings, the cosimulation runs, results tables, datasheet plots, bench times |
 | `tests/` | pytest tests of the measurements and scripts, `cases/` inputs, `faults/` planted bugs |
 | `signoff/` | configurations, locked limits and the pending list |
-| `doc/` | design review table, design failures, crossings and the layout picture |
+| `doc/` | datasheet and its curves, design review table, design failures, crossings and the layout picture |
 
 ## 9 Tools
 
-ngspice 45 with the kit's OSDI models, Icarus Verilog, Yosys, KLayout's
-Python module, Magic and Netgen, Python 3.11 with numpy and pytest,
-`signoff`, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
+ngspice 45 with the kit's OSDI models and its d_cosim shim for Icarus,
+OpenVAF, Icarus Verilog, Yosys, OpenROAD and OpenSTA with the stock
+OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`),
+KLayout's Python module, Magic and Netgen, Python 3.11 with numpy and
+pytest, `signoff`, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
 `.ci/run` installs make, patch and rsync from Debian and the Python
-packages from `requirements.txt`. The simulators, the layout tools,
-`signoff` and the kit come with the machine image.
+packages from `requirements.txt`. The simulators, the flow, the layout
+tools, `signoff` and the kit come with the machine image. The datasheet
+curves need matplotlib (`doc/requirements.txt`), which CI does not use.
 
 ## 10 Crossings
 
@@ -293,11 +304,12 @@ starts within 180 ns and settles after a supply step within 67 ns, every
 tap decays within 313 ps, and the cell is flat within 0.6 ps at every
 crossing. gm RL falls to 0.88 at ss, 1.08 V, 85 C and rises to 1.17 at
 ss, 1.32 V, -40 C, so the cell gain leaves its budget there. In test
-mode at code 3 the divider divides by 16 at ss with 1.32 V and -40 C, at
-ff with 1.08 V and -40 C and at ff with slow passives. It does not at
-ss and at ff with 1.08 V and 85 C, and at ss with fast passives one
-state's ring does not start. This is the divider fault of section 4,
-listed in `signoff/pending`.
+mode at code 3 the divider divides by 16 in every state at every
+crossing where the ring runs. At ss with fast passives, 1.08 V and
+-40 C, the ring in state 3 does not start, where the loop gain is
+lowest. That case is listed in `signoff/pending`. The crossings were
+run on commit 43f1e4d, with the test-mode bias held across codes and the
+free-running divider.
 
 ## 11 CPU time
 
