@@ -510,3 +510,20 @@ bias was held across codes and the ring-law tables were rebuilt gave
 1.43 ps at slow and 1.38 ps at fast, so the row moves with the tables'
 constant phase. The attempts on the loop model that set the
 model's rings are those of item 34. The row stays in the pending list.
+
+42. Fit at fast moved by the held test-mode bias
+------------------------------------------------
+
+Holding vbt across the codes (item 29) raised the loop current at code
+3 by 8% and moved the ring-law tables' constant phase from -2.794 to
+-2.710 rad. In the clean-clone run of commit ad8d608 the fit then read
+the fast steps 1.25 ps long (24.67 ps fitted against 23.43 ps from S21
+at code 5), so the search kept code 5 where code 6 was nearer, and
+the fast corner gave 2.75 ps of step error and 3.52 ps of RMS delay
+error, which the run before the change met (1.35 and 1.05 ps at code 6).
+At tt the same change lowered the fit error from 0.25 to 0.10 ps, and
+the divider and the slowest ring now meet their rows at every corner.
+This is the fit bias of item 27 at the other corner: the fixed path's
+constant phase is taken at tt, and the peaking stages of the loop lead
+by a different amount at slow and fast. No further attempt was made
+in this build.

@@ -5,8 +5,17 @@
 # Run under $PYTHON_EXE (klayout module) with PDK_ROOT set. Writes the GDS
 # named on the command line, build/gds/ttd_core.gds by default.
 
+import atexit
 import os
+import shutil
 import sys
+import tempfile
+
+# The kit's PCell library writes preprocessed sources under fixed names
+# in the temporary folder and removes them, so two drawings at once
+# delete each other's files. Each drawing gets a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="ttd_core-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 KLAYOUT_TECH = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
 sys.path += [os.path.join(KLAYOUT_TECH, "python"),

@@ -174,25 +174,95 @@ frequency is taken from where it keeps its final swing, because a ring
 still growing runs nearer its small-signal frequency.
 
 The rings at code 3 and the chosen code, from the `trimmed` runs of the
-same clean-clone run, are given in the following table. The counter word is the ring frequency over 16
-times the 10.24 us gate.
+clean-clone run of commit ad8d608, are given in the following table.
+The counter word is the ring frequency over 16 times the 10.24 us gate.
 
-| Corner | Rings at code 3, states 0 to 3 (GHz) | Words at code 3 | Chosen code | Fastest, code 0, state 0 (GHz) | Slowest, code 7, state 3 (GHz) |
+| Corner | Rings at code 3, states 0 to 3 (GHz) | Words at code 3 | Chosen code | Fitted step (ps) | S21 step (ps) | Fastest, code 0, state 0 (GHz) | Slowest, code 7, state 3 (GHz) | Divider misses |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3.0760, 2.8529, 2.6536, 2.4828 | 1968, 1825, 1698, 1588 | 4 | 25.055 | 24.960 | 3.1030 | 2.3505 | 0 |
+| slow | 2.6506, 2.4723, 2.3135, 2.1776 | 1696, 1582, 1480, 1393 | 3 | 25.440 | 27.136 | 2.6552 | 2.0569 | 0 |
+| fast | 3.4991, 3.2358, 2.9988, 2.7945 | 2239, 2070, 1919, 1788 | 5 | 24.673 | 23.426 | 3.5474 | 2.6440 | 0 |
+
+The divider divides by 16 at both ring extremes at every corner, and
+every ring of the window lies between 2.06 and 3.55 GHz. The test-mode
+bias is held across the trim codes by trim-weighted mirror branches, so
+the loop and the divider see the same current at code 7 as at code 0,
+and every latch of the divider runs free with its clock at balance, so
+none can rest there while the ring grows. A ring that never starts
+leaves the divider running free at 5.2 to 6.5 GHz in ring terms, above
+the window, so a word above 3200 reads as a dead ring. The fit's error
+against S21 is 0.10 ps at tt, 1.70 ps at slow and 1.25 ps at fast, and
+at slow and fast it moves the chosen code one away from the best
+(`signoff/pending`). The common-mode amplifier of the first loop is gone
+with the move of the injector to tap 0, whose loads return its 114 uA
+of common-mode current, so no feedback amplifier is left to step.
+
+## 5 Model and cosimulation
+
+The Verilog-A model (`model/mestau.va`, compiled with OpenVAF at run
+time) holds one module a block: the input stage with tap 0, the cell
+with its equaliser, the throw, the line sum, the buffer, a loop stage
+and the injector with the ring buffer. Each block is a gain times
+second-order factors written as ddt states, because OpenVAF compiles
+`laplace_nd` with the wrong phase. Each loop stage is a degenerated
+pair with its tanh inside the source feedback, saturating from the
+injector back. The `model` bench fits every block at the corner it
+runs at, from AC runs of the whole transistor circuit at every code
+(each block a ratio of node voltages with its real loads) and one
+open-loop run of the test loop, then compiles the model, compares its
+group delay with the transistors' and runs the test procedure on the
+model's own rings with the committed ring-law tables.
+
+The model's figures from the clean-clone run are given in the
+following table.
+
+| Corner | delay_error_ps | Model rings at code 3 (GHz) | Chosen code | Model steps at 2 GHz (ps) | trim_step_error_ps |
 |---|---|---|---|---|---|
-| tt | 3.0786, 2.8577, 2.6604, 2.4914 | 1970, 1828, 1702, 1594 | 4 | 3.0832 | 2.3449 |
-| slow | 2.6442, 2.4685, 2.3117, 2.1778 | 1692, 1579, 1479, 1393 | 3 | 2.6788 | no ring |
-| fast | 3.5102, 3.2504, 3.0171, 2.8159 | 2246, 2080, 1930, 1802 | 6 | 3.4954 | 2.6857 |
+| tt | 0.167 | 2.9784, 2.7696, 2.5827, 2.4168 | 4 | 23.789, 25.049, 26.304 | 1.304 |
+| slow | 0.369 | 2.5942, 2.4230, 2.2705, 2.1362 | 3 | 26.065, 27.431, 28.147 | 3.147 |
+| fast | 0.139 | 3.3810, 3.1356, 2.9142, 2.7187 | 5 | 22.221, 23.565, 24.637 | 2.779 |
 
-The divider divides by 16 at both extremes at fast and at code 0, state
-0 everywhere. At code 7, state 3 it holds its balanced state at tt, and
-at slow that ring does not start within 48 ns, so the window's floor
-and the divider are open (`signoff/pending`). The fixed delay of the
-loop, fitted with the cell's own section, is 284 ps at tt. The
-common-mode amplifier of the first loop is gone with the move of the
-injector to tap 0, whose loads return its 114 uA of common-mode
-current, so no feedback amplifier is left to step.
+`make testmode-model` runs the model's ring at every corner, code and
+state through the full 1024-cycle gate of the SystemVerilog counter,
+behind a SystemVerilog divide-by-16, in one ngspice transient with
+d_cosim (Icarus), and runs the procedure on the counter words. Its
+results are given below, decoded with the committed tables. The tt
+gates ran on commit 385ebe3 and the slow and fast gates on commit
+20f985d (the same circuit and model), beside a sign-off run, in 73.1
+and 81.0 CPU minutes for slow and fast. At slow, code 6, state 3 the
+gate stopped at 10.57 us on a time step too small in the model's throw,
+so that word is missing.
 
-## 5 Use
+| Corner | Code | Words, states 0 to 3 | Fitted step (ps) |
+|---|---|---|---|
+| tt | 0 | 1927, 1814, 1709, 1616 |  |
+| tt | 1 | 1920, 1799, 1689, 1591 |  |
+| tt | 2 | 1913, 1787, 1673, 1571 |  |
+| tt | 3 | 1906, 1772, 1652, 1546 | 24.158 |
+| tt | 4 | 1901, 1762, 1639, 1531 | 25.148 |
+| tt | 5 | 1894, 1747, 1620, 1508 | 26.727 |
+| tt | 6 | 1888, 1736, 1604, 1490 |  |
+| tt | 7 | 1881, 1721, 1585, 1467 |  |
+| slow | 0 | 1677, 1584, 1500, 1423 |  |
+| slow | 1 | 1671, 1573, 1483, 1404 |  |
+| slow | 2 | 1666, 1563, 1469, 1387 | 23.969 |
+| slow | 3 | 1660, 1550, 1453, 1367 | 25.607 |
+| slow | 4 | 1655, 1541, 1441, 1354 | 26.671 |
+| slow | 5 | 1649, 1529, 1425, 1334 |  |
+| slow | 6 | 1643, 1519, 1411, no word |  |
+| slow | 7 | 1636, 1506, 1395, 1298 |  |
+| fast | 0 | 2197, 2065, 1941, 1831 |  |
+| fast | 1 | 2185, 2043, 1913, 1797 |  |
+| fast | 2 | 2174, 2025, 1891, 1771 |  |
+| fast | 3 | 2162, 2006, 1864, 1740 |  |
+| fast | 4 | 2158, 1996, 1851, 1723 | 23.051 |
+| fast | 5 | 2150, 1978, 1827, 1694 | 24.672 |
+| fast | 6 | 2144, 1966, 1810, 1675 | 25.766 |
+| fast | 7 | 2138, 1951, 1789, 1650 |  |
+
+The chosen codes and their fitted steps are tt code 4 (25.148 ps), slow code 3 (25.607 ps) and fast code 5 (24.672 ps).
+
+## 6 Use
 
 The work is run through make targets, listed in the following table.
 The design runs simulate the extracted core, so they build and extract
@@ -218,7 +288,7 @@ the layout first.
 `make check` is the test command, and `make typ STATE=2` is the run
 command. `.ci/run` installs what the checks need and runs `make check`.
 
-## 6 Sign-off
+## 7 Sign-off
 
 The project needs `signoff`, the sign-off tool of this workplace, on the
 path (`signoff help` describes it). `signoff run signoff/mestau.toml`
@@ -243,7 +313,7 @@ script), caught by `tone_delay` and again by the model's trim row, a
 start-up device with its gate tied off, a counter gate of 1023 cycles,
 and a contact left out of the drawn core.
 
-## 7 Drawn core
+## 8 Drawn core
 
 `layout/ttd_core.py` draws `ttd_core` with the kit's PCells: the pair,
 the followers and the equaliser interdigitated with end dummies, the
@@ -262,7 +332,7 @@ contact. Its row holds the extracted core, loaded as in the chain, to
 25 +- 1.5 ps at the trim code nearest 25 ps: 24.54 ps at code 3 (tt),
 25.35 ps at code 1 (slow) and 25.67 ps at code 6 (fast).
 
-## 8 Contents
+## 9 Contents
 
 The repository is laid out as in the following table.
 
@@ -280,7 +350,7 @@ The repository is laid out as in the following table.
 | `signoff/` | configurations, locked limits and the pending list |
 | `doc/` | datasheet and its curves, design review table, design failures, crossings and the layout picture |
 
-## 9 Tools
+## 10 Tools
 
 ngspice 45 with the kit's OSDI models and its d_cosim shim for Icarus,
 OpenVAF, Icarus Verilog, Yosys, OpenROAD and OpenSTA with the stock
@@ -292,7 +362,7 @@ packages from `requirements.txt`. The simulators, the flow, the layout
 tools, `signoff` and the kit come with the machine image. The datasheet
 curves need matplotlib (`doc/requirements.txt`), which CI does not use.
 
-## 10 Crossings
+## 11 Crossings
 
 `make crossings` ran each block's shortest bench once, with the
 extracted core at trim code 3, at the crossings that the sign-off
@@ -311,7 +381,7 @@ lowest. That case is listed in `signoff/pending`. The crossings were
 run on commit 43f1e4d, with the test-mode bias held across codes and the
 free-running divider.
 
-## 11 CPU time
+## 12 CPU time
 
 The table below gives the CPU time of each bench in the same run, one
 ngspice thread a run, summed over corners and samples. `make check` took
