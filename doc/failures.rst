@@ -505,7 +505,7 @@ In the clean-clone run of commit 20f985d the model's own procedure gave
 At slow the model's rings trim it to code 3, as the transistor rings trim
 the chip (a fitted step of 25.62 ps against a model S21 step near 27.2
 ps), so the model repeats the fit bias of item 27. At fast it keeps code
-5 where the transistors keep code 6. Runs made before the test-mode
+5, as the transistor rings now do (item 42). Runs made before the test-mode
 bias was held across codes and the ring-law tables were rebuilt gave
 1.43 ps at slow and 1.38 ps at fast, so the row moves with the tables'
 constant phase. The attempts on the loop model that set the

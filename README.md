@@ -14,7 +14,11 @@ together. In test mode the chain is closed into an inverting ring
 through a limiter whose injector drives tap 0, the ring is divided by 16
 in CML, and a SystemVerilog counter turns the divided ring into a 14-bit
 word. The core (one cell, its equaliser and its throw) is drawn, and
-every sign-off bench simulates its extracted netlist.
+every sign-off bench simulates its extracted netlist. A Verilog-A model,
+fitted from the transistor blocks at each corner, carries the test
+procedure through the full counter gate in d_cosim, and the counter
+goes through the stock OpenROAD flow. The datasheet is
+`doc/datasheet.rst`.
 
 The block diagram below shows the signal path, the test loop and the
 bias.
@@ -39,71 +43,69 @@ bias.
 
 ## 1 Results
 
-The table below holds every row of the specification with its figure
-at each corner and its worst. The core is simulated from its extracted
-netlist in every bench, and every other block from its schematic with
-junction areas and estimated wire loads. Rows not yet met stand in
-`signoff/pending` with their reasons.
+The table below holds every row of the specification and every row of
+the project's own, with its figure at each corner and its worst. The
+source column says what was simulated: extracted for the whole
+transistor circuit with the drawn core's extracted netlist and every
+other block from its schematic with junction areas and estimated wire
+loads (the sign-off tool labels these schematic), model for the
+Verilog-A model fitted at the same corner, RTL for the counter in
+Icarus and routed for the counter's routed layout. Rows not yet met
+stand in `signoff/pending` with their reasons.
 
-| Row | Limit | tt | slow | fast | Worst | Where | State |
-|---|---|---|---|---|---|---|---|
-| delay_step | <= 2.5 ps | 1.179 | 3.247 | 1.35 | 3.247 ps | slow | missed |
-| rms_delay_error | <= 3 ps | 1.321 | 4.802 | 1.046 | 4.802 ps | slow | missed |
-| gain_spread | <= 2 dB | 0.651 | 2.332 | 0.771 | 2.332 dB | slow | missed |
-| input_p1db | >= -12 dBm | -1.695 | -3.727 | 0.339 | -3.727 dBm | slow | met |
-| fit_agreement | <= 2 ps | 0.246 | 1.63 | 0.721 | 1.63 ps | slow | met |
-| idle_power | <= 34 mW | 29.62 |  |  | 29.62 mW | tt | met |
-| model_agreement | <= 1 ps | | | | | | not measured, pending |
-| delay_step_mc | <= 2.5 ps |  |  |  | 3.29 ps | tt sample 2 | missed |
-| rms_delay_error_mc | <= 3 ps |  |  |  | 3.356 ps | tt sample 2 | missed |
-| gain_spread_mc | <= 2 dB |  |  |  | 1.894 dB | tt sample 1 | met |
-| tone_delay | >= 45 and <= 55 ps | 46.12 |  |  | 46.12 ps | tt | met |
-| tone_steps | <= 10 ps | 2.821 | 2.311 | 5.303 | 5.303 ps | fast | met |
-| bias_startup | <= 1000 ns | 134.3 | 169.7 | 114.2 | 169.7 ns | slow | met |
-| bias_stability | <= 200 ns | 28.25 | 51.85 | 18.35 | 51.85 ns | slow | met |
-| counter_bench | <= 0  | 0 |  |  | 0  | tt | met |
-| counter_reset | <= 0  | 0 |  |  | 0  | tt | met |
-| counter_setup_slack | >= 0 ns | | | | | | not measured, pending |
-| counter_hold_slack | >= 0 ns | | | | | | not measured, pending |
-| counter_route | <= 0  | | | | | | not measured, pending |
-| rms_delay_error_tight | <= 1.5 ps | 1.321 | 4.802 | 1.046 | 4.802 ps | slow | stretch, missed |
-| rms_delay_error_4ghz | <= 3 ps | 1.321 | 4.965 | 1.734 | 4.965 ps | slow | stretch, missed |
+| Row | Limit | tt | slow | fast | Worst | Where | Source | State |
+|---|---|---|---|---|---|---|---|---|
+| delay_step | <= 2.5 ps | 1.179 | 3.247 | 2.745 | 3.247 ps | slow | extracted | missed |
+| rms_delay_error | <= 3 ps | 1.321 | 4.802 | 3.519 | 4.802 ps | slow | extracted | missed |
+| gain_spread | <= 2 dB | 0.651 | 2.332 | 0.98 | 2.332 dB | slow | extracted | missed |
+| input_p1db | >= -12 dBm | -1.695 | -3.727 | 0.339 | -3.727 dBm | slow | extracted | met |
+| fit_agreement | <= 2 ps | 0.095 | 1.696 | 1.247 | 1.696 ps | slow | extracted | met |
+| idle_power | <= 34 mW | 29.62 |  |  | 29.62 mW | tt | extracted | met |
+| model_agreement | <= 1 ps | 0.167 |  |  | 0.167 ps | tt | model | met |
+| delay_step_mc | <= 2.5 ps |  |  |  | 2.278 ps | tt sample 3 | extracted | met |
+| rms_delay_error_mc | <= 3 ps |  |  |  | 3.232 ps | tt sample 6 | extracted | missed |
+| gain_spread_mc | <= 2 dB |  |  |  | 1.709 dB | tt sample 3 | extracted | met |
+| tone_delay | >= 45 and <= 55 ps | 46.12 |  |  | 46.12 ps | tt | extracted | met |
+| tone_steps | <= 10 ps | 2.821 | 2.311 | 5.303 | 5.303 ps | fast | extracted | met |
+| bias_startup | <= 1000 ns | 134.3 | 169.7 | 114.2 | 169.7 ns | slow | extracted | met |
+| bias_stability | <= 200 ns | 28.26 | 51.85 | 18.36 | 51.85 ns | slow | extracted | met |
+| counter_bench | <= 0 | 0 |  |  | 0 | tt | RTL | met |
+| counter_reset | <= 0 | 0 |  |  | 0 | tt | RTL | met |
+| counter_setup_slack | >= 0 ns | 0.1942 |  |  | 0.1942 ns | tt | routed | met |
+| counter_hold_slack | >= 0 ns | 0.1252 |  |  | 0.1252 ns | tt | routed | met |
+| counter_route | <= 0 | 0 |  |  | 0 | tt | routed | met |
+| rms_delay_error_tight | <= 1.5 ps | 1.321 | 4.802 | 3.519 | 4.802 ps | slow | extracted | stretch, missed |
+| rms_delay_error_4ghz | <= 3 ps | 1.321 | 4.965 | 4.13 | 4.965 ps | slow | extracted | stretch, missed |
+| ring_fastest | <= 5 GHz | 3.103 | 2.655 | 3.547 | 3.547 GHz | fast | extracted | met |
+| ring_slowest | >= 2 GHz | 2.35 | 2.057 | 2.644 | 2.057 GHz | slow | extracted | met |
+| divider_count | <= 0 | 0 | 0 | 0 | 0 | tt | extracted | met |
+| tap_decay | <= 400 ps | 274.5 | 303.5 | 247.5 | 303.5 ps | slow | extracted | met |
+| midway_rms_delay_error | <= 3 ps | 1.146 |  |  | 1.146 ps | tt | extracted | met |
+| model_trim_step | <= 2.5 ps | 1.304 | 3.147 | 2.779 | 3.147 ps | slow | model | missed |
 
-Generated by tools/results_table.py from the sign-off run of `.ci/run` on a clean clone of commit 5d3e070 with an empty HOME.
+Generated by tools/results_table.py from the sign-off run of .ci/run on a clean clone of commit ad8d608 with an empty HOME.
 
-The sign-off tool labels these figures schematic because every block
-but the core is simulated from its schematic. The trimmed rows are met
-at tt and fast, and at tt they meet the stretch rows too. At slow the
-test-mode fit reads the steps 1.6 ps short, the search keeps code 3
-where code 1 or 2 was needed, and the delay step, the RMS delay error
-and the gain spread are missed (doc/failures.rst, item 27). Six of the
-eight mismatch samples meet every row, and samples 2 and 8 miss the
-step and RMS rows because the search keeps code 5 over code 4. Every
-bench found its operating point directly, and every sample gave its
-figures. The planted faults were all caught in that run: the cell
-capacitor tied to its own side (tone_delay, in schematic and layout),
-the start-up device with its gate tied off (bias_startup), the counter
-gate of 1023 cycles (counter_bench) and the contact left out of the
-drawn core (LVS).
+The run ended SIGNOFF PASS for the core and SIGNOFF FAIL for mestau,
+on two fault entries only: the layout build of the planted cell fault
+failed when its two entries drew the core at once, because the kit's
+PCell library removes scratch files under fixed names in the temporary
+folder, and the model's trim row fails without the fault at slow and
+fast, so that fault entry could not be judged there. Each drawing now
+keeps its scratch files in a folder of its own, and the model fault is
+listed in `signoff/pending`. `signoff run signoff/mestau.toml --only
+faults` on a clean clone of the following commit is reported in
+section 13. Every other failure of the run stands in the pending list.
 
-The rows of the project's own are given in the following table, from
-the same run.
-
-| Row | Limit | tt | slow | fast | State |
-|---|---|---|---|---|---|
-| tap_decay | <= 400 ps | 274.5 | 303.5 | 247.5 | met |
-| midway_rms_delay_error | <= 3 ps | 1.146 | | | met |
-| ring_fastest | <= 5 GHz | 3.083 | 2.679 | 3.495 | met |
-| ring_slowest | >= 2 GHz | 2.345 | no ring | 2.686 | missed |
-| divider_count | <= 0 | 401 | 3 | 0 | missed |
-| core_delay (core.toml) | 23.5 to 26.5 ps | 24.54 | 25.35 | 25.67 | met |
-
-tap_decay is the slowest decay to 1% of any tap after a current kick at
-codes 0 and 7, which must fit in two periods of the fastest ring.
-midway_rms_delay_error is the RMS delay error at tt of a part with every
-MIM half a trim step long. ring_fastest and ring_slowest are the rings
-at code 0, state 0 and code 7, state 3, and divider_count counts the
-divided periods at both that are not 16 ring cycles long.
+The trimmed rows are met at tt, and at tt they meet the stretch rows
+too. At slow the test-mode fit reads the steps 1.7 ps short and at fast
+1.2 ps long, so the search keeps a code one away from the best, and the
+delay step and RMS delay error are missed there. The gain spread at
+slow comes from the cells, each losing 0.4 to 0.65 dB where gm RL is
+0.96 to 0.99 (doc/failures.rst, items 27 and 42). Under mismatch every
+sample meets the delay step and the gain spread, and samples 3 and 6
+miss the RMS row because the fit keeps code 3. The model agrees with
+the transistors within 0.17 ps at tt. The divider divides by 16 at
+both ring extremes at every corner, and the ring window holds.
 
 ## 2 Chip response
 
@@ -383,27 +385,36 @@ free-running divider.
 
 ## 12 CPU time
 
-The table below gives the CPU time of each bench in the same run, one
-ngspice thread a run, summed over corners and samples. `make check` took
-44 minutes of wall time on 8 cores, with the crossings of section 10
-running beside it on three cores. The whole run took 241 CPU minutes,
-against the 150 of the plan, because the extracted core makes every
-ring run about twice as long (doc/failures.rst, item 28). Since that
-run the midway part no longer repeats the ring-window run, which saves
-about 6 CPU minutes.
+The table below gives the CPU time of each bench in the clean-clone run
+of commit ad8d608, one ngspice thread a run, summed over corners and
+samples. `make check` took 42 minutes of wall time on 8 cores, with the
+model's cosimulation gates running beside it on six processes for its
+first 12 minutes. The whole run took 231 CPU minutes, against the 150 of the
+plan, because the extracted core makes every ring run about twice as
+long (doc/failures.rst, item 28). The cell fault's layout build failed
+in that run, so its tone runs are not counted.
 
 ```
 configuration                    bench             runs  CPU min
 core                             core                 3      0.3
-mestau                           bias_step            3      5.3
+mestau                           bias_step            3      3.3
 mestau                           counter_bench        2      0.0
+mestau                           counter_flow         1      3.0
 mestau                           counter_reset        1      0.0
-mestau                           midway               1     15.1
-mestau                           p1db                 3     21.9
+mestau                           midway               1     12.3
+mestau                           model                6     23.7
+mestau                           p1db                 3     22.8
 mestau                           power                1      0.7
-mestau                           startup              6     12.3
-mestau                           tap_kick             3      7.5
-mestau                           tone                 4     10.8
-mestau                           trimmed             11    167.4
-total                                                      241.2
+mestau                           startup              6     12.0
+mestau                           tap_kick             3      7.4
+mestau                           tone                 3      7.3
+mestau                           trimmed             11    138.6
+total                                                      231.4
 ```
+
+`make testmode-model` is not part of CI. Its slow and fast gates took
+73 and 81 CPU minutes on three processes each.
+
+## 13 Fault check after the last run
+
+@@FAULTS@@
