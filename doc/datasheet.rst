@@ -20,7 +20,7 @@ its split sources, which cancels part of the tap's own capacitance and
 keeps the cell delay flat across the band. A constant-gm bias holds
 gm RL of every cell fixed over process, supply and temperature, and a
 3-bit trim scales every load and the bias resistor together, which moves
-the cell delay by 0.84 to 1.25 of its code-3 value.
+the cell delay at 2 GHz from 0.86 to 1.27 of its code-3 value at tt.
 
 In test mode the chain is closed into an inverting ring through a
 limiter, ten source-degenerated CML stages and an injector into tap 0.
@@ -862,7 +862,7 @@ committed ring-law tables, as a tester would.
      - 2.779
 
 The planted cell fault (a cross capacitor tied to its own side) moves
-the model's cell delay at code 3 from 23.76 to 20.91 ps at tt, and its
-trim search then gives 2.89 ps of step error against 1.30 ps for the
-sound part (`model` bench on commit 0e357bc, whose cell and model are
-those of this build).
+the model's cell delay at code 3 from 23.76 to 20.91 ps at tt, but the
+model's trim search absorbs it (code 6, 1.24 ps of step error against
+1.30 ps for the sound part), so the model's trim row does not catch it.
+The slip is caught on transistors by `tone_delay`.

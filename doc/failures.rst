@@ -527,3 +527,25 @@ This is the fit bias of item 27 at the other corner: the fixed path's
 constant phase is taken at tt, and the peaking stages of the loop lead
 by a different amount at slow and fast. No further attempt was made
 in this build.
+
+43. Two fault builds drew the core at once
+------------------------------------------
+
+The cell fault has two entries, one for `tone_delay` and one for the
+model's trim row, and sign-off built both at once. The kit's PCell
+library writes its preprocessed sources under fixed names in the
+temporary folder and removes them, so one drawing stopped on a missing
+file and that fault counted as not caught. The drawing script now gives
+each run a temporary folder of its own, and two drawings at once both
+write the GDS.
+
+44. Model's trim search absorbs the cell fault
+----------------------------------------------
+
+With the cross capacitor tied to its own side, the model's cell delay at
+code 3 falls from 23.76 to 20.91 ps at tt, but the model's rings read the
+shorter cell, the search moves to code 6, and the step error is 1.24 ps
+against 1.30 ps for the sound part. The model's trim row therefore does
+not catch the slip, which stays caught on transistors by `tone_delay`.
+A row on the model's untrimmed cell delay would catch it. It was not
+added in this build, and the fault entry stands in the pending list.

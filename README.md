@@ -93,8 +93,7 @@ folder, and the model's trim row fails without the fault at slow and
 fast, so that fault entry could not be judged there. Each drawing now
 keeps its scratch files in a folder of its own, and the model fault is
 listed in `signoff/pending`. `signoff run signoff/mestau.toml --only
-faults` on a clean clone of the following commit is reported in
-section 13. Every other failure of the run stands in the pending list.
+faults` on a clean clone of commit e172a70 is reported in section 13. Every other failure of the run stands in the pending list.
 
 The trimmed rows are met at tt, and at tt they meet the stretch rows
 too. At slow the test-mode fit reads the steps 1.7 ps short and at fast
@@ -311,7 +310,7 @@ the project's own rows, faults and the rebuilt ring-law table. The
 compares it with the transistors, and `counter_flow` takes the counter
 through the stock OpenROAD flow. The planted faults are a cell
 capacitor tied to its own side (in the schematic and the layout
-script), caught by `tone_delay` and again by the model's trim row, a
+script), caught by `tone_delay`, a
 start-up device with its gate tied off, a counter gate of 1023 cycles,
 and a contact left out of the drawn core.
 
@@ -417,4 +416,17 @@ total                                                      231.4
 
 ## 13 Fault check after the last run
 
-@@FAULTS@@
+After the run of ad8d608 each drawing of the core was given its own
+temporary folder, and `signoff run signoff/mestau.toml --only faults`
+ran on a clean clone of commit e172a70. Both entries of the cell fault
+drew the faulty core at once and built. The cell fault failed
+`tone_delay`, the start-up fault `bias_startup` and the counter fault
+`counter_bench`, so each was caught. With the same cell fault the
+model's trim row gave 1.24, 2.68 and 2.50 ps at tt, slow and fast
+(1.30, 3.15 and 2.78 ps without it): the slip moves the model's cell
+delay at code 3 from 23.76 to 20.91 ps at tt, and the trim search
+absorbs it at code 6. That fault entry is therefore a listed miss in
+`signoff/pending`. The run then began the clean run of every row that
+the fault check compares against, at two jobs, which was stopped for
+time, so the run gave no verdict. The whole `.ci/run` was not run
+again on the final commit.
