@@ -767,7 +767,7 @@ substrate ring surrounds the core. It measures 41.9 um by 100.1 um
 .. image:: ttd_core_layout.png
 
 The drawn core passes the kit's DRC with no error and matches its
-schematic in LVS (34 devices, 14 ports), and its extraction adds 173 fF
+schematic in LVS (34 devices, 14 ports), and its extraction adds 172 fF
 of wiring. Every sign-off bench simulates the extracted core. Loaded as
 in the chain, the core's delay at 2 GHz at the trim code nearest 25 ps
 is given in the following table, from the sign-off run of `.ci/run` on a clean clone of commit ad8d608 with an empty HOME.

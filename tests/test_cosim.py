@@ -6,36 +6,10 @@ import pytest
 
 from mestau.cosim import decode_word, read_vcd, ring_from_word
 from mestau.errors import MeasurementError
+from vcd_record import PERIOD, record
 
 NAMES = ["counter_clk", "counter_sdo", "counter_frame"]
-PERIOD = 10_000_000          # clock period in fs
 KNOWN_WORD = 0b10110011100001
-
-
-def record(bits, frame_cycles=None, lead=20, tail=4, sdo_override=None):
-    """VCD text of a counter shifting out `bits`, one a clock, after `lead` idle cycles.
-
-    sdo and frame change a little after each rising clock edge, as the
-    counter's do. frame stays high for frame_cycles (len(bits) unless given).
-    """
-    frame_cycles = len(bits) if frame_cycles is None else frame_cycles
-    lines = [
-        "$date today $end", "$version ngspice 45 $end", "$timescale 1 fs $end",
-        "$var wire 1 ! counter_clk $end", "$var wire 1 \" counter_sdo $end",
-        "$var wire 1 # counter_frame $end", "$enddefinitions $end",
-        "$dumpvars", "0!", "0\"", "0#", "$end",
-    ]
-    for cycle in range(lead + max(len(bits), frame_cycles) + tail):
-        rise = cycle * PERIOD + PERIOD // 2
-        lines += [f"#{rise}", "1!", f"#{rise + 2000}"]
-        index = cycle - lead
-        lines.append("1#" if 0 <= index < frame_cycles else "0#")
-        value = bits[index] if 0 <= index < len(bits) else "0"
-        if sdo_override and index in sdo_override:
-            value = sdo_override[index]
-        lines.append(f"{value}\"")
-        lines += [f"#{rise + PERIOD // 2}", "0!"]
-    return "\n".join(lines) + "\n"
 
 
 def decode_text(tmp_path, text):
@@ -49,9 +23,8 @@ def decode_text(tmp_path, text):
 # Words
 # ----------------------------------------------------------------------
 
-def test_stand_in_record(cases):
-    traces = read_vcd(cases / "cosim_stand_in.vcd", NAMES)
-    word = decode_word(*(traces[name] for name in NAMES))
+def test_word_of_a_2500_mhz_ring(tmp_path):
+    word = decode_text(tmp_path, record(f"{1600:014b}"))
 
     assert word == 1600
     assert ring_from_word(word) == pytest.approx(2.5e9, rel=1e-12)
@@ -111,8 +84,8 @@ def test_unknown_sdo_in_frame(tmp_path):
         decode_text(tmp_path, record(f"{KNOWN_WORD:014b}", sdo_override={5: "x"}))
 
 
-def test_cut_record(tmp_path, cases):
-    lines = (cases / "cosim_stand_in.vcd").read_text().splitlines()
+def test_cut_record(tmp_path):
+    lines = record(f"{KNOWN_WORD:014b}").splitlines()
     frame_rise = lines.index("1#")
     with pytest.raises(MeasurementError, match="truncated"):
         decode_text(tmp_path, "\n".join(lines[:frame_rise + 40]) + "\n")

@@ -3,12 +3,12 @@
 # ----------------------------------------------------------------------
 
 import importlib.util
-import shutil
 from pathlib import Path
 
 import pytest
 
 from mestau.errors import MeasurementError
+from vcd_record import record
 
 SCRIPT = Path(__file__).resolve().parent.parent / "tools" / "cosim_gate.py"
 spec = importlib.util.spec_from_file_location("cosim_gate", SCRIPT)
@@ -27,8 +27,8 @@ def reversal(time):
 
 
 @pytest.fixture
-def folder(tmp_path, cases):
-    shutil.copy(cases / "cosim_stand_in.vcd", tmp_path / "counter.vcd")
+def folder(tmp_path):
+    (tmp_path / "counter.vcd").write_text(record(f"{1600:014b}"))
     return tmp_path
 
 

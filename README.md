@@ -214,8 +214,8 @@ open-loop run of the test loop, then compiles the model, compares its
 group delay with the transistors' and runs the test procedure on the
 model's own rings with the committed ring-law tables.
 
-The model's figures from the clean-clone run are given in the
-following table.
+The model's figures from the clean-clone run of commit ad8d608 are
+given in the following table.
 
 | Corner | delay_error_ps | Model rings at code 3 (GHz) | Chosen code | Model steps at 2 GHz (ps) | trim_step_error_ps |
 |---|---|---|---|---|---|
@@ -326,9 +326,9 @@ below was made by `make layout-png`.
 
 ![drawn core](doc/ttd_core_layout.png)
 
-`signoff run signoff/core.toml` in the same run found no DRC error in
-the kit's deck, matched the layout to the schematic (34 devices, 14
-ports), extracted 173 fF of wiring and caught the planted missing
+`signoff run signoff/core.toml` in the clean-clone run of commit
+ad8d608 found no DRC error in the kit's deck, matched the layout to the
+schematic (34 devices, 14 ports), extracted 172 fF of wiring and caught the planted missing
 contact. Its row holds the extracted core, loaded as in the chain, to
 25 +- 1.5 ps at the trim code nearest 25 ps: 24.54 ps at code 3 (tt),
 25.35 ps at code 1 (slow) and 25.67 ps at code 6 (fast).

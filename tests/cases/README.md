@@ -29,10 +29,3 @@ refuse every one of them.
 | `garbled_nan.txt` | `nan` in place of a value |
 | `garbled_blank_line.txt` | blank line between data rows |
 | `garbled_repeated_name.txt` | `v(out)` named in two columns that are not adjacent |
-
-`cosim_stand_in.vcd` is the counter record of one full gate on a 2.5 GHz
-sine in place of the ring, written by ngspice's `eprvcd` in the run below,
-from the top of the repository. Its word must decode to 1600.
-
-    python3 tools/cosim_gate.py --folder build/cosim/stand-in
-    cp build/cosim/stand-in/counter.vcd tests/cases/cosim_stand_in.vcd
