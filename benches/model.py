@@ -36,8 +36,9 @@ CODES        = range(8)
 REFERENCE    = trimmed.REFERENCE
 F0           = trimmed.F0
 STEP         = trimmed.STEP
+UNTRIMMED    = 2                       # state whose delay over state 0 is the untrimmed nominal
 CHAIN_SWEEP  = "lin 191 0.5g 10g"      # to the ring's third harmonic
-LOOP_SWEEP   = "lin 81 0.5g 4.5g"
+LOOP_SWEEP   = "lin 191 0.5g 10g"      # the loop too, for the ring's third harmonic
 THROW_TOP    = 4.5e9                   # throws fitted below this
 SOURCE       = ROOT / "model" / "mestau.va"
 
@@ -52,7 +53,8 @@ ORDERS = {
 FACTORS      = 2            # second-order factors a block holds
 LOOP_STAGES  = 12           # limiter, ten gain stages, drive
 TAP_SWING    = 0.021        # tap 0 with the injector fully switched
-SATURATION   = 1.8          # swing of each loop stage over that of the next, set at tt
+SATURATION   = 3.0          # swing of each loop stage over that of the next: at tt, code 3 the
+                            # model's rings then lie within 0.6% of the transistors'
 OFFSET       = 1e-3         # limiter input offset, starts the ring as the long load does
 
 MODEL_STEP   = 2e-12        # largest time step of a model ring run
@@ -455,6 +457,7 @@ def main():
     print(f"model_chosen_code = {search.code}")
     print(f"delay_error_ps = {np.max(np.abs(model_delays - transistor_delays)) * 1e12:.3f}")
     print(f"trim_step_error_ps = {np.max(np.abs(chosen_steps - STEP)) * 1e12:.3f}")
+    print(f"untrimmed_delay_ps = {(model_delays[UNTRIMMED] - model_delays[0]) * 1e12:.3f}")
 
 
 if __name__ == "__main__":

@@ -573,10 +573,12 @@ low. The counter word is the number of divided edges in 1024 cycles of
 The test procedure is given below.
 
 1. Set trim code 3 and count the ring in each of the four states.
-2. Fit the cell scale tau and the loop's fixed delay T0 to the four
-   ring frequencies by least squares, with the cell's section scaled by
-   tau and the fixed path's pole and constant phase from the ring-law
-   tables.
+2. Read the fixed path's constant phase from the ring-law tables at
+   the state-0 ring, which holds no cell and so measures the loop's own
+   speed (linear between the slow, tt and fast points, held beyond
+   them). Fit the cell scale tau and the loop's fixed delay T0 to the
+   four ring frequencies by least squares, with the cell's section
+   scaled by tau and the fixed path's pole and that phase.
 3. From tau compute the delay step at 2 GHz, and from the tables'
    per-code scales pick the code whose step is nearest 25 ps.
 4. Count again at that code and its two neighbours, fit each, and keep

@@ -42,9 +42,12 @@ from the runs given, on the extracted core where the run says so.
      - high
      - The fit uses the cell's own two-time-constant law in the ratio
        from the tt AC run, the input stage's pole and a constant phase
-       for the loop's peaking stages, all in ring_law.toml; the search
+       for the loop's peaking stages, all in ring_law.toml; the phase is
+       tabled at slow, tt and fast against the state-0 ring, which holds
+       no cell, and read at the part's own state-0 ring; the search
        counts again at the chosen code and its neighbours. Fit agreement
-       is 0.40 ps at tt, 1.67 ps at slow and 0.10 ps at fast.
+       is 0.10 ps at tt, 0.05 ps at slow and 0.08 ps at fast (signoff
+       sim of `trimmed`, doc/failures.rst item 45).
      - `trimmed` (fit_error_ps, fit_residual_ps, each step).
    * - 3
      - Input compression reaches 1 dB at -14 to -18 dBm at slow and

@@ -547,5 +547,82 @@ code 3 falls from 23.76 to 20.91 ps at tt, but the model's rings read the
 shorter cell, the search moves to code 6, and the step error is 1.24 ps
 against 1.30 ps for the sound part. The model's trim row therefore does
 not catch the slip, which stays caught on transistors by `tone_delay`.
-A row on the model's untrimmed cell delay would catch it. It was not
-added in this build, and the fault entry stands in the pending list.
+The project's own row `model_untrimmed_delay` now holds the model's
+group delay of state 2 against state 0 at 2 GHz and code 3, at tt, to
+the 45 to 55 ps that the specification's tone_delay row sets for the
+chip. On the model bench at tt it gave 46.29 ps for the sound part and
+40.75 ps with the slip, so the slip fails it, and a third fault entry
+with the same patch names that row. The entry on the trim row stays as
+a listed miss in the pending list, because trimming out a cell slow or
+fast by 12% is the trim's job. With the phase table of item 45 and the
+model of item 46 the slip gives 1.24, 1.01 and 2.50 ps on the trim row
+at tt, slow and fast (codes 6, 4 and 7), against 1.30, 1.59 and 1.38 ps
+for the sound part, so it is still not caught there.
+
+45. Fixed phase of the loop taken at tt only
+--------------------------------------------
+
+Items 27 and 42 traced the slow and fast trim misses to one term: the
+loop's constant phase, solved at tt, while the peaking stages lead by
+different amounts at the other corners. Solved the same way from each
+corner's own rings and cell AC run at code 3, the phase is -3.174 rad at
+slow, -2.710 at tt and -2.476 at fast, and it follows the state-0 ring
+(2.651, 3.076 and 3.499 GHz), which holds no cell and so measures the
+loop's own speed. The ring-law tables now hold the phase at those
+three points, and the search reads it at the part's own state-0 ring at
+code 3, linear between the points and held beyond them. With the
+signoff sim of the `trimmed` bench on the working tree of this change
+(extracted core), slow now keeps code 1 (1.56 ps step error, 2.96 ps
+RMS, fit error 0.05 ps) and fast code 6 (1.35 ps, 1.05 ps, fit error
+0.08 ps); tt is unchanged, because its state-0 ring is the tt point.
+That is attempt 4 at slow (after the three of item 27) and attempt 2
+at fast. The slow and fast corners are the tables' own calibration
+points, so these runs show the search where its phase is exact; the
+same runs' mismatch samples at slow and fast, whose state-0 rings lie
+off the points, gave fit errors of 0.01 to 1.45 ps and step errors of
+0.81 to 2.68 ps (seven samples at fast and six at slow finished before
+the runs were stopped; those samples are not part of sign-off). The
+gain spread at slow is unchanged at 2.34 dB, since it comes from the
+cells (item 27).
+
+The model's own trim search reads the same table at the model's own
+state-0 ring, which item 46 follows.
+
+46. Model's rings read low on the phase table
+---------------------------------------------
+
+With the loop stages at 1.8 times the next stage's swing (item 34) the
+model's rings at tt, code 3 lay about 3% below the transistors' (2.9784
+against 3.0760 GHz in state 0), so the model read its phase at -2.82
+rad on the new table (item 45) instead of -2.71, its fitted step at
+code 3 read 24.54 ps against 23.76 ps from its S21, and it kept code 3
+with 2.49 ps of step error, where code 4 gives 1.30 ps. The ratio of
+1.8 had been set to match the fitted step under the single tt phase,
+and the table now reads the rings' level too. The attempts at tt,
+each a signoff sim of the `model` bench on the working tree of this
+change, are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop model
+     - Rings at code 3, states 0 and 3 (GHz)
+     - Fitted step at code 3 (ps)
+     - Chosen code, step error (ps)
+   * - 1.8 times, loop fitted to 4.5 GHz
+     - 2.9784, 2.4168
+     - 24.54
+     - 3, 2.49
+   * - 3 times, loop fitted to 4.5 GHz
+     - 3.0258, 2.4673
+     - 23.31
+     - 4, 1.30
+   * - 3 times, loop fitted to 10 GHz (kept)
+     - 3.0832, 2.4932
+     - 23.67
+     - 4, 1.30
+
+The kept model's rings at code 3 lie within 0.6% of the transistors' in
+every state at tt (3.0760 to 2.4828 GHz), 0.6 to 1.2% above them at
+slow and 0.2 to 0.6% above them at fast, against 1.6 to 3.3% below them
+before. At slow it keeps code 1 (1.59 ps) and at fast code 6 (1.38 ps).

@@ -10,7 +10,7 @@ import pytest
 
 from mestau import (MeasurementError, cell_delay, choose_code, cycles_per_period, fit_ring,
                     loop_phase, ring_frequency, rising_crossings, steady_start)
-from mestau.ring import read_ring_law, search_trim
+from mestau.ring import offset_for, read_ring_law, search_trim
 
 PS = 1e-12
 STATES = [0, 1, 2, 3]
@@ -501,12 +501,97 @@ def test_search_refuses_a_count_that_is_not_a_function():
         search_trim([3e9, 2.8e9, 2.6e9, 2.5e9], LAW, STATES, 3, 2e9, 25 * PS)
 
 
+def test_search_takes_the_fixed_phase_from_the_state_0_ring():
+    # Two parts whose loops run at different speeds and whose fixed
+    # paths lead by different constant phases, as the table says: the
+    # search reads each part's phase from its own state-0 ring and
+    # recovers its scale. A search that held one phase for both reads
+    # the slower part's cell wrongly.
+    slow_t0, fast_t0 = 160 * PS, 120 * PS
+    slow_offset, fast_offset = -0.4, 0.3
+    slow_ring = ring_frequencies(10 * PS, slow_t0, offset=slow_offset)[0]
+    fast_ring = ring_frequencies(10 * PS, fast_t0, offset=fast_offset)[0]
+    table = {"ring_hz": [slow_ring, fast_ring], "radians": [slow_offset, fast_offset]}
+    for t0, offset in ((slow_t0, slow_offset), (fast_t0, fast_offset)):
+        scales = {code: 10 * PS * ratio for code, ratio in DESIGN_TABLE.items()}
+
+        def count(code, t0=t0, offset=offset):
+            return ring_frequencies(scales[code], t0, offset=offset)
+        search = search_trim(count, LAW | {"fixed_offset": table}, STATES, 3, 2e9, target_for(1.12))
+        assert search.code == 5
+        assert search.fit.scale == pytest.approx(11.2 * PS, rel=1e-5)
+        assert search.fit.t0 == pytest.approx(t0, rel=1e-5)
+
+    held = search_trim(lambda code: ring_frequencies(10 * PS * DESIGN_TABLE[code], slow_t0,
+                                                     offset=slow_offset),
+                       LAW | {"fixed_offset": fast_offset}, STATES, 3, 2e9, target_for(1.12))
+    assert abs(held.fit.scale / (11.2 * PS) - 1) > 0.02
+
+
+def test_search_needs_the_state_0_ring():
+    table = {"ring_hz": [2e9, 3e9], "radians": [-0.4, 0.3]}
+    with pytest.raises(MeasurementError, match="state 0"):
+        search_trim(lambda code: ring_frequencies(10 * PS, 120 * PS)[1:], LAW | {"fixed_offset": table},
+                    [1, 2, 3], 3, 2e9, 25 * PS)
+
+
+@pytest.mark.parametrize("ring, expected", [
+    (2.5e9, -0.05),         # midway between the points
+    (2.0e9, -0.4),          # on a point
+    (3.5e9, 0.3),           # held beyond the fast end
+    (1.0e9, -0.4),          # held beyond the slow end
+])
+def test_offset_between_calibration_points(ring, expected):
+    table = {"ring_hz": [2e9, 3e9], "radians": [-0.4, 0.3]}
+    assert offset_for(table, ring) == pytest.approx(expected, abs=1e-12)
+
+
+def test_offset_three_points_and_a_number():
+    table = {"ring_hz": [2e9, 3e9, 4e9], "radians": [-1.0, 0.0, 2.0]}
+    assert offset_for(table, 3.5e9) == pytest.approx(1.0, abs=1e-12)
+    assert offset_for(table, 2.5e9) == pytest.approx(-0.5, abs=1e-12)
+    assert offset_for(-2.7, 3e9) == -2.7
+
+
+@pytest.mark.parametrize("table, message", [
+    ({"ring_hz": [3e9, 2e9], "radians": [0.3, -0.4]}, "rising"),
+    ({"ring_hz": [2e9, 2e9], "radians": [0.3, -0.4]}, "rising"),
+    ({"ring_hz": [2e9, 3e9], "radians": [0.3]}, "length|same"),
+    ({"ring_hz": [2e9, 3e9]}, "radians"),
+    ({"ring_hz": [], "radians": []}, "at least"),
+    ({"ring_hz": [2e9, np.nan], "radians": [0.3, 0.4]}, "NaN"),
+    ({"ring_hz": [-2e9, 3e9], "radians": [0.3, 0.4]}, "positive"),
+    ({"ring_hz": ["2e9", "3e9"], "radians": [0.3, 0.4]}, "numeric"),
+])
+def test_offset_refuses_a_garbled_table(table, message):
+    with pytest.raises(MeasurementError, match=message):
+        offset_for(table, 2.5e9)
+
+
+def test_offset_refuses_a_bad_ring():
+    with pytest.raises(MeasurementError):
+        offset_for({"ring_hz": [2e9, 3e9], "radians": [-0.4, 0.3]}, -1.0)
+
+
 def test_committed_ring_law_reads():
     law = read_ring_law(Path(__file__).resolve().parent.parent / "benches" / "ring_law.toml")
     assert sorted(law["code_ratios"]) == list(range(8))
     assert law["code_ratios"][3] == pytest.approx(1.0)
     assert all(isinstance(ratio, complex) for ratio in law["cell_ratios"])
-    assert law["fixed_offset"] < 0
+    rings, radians = law["fixed_offset"]["ring_hz"], law["fixed_offset"]["radians"]
+    assert len(rings) == len(radians) == 3
+    assert all(later > earlier for earlier, later in zip(rings, rings[1:]))
+    assert all(value < 0 for value in radians)
+
+
+def test_ring_law_refuses_a_falling_phase_table(tmp_path):
+    committed = Path(__file__).resolve().parent.parent / "benches" / "ring_law.toml"
+    lines = committed.read_text().splitlines()
+    index = next(number for number, line in enumerate(lines) if line.startswith("ring_hz"))
+    lines[index] = "ring_hz = [3.0e9, 2.0e9, 4.0e9]"
+    (tmp_path / "law.toml").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError, match="rising"):
+        read_ring_law(tmp_path / "law.toml")
 
 
 @pytest.mark.parametrize("name", ["garbled_empty.txt", "garbled_no_header.txt", "missing.toml"])

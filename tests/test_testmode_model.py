@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from mestau.ring import cell_delay, loop_phase
+from mestau.ring import cell_delay, loop_phase, offset_for
 
 SCRIPT = Path(__file__).resolve().parent.parent / "tools" / "testmode_model.py"
 spec = importlib.util.spec_from_file_location("testmode_model", SCRIPT)
@@ -19,6 +19,7 @@ spec.loader.exec_module(testmode_model)
 LAW = testmode_model.load_law()
 SCALE = 23.955e-12       # cell scale at code 3, tt
 T0 = 280.27e-12         # fixed delay of the tt rings at code 3
+TT_RING0 = 3.0760e9     # state-0 ring of the tt rings at code 3
 WORD_PER_HZ = 1024 / 100e6 / 16
 
 
@@ -27,7 +28,7 @@ def ring(scale, state):
     """Ring frequency where the law's loop phase reaches pi, by bisection."""
     def excess(frequency):
         return loop_phase(2 * math.pi * frequency, state, scale, T0, LAW["cell_ratios"],
-                          LAW["fixed_poles"], LAW["fixed_offset"]) - math.pi
+                          LAW["fixed_poles"], offset_for(LAW["fixed_offset"], TT_RING0)) - math.pi
 
     low, high = 0.5e9, 10e9
     for _ in range(80):
@@ -111,4 +112,5 @@ def test_zero_word_fails_the_fit():
     code, _, failures = testmode_model.search(words, LAW)
 
     assert code is None
-    assert len(failures) == 1 and "frequencies: must be positive" in failures[0]
+    # the state-0 word sets the fixed phase before the fit
+    assert len(failures) == 1 and "ring0: must be positive" in failures[0]

@@ -26,7 +26,7 @@ STATES    = (0, 1, 2, 3)
 REFERENCE = 3              # trim code of the first count
 F0        = 2e9
 STEP      = 25e-12
-WORKERS   = 3
+WORKERS   = 3             # default; --workers for a quiet machine
 
 
 # ----------------------------------------------------------------------
@@ -112,9 +112,9 @@ def decode(corner, code, state):
     return word, None, None
 
 
-def simulate(model_path, corners):
-    """Setups, then every gate, on WORKERS processes."""
-    with ProcessPoolExecutor(max_workers=WORKERS) as pool:
+def simulate(model_path, corners, workers=WORKERS):
+    """Setups, then every gate, on `workers` processes."""
+    with ProcessPoolExecutor(max_workers=workers) as pool:
         setups = {corner: pool.submit(prepare_corner, model_path, corner) for corner in corners}
         setup_failures = {corner: future.result() for corner, future in setups.items()}
         runs = {(corner, code, state): pool.submit(gate, corner, code, state)
@@ -192,6 +192,8 @@ def main():
     parser.add_argument("--corner", action="append", choices=CORNERS)
     parser.add_argument("--decode", action="store_true",
                         help="decode the run folders of the last run again, without simulating")
+    parser.add_argument("--workers", type=int, default=WORKERS,
+                        help=f"processes, one ngspice run each (default {WORKERS})")
     parser.add_argument("--netlists", type=Path, help=argparse.SUPPRESS)
     arguments = parser.parse_args()
 
@@ -211,7 +213,9 @@ def main():
         results = {(corner, code, state): decode(corner, code, state)
                    for corner in corners for code in CODES for state in STATES}
     else:
-        results, setup_failures = simulate(arguments.model.resolve(), corners)
+        if arguments.workers < 1:
+            raise SystemExit(f"testmode_model: --workers {arguments.workers}, at least 1 needed")
+        results, setup_failures = simulate(arguments.model.resolve(), corners, arguments.workers)
 
     tables = []
     failed = False
@@ -237,7 +241,7 @@ def main():
         own = resource.getrusage(resource.RUSAGE_SELF)
         cpu = usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
         summary = (f"Whole target: {cpu / 60:.1f} CPU minutes, {(time.monotonic() - start) / 60:.1f} "
-                   f"minutes of wall time on {WORKERS} processes.\n")
+                   f"minutes of wall time on {arguments.workers} processes.\n")
     report = "\n".join(tables) + "\n" + summary
     BUILD.mkdir(parents=True, exist_ok=True)
     (BUILD / ("table-decoded.md" if arguments.decode else "table.md")).write_text(report)

@@ -284,6 +284,29 @@ def choose_code(scale_at_reference, code_ratios, f0, target, cell_ratios, refere
     return CodeChoice(code, predictions)
 
 
+def offset_for(fixed_offset, ring0):
+    """Constant phase of the fixed path for a part whose state-0 ring runs at ring0 Hz.
+
+    fixed_offset is a number, the same for every part, or a table
+    {"ring_hz": [...], "radians": [...]} of calibration points in rising
+    ring frequency. The state-0 ring holds no cell, so it tells how fast
+    the part's loop runs; the phase is linear in it between the points
+    and held at the end points beyond them.
+    """
+    ring0 = check_scalar("ring0", ring0, positive=True)
+    if not isinstance(fixed_offset, Mapping):
+        return check_scalar("fixed_offset", fixed_offset)
+    try:
+        rings = check_array("fixed_offset ring_hz", fixed_offset["ring_hz"], minimum_length=1)
+        radians = check_array("fixed_offset radians", fixed_offset["radians"], minimum_length=1)
+    except KeyError as error:
+        raise MeasurementError(f"fixed_offset: no {error.args[0]} in the table") from None
+    check_same_length(("fixed_offset ring_hz", "fixed_offset radians"), (rings, radians))
+    if np.any(rings <= 0) or np.any(np.diff(rings) <= 0):
+        raise MeasurementError(f"fixed_offset ring_hz: expected positive and rising, got {rings!r}")
+    return float(np.interp(ring0, rings, radians))
+
+
 def search_trim(count, law, states, reference_code, f0, target):
     """Tester's trim search from ring counts and the ring-law tables.
 
@@ -292,7 +315,9 @@ def search_trim(count, law, states, reference_code, f0, target):
     tables. That code and its neighbours are then counted, each fitted
     again, and the code whose fitted cell delay at f0 is nearest target
     is kept, the lower code on a tie. law holds cell_ratios,
-    fixed_poles, fixed_offset and code_ratios (trim code to ratio).
+    fixed_poles, fixed_offset and code_ratios (trim code to ratio). The
+    fixed path's constant phase is taken once, from the state-0 ring at
+    reference_code (offset_for), and holds for every code's fit.
     """
     if not callable(count):
         raise MeasurementError(f"count: expected a function of the trim code, got {count!r}")
@@ -305,11 +330,17 @@ def search_trim(count, law, states, reference_code, f0, target):
         raise MeasurementError(f"law: missing or garbled table ({error!r})") from None
 
     def fit_step(frequencies):
-        fit = fit_ring(frequencies, states, cell_ratios, fixed_poles, fixed_offset=fixed_offset)
+        fit = fit_ring(frequencies, states, cell_ratios, fixed_poles, fixed_offset=offset)
         return fit, cell_delay(f0, fit.scale, cell_ratios)
 
-    # count at the reference, fit, pick a code
+    # count at the reference, take the fixed phase from its state-0 ring,
+    # fit, pick a code
     counted = {reference_code: count(reference_code)}
+    rings = check_array("reference rings", counted[reference_code], minimum_length=1)
+    states_at = list(check_array("states", states, minimum_length=1))
+    if 0 not in states_at:
+        raise MeasurementError("states: the fixed phase needs the state-0 ring, and state 0 is not counted")
+    offset = offset_for(fixed_offset, rings[states_at.index(0)])
     fit, _ = fit_step(counted[reference_code])
     choice = choose_code(fit.scale, ratios, f0, target, cell_ratios, reference_code)
 
@@ -338,6 +369,10 @@ def read_ring_law(path):
     missing = {"fixed_poles", "fixed_offset"} - law.keys()
     if missing:
         raise MeasurementError(f"{path}: not a ring-law table, no {', '.join(sorted(missing))}")
+    try:
+        offset_for(law["fixed_offset"], 1e9)
+    except MeasurementError as error:
+        raise MeasurementError(f"{path}: not a ring-law table ({error})") from None
     return law
 
 

@@ -276,7 +276,7 @@ the layout first.
 | `make corners` | tone, compression and trimmed benches at slow, typical and fast |
 | `make mc` | the trimmed bench with eight fixed-seed mismatch samples at tt |
 | `make review` | per-cell AC, trim sweep and tail headroom at tt, slow, fast and slow-hot |
-| `make ring-law` | rewrites `benches/ring_law.toml` from AC and ring runs at tt |
+| `make ring-law` | rewrites `benches/ring_law.toml` from AC runs at tt and ring runs at slow, tt and fast |
 | `make crossings` | each block's shortest bench at the range crossings, written to `doc/crossings.rst` |
 | `make layout` | draws the core into `build/gds/ttd_core.gds` |
 | `make extract` | kit DRC on one thread, then the LVS match and the extracted netlist |
