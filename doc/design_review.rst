@@ -10,9 +10,9 @@ The plan was reviewed before design work by passes that had only the
 specification and the plan, each working concrete failing cases through
 it by hand. A second reading of the plan added three cases (R1 to R3).
 A review of the first cut added findings 10 to 15, and a pass over the
-revised plan findings 16 to 20. Findings 21 to 23 came from the
+revised plan findings 16 to 20. Findings 21 to 24 came from the
 runs of the model and the test mode on the drawn core, and change the
-plan's bias, divider and model. The table below gives each finding with
+plan's bias, divider, model and test procedure. The table below gives each finding with
 its fix and the run that shows it today. Figures are tt unless named,
 from the runs given, on the extracted core where the run says so.
 
@@ -32,7 +32,9 @@ from the runs given, on the extracted core where the run says so.
      - Capacitors driven by a follower pair inside each cell. On this kit
        the tap still carries about 70 fF of device capacitance, so
        tau_p/tau_z is 4.4 (tau_z 4.9 ps, tau_p 21.4 ps) and the cell
-       delay falls 2.5 ps from 1 to 3 GHz. Open, in signoff/pending.
+       delay falls 2.5 ps from 1 to 3 GHz. The equaliser of finding 10
+       closes it: the RMS delay error is 1.32, 2.96 and 1.05 ps at tt,
+       slow and fast (clean-clone run of commit 5dce3c8).
      - `make review` (per-cell AC: tau_z, tau_p, delay and gain at 1, 2
        and 3 GHz, every code, tt, slow, fast, slow and hot); `trimmed`
        (rms_error_ps, gain_spread_db).
@@ -46,8 +48,8 @@ from the runs given, on the extracted core where the run says so.
        tabled at slow, tt and fast against the state-0 ring, which holds
        no cell, and read at the part's own state-0 ring; the search
        counts again at the chosen code and its neighbours. Fit agreement
-       is 0.10 ps at tt, 0.05 ps at slow and 0.08 ps at fast (signoff
-       sim of `trimmed`, doc/failures.rst item 45).
+       is 0.10 ps at tt, 0.05 ps at slow and 0.08 ps at fast (clean-clone
+       run of commit 5dce3c8; doc/failures.rst, item 45).
      - `trimmed` (fit_error_ps, fit_residual_ps, each step).
    * - 3
      - Input compression reaches 1 dB at -14 to -18 dBm at slow and
@@ -62,7 +64,8 @@ from the runs given, on the extracted core where the run says so.
      - high
      - Switches at the tap end of each branch; code ratios from the tt
        AC run. The trim range came out at 0.96 to 1.08 of code 3, too
-       narrow for the slow and fast corners. Open, in signoff/pending.
+       narrow for the slow and fast corners; finding 11 widened it to
+       0.86 to 1.27.
      - `make review` (delay and gain at 2 GHz for all eight codes).
    * - 5
      - Headroom at slow and hot: the tail leaves saturation and gm RL
@@ -70,7 +73,9 @@ from the runs given, on the extracted core where the run says so.
      - high
      - Pair at 0.13 um; tail Vds and gm RL printed at the crossing. At
        slow and hot the cell tail has 0.19 V and gm RL is 0.88 at code
-       3. Open, in signoff/pending.
+       3. Open at that crossing (doc/crossings.rst), which no sign-off
+       corner holds; at the sign-off corners gm RL is 0.96 to 0.99 at
+       slow, where the gain spread row is missed (signoff/pending).
      - `make review` (tail_vds_input, tail_vds_cell1 and gm_rl at
        slow_hot).
    * - 6
@@ -92,18 +97,19 @@ from the runs given, on the extracted core where the run says so.
      - medium
      - Ring runs with four states in one run, one stepped transient for
        the compression point. On the extracted core the clean-clone run
-       took 241 CPU minutes, over the 150 of the plan, because every
-       ring run is about twice as long. Open, listed.
+       of commit 5dce3c8 took 116 CPU minutes with the machine to
+       itself, within the 150 of the plan (231 in the run of ad8d608,
+       with the cosimulation running beside it).
      - Bench times printed by .ci/run and recorded in the README.
    * - 9
      - The ring leaves 2 to 5 GHz at the extreme codes.
      - medium
-     - T0 is set by the loop's twelve peaked gain stages, which the loop
-       gain needs. The rings run from 2.21 to 2.70 GHz at tt, code 3,
-       but at slow, state 3 they fall to 1.94 GHz, and T0 is near 185 ps
-       against the plan's 120 ps. Open: fewer stages lose the loop gain
-       at slow and hot. The ring still counts, since the divider works
-       below 2 GHz.
+     - T0 is set by the loop's peaked gain stages, which the loop gain
+       needs. With the changes of finding 20 the window rows hold at
+       every corner: the rings run from 2.06 GHz (slow, code 7, state
+       3) to 3.55 GHz (fast, code 0, state 0) in the clean-clone run of
+       commit 5dce3c8. At ss with fast passives, 1.08 V and -40 C the
+       state-3 ring at code 3 does not start (pending, crossing_ring).
      - `trimmed` prints the ring frequencies and runs the divider at
        code 0, state 0 and code 7, state 3.
    * - R1
@@ -119,10 +125,11 @@ from the runs given, on the extracted core where the run says so.
      - The RMS row has no budget, and a part midway between two trim
        codes reaches 3 ps from dispersion alone.
      - high
-     - Not fixed: the cell's slope (finding 1) and the narrow trim
-       (finding 4) come first. The row is met at tt (2.79 ps) and
-       missed at slow (8.13 ps) and fast (5.23 ps). Open, in
-       signoff/pending.
+     - Held by the project's row midway_rms_delay_error: a part with
+       every MIM half a trim step long gives 1.15 ps at tt. The RMS row
+       is met at every corner (1.32, 2.96 and 1.05 ps); under mismatch
+       two of eight samples miss it (3.18 and 3.23 ps, pending),
+       clean-clone run of commit 5dce3c8.
      - `trimmed` (rms_error_ps at the chosen code).
    * - R3
      - No bench shows that the transistor divider divides by 16, so a
@@ -249,5 +256,22 @@ from the runs given, on the extracted core where the run says so.
        lag their small-signal phase by 10 to 18 degrees.
      - medium
      - Each model loop stage is a degenerated pair with its tanh inside
-       the source feedback, saturating from the injector back.
+       the source feedback, saturating from the injector back, at 3
+       times the next stage's swing, with the loop fitted to 10 GHz:
+       the model's rings at tt, code 3 lie within 0.6% of the
+       transistors'.
      - `model` (model_trim_step at every corner).
+   * - 24
+     - The loop's constant phase, taken at tt, moves with the loop's
+       speed, so the fit reads the steps 1.7 ps short at slow and
+       1.25 ps long at fast and the search keeps a code one away from
+       the best.
+     - high
+     - The phase is tabled at slow, tt and fast against the state-0
+       ring, which holds no cell, and read at the part's own ring. The
+       fit agrees with S21 within 0.10 ps at every corner, and the
+       delay step and RMS rows are met at every corner (clean-clone run
+       of commit 5dce3c8). Under mismatch the fit still errs by up to
+       1.67 ps, which the state-0 ring does not show.
+     - `trimmed` (fit_error_ps, chosen_code at every corner and
+       sample).

@@ -583,7 +583,8 @@ off the points, gave fit errors of 0.01 to 1.45 ps and step errors of
 0.81 to 2.68 ps (seven samples at fast and six at slow finished before
 the runs were stopped; those samples are not part of sign-off). The
 gain spread at slow is unchanged at 2.34 dB, since it comes from the
-cells (item 27).
+cells (item 27). The clean-clone run of commit 5dce3c8 gave the same
+figures at every corner.
 
 The model's own trim search reads the same table at the model's own
 state-0 ring, which item 46 follows.
@@ -625,4 +626,5 @@ change, are given in the following table.
 The kept model's rings at code 3 lie within 0.6% of the transistors' in
 every state at tt (3.0760 to 2.4828 GHz), 0.6 to 1.2% above them at
 slow and 0.2 to 0.6% above them at fast, against 1.6 to 3.3% below them
-before. At slow it keeps code 1 (1.59 ps) and at fast code 6 (1.38 ps).
+before. At slow it keeps code 1 (1.59 ps) and at fast code 6 (1.38 ps),
+as in the clean-clone run of commit 5dce3c8.
