@@ -19,7 +19,7 @@ spec.loader.exec_module(testmode_model)
 LAW = testmode_model.load_law()
 SCALE = 23.955e-12       # cell scale at code 3, tt
 T0 = 280.27e-12         # fixed delay of the tt rings at code 3
-TT_RING0 = 3.0760e9     # state-0 ring of the tt rings at code 3
+TT_RING0 = LAW["fixed_offset"]["ring_hz"][1]   # the tt point, between slow and fast
 WORD_PER_HZ = 1024 / 100e6 / 16
 
 

@@ -68,15 +68,17 @@ def scale_for(delay, ratios, reference_scale):
     return (low + high) / 2
 
 
-def fixed_path(corner, ratios, reference_scale, line_pole):
+def delay_at_f0(run):
+    """Group delay at F0 of one cell AC run."""
+    return delay_at(run["frequency"], group_delay(run["frequency"], run["h"]), F0)
+
+
+def fixed_path(corner, scale, ratios, line_pole):
     """Constant phase, T0 and the four rings at code 3 at one corner.
 
-    The cell's scale is the one whose section delay at F0 equals the
-    cell's own AC delay at that corner.
+    scale is the cell's at that corner, the one whose section delay at
+    F0 equals the cell's own AC delay there.
     """
-    run = cell_run(REFERENCE, corner)
-    delay = delay_at(run["frequency"], group_delay(run["frequency"], run["h"]), F0)
-    scale = scale_for(delay, ratios, reference_scale)
     name = "ring_law-ring" if corner == "tt" else f"ring_law-ring-{corner}"
     os.environ.update(command_environment(ROOT / "build" / "runs" / name, corner))
     import trimmed
@@ -104,14 +106,19 @@ def main(target):
     line_pole = 1 / (2 * np.pi * line.pole)
 
     # per-code scale from each code's delay at F0
-    delays = {code: delay_at(run["frequency"], group_delay(run["frequency"], run["h"]), F0)
-              for code, run in runs.items()}
+    delays = {code: delay_at_f0(run) for code, run in runs.items()}
     scales = {code: scale_for(delay, ratios, scale) for code, delay in delays.items()}
+
+    # the cell's scale at code 3 at each corner, tt from the runs above
+    corner_scales = {corner: scales[REFERENCE] if corner == "tt" else
+                     scale_for(delay_at_f0(cell_run(REFERENCE, corner)), ratios, scale)
+                     for corner in CORNERS}
 
     # one worker a corner, each ngspice run on one thread
     context = multiprocessing.get_context("fork")
     with context.Pool(len(CORNERS)) as pool:
-        points = pool.starmap(fixed_path, [(corner, ratios, scale, line_pole) for corner in CORNERS])
+        points = pool.starmap(fixed_path, [(corner, corner_scales[corner], ratios, line_pole)
+                                           for corner in CORNERS])
     points = sorted(zip(CORNERS, points), key=lambda item: item[1][2][0])
     rings = [frequencies[0] for _, (_, _, frequencies) in points]
     if any(later <= earlier for earlier, later in zip(rings, rings[1:])):

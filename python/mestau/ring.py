@@ -296,14 +296,7 @@ def offset_for(fixed_offset, ring0):
     ring0 = check_scalar("ring0", ring0, positive=True)
     if not isinstance(fixed_offset, Mapping):
         return check_scalar("fixed_offset", fixed_offset)
-    try:
-        rings = check_array("fixed_offset ring_hz", fixed_offset["ring_hz"], minimum_length=1)
-        radians = check_array("fixed_offset radians", fixed_offset["radians"], minimum_length=1)
-    except KeyError as error:
-        raise MeasurementError(f"fixed_offset: no {error.args[0]} in the table") from None
-    check_same_length(("fixed_offset ring_hz", "fixed_offset radians"), (rings, radians))
-    if np.any(rings <= 0) or np.any(np.diff(rings) <= 0):
-        raise MeasurementError(f"fixed_offset ring_hz: expected positive and rising, got {rings!r}")
+    rings, radians = _offset_table(fixed_offset)
     return float(np.interp(ring0, rings, radians))
 
 
@@ -370,7 +363,7 @@ def read_ring_law(path):
     if missing:
         raise MeasurementError(f"{path}: not a ring-law table, no {', '.join(sorted(missing))}")
     try:
-        offset_for(law["fixed_offset"], 1e9)
+        _offset_table(law["fixed_offset"])
     except MeasurementError as error:
         raise MeasurementError(f"{path}: not a ring-law table ({error})") from None
     return law
@@ -385,6 +378,21 @@ def _states(name, state, ndim):
     if np.any(state < 0) or np.any(state != np.round(state)):
         raise MeasurementError(f"{name}: expected whole numbers from 0, got {state!r}")
     return state
+
+
+def _offset_table(table):
+    """Calibration points (ring_hz, radians) of a fixed-phase table, checked."""
+    if not isinstance(table, Mapping):
+        raise MeasurementError(f"fixed_offset: expected a table of ring_hz and radians, got {table!r}")
+    try:
+        rings = check_array("fixed_offset ring_hz", table["ring_hz"], minimum_length=1)
+        radians = check_array("fixed_offset radians", table["radians"], minimum_length=1)
+    except KeyError as error:
+        raise MeasurementError(f"fixed_offset: no {error.args[0]} in the table") from None
+    check_same_length(("fixed_offset ring_hz", "fixed_offset radians"), (rings, radians))
+    if np.any(rings <= 0) or np.any(np.diff(rings) <= 0):
+        raise MeasurementError(f"fixed_offset ring_hz: expected positive and rising, got {rings!r}")
+    return rings, radians
 
 
 def _time_constants(name, values, allow_empty):
