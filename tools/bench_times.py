@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------
-# bench_times.py  Time of each sign-off bench from its run folders
+# bench_times.py  Wall time of each sign-off bench from its run folders
 # ----------------------------------------------------------------------
 # Each run folder holds the command file written at its start and the
 # log written at its end, so their times bound the run. A bench's time
-# is the sum over its corners and samples, one ngspice thread each.
+# is the sum of the wall minutes of its runs over corners, samples and
+# faults. It is not CPU time: a run slowed by a busy machine counts its
+# waiting too, and the CPU of the whole run is printed by .ci/run.
 
 import sys
 from collections import defaultdict
@@ -19,10 +21,8 @@ def run_seconds(folder):
     return max(ends) - min(starts)
 
 
-def main(top):
-    top = Path(top)
-    if not top.is_dir():
-        raise SystemExit(f"bench_times: no folder {top}")
+def bench_totals(top):
+    """{(configuration, bench): [runs, wall seconds summed]} of the run folders under top."""
     totals = defaultdict(lambda: [0, 0.0])
     for folder in sorted({command.parent for command in top.rglob("*.cmd")}):
         parts = folder.relative_to(top).parts
@@ -37,9 +37,17 @@ def main(top):
             continue
         totals[key][0] += 1
         totals[key][1] += seconds
+    return dict(totals)
+
+
+def main(top):
+    top = Path(top)
+    if not top.is_dir():
+        raise SystemExit(f"bench_times: no folder {top}")
+    totals = bench_totals(top)
     if not totals:
         raise SystemExit(f"bench_times: no bench runs under {top}")
-    print(f"{'configuration':32} {'bench':16} {'runs':>5} {'CPU min':>8}")
+    print(f"{'configuration':32} {'bench':16} {'runs':>5} {'wall min':>8}")
     grand = 0.0
     for (config, bench), (runs, seconds) in sorted(totals.items()):
         grand += seconds
