@@ -57,7 +57,8 @@ mc:
 ring-law: extract
 	$(EXTRACTED) $(PYTHON) tools/ring_law.py
 
-# shortest block benches at the range crossings, once, outside sign-off
+# shortest block benches and the whole trimmed bench at the range
+# crossings, once, outside sign-off
 crossings: extract
 	$(PYTHON) tools/crossings.py --jobs 3
 

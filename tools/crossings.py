@@ -3,8 +3,9 @@
 # crossings.py  Shortest block benches at the range crossings
 # ----------------------------------------------------------------------
 # Each crossing of the supply, temperature and passive ranges that the
-# sign-off corners leave out gets the shortest bench of every block
-# once, on the extracted core. The table is written to doc/crossings.rst.
+# sign-off corners leave out gets the shortest bench of every block and
+# the whole trimmed bench once, on the extracted core. The tables are
+# written to doc/crossings.rst.
 
 import argparse
 import json
@@ -31,7 +32,10 @@ BENCHES = [
     ("bias_step", "benches/bias_step.sp", "benches/settle_post.py bias_step",  "bias"),
     ("tap_kick",  "benches/tap_kick.sp",  "benches/tap_kick_post.py",          "input, cores"),
     ("testmode",  None,                   None,                                "loop, divider"),
+    ("trimmed",   None,                   None,                                "whole chip"),
 ]
+REFERENCE = "tt"            # corner of the cell budgets' reference run
+CELL_AC   = next(bench for bench in BENCHES if bench[0] == "cell_ac")
 
 # limits of the rows that these benches print, and the cell budgets
 LIMITS = {
@@ -42,7 +46,19 @@ LIMITS = {
     "cell_ac.flatness_ps": (None, 0.6),
     "testmode.ring_ghz":   (2.0, 5.0),
     "testmode.division":   (16, 16),
+    "trimmed.step_error_ps":  (None, 2.5),
+    "trimmed.rms_error_ps":   (None, 3.0),
+    "trimmed.gain_spread_db": (None, 2.0),
+    "trimmed.fit_error_ps":   (None, 2.0),
 }
+
+# cell budgets against the tt run at the same code: relative for gm RL,
+# in dB for the gain
+CELL_BUDGETS = {
+    "gm_rl":      ("ratio", 0.03),
+    "gain_2g_db": ("difference", 0.25),
+}
+TRIMMED_FIGURES = ("chosen_code", "step_error_ps", "rms_error_ps", "gain_spread_db", "fit_error_ps")
 
 
 def run(command, folder, environment=None):
@@ -95,6 +111,51 @@ def testmode_bench(crossing):
             "division_min": min(counts), "division_max": max(counts)}, ""
 
 
+def trimmed_bench(crossing):
+    folder = ROOT / "build" / "crossings" / f"{crossing}-trimmed"
+    environment = dict(os.environ, **command_environment(folder, crossing))
+    code, text = run([sys.executable, "benches/trimmed.py"], folder, environment)
+    figures = figures_of(text)
+    if code:
+        last = text.strip().splitlines()[-1] if text.strip() else "no output"
+        return figures, f"trimmed run failed: {last}"
+    missing = [name for name in TRIMMED_FIGURES if name not in figures]
+    if missing:
+        return figures, f"trimmed run printed no {', '.join(missing)}"
+    return figures, ""
+
+
+def cell_budget_misses(figures, reference):
+    """Cell figures outside their budgets about the tt run at the same code.
+
+    reference holds the tt run's figures, or None when that run failed.
+    A missing reference or figure is a miss of its own.
+    """
+    if not reference:
+        return ["no tt reference for the cell budgets"]
+    missed = []
+    for name, (kind, budget) in CELL_BUDGETS.items():
+        value, base = figures.get(name), reference.get(name)
+        if base is None:
+            missed.append(f"{name} not in the tt reference")
+            continue
+        if value is None:
+            missed.append(f"{name} not printed")
+            continue
+        if kind == "ratio":
+            if base <= 0:
+                missed.append(f"{name} tt reference {base:g} not positive")
+                continue
+            change = value / base - 1
+            if abs(change) > budget:
+                missed.append(f"{name} {value:.4g} is {change * 100:+.1f}% of tt {base:.4g}, budget +-{budget * 100:g}%")
+        else:
+            change = value - base
+            if abs(change) > budget:
+                missed.append(f"{name} {value:.4g} is {change:+.3f} from tt {base:.4g}, budget +-{budget:g}")
+    return missed
+
+
 def judge(name, figures):
     missed = []
     for key, (low, high) in LIMITS.items():
@@ -112,39 +173,82 @@ def judge(name, figures):
     return missed
 
 
-def one(job):
+def judged(name, figures, failure, reference):
+    if failure:
+        return [failure]
+    missed = judge(name, figures)
+    if name == "cell_ac":
+        missed += cell_budget_misses(figures, reference)
+    return missed
+
+
+def one(job, reference=None):
     crossing, (name, deck, post, blocks) = job
     if name == "testmode":
         figures, failure = testmode_bench(crossing)
+    elif name == "trimmed":
+        figures, failure = trimmed_bench(crossing)
     else:
         figures, failure = deck_bench(name, deck, post, crossing)
-    missed = [failure] if failure else judge(name, figures)
+    missed = judged(name, figures, failure, reference)
     folder = ROOT / "build" / "crossings" / f"{crossing}-{name}"
-    (folder / "result.json").write_text(json.dumps({"figures": figures, "missed": missed}))
+    (folder / "result.json").write_text(json.dumps({"figures": figures, "failure": failure,
+                                                    "missed": missed}))
     return crossing, name, blocks, figures, missed
 
 
-def stored(job):
-    """The result that the last run of a job left in its folder."""
+def stored(job, reference=None):
+    """The result that the last run of a job left in its folder, judged again."""
     crossing, (name, _, _, blocks) = job
     path = ROOT / "build" / "crossings" / f"{crossing}-{name}" / "result.json"
     if not path.is_file():
         return crossing, name, blocks, {}, ["not run"]
     result = json.loads(path.read_text())
-    return crossing, name, blocks, result["figures"], result["missed"]
+    if "failure" not in result:
+        return crossing, name, blocks, result["figures"], ["left by an older crossings run, run it again"]
+    return crossing, name, blocks, result["figures"], judged(name, result["figures"],
+                                                             result["failure"], reference)
+
+
+def reference_run():
+    """Cell figures of the tt run at code 3, or None when it failed."""
+    name, deck, post, _ = CELL_AC
+    figures, failure = deck_bench(name, deck, post, REFERENCE)
+    folder = ROOT / "build" / "crossings" / f"{REFERENCE}-{name}"
+    (folder / "result.json").write_text(json.dumps({"figures": figures, "failure": failure}))
+    if failure:
+        print(f"{REFERENCE} cell_ac reference failed: {failure}")
+        return None
+    return figures
+
+
+def stored_reference():
+    path = ROOT / "build" / "crossings" / f"{REFERENCE}-{CELL_AC[0]}" / "result.json"
+    if not path.is_file():
+        return None
+    result = json.loads(path.read_text())
+    return None if result.get("failure", "not run") else result["figures"]
 
 
 SHOWN = {
     "tone": ("delay_ps", "step_error_ps"),
-    "cell_ac": ("delay_2g_ps", "flatness_ps", "gm_rl"),
+    "cell_ac": ("delay_2g_ps", "flatness_ps", "gm_rl", "gain_2g_db"),
     "startup": ("time_ns",),
     "bias_step": ("settle_ns",),
     "tap_kick": ("decay_ps",),
     "testmode": ("ring_ghz_min", "ring_ghz_max", "division_min", "division_max"),
+    "trimmed": TRIMMED_FIGURES,
 }
 
 
-def table(results):
+def table(results, reference):
+    blocks = [result for result in results if result[1] != "trimmed"]
+    trimmed = [result for result in results if result[1] == "trimmed"]
+    if reference:
+        basis = (f"the tt run at code 3 (gm RL {reference['gm_rl']:.4g}, gain at 2 GHz "
+                 f"{reference['gain_2g_db']:.3g} dB)")
+    else:
+        basis = "the tt run at code 3, which failed or was not run, so every cell run misses"
     lines = [
         "..",
         "   ----------------------------------------------------------------------",
@@ -155,8 +259,9 @@ def table(results):
         "Crossings",
         "=========",
         "",
-        "Each block's shortest bench was run once, with the extracted core, at the",
-        "crossings below, which the sign-off corners leave out. Trim code 3.",
+        "Each block's shortest bench and the whole trimmed bench were run once,",
+        "with the extracted core, at the crossings below, which the sign-off",
+        "corners leave out. The block benches run at trim code 3.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -167,8 +272,10 @@ def table(results):
             f"{name}\n     - {c['process']}, {c['vdd']} V, {c['temp']} C, rppd and MIM {c['res']}"
             for name, c in CROSSINGS.items()),
         "",
-        "The figures of each bench are given in the following table. A missed",
-        "limit names the row or cell budget that it misses.",
+        "The figures of each block bench are given in the following table. A",
+        "missed limit names the row or cell budget that it misses. The cell",
+        "must hold gm RL within 3% and its gain at 2 GHz within 0.25 dB of",
+        f"{basis}.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -179,10 +286,34 @@ def table(results):
         "     - Figures",
         "     - Missed",
     ]
-    for crossing, name, blocks, figures, missed in results:
+    for crossing, name, blocks_, figures, missed in blocks:
         shown = ", ".join(f"{key} {figures[key]:.4g}" for key in SHOWN[name] if key in figures)
-        lines += [f"   * - {crossing}", f"     - {name}", f"     - {blocks}",
+        lines += [f"   * - {crossing}", f"     - {name}", f"     - {blocks_}",
                   f"     - {shown or 'none'}", f"     - {'; '.join(missed) or 'none'}"]
+    if trimmed:
+        lines += [
+            "",
+            "The whole trimmed bench, the test-mode search followed by S21 at the",
+            "chosen code, gave the figures in the following table. The limits are",
+            "those of the sign-off rows on the same figures.",
+            "",
+            ".. list-table::",
+            "   :header-rows: 1",
+            "",
+            "   * - Crossing",
+            "     - Chosen code",
+            "     - Step error (ps)",
+            "     - RMS delay error (ps)",
+            "     - Gain spread (dB)",
+            "     - Fit error (ps)",
+            "     - Missed",
+        ]
+        for crossing, _, _, figures, missed in trimmed:
+            cells = [f"{figures[key]:.4g}" if key in figures else "none" for key in TRIMMED_FIGURES]
+            if "chosen_code" in figures:
+                cells[0] = f"{figures['chosen_code']:.0f}"
+            lines += [f"   * - {crossing}", *(f"     - {cell}" for cell in cells),
+                      f"     - {'; '.join(missed) or 'none'}"]
     return "\n".join(lines) + "\n"
 
 
@@ -200,20 +331,27 @@ def main():
         jobs = [job for job in jobs if arguments.only in (job[1][0], f"{job[0]}:{job[1][0]}")]
         if not jobs:
             raise SystemExit(f"crossings: no run {arguments.only}")
+    cells = any(bench[0] == "cell_ac" for _, bench in jobs)
+
+    if arguments.table and not arguments.only:
+        reference = stored_reference()
+        results = [stored(job, reference) for job in jobs]
+    else:
+        reference = reference_run() if cells else None
         with ThreadPoolExecutor(arguments.jobs) as pool:
-            results = list(pool.map(one, jobs))
+            results = list(pool.map(lambda job: one(job, reference), jobs))
+
+    if arguments.only:
         for crossing, name, _, figures, missed in results:
             print(crossing, name, figures, missed)
         return 1 if any(missed for *_, missed in results) else 0
-    if arguments.table:
-        results = [stored(job) for job in jobs]
-    else:
-        with ThreadPoolExecutor(arguments.jobs) as pool:
-            results = list(pool.map(one, jobs))
+    if cells:
+        print(f"{REFERENCE:17s} cell_ac    " + (" ".join(f"{k}={v:.4g}" for k, v in reference.items())
+                                               if reference else "MISSED: no reference"))
     for crossing, name, _, figures, missed in results:
         print(f"{crossing:17s} {name:10s} " + " ".join(f"{k}={v:.4g}" for k, v in figures.items())
               + (f"  MISSED: {'; '.join(missed)}" if missed else ""))
-    arguments.output.write_text(table(results))
+    arguments.output.write_text(table(results, reference))
     return 1 if any(missed for *_, missed in results) else 0
 
 

@@ -293,7 +293,7 @@ the layout first.
 | `make mc` | the trimmed bench with eight fixed-seed mismatch samples at tt |
 | `make review` | per-cell AC, trim sweep and tail headroom at tt, slow, fast and slow-hot |
 | `make ring-law` | rewrites `benches/ring_law.toml` from AC runs at tt and ring runs at slow, tt and fast |
-| `make crossings` | each block's shortest bench at the range crossings, written to `doc/crossings.rst` |
+| `make crossings` | each block's shortest bench and the whole trimmed bench at the range crossings, cell gm RL and gain held against tt, written to `doc/crossings.rst` |
 | `make layout` | draws the core into `build/gds/ttd_core.gds` |
 | `make extract` | kit DRC on one thread, then the LVS match and the extracted netlist |
 | `make layout-png` | the picture of the drawn core in `doc/ttd_core_layout.png` |
@@ -399,6 +399,16 @@ crossing where the ring runs. At ss with fast passives, 1.08 V and
 lowest. That case is listed in `signoff/pending`. The crossings were
 run on commit 43f1e4d, with the test-mode bias held across codes and the
 free-running divider.
+
+The tool now also holds the cell to the budgets of plan section 4.1 at
+every crossing: gm RL within 3% and the gain at 2 GHz within 0.25 dB of
+the tool's own tt run at code 3 (1.046 and 0.139 dB). A run that cannot
+give the reference fails every cell row. It also runs the whole trimmed
+bench once at each crossing, with its chosen code, step error, RMS
+delay error, gain spread and fit error in a table of their own. Only
+the cell at ss, 1.08 V, 85 C has been run so far with these budgets, and
+it misses both (gm RL 0.884, 15.5% low, and gain -1.432 dB, 1.571 dB
+low); the table in `doc/crossings.rst` predates them.
 
 ## 12 CPU time
 
