@@ -449,40 +449,69 @@ def test_search_keeps_the_table_code_on_a_part_as_designed():
     count, log = part(scales)
     search = search_trim(count, LAW, STATES, 3, 2e9, target_for(1.12))
 
+    # code 5 fits the target to the fit's own precision, so at most one
+    # neighbour is counted, on whichever side that leaves
     assert search.code == 5
-    assert log == [3, 4, 5, 6]
+    assert log[:2] == [3, 5] and len(log) <= 3 and set(log) <= {3, 4, 5, 6}
     assert search.fit.scale == pytest.approx(11.2 * PS, rel=1e-6)
     assert search.step == pytest.approx(target_for(1.12), rel=1e-6)
-    assert sorted(search.fitted) == [4, 5, 6]
+    assert sorted(search.fitted) == sorted(log)
 
 
-@pytest.mark.parametrize("slope, expected", [(0.5, 6), (2.0, 4)])
-def test_search_recount_moves_off_the_table_code(slope, expected):
+@pytest.mark.parametrize("slope, expected, counted", [(0.5, 6, [3, 5, 6]), (2.0, 4, [3, 5, 4])])
+def test_search_recount_moves_off_the_table_code(slope, expected, counted):
     # The part's trim is shallower or steeper than the table, so the code
-    # picked from the count at code 3 (5) is off, and the recount moves
-    # one code up or down. Only the pick's neighbours are counted, so the
-    # shallow part stops at 6 although 7 would be nearer.
+    # picked from the count at code 3 (5) reads short or long, and only
+    # the neighbour on the target's side is counted. The shallow part
+    # stops at 6 although 7 would be nearer.
     scales = {code: 10 * PS * (1 + slope * (ratio - 1)) for code, ratio in DESIGN_TABLE.items()}
     count, log = part(scales)
     search = search_trim(count, LAW, STATES, 3, 2e9, target_for(1.12))
     assert search.code == expected
-    assert log == [3, 4, 5, 6]
+    assert log == counted
     assert search.fit.scale == pytest.approx(scales[expected], rel=1e-6)
 
 
-@pytest.mark.parametrize("lower, upper, expected", [
-    (11.0, 11.0, 4),
-    (11.0, 11.1, 6),
-    (11.1, 11.0, 4),
+@pytest.mark.parametrize("pick, neighbour, counted, expected", [
+    (11.5, 11.0, [3, 5, 4], 4),     # long pick, nearer lower neighbour
+    (11.3, 10.9, [3, 5, 4], 5),     # long pick, lower neighbour further
+    (10.9, 11.4, [3, 5, 6], 6),     # short pick, nearer upper neighbour
+    (11.1, 11.5, [3, 5, 6], 5),     # short pick, upper neighbour further
+    (11.0, 11.0, [3, 5, 6], 5),     # equal errors go to the lower code
 ])
-def test_search_keeps_the_nearer_neighbour(lower, upper, expected):
-    # The count at code 3 picks code 5, which is far off, and its
-    # neighbours 4 and 6 decide; equal errors go to the lower code.
+def test_search_keeps_the_nearer_of_pick_and_neighbour(pick, neighbour, counted, expected):
+    # The count at code 3 picks code 5. Its fitted step says which side
+    # the target lies on, and only that neighbour is counted.
     scales = {code: 10 * PS * ratio for code, ratio in DESIGN_TABLE.items()}
-    scales[4], scales[5], scales[6] = lower * PS, 13 * PS, upper * PS
-    count, _ = part(scales)
+    scales[5] = pick * PS
+    scales[counted[-1]] = neighbour * PS
+    count, log = part(scales)
     search = search_trim(count, LAW, STATES, 3, 2e9, target_for(1.12))
+    assert log == counted
     assert search.code == expected
+    assert sorted(search.fitted) == sorted(counted)
+
+
+def test_search_keeps_the_reference_when_nearest():
+    # The table asks for code 4, which reads long, and its lower
+    # neighbour is code 3, counted already and nearer.
+    scales = {code: 10 * PS * ratio for code, ratio in DESIGN_TABLE.items()}
+    scales[4] = 11.0 * PS
+    count, log = part(scales)
+    search = search_trim(count, LAW, STATES, 3, 2e9, target_for(1.04))
+    assert log == [3, 4]
+    assert search.code == 3
+
+
+def test_search_follows_a_falling_table():
+    # Delay falls as the code rises, so the short pick (1) counts the
+    # code below it.
+    table = {code: DESIGN_TABLE[7 - code] for code in range(8)}
+    scales = {code: 10 * PS * (1 + 0.5 * (ratio - 1)) for code, ratio in table.items()}
+    count, log = part(scales)
+    search = search_trim(count, LAW | {"code_ratios": table}, STATES, 3, 2e9, target_for(1.12))
+    assert log == [3, 1, 0]
+    assert search.code == 0
 
 
 @pytest.mark.parametrize("change, message", [

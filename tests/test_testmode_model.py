@@ -66,26 +66,46 @@ def test_words_at_tt():
     assert all(abs(words[(3, state)] - count) <= 3 for state, count in enumerate(expected))
 
 
-@pytest.mark.parametrize("factor, expected", [(1.0, 4), (0.9, 6), (1.12, 2)])
-def test_search_keeps_the_nearest_code(factor, expected):
+@pytest.mark.parametrize("factor, expected, counted", [
+    (1.0, 4, {3, 4}),           # 4 reads long, and 3 below it is counted already
+    (0.9, 6, {3, 5, 6}),        # 6 reads long, so 5 and not 7
+    (1.12, 2, {1, 2, 3}),       # 2 reads long, so 1
+    (0.97, 4, {3, 4, 5}),       # 4 reads short, so 5
+])
+def test_search_keeps_the_nearest_code(factor, expected, counted):
     code, fitted, failures = testmode_model.search(words_for([factor] * 8), LAW)
 
     assert failures == []
     assert code == expected
-    assert set(fitted) == {expected - 1, expected, expected + 1}
+    assert set(fitted) == counted
     for fitted_code, step in fitted.items():
         assert step == pytest.approx(true_step(factor, fitted_code), abs=0.15e-12)
 
 
-@pytest.mark.parametrize("neighbours, expected", [((1.12, 1.12), 3), ((0.9, 0.9), 5)])
-def test_pick_among_neighbours_both_ways(neighbours, expected):
+@pytest.mark.parametrize("neighbours, expected, counted", [
+    ((1.12, 1.12), 3, {3, 4}),
+    ((0.9, 0.9), 5, {3, 4, 5}),
+    ((0.9, 1.0), 3, {3, 4, 5}),
+])
+def test_pick_among_neighbours_both_ways(neighbours, expected, counted):
     # code 3 counts at tt and asks for 4; codes 4 and 5 count at another scale
     factors = [1.0, 1.0, 1.0, 1.0, *neighbours, 1.0, 1.0]
     code, fitted, failures = testmode_model.search(words_for(factors), LAW)
 
     assert failures == []
-    assert set(fitted) == {3, 4, 5}
+    assert set(fitted) == counted
     assert code == expected
+
+
+def test_neighbour_away_from_the_target_is_not_needed():
+    # at tt code 4 reads long, so code 5 is never counted
+    words = words_for([1.0] * 8)
+    for state in range(4):
+        words[(5, state)] = None
+    code, fitted, failures = testmode_model.search(words, LAW)
+
+    assert failures == []
+    assert code == 4 and set(fitted) == {3, 4}
 
 
 def test_missing_reference_word():
@@ -98,7 +118,8 @@ def test_missing_reference_word():
 
 
 def test_missing_neighbour_word_fails_the_search():
-    words = words_for([1.0] * 8)
+    # code 4 reads short here, so code 5 must be counted
+    words = words_for([0.97] * 8)
     words[(5, 0)] = None
     code, fitted, failures = testmode_model.search(words, LAW)
 

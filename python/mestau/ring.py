@@ -305,12 +305,16 @@ def search_trim(count, law, states, reference_code, f0, target):
 
     count(code) returns the ring frequencies of `states` at a trim code.
     The rings at reference_code are fitted and a code is chosen from the
-    tables. That code and its neighbours are then counted, each fitted
-    again, and the code whose fitted cell delay at f0 is nearest target
-    is kept, the lower code on a tie. law holds cell_ratios,
-    fixed_poles, fixed_offset and code_ratios (trim code to ratio). The
-    fixed path's constant phase is taken once, from the state-0 ring at
-    reference_code (offset_for), and holds for every code's fit.
+    tables. That code is counted and fitted again. Its fitted cell delay
+    at f0 tells on which side the target lies, so only the neighbour
+    whose table delay moves that way is counted and fitted; the other
+    neighbour's delay lies further from the target unless the part's
+    trim runs against its table. Of every code counted, the one whose
+    fitted cell delay is nearest target is kept, the lower code on a
+    tie. law holds cell_ratios, fixed_poles, fixed_offset and
+    code_ratios (trim code to ratio). The fixed path's constant phase is
+    taken once, from the state-0 ring at reference_code (offset_for),
+    and holds for every code's fit.
     """
     if not callable(count):
         raise MeasurementError(f"count: expected a function of the trim code, got {count!r}")
@@ -334,17 +338,24 @@ def search_trim(count, law, states, reference_code, f0, target):
     if 0 not in states_at:
         raise MeasurementError("states: the fixed phase needs the state-0 ring, and state 0 is not counted")
     offset = offset_for(fixed_offset, rings[states_at.index(0)])
-    fit, _ = fit_step(counted[reference_code])
-    choice = choose_code(fit.scale, ratios, f0, target, cell_ratios, reference_code)
+    fitted = {reference_code: fit_step(counted[reference_code])}
+    choice = choose_code(fitted[reference_code][0].scale, ratios, f0, target, cell_ratios,
+                         reference_code)
 
-    # count again around the pick and keep the nearest
-    fitted = {}
-    for code in (choice.code - 1, choice.code, choice.code + 1):
-        if code not in ratios:
-            continue
+    def fit_code(code):
         if code not in counted:
             counted[code] = count(code)
-        fitted[code] = fit_step(counted[code])
+        if code not in fitted:
+            fitted[code] = fit_step(counted[code])
+        return fitted[code][1]
+
+    # count the pick, then the neighbour on the target's side
+    pick = choice.code
+    short = target - fit_code(pick)
+    for code in (pick - 1, pick + 1):
+        if code in ratios and short * (choice.predictions[code] - choice.predictions[pick]) > 0:
+            fit_code(code)
+
     code = min(fitted, key=lambda key: (abs(fitted[key][1] - target), key))
     fit, step = fitted[code]
     return TrimSearch(code, fit, step, counted, fitted)
