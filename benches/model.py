@@ -216,11 +216,17 @@ def supply():
     return float(match.group(1))
 
 
-def block_runs():
-    """Parameters for every code, and the transistors' S21 at the reference code."""
-    parameters = {"supply": supply(), "codes": {}}
+def block_runs(codes=CODES, parameters=None):
+    """Parameters for the codes given, added to parameters, and the transistors' S21 at the reference code.
+
+    A code already in parameters is not run again.
+    """
+    if parameters is None:
+        parameters = {"supply": supply(), "codes": {}}
     s21 = None
-    for code in CODES:
+    for code in codes:
+        if str(code) in parameters["codes"]:
+            continue
         chain = chain_run(code)
         parameters["codes"][str(code)] = fit_code(chain, loop_run(code))
         if code == REFERENCE:
@@ -424,9 +430,17 @@ def delays_at_f0(freq, response):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    parameters, (freq, transistor) = block_runs()
+    parameters, (freq, transistor) = block_runs([REFERENCE])
     (folder / "parameters.json").write_text(json.dumps(parameters, indent=1))
     osdi = compile_model(folder / "osdi")
+
+    # Only the codes that the search counts or keeps are fitted, because
+    # no figure reads another code's model.
+    def fitted(code):
+        if str(code) not in parameters["codes"]:
+            block_runs([code], parameters)
+            (folder / "parameters.json").write_text(json.dumps(parameters, indent=1))
+        return parameters
 
     # agreement at code 3
     model_freq, model = model_s21(parameters, osdi, REFERENCE)
@@ -440,9 +454,9 @@ def main():
 
     # test procedure on the model
     law = read_ring_law(ROOT / "benches" / "ring_law.toml")
-    search = search_trim(lambda code: model_rings(parameters, osdi, code), law, STATES,
+    search = search_trim(lambda code: model_rings(fitted(code), osdi, code), law, STATES,
                          REFERENCE, F0, STEP)
-    chosen_freq, chosen = model_s21(parameters, osdi, search.code)
+    chosen_freq, chosen = model_s21(fitted(search.code), osdi, search.code)
     chosen_steps = steps(delays_at_f0(chosen_freq, chosen))
 
     for code in sorted(search.counted):
