@@ -41,7 +41,7 @@ RING_WINDOW = 0.5e-9       # slice for the ring's swing, a period at 2 GHz
 RING_STOP   = 10e-9        # ring transient length, a late ring at slow steady by 7 ns
 RING_SKIP   = 1            # crossings after the steady start dropped
 RING_STEP   = 4e-12        # largest time step of a ring run
-DIVIDE_STOP = 48e-9        # divider check, three divided periods at 1.4 GHz
+DIVIDE_STOP = 48e-9        # divider check, five divided periods at 2 GHz after 7 ns
 DIVIDE_SKIP = 1            # first divided period, while the later stages start
 DIVISION    = 16
 GATE        = 1024 / 100e6   # counter gate, 1024 cycles of the 100 MHz clock
@@ -157,7 +157,10 @@ def check_extremes():
 
     A divider that misses is counted, not raised, so the rows that do not
     depend on it still get their figures. Fewer than three divided periods
-    count as misses too.
+    count as misses too. The run is long enough for a ring at the
+    window's 2 GHz floor (8 ns a divided period) that keeps its swing
+    from 7 ns, the latest seen at slow: up to one period before the first
+    divided edge, the skipped period and three counted ones.
     """
     folder = run("extremes", ring_deck(EXTREMES, DIVIDE_STOP, 5e-12))
     names = [f"{kind}{code}{state}" for code, state in EXTREMES for kind in "yd"]
