@@ -590,8 +590,10 @@ The test procedure is given below.
    scaled by tau and the fixed path's pole and that phase.
 3. From tau compute the delay step at 2 GHz, and from the tables'
    per-code scales pick the code whose step is nearest 25 ps.
-4. Count again at that code and its two neighbours, fit each, and keep
-   the code whose fitted step is nearest 25 ps.
+4. Count again at that code and fit it. If its fitted step is short of
+   25 ps, count and fit the neighbour with the longer step, and if it is
+   long, the neighbour with the shorter step. Of every code counted,
+   keep the one whose fitted step is nearest 25 ps.
 
 The counter words of the procedure on the model, with the full gate of
 the SystemVerilog counter run through d_cosim, are given in the

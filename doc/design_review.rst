@@ -47,7 +47,8 @@ from the runs given, on the extracted core where the run says so.
        for the loop's peaking stages, all in ring_law.toml; the phase is
        tabled at slow, tt and fast against the state-0 ring, which holds
        no cell, and read at the part's own state-0 ring; the search
-       counts again at the chosen code and its neighbours. Fit agreement
+       counts again at the chosen code and at the neighbour on the
+       target's side. Fit agreement
        is 0.10 ps at tt, 0.05 ps at slow and 0.08 ps at fast (clean-clone
        run of commit 5dce3c8; doc/failures.rst, item 45).
      - `trimmed` (fit_error_ps, fit_residual_ps, each step).
