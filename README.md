@@ -412,17 +412,19 @@ low); the table in `doc/crossings.rst` predates them.
 
 ## 12 CPU time
 
-The table below gives the CPU time of each bench in the clean-clone run
-of commit 5dce3c8, one ngspice thread a run, summed over corners,
-samples and fault runs. `make check` took 20.3 minutes of wall time
-on 8 cores with nothing else running, and the whole run took 116 CPU
-minutes, within the 150 of the plan. The run of commit ad8d608 took 231
-CPU minutes with the model's cosimulation gates running beside it on
-six processes; this run had the machine to itself, and the cause of the
-difference was not measured further.
+The table below gives the wall minutes of each bench's runs in the
+clean-clone run of commit 5dce3c8, summed over corners, samples and
+fault runs, as `tools/bench_times.py` prints them. Each run holds one
+ngspice thread, so on a quiet machine they stand close to CPU minutes,
+but on a busy one they count the waiting too. `make check` took 20.3
+minutes of wall time on 8 cores with nothing else running, and its runs
+summed to 116 minutes. The run of commit ad8d608 summed to 231 minutes
+with the model's cosimulation gates running beside it on six
+processes. `.ci/run` ends by printing its own CPU time, user and
+system, of itself and of every child it waited for.
 
 ```
-configuration                    bench             runs  CPU min
+configuration                    bench             runs  wall min
 core                             core                 3      0.1
 mestau                           bias_step            3      1.8
 mestau                           counter_bench        2      0.0
@@ -438,6 +440,24 @@ mestau                           tone                 4      4.3
 mestau                           trimmed             11     69.6
 total                                                      116.3
 ```
+
+Since that run the trim search counts only the neighbour on the
+target's side of its pick, and the `model` bench fits only the codes
+that its search counts or keeps. Each was measured on one bench at tt,
+run alone by `signoff sim` on a machine busy with other work, so the
+seconds run long against a quiet machine. The figures of both benches
+were unchanged. The times are given in the following table.
+
+| Bench at tt | Before, commit fee0dbd | After | CPU before (s) | CPU after (s) |
+|---|---|---|---|---|
+| `trimmed` | rings at codes 3, 4 and 5 | rings at codes 3 and 4 (commit 5c653ff) | 1128 | 854 |
+| `model` | transistor AC runs at every code | at codes 3, 4 and 5 (commit 1dd4395) | 227 | 85 |
+
+In the `trimmed` runs at tt each ring run took 215 to 244 s of wall
+time, the run of both ring extremes 390 to 399 s and the AC run 21 s.
+A ring run at code 3 whose largest time step is 8 ps in place of 4 ps
+took 202 CPU seconds against 240 and moved the fitted step by 0.057 ps,
+so the step is kept at 4 ps.
 
 `make testmode-model` is not part of CI. Its last run took 240.7 CPU
 minutes, 56 minutes of wall time on five processes (section 5).
