@@ -307,7 +307,7 @@ def search_trim(count, law, states, reference_code, f0, target):
     The rings at reference_code are fitted and a code is chosen from the
     tables. That code is counted and fitted again. Its fitted cell delay
     at f0 tells on which side the target lies, so only the neighbour
-    whose table delay moves that way is counted and fitted; the other
+    whose table delay moves that way is counted and fitted. The other
     neighbour's delay lies further from the target unless the part's
     trim runs against its table. Of every code counted, the one whose
     fitted cell delay is nearest target is kept, the lower code on a
@@ -351,9 +351,9 @@ def search_trim(count, law, states, reference_code, f0, target):
 
     # count the pick, then the neighbour on the target's side
     pick = choice.code
-    short = target - fit_code(pick)
+    shortfall = target - fit_code(pick)
     for code in (pick - 1, pick + 1):
-        if code in ratios and short * (choice.predictions[code] - choice.predictions[pick]) > 0:
+        if code in ratios and shortfall * (choice.predictions[code] - choice.predictions[pick]) > 0:
             fit_code(code)
 
     code = min(fitted, key=lambda key: (abs(fitted[key][1] - target), key))
