@@ -445,12 +445,13 @@ Since that run the trim search counts only the neighbour on the
 target's side of its pick, and the `model` bench fits only the codes
 that its search counts or keeps. Each was measured on one bench at tt,
 run alone by `signoff sim` on a machine busy with other work, so the
-seconds run long against a quiet machine. The figures of both benches
+seconds run long against a quiet machine. The figures of every bench
 were unchanged. The times are given in the following table.
 
 | Bench at tt | Before, commit fee0dbd | After | CPU before (s) | CPU after (s) |
 |---|---|---|---|---|
 | `trimmed` | rings at codes 3, 4 and 5 | rings at codes 3 and 4 (commit 5c653ff) | 1128 | 854 |
+| `midway` | rings at codes 3, 4 and 5 | rings at codes 3 and 4 (commit 5c653ff) | 753 | 521 |
 | `model` | transistor AC runs at every code | at codes 3, 4 and 5 (commit 1dd4395) | 227 | 85 |
 
 In the `trimmed` runs at tt each ring run took 215 to 244 s of wall
