@@ -39,13 +39,13 @@ CELL_AC   = next(bench for bench in BENCHES if bench[0] == "cell_ac")
 
 # limits of the rows that these benches print, and the cell budgets
 LIMITS = {
-    "tone.step_error_ps":  (None, 10.0),
-    "startup.time_ns":     (None, 1000.0),
-    "bias_step.settle_ns": (None, 200.0),
-    "tap_kick.decay_ps":   (None, 400.0),
-    "cell_ac.flatness_ps": (None, 0.6),
-    "testmode.ring_ghz":   (2.0, 5.0),
-    "testmode.division":   (16, 16),
+    "tone.step_error_ps":     (None, 10.0),
+    "startup.time_ns":        (None, 1000.0),
+    "bias_step.settle_ns":    (None, 200.0),
+    "tap_kick.decay_ps":      (None, 400.0),
+    "cell_ac.flatness_ps":    (None, 0.6),
+    "testmode.ring_ghz":      (2.0, 5.0),
+    "testmode.division":      (16, 16),
     "trimmed.step_error_ps":  (None, 2.5),
     "trimmed.rms_error_ps":   (None, 3.0),
     "trimmed.gain_spread_db": (None, 2.0),
