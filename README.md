@@ -454,11 +454,12 @@ were unchanged. The times are given in the following table.
 | `midway` | rings at codes 3, 4 and 5 | rings at codes 3 and 4 (commit 5c653ff) | 753 | 521 |
 | `model` | transistor AC runs at every code | at codes 3, 4 and 5 (commit 1dd4395) | 227 | 85 |
 
-In the `trimmed` runs at tt each ring run took 215 to 244 s of wall
-time, the run of both ring extremes 390 to 399 s and the AC run 21 s.
-A ring run at code 3 whose largest time step is 8 ps in place of 4 ps
-took 202 CPU seconds against 240 and moved the fitted step by 0.057 ps,
-so the step is kept at 4 ps.
+At slow the `model` bench took 107 CPU seconds against 278, with the
+same chosen code (1) and figures. In the `trimmed` runs at tt each ring
+run took 215 to 244 s of wall time, the run of both ring extremes 390
+to 399 s and the AC run 21 s. A ring run at code 3 whose largest time
+step is 8 ps in place of 4 ps took 202 CPU seconds against 240 and
+moved the fitted step by 0.057 ps, so the step is kept at 4 ps.
 
 `make testmode-model` is not part of CI. Its last run took 240.7 CPU
 minutes, 56 minutes of wall time on five processes (section 5).
