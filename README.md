@@ -293,7 +293,7 @@ the layout first.
 | `make mc` | the trimmed bench with eight fixed-seed mismatch samples at tt |
 | `make review` | per-cell AC, trim sweep and tail headroom at tt, slow, fast and slow-hot |
 | `make ring-law` | rewrites `benches/ring_law.toml` from AC runs at tt and ring runs at slow, tt and fast |
-| `make crossings` | each block's shortest bench at the range crossings, written to `doc/crossings.rst` |
+| `make crossings` | each block's shortest bench and the whole trimmed bench at the range crossings, cell gm RL and gain held against tt, written to `doc/crossings.rst` |
 | `make layout` | draws the core into `build/gds/ttd_core.gds` |
 | `make extract` | kit DRC on one thread, then the LVS match and the extracted netlist |
 | `make layout-png` | the picture of the drawn core in `doc/ttd_core_layout.png` |
@@ -400,19 +400,31 @@ lowest. That case is listed in `signoff/pending`. The crossings were
 run on commit 43f1e4d, with the test-mode bias held across codes and the
 free-running divider.
 
+The tool now also holds the cell to the budgets of plan section 4.1 at
+every crossing: gm RL within 3% and the gain at 2 GHz within 0.25 dB of
+the tool's own tt run at code 3 (1.046 and 0.139 dB). A run that cannot
+give the reference fails every cell row. It also runs the whole trimmed
+bench once at each crossing, with its chosen code, step error, RMS
+delay error, gain spread and fit error in a table of their own. Only
+the cell at ss, 1.08 V, 85 C has been run so far with these budgets, and
+it misses both (gm RL 0.884, 15.5% low, and gain -1.432 dB, 1.571 dB
+low); the table in `doc/crossings.rst` predates them.
+
 ## 12 CPU time
 
-The table below gives the CPU time of each bench in the clean-clone run
-of commit 5dce3c8, one ngspice thread a run, summed over corners,
-samples and fault runs. `make check` took 20.3 minutes of wall time
-on 8 cores with nothing else running, and the whole run took 116 CPU
-minutes, within the 150 of the plan. The run of commit ad8d608 took 231
-CPU minutes with the model's cosimulation gates running beside it on
-six processes; this run had the machine to itself, and the cause of the
-difference was not measured further.
+The table below gives the wall minutes of each bench's runs in the
+clean-clone run of commit 5dce3c8, summed over corners, samples and
+fault runs, as `tools/bench_times.py` prints them. Each run holds one
+ngspice thread, so on a quiet machine they stand close to CPU minutes,
+but on a busy one they count the waiting too. `make check` took 20.3
+minutes of wall time on 8 cores with nothing else running, and its runs
+summed to 116 minutes. The run of commit ad8d608 summed to 231 minutes
+with the model's cosimulation gates running beside it on six
+processes. `.ci/run` ends by printing its own CPU time, user and
+system, of itself and of every child it waited for.
 
 ```
-configuration                    bench             runs  CPU min
+configuration                    bench             runs  wall min
 core                             core                 3      0.1
 mestau                           bias_step            3      1.8
 mestau                           counter_bench        2      0.0
@@ -428,6 +440,26 @@ mestau                           tone                 4      4.3
 mestau                           trimmed             11     69.6
 total                                                      116.3
 ```
+
+Since that run the trim search counts only the neighbour on the
+target's side of its pick, and the `model` bench fits only the codes
+that its search counts or keeps. Each was measured on one bench at tt,
+run alone by `signoff sim` on a machine busy with other work, so the
+seconds run long against a quiet machine. The figures of every bench
+were unchanged. The times are given in the following table.
+
+| Bench at tt | Before, commit fee0dbd | After | CPU before (s) | CPU after (s) |
+|---|---|---|---|---|
+| `trimmed` | rings at codes 3, 4 and 5 | rings at codes 3 and 4 (commit 5c653ff) | 1128 | 854 |
+| `midway` | rings at codes 3, 4 and 5 | rings at codes 3 and 4 (commit 5c653ff) | 753 | 521 |
+| `model` | transistor AC runs at every code | at codes 3, 4 and 5 (commit 1dd4395) | 227 | 85 |
+
+At slow the `model` bench took 107 CPU seconds against 278, with the
+same chosen code (1) and figures. In the `trimmed` runs at tt each ring
+run took 215 to 244 s of wall time, the run of both ring extremes 390
+to 399 s and the AC run 21 s. A ring run at code 3 whose largest time
+step is 8 ps in place of 4 ps took 202 CPU seconds against 240 and
+moved the fitted step by 0.057 ps, so the step is kept at 4 ps.
 
 `make testmode-model` is not part of CI. Its last run took 240.7 CPU
 minutes, 56 minutes of wall time on five processes (section 5).
