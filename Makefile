@@ -21,7 +21,7 @@ EXTRACTED = MESTAU_EXTRACTED=1
 state0 = $(shell echo $$(( $(STATE) & 1 )))
 state1 = $(shell echo $$(( ($(STATE) >> 1) & 1 )))
 
-.PHONY: typ testmode testmode-model corners mc check test signoff ring-law review crossings clean \
+.PHONY: typ testmode testmode-model ring-start corners mc check test signoff ring-law review crossings clean \
         layout extract layout-png datasheet-plots counter-flow
 
 # ----------------------------------------------------------------------
@@ -41,6 +41,10 @@ testmode: extract
 	SIGNOFF_DIR=$(CURDIR)/build/testmode \
 	SPICE_USERINIT_DIR=$(CURDIR)/build/testmode \
 	  $(PYTHON) benches/trimmed.py --testmode $(TRIM)
+
+# ring frequency and time to full swing at every code and state, on transistors
+ring-start: extract
+	$(PYTHON) tools/ring_start.py --jobs 3
 
 # counter words on the model through d_cosim, every corner, code and state
 testmode-model: extract

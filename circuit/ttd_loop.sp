@@ -17,10 +17,15 @@ XM2   test_b          test            vdd             vdd  sg13_lv_pmos w=2u l=0
 * unit gates and charges within 0.3 ns of test. The mirror runs at four
 * times the vbt current with short devices for the same reason. The
 * divider builds its own local bias from the same mirror.
+* The local diode takes three times the mirror current for loop gain.
+* With twice, the loop gain at ss with fast passives, 1.08 V and -40 C
+* was 0.93 at code 3, state 3, and that ring never started. The tails
+* then sit near 0.14 V at tt, so a stage draws less than its units'
+* share (0.75 mA at tt, code 3).
 XM3   mirror          vbt             vss             vss  sg13_lv_nmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u     $ four vbt units, 0.2 mA
 XM4   mirror          mirror          vdd             vdd  sg13_lv_pmos w=8u l=0.2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u     $ diode, short so the mirror gates charge in 0.3 ns
-XM5   bias            mirror          vdd             vdd  sg13_lv_pmos w=16u l=0.2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u   $ twice the diode, 0.4 mA into the local diode
-XM6   bias            bias            vss             vss  sg13_lv_nmos w=8u l=0.2u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u    $ 8 local units of 1u/0.2u, 50 uA each
+XM5   bias            mirror          vdd             vdd  sg13_lv_pmos w=24u l=0.2u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u $ three times the diode, for the loop gain at slow
+XM6   bias            bias            vss             vss  sg13_lv_nmos w=8u l=0.2u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u    $ 8 local units of 1u/0.2u
 XM7   mirror          test            vdd             vdd  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ holds the mirror off with test low
 XM8   bias            test_b          vss             vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ holds every tail off with test low
 
@@ -47,15 +52,15 @@ XR3   vdd             limitern        vss             rppd w=1u l=3.623u b=0    
 * ----------------------------------------------------------------------
 * Gain stages
 * ----------------------------------------------------------------------
-* Ten equal stages of 0.8 mA, each near 1.5 at 2 to 3 GHz with under 10
-* degrees of lag there. One load of stage 1 is 3% long, so the bias
-* ramp at test rise leaves a differential step that starts the ring.
-XM14  gain1_tailp     bias            vss             vss  sg13_lv_nmos w=8u l=0.2u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u    $ 8 units, half the 0.8 mA tail
-XM15  gain1_tailn     bias            vss             vss  sg13_lv_nmos w=8u l=0.2u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u    $ 8 units, half the 0.8 mA tail
+* Ten equal stages of 0.75 mA at tt. One load of stage 1 is 3% long, so
+* the bias ramp at test rise leaves a differential step that starts the
+* ring.
+XM14  gain1_tailp     bias            vss             vss  sg13_lv_nmos w=8u l=0.2u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u    $ 8 units, half the 0.75 mA tail
+XM15  gain1_tailn     bias            vss             vss  sg13_lv_nmos w=8u l=0.2u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u    $ 8 units, half the 0.75 mA tail
 XR4   gain1_tailp     gain1_tailn     vss             rppd w=1u l=2.854u b=0                                                      $ 800 ohm, gm Rs/2 near 1
 XC2   gain1_tailp     gain1_tailn     cap_cmim w=11.55u l=11.55u                                                                  $ 200 fF, zero at 1 GHz
-XM16  gain1n          limiterp        gain1_tailp     vss  sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u    $ 67 uA/um at tt
-XM17  gain1p          limitern        gain1_tailn     vss  sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u    $ 67 uA/um at tt
+XM16  gain1n          limiterp        gain1_tailp     vss  sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u    $ 62 uA/um at tt
+XM17  gain1p          limitern        gain1_tailn     vss  sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u    $ 62 uA/um at tt
 XM18  gain1_tailp     test            vdd             vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ as the limiter
 XR5   vdd             gain1p          vss             rppd w=1u l=4.135u b=0                                                      $ 1133 ohm, 3% long for a defined start
 XR6   vdd             gain1n          vss             rppd w=1u l=4.008u b=0                                                      $ 1100 ohm, about 0.3 V drop at tt
@@ -155,7 +160,7 @@ XR33  vdd             gain10n         vss             rppd w=1u l=4.008u b=0    
 * ----------------------------------------------------------------------
 * The drive stage hangs from a header. With test low the header opens and
 * the pull-downs hold the injector and ring buffer gates at vss.
-XM64  drive_top       test_b          vdd             vdd  sg13_lv_pmos w=48u l=0.13u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u $ header, under 60 mV at 1.6 mA
+XM64  drive_top       test_b          vdd             vdd  sg13_lv_pmos w=48u l=0.13u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u $ header, under 70 mV at 1.6 mA
 XM65  drive_tailp     bias            vss             vss  sg13_lv_nmos w=16u l=0.2u ng=16 as=3.34p ad=3.04p ps=24.68u pd=22.08u  $ 16 units, half the 1.6 mA tail
 XM66  drive_tailn     bias            vss             vss  sg13_lv_nmos w=16u l=0.2u ng=16 as=3.34p ad=3.04p ps=24.68u pd=22.08u  $ 16 units, half the 1.6 mA tail
 XR34  drive_tailp     drive_tailn     vss             rppd w=1u l=1.315u b=0                                                      $ 400 ohm, gm Rs/2 near 1
@@ -173,11 +178,14 @@ XM70  driven          test_b          vss             vss  sg13_lv_nmos w=0.5u l
 * The injector drives tap 0, whose load gives about 15 times the voltage
 * a current gives at the input pins, so a small tail sets the cells to
 * the level of a -20 dBm input. A rise on selp pulls tapp down, so the
-* loop inverts at DC. The common-mode current of the tail, under 1% of
-* the tap current, comes from the tap loads.
-XM71  tail_injector   bias            vss             vss  sg13_lv_nmos w=3u l=0.2u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u      $ 3 units, 150 uA
-XM72  tapp            drivep          tail_injector   vss  sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ full switch with the drive swing, 2 fF on the tap
-XM73  tapn            driven          tail_injector   vss  sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ full switch with the drive swing, 2 fF on the tap
+* loop inverts at DC. The common-mode current of the tail comes from the
+* tap loads. The pair is three times wider than its current needs to
+* switch, because its gm at balance sets the loop's small-signal gain
+* at tap 0, the lowest at code 0. A wider pair loads tap 0 and slows
+* the ring at ss, 1.08 V (1.994 GHz at 85 C, code 7, state 3, with 8u).
+XM71  tail_injector   bias            vss             vss  sg13_lv_nmos w=2u l=0.2u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u      $ 2 units, the cells' level as before
+XM72  tapp            drivep          tail_injector   vss  sg13_lv_nmos w=6u l=0.13u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u     $ three times wider for gm
+XM73  tapn            driven          tail_injector   vss  sg13_lv_nmos w=6u l=0.13u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u     $ three times wider for gm
 XM74  tail_injector   test_b          vss             vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ holds the tail at vss with test low
 
 * ----------------------------------------------------------------------

@@ -1,0 +1,143 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------
+# ring_start.py  Ring start-up and window at every code and state
+# ----------------------------------------------------------------------
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from mestau.errors import MeasurementError  # noqa: E402
+from mestau.growth import full_swing_time  # noqa: E402
+from mestau.ring import ring_frequency  # noqa: E402
+from mestau.spicedata import read_wrdata  # noqa: E402
+from runspice import CROSSINGS, command_environment, corners  # noqa: E402
+import trimmed  # noqa: E402
+
+POINTS      = ("tt", "slow", "fast", *CROSSINGS)
+CODES       = tuple(range(8))
+STATES      = (0, 1, 2, 3)
+STOP        = 10e-9        # ring record, 5 ns of tail after the latest allowed start
+WINDOW      = 0.5e-9       # swing window, one period of the slowest ring
+TAIL        = 2e-9         # span over which the final swing must hold
+FLOOR       = 0.2          # V, final ring-buffer swing below this is no ring
+LATEST      = 5e-9         # full swing after test rises
+WINDOW_LOW  = 2e9
+WINDOW_HIGH = 5e9
+
+
+# ----------------------------------------------------------------------
+# One ring run
+# ----------------------------------------------------------------------
+
+def ring_run(job):
+    """Ring frequency and time to full swing of each state at one corner and code."""
+    corner, code, states, stop = job
+    folder = ROOT / "build" / "ring_start" / f"{corner}-code{code}"
+    os.environ.update(command_environment(folder, corner))
+    cases = [(code, state) for state in states]
+    results = []
+    try:
+        folder = trimmed.run("ring", trimmed.ring_deck(cases, stop))
+        names = [f"y{code}{state}" for state in states]
+        data = read_wrdata(folder / "ring.txt", names)
+    except (MeasurementError, OSError, subprocess.SubprocessError) as error:
+        return [(corner, code, state, None, None, f"run failed: {error}") for state in states]
+
+    start = trimmed.TEST_RISE
+    for state, name in zip(states, names):
+        time, ring = data["time"], data[name]
+        problems, frequency, rise = [], None, None
+        try:
+            rise = full_swing_time(time, ring, start, WINDOW, TAIL, FLOOR)
+        except MeasurementError as error:
+            problems.append(f"no full swing ({error})")
+        try:
+            frequency = ring_frequency(*trimmed.settled(time, ring), trimmed.RING_SKIP)
+        except MeasurementError as error:
+            problems.append(f"no ring ({error})")
+        if rise is not None and rise > LATEST:
+            problems.append(f"full swing {rise * 1e9:.2f} ns after test, over {LATEST * 1e9:g} ns")
+        if frequency is not None and not WINDOW_LOW <= frequency <= WINDOW_HIGH:
+            problems.append(f"ring {frequency / 1e9:.4f} GHz outside "
+                            f"{WINDOW_LOW / 1e9:g} to {WINDOW_HIGH / 1e9:g} GHz")
+        results.append((corner, code, state, frequency, rise, "; ".join(problems)))
+    return results
+
+
+# ----------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------
+
+def show(value, scale, digits):
+    return "-" if value is None else f"{value * scale:.{digits}f}"
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Ring start-up time and ring window in test mode.")
+    parser.add_argument("points", nargs="*", default=list(POINTS),
+                        help="corners and crossings (default all nine)")
+    parser.add_argument("--codes", default=",".join(map(str, CODES)))
+    parser.add_argument("--states", default=",".join(map(str, STATES)))
+    parser.add_argument("--stop", type=float, default=STOP, help="ring record length, s")
+    parser.add_argument("--jobs", type=int, default=3)
+    arguments = parser.parse_args()
+
+    known = corners()
+    unknown = [point for point in arguments.points if point not in known]
+    if unknown:
+        raise SystemExit(f"ring_start: unknown corner {', '.join(unknown)}; known: {', '.join(known)}")
+    if not 1 <= arguments.jobs <= 3:
+        raise SystemExit("ring_start: --jobs runs 1 to 3 ngspice processes")
+    codes = [int(code) for code in re.split(r"[, ]+", arguments.codes.strip())]
+    states = [int(state) for state in re.split(r"[, ]+", arguments.states.strip())]
+    if not set(codes) <= set(CODES) or not set(states) <= set(STATES) or not codes or not states:
+        raise SystemExit("ring_start: codes run 0 to 7 and states 0 to 3")
+    if arguments.stop < LATEST + TAIL + WINDOW:
+        raise SystemExit(f"ring_start: --stop must leave a tail after {LATEST * 1e9:g} ns")
+
+    jobs = [(point, code, states, arguments.stop) for point in arguments.points for code in codes]
+    with ProcessPoolExecutor(arguments.jobs) as pool:
+        rows = [row for result in pool.map(ring_run, jobs) for row in result]
+
+    print(f"{'corner':17s} {'code':>4s} {'state':>5s} {'ring GHz':>9s} {'full ns':>8s}  verdict")
+    for corner, code, state, frequency, rise, problem in rows:
+        verdict = f"MISS: {problem}" if problem else "ok"
+        print(f"{corner:17s} {code:4d} {state:5d} {show(frequency, 1e-9, 4):>9s} "
+              f"{show(rise, 1e9, 2):>8s}  {verdict}")
+
+    # worst of each corner
+    print()
+    print(f"{'corner':17s} {'latest full swing':>24s} {'slowest ring':>22s} {'fastest ring':>22s} {'misses':>7s}")
+    for point in arguments.points:
+        mine = [row for row in rows if row[0] == point]
+        rises = [row for row in mine if row[4] is not None]
+        rings = [row for row in mine if row[3] is not None]
+        latest = max(rises, key=lambda row: row[4], default=None)
+        slowest = min(rings, key=lambda row: row[3], default=None)
+        fastest = max(rings, key=lambda row: row[3], default=None)
+
+        def where(row, index, scale, unit):
+            if row is None:
+                return "-"
+            return f"{row[index] * scale:.{2 if unit == 'ns' else 4}f} {unit} ({row[1]},{row[2]})"
+
+        misses = sum(1 for row in mine if row[5])
+        print(f"{point:17s} {where(latest, 4, 1e9, 'ns'):>24s} {where(slowest, 3, 1e-9, 'GHz'):>22s} "
+              f"{where(fastest, 3, 1e-9, 'GHz'):>22s} {misses:7d}")
+    missed = sum(1 for row in rows if row[5])
+    print(f"\n{missed} of {len(rows)} rings missed" if missed else f"\nevery one of {len(rows)} rings met")
+    return 1 if missed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

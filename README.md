@@ -297,6 +297,7 @@ the layout first.
 | `make layout` | draws the core into `build/gds/ttd_core.gds` |
 | `make extract` | kit DRC on one thread, then the LVS match and the extracted netlist |
 | `make layout-png` | the picture of the drawn core in `doc/ttd_core_layout.png` |
+| `make ring-start` | ring frequency and time from `test` rising to full swing at every code and state, at tt, slow, fast and the six crossings, misses marked |
 | `make testmode-model` | the model's ring at every corner, code and state, the full counter gate through d_cosim, the fit and the code search |
 | `make counter-flow` | the counter through the stock OpenROAD flow, slack at slow and fast with 5% derate, routed violations |
 | `make datasheet-plots` | the datasheet's curves from the last whole sign-off run (needs `doc/requirements.txt`) |
