@@ -35,6 +35,10 @@ def open_loop(source):
     on the drive nodes by a copy of its pair that carries no current.
     """
     text = source.read_text()
+    pair = re.search(r"^XM72\s+tapp\s+drivep\s+tail_injector\s+vss\s+sg13_lv_nmos\s+(w=\S+ l=\S+ ng=\S+)",
+                     text, flags=re.MULTILINE)
+    if not pair:
+        raise SystemExit("loop_gain: injector pair not found in ttd_loop.sp")
     text = re.sub(r"^(XM72\s+tapp\s+)drivep", r"\1injp", text, flags=re.MULTILINE)
     text = re.sub(r"^(XM73\s+tapn\s+)driven", r"\1injn", text, flags=re.MULTILINE)
     extra = "\n".join([
@@ -44,12 +48,12 @@ def open_loop(source):
         f"Cbreakn injn acn {BREAK_CAPACITANCE}",
         "Vbreakp acp 0 dc 0 ac 0.5",
         "Vbreakn acn 0 dc 0 ac -0.5",
-        "XMcopyp tail_copy drivep tail_copy vss sg13_lv_nmos w=2u l=0.13u ng=1",
-        "XMcopyn tail_copy driven tail_copy vss sg13_lv_nmos w=2u l=0.13u ng=1",
+        f"XMcopyp tail_copy drivep tail_copy vss sg13_lv_nmos {pair.group(1)}",
+        f"XMcopyn tail_copy driven tail_copy vss sg13_lv_nmos {pair.group(1)}",
         "Rcopy tail_copy vss 1k",
     ])
-    if "injp" not in text or "injn" not in text:
-        raise SystemExit("loop_gain: injector lines not found in ttd_loop.sp")
+    if text.count("injp") != 1 or text.count("injn") != 1:
+        raise SystemExit("loop_gain: injector gates not found in ttd_loop.sp")
     return text.replace(".ends ttd_loop", extra + "\n.ends ttd_loop")
 
 

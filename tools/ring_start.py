@@ -4,6 +4,8 @@
 # ----------------------------------------------------------------------
 
 import argparse
+import contextlib
+import io
 import os
 import re
 import subprocess
@@ -74,6 +76,19 @@ def ring_run(job):
     return results
 
 
+def divider_run(corner):
+    """Fastest and slowest rings of the window and the divider's misses, as trimmed runs them."""
+    folder = ROOT / "build" / "ring_start" / f"{corner}-extremes"
+    os.environ.update(command_environment(folder, corner))
+    printed = io.StringIO()
+    try:
+        with contextlib.redirect_stdout(printed):
+            frequencies, misses = trimmed.check_extremes()
+    except (MeasurementError, OSError, subprocess.SubprocessError) as error:
+        return corner, None, None, f"run failed: {error}", printed.getvalue()
+    return corner, frequencies, misses, "", printed.getvalue()
+
+
 # ----------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------
@@ -90,6 +105,8 @@ def main():
     parser.add_argument("--states", default=",".join(map(str, STATES)))
     parser.add_argument("--stop", type=float, default=STOP, help="ring record length, s")
     parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--divider", action="store_true",
+                        help="also the window extremes with the divider check, 48 ns runs")
     arguments = parser.parse_args()
 
     known = corners()
@@ -108,6 +125,7 @@ def main():
     jobs = [(point, code, states, arguments.stop) for point in arguments.points for code in codes]
     with ProcessPoolExecutor(arguments.jobs) as pool:
         rows = [row for result in pool.map(ring_run, jobs) for row in result]
+        dividers = list(pool.map(divider_run, arguments.points)) if arguments.divider else []
 
     print(f"{'corner':17s} {'code':>4s} {'state':>5s} {'ring GHz':>9s} {'full ns':>8s}  verdict")
     for corner, code, state, frequency, rise, problem in rows:
@@ -134,9 +152,32 @@ def main():
         misses = sum(1 for row in mine if row[5])
         print(f"{point:17s} {where(latest, 4, 1e9, 'ns'):>24s} {where(slowest, 3, 1e-9, 'GHz'):>22s} "
               f"{where(fastest, 3, 1e-9, 'GHz'):>22s} {misses:7d}")
+    # divider at the window extremes
+    divider_missed = 0
+    if dividers:
+        print(f"\n{'corner':17s} {'code 0, state 0':>16s} {'code 7, state 3':>16s} {'divider misses':>15s}  verdict")
+    for corner, frequencies, misses, failure, printed in dividers:
+        problems = [failure] if failure else []
+        if not failure:
+            fastest, slowest = frequencies
+            if fastest is None or fastest > WINDOW_HIGH:
+                problems.append("fastest ring missing or over 5 GHz")
+            if slowest is None or slowest < WINDOW_LOW:
+                problems.append("slowest ring missing or under 2 GHz")
+            if misses:
+                problems.append(f"{misses} divided periods not {trimmed.DIVISION} rings")
+        divider_missed += bool(problems)
+        shown = ["-", "-"] if failure else [show(value, 1e-9, 4) for value in frequencies]
+        print(f"{corner:17s} {shown[0]:>16s} {shown[1]:>16s} {'-' if failure else misses:>15}  "
+              + (f"MISS: {'; '.join(problems)}" if problems else "ok"))
+        for line in printed.splitlines():
+            print(f"    {line}")
+
     missed = sum(1 for row in rows if row[5])
     print(f"\n{missed} of {len(rows)} rings missed" if missed else f"\nevery one of {len(rows)} rings met")
-    return 1 if missed else 0
+    if dividers:
+        print(f"{divider_missed} of {len(dividers)} divider checks missed")
+    return 1 if missed or divider_missed else 0
 
 
 if __name__ == "__main__":
