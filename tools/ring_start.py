@@ -123,15 +123,16 @@ def main():
         raise SystemExit(f"ring_start: --stop must leave a tail after {LATEST * 1e9:g} ns")
 
     jobs = [(point, code, states, arguments.stop) for point in arguments.points for code in codes]
+    print(f"{'corner':17s} {'code':>4s} {'state':>5s} {'ring GHz':>9s} {'full ns':>8s}  verdict", flush=True)
+    rows = []
     with ProcessPoolExecutor(arguments.jobs) as pool:
-        rows = [row for result in pool.map(ring_run, jobs) for row in result]
+        for result in pool.map(ring_run, jobs):
+            for corner, code, state, frequency, rise, problem in result:
+                verdict = f"MISS: {problem}" if problem else "ok"
+                print(f"{corner:17s} {code:4d} {state:5d} {show(frequency, 1e-9, 4):>9s} "
+                      f"{show(rise, 1e9, 2):>8s}  {verdict}", flush=True)
+            rows += result
         dividers = list(pool.map(divider_run, arguments.points)) if arguments.divider else []
-
-    print(f"{'corner':17s} {'code':>4s} {'state':>5s} {'ring GHz':>9s} {'full ns':>8s}  verdict")
-    for corner, code, state, frequency, rise, problem in rows:
-        verdict = f"MISS: {problem}" if problem else "ok"
-        print(f"{corner:17s} {code:4d} {state:5d} {show(frequency, 1e-9, 4):>9s} "
-              f"{show(rise, 1e9, 2):>8s}  {verdict}")
 
     # worst of each corner
     print()
