@@ -208,6 +208,39 @@ to 1.67 ps.
 The common-mode amplifier of the first loop is gone with the move of the injector to tap 0, whose loads return its 114 uA
 of common-mode current, so no feedback amplifier is left to step.
 
+The ring reaches its full swing within 5 ns of `test` rising at every
+code and every state run, at tt, slow, fast and the six crossings. The time is
+read at the ring buffer, from the start of the `test` edge to the first
+time after which the swing over every 0.5 ns window keeps 90% of its
+final swing (`make ring-start`). The loop's local diode takes three
+times the mirror current and the injector pair is three times wider
+than its 2-unit tail needs, which raised the open-loop gain at ss with
+fast passives, 1.08 V and -40 C, state 3, from 0.93 to 3.0 at code 3
+(2.06 at code 0).
+Both raise the loop's excess gain, and a ring with more excess gain
+runs further below its small-signal frequency, so the rings at code 3
+now run about 4% lower than in the table above (2.955 GHz in state 0 at
+tt). The latest start and the ring extremes at each point are given in
+the following table, from `tools/ring_start.py` on commit ea5b0cb, with
+all four states at the two crossings at 1.08 V, ss, and states 0 and 3
+elsewhere.
+
+| Point | Latest full swing (ns, code, state) | Slowest ring (GHz, code 7, state 3) | Fastest ring (GHz, code 0, state 0) |
+|---|---|---|---|
+| tt | 1.90 (0, 3) | 2.2460 | 3.0187 |
+| slow | 3.15 (0, 3) | 2.0265 | 2.6383 |
+| fast | 1.45 (0, 3) | 2.4550 | 3.4141 |
+| slow_hot | 3.87 (0, 3) | 2.0000 | 2.6242 |
+| slow_cold_high | 1.88 (0, 3) | 2.0977 | 2.8250 |
+| fast_hot_low | 2.68 (0, 3) | 2.3929 | 3.2395 |
+| fast_cold | 2.03 (0, 3) | 2.4117 | 3.2410 |
+| slow_passive_bcs | 4.74 (0, 3) | 2.4568 | 3.2043 |
+| fast_passive_wcs | 1.48 (0, 3) | 2.0309 | 2.8544 |
+
+The slowest ring at ss, 1.08 V and 85 C lies at the window's edge
+(1.99999 GHz), and code 0 starts last everywhere, because its trimmed
+tap-0 load is the smallest and gives the injector the least gain.
+
 ## 5 Model and cosimulation
 
 The Verilog-A model (`model/mestau.va`, compiled with OpenVAF at run
