@@ -62,8 +62,9 @@ crossings: extract
 	$(PYTHON) tools/crossings.py --jobs 3
 
 # cell response, trim sweep and headroom for the design review
-REVIEW_POINTS = $(foreach code,0 1 2 3 4 5 6 7,tt-$(code)) \
-                $(foreach corner,slow fast slow_hot,$(foreach code,0 3 6 7,$(corner)-$(code)))
+REVIEW_CORNERS = tt slow fast slow_hot slow_cold_high fast_hot_low fast_cold \
+                 slow_passive_bcs fast_passive_wcs
+REVIEW_POINTS  = $(foreach corner,$(REVIEW_CORNERS),$(foreach code,0 1 2 3 4 5 6 7,$(corner)-$(code)))
 
 review: extract
 	rm -rf build/review
