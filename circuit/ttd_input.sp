@@ -20,7 +20,7 @@ XRT2 inn vcm vss rppd w=10u l=1.7u b=0
 XM1  outn inp s1  vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u   $ wide for the tail's headroom below vcm
 XM2  outp inn s2  vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
 XRD  s1   s2  vss rppd w=1u l=1.3u b=0                                                     $ 400 ohm sets the gain near 0.5
-XMT1 s1   vbn vss vss sg13_lv_nmos w=30u l=0.5u ng=4 as=7.95p ad=5.7p ps=47.1u pd=31.5u     $ 15 units, puts tap 0 at the level of the other taps
+XMT1 s1   vbn vss vss sg13_lv_nmos w=30u l=0.5u ng=4 as=7.95p ad=5.7p ps=47.1u pd=31.5u     $ 15 units, 0.98 mA at code 3, puts tap 0 at the level of the other taps
 XMT2 s2   vbn vss vss sg13_lv_nmos w=30u l=0.5u ng=4 as=7.95p ad=5.7p ps=47.1u pd=31.5u
 
 * tap 0 load
