@@ -87,7 +87,7 @@ def main(folder):
           f"(budget {1 - GM_RL_SPREAD:.2f} to {1 + GM_RL_SPREAD:.2f}).")
     print(f"2 GHz gain against tt at the same code: {min(steps):+.2f} to {max(steps):+.2f} dB "
           f"(budget +-{GAIN_SPREAD_DB:.2f} dB).")
-    print(f"Tails at least {TAIL_MINIMUM_V:.2f} V at slow_hot, code 0.")
+    print(f"Tail budget: at least {TAIL_MINIMUM_V:.2f} V from drain to vss at slow_hot, code 0.")
     if misses:
         print(f"review: {misses} of {len(rows)} points MISS a budget")
         sys.exit(1)
