@@ -13,30 +13,30 @@
 .subckt ttd_bias trim0 trim1 trim2 test vbn vbt vcm tg0 tg1 tg2 vdd vss
 
 * constant-gm core
-XMA  ng  ng  vss vss sg13_lv_nmos w=6u  l=0.13u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u     $ 0.41 mA at code 3, a pair half's density, drain at its gate as in the pair
-XMB  xb  ng  sb  vss sg13_lv_nmos w=36u l=0.13u ng=12 as=7.74p ad=6.84p ps=47.2u pd=40.6u  $ six times XMA, gm RL of the pairs near 1.0
+XMA  ng  ng  vss vss sg13_lv_nmos w=10u  l=0.13u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u      $ 0.45 mA at code 3, a pair half's density, drain at its gate as in the pair
+XMB  xb  ng  sb  vss sg13_lv_nmos w=60u l=0.13u ng=12 as=12.9p ad=11.4p ps=75.2u pd=64.6u  $ six times XMA, gm RL of the pairs near 1.0
 XMK  pg  ng  xb  vss sg13_lv_nmos w=96u l=0.5u  ng=16 as=20p ad=18.2p ps=115u pd=102u      $ cascode, holds XMB's drain off the supply
 XMC  pg  pg  vdd vdd sg13_lv_pmos w=240u l=0.5u ng=24 as=48.6p ad=45.6p ps=270u pd=249u    $ low Vsg leaves the cascode room at 1.08 V
 XMD  ng  pg  vdd vdd sg13_lv_pmos w=240u l=0.5u ng=24 as=48.6p ad=45.6p ps=270u pd=249u
 
 * Rb
-* The core's gm falls short of 1/Rb as its current rises (short-channel
-* devices), about as Rb to the power -0.44 at tt. Rb keeps the core near
-* 0.41 mA at code 3, so the test-mode reference is unchanged. The branch
-* weights are fitted to the simulated gm RL of all eight codes at tt.
+* The pair's gm falls short of 1/Rb (short-channel devices) and follows
+* Rb to the power -0.78 across the codes at tt. Rb sets the core to
+* 0.45 mA at code 3. The branch weights are fitted to the simulated gm RL
+* of all eight codes at tt.
 * Each NMOS switch sits at vss with its gate at the full supply and takes
 * about 0.2 of its branch.
-XRM1 sb   rm   vss rppd w=5u l=4.318u  b=0                                                  $ 238 ohm, half of the main Rb
-XRM2 rm   vss  vss rppd w=5u l=4.318u  b=0
-XR2A sb   r2a  vss rppd w=1u l=1.74u  b=0                                                  $ weight 0.370
-XR2B r2a  r2b  vss rppd w=1u l=1.74u  b=0
-XSB2 r2b  tb2  vss vss sg13_lv_nmos w=2.61u l=0.13u ng=1 as=0.932p ad=0.932p ps=6.16u pd=6.16u  $ 252 ohm on
-XR1A sb   r1a  vss rppd w=1u l=3.833u b=0                                                  $ weight 0.180
-XR1B r1a  r1b  vss rppd w=1u l=3.833u b=0
-XSB1 r1b  tb1  vss vss sg13_lv_nmos w=1.284u l=0.13u ng=1 as=0.458p ad=0.458p ps=3.38u pd=3.38u  $ 542 ohm on
-XR0A sb   r0a  vss rppd w=1u l=8.325u b=0                                                  $ weight 0.085
-XR0B r0a  r0b  vss rppd w=1u l=8.325u b=0
-XSB0 r0b  tb0  vss vss sg13_lv_nmos w=0.6152u l=0.13u ng=1 as=0.22p ad=0.22p ps=1.97u pd=1.97u  $ 1207 ohm on
+XRM1 sb   rm   vss rppd w=5u l=2.97u  b=0                                                   $ 168 ohm, half of the main Rb
+XRM2 rm   vss  vss rppd w=5u l=2.97u  b=0
+XR2A sb   r2a  vss rppd w=1u l=1.627u  b=0                                                 $ weight 0.278
+XR2B r2a  r2b  vss rppd w=1u l=1.627u  b=0
+XSB2 r2b  tb2  vss vss sg13_lv_nmos w=2.792u l=0.13u ng=1 as=0.997p ad=0.997p ps=6.52u pd=6.52u $ 235 ohm on
+XR1A sb   r1a  vss rppd w=1u l=3.603u b=0                                                  $ weight 0.135
+XR1B r1a  r1b  vss rppd w=1u l=3.603u b=0
+XSB1 r1b  tb1  vss vss sg13_lv_nmos w=1.366u l=0.13u ng=1 as=0.488p ad=0.488p ps=3.67u pd=3.67u  $ 507 ohm on
+XR0A sb   r0a  vss rppd w=1u l=7.662u b=0                                                  $ weight 0.065
+XR0B r0a  r0b  vss rppd w=1u l=7.662u b=0
+XSB0 r0b  tb0  vss vss sg13_lv_nmos w=0.6684u l=0.13u ng=1 as=0.239p ad=0.239p ps=2.28u pd=2.28u $ 1102 ohm on
 
 * start-up
 XSU1 su  vss vdd vdd sg13_lv_pmos w=0.3u l=4u   ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ weak pull-up, a few uA
@@ -45,19 +45,19 @@ XSU3 pg  su  vss vss sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p  ad=0.34p  ps=2.6
 XCN  ng  vss cap_cmim w=11.55u l=11.55u                                                   $ 200 fF, dominant pole of the core loop below the mirror poles
 
 * cell bias
-XME  vbn pg  vdd vdd sg13_lv_pmos w=35.1u l=0.5u ng=6 as=8.42p ad=6.67p ps=49.7u pd=37.4u     $ 0.15 of the core, 62 uA at code 3
-XMR  vbn vbn vss vss sg13_lv_nmos w=2u  l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ unit reference, 62 uA at code 3
+XME  vbn pg  vdd vdd sg13_lv_pmos w=35.1u l=0.5u ng=6 as=8.42p ad=6.67p ps=49.7u pd=37.4u     $ 0.15 of the core, 67 uA at code 3
+XMR  vbn vbn vss vss sg13_lv_nmos w=2u  l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ unit reference, 67 uA at code 3
 XCB  vbn vss cap_cmim w=20u l=20u                                                         $ 600 fF, holds vbn under tail switching
 
 * test-mode bias
-* The core current falls from 1.31 to 0.62 of code 3 across the codes,
-* which starved the loop and the divider at code 7. Each trim bit
+* The core current falls from 1.24 to 0.70 of code 3 across the codes,
+* which would starve the loop and the divider at code 7. Each trim bit
 * therefore adds its own mirror branch, weighted to undo that bit's
-* share, and vbt stays within 0.88 to 1.0 of its code-3 value at tt.
-XMF  tf  pg  vdd vdd sg13_lv_pmos w=20.58u l=0.5u ng=6 as=4.94p ad=3.91p ps=30.3u pd=22.9u    $ 36 uA of the 54 uA at code 3
-XMF0 tf0 pg  vdd vdd sg13_lv_pmos w=3.38u l=0.5u ng=1 as=1.15p ad=1.15p ps=7.44u pd=7.44u   $ 6 uA with trim0
-XMF1 tf1 pg  vdd vdd sg13_lv_pmos w=7.06u l=0.5u ng=2 as=2.4p ad=1.34p ps=15.5u pd=7.82u    $ 12 uA with trim1
-XMF2 tf2 pg  vdd vdd sg13_lv_pmos w=13.82u l=0.5u ng=2 as=4.7p ad=2.63p ps=29u pd=14.6u      $ 24 uA with trim2
+* share, and vbt stays within 0.90 to 1.0 of its code-3 value at tt.
+XMF  tf  pg  vdd vdd sg13_lv_pmos w=20.58u l=0.5u ng=6 as=4.94p ad=3.91p ps=30.3u pd=22.9u    $ 39 uA of the 54 uA at code 3
+XMF0 tf0 pg  vdd vdd sg13_lv_pmos w=2.58u l=0.5u ng=1 as=0.877p ad=0.877p ps=5.84u pd=5.84u   $ 5 uA with trim0
+XMF1 tf1 pg  vdd vdd sg13_lv_pmos w=5.24u l=0.5u ng=2 as=1.78p ad=0.996p ps=11.8u pd=6u     $ 10 uA with trim1
+XMF2 tf2 pg  vdd vdd sg13_lv_pmos w=9.79u l=0.5u ng=2 as=3.33p ad=1.86p ps=20.9u pd=10.5u    $ 19 uA with trim2
 XMS0 tf  tb0 tf0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ on with trim0 high
 XMS1 tf  tb1 tf1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ on with trim1 high
 XMS2 tf  tb2 tf2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ on with trim2 high
@@ -69,7 +69,7 @@ XMI  vbt testb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 * One side of a trimmed load carries a pair half's current, so vcm
 * follows the tap level at every code. Its 190 ohm also charges the
 * board's DC blocks within the start-up time.
-XMV  vcm vbn vss vss sg13_lv_nmos w=26u l=0.5u ng=2 as=8.84p ad=4.94p ps=53.4u pd=26.8u   $ 13 units wide, 1.13 mA at its higher Vds, a pair half carries 1.0 mA
+XMV  vcm vbn vss vss sg13_lv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u     $ 10 units wide, 0.89 mA at its higher Vds, a pair half carries 0.83 mA
 Xrep vcm vcmx tg0 tg1 tg2 vdd vss ttd_load
 XCV  vcm vss cap_cmim w=20u l=20u                                                         $ 600 fF decoupling
 
