@@ -5,8 +5,9 @@
 * each capacitor, driven from the follower of its own device's gate,
 * opposes it and gives the right-half-plane zero.
 * The pair runs near 40 uA per um of width, which lowers its Vgs and
-* leaves the tail 0.2 V at ss, 1.08 V, 85 C. Its larger gate capacitance
-* is paid for with smaller cross capacitors.
+* leaves the tail 0.16 V at ss, 1.08 V, 85 C and code 0 with its current
+* held there. Its larger gate capacitance is paid for with smaller cross
+* capacitors.
 
 .include ttd_load.sp
 
