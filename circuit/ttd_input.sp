@@ -25,10 +25,10 @@ XMT2 s2   vbn vss vss sg13_lv_nmos w=23u l=0.5u ng=4 as=6.1p ad=4.37p ps=36.6u p
 
 * tap 0 load
 Xload outp outn tg0 tg1 tg2 vdd vss ttd_load
-XC0PA outp vss cap_cmim w=2.75u l=2.75u                                                     $ two units, equal to the cell capacitor
-XC0PB outp vss cap_cmim w=2.75u l=2.75u
-XC0NA outn vss cap_cmim w=2.75u l=2.75u
-XC0NB outn vss cap_cmim w=2.75u l=2.75u
+XC0PA outp vss cap_cmim w=2.4u l=2.4u                                                       $ two units, equal to the cell capacitor
+XC0PB outp vss cap_cmim w=2.4u l=2.4u
+XC0NA outn vss cap_cmim w=2.4u l=2.4u
+XC0NB outn vss cap_cmim w=2.4u l=2.4u
 Xeq  outp outn esp esn vbn vss ttd_equaliser
 
 * tap 0 wiring
