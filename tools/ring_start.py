@@ -113,8 +113,8 @@ def main():
     unknown = [point for point in arguments.points if point not in known]
     if unknown:
         raise SystemExit(f"ring_start: unknown corner {', '.join(unknown)}; known: {', '.join(known)}")
-    if not 1 <= arguments.jobs <= 3:
-        raise SystemExit("ring_start: --jobs runs 1 to 3 ngspice processes")
+    if not 1 <= arguments.jobs <= (os.cpu_count() or 1):
+        raise SystemExit("ring_start: --jobs runs 1 to as many ngspice processes as there are cores")
     codes = [int(code) for code in re.split(r"[, ]+", arguments.codes.strip())]
     states = [int(state) for state in re.split(r"[, ]+", arguments.states.strip())]
     if not set(codes) <= set(CODES) or not set(states) <= set(STATES) or not codes or not states:
