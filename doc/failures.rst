@@ -628,3 +628,169 @@ every state at tt (3.0760 to 2.4828 GHz), 0.6 to 1.2% above them at
 slow and 0.2 to 0.6% above them at fast, against 1.6 to 3.3% below them
 before. At slow it keeps code 1 (1.59 ps) and at fast code 6 (1.38 ps),
 as in the clean-clone run of commit 5dce3c8.
+
+47. gm RL followed the supply through the bias core
+---------------------------------------------------
+
+`make review` on every code at tt, slow, fast and the six crossings
+(commit fee0dbd, extracted core) gave gm RL from 0.836 to 1.139 of its
+tt value at the same code, and a cell gain at 2 GHz from -1.65 to
++1.11 dB of tt; 52 of the 72 points missed the budget of plan section
+4.1. XMB's drain followed pg, and so the supply (0.33 to 0.52 V of Vds
+from 1.08 to 1.32 V). Attempt 1 closed the core through an NMOS
+follower into XMC so that XMB could be cascoded; the follower left XMC
+in triode and the core current ran from 581 to 953 uA over the supply
+range. Attempt 2 cascoded XMB with a device gated from ng (XMK) under
+a PMOS diode three times wider (commit 7ca7541). XMB's Vds then moved
+by 10 mV over the supply range, but gm RL still ran from 0.853 to
+1.127 of tt (48 of 72 points missed), and the cell tail at ss, 1.08 V,
+85 C, code 0 fell from 0.156 to 0.148 V. A 1 um mirror cut the core's
+own supply term from 6.5% to 5% but raised vbt by 12%, and a
+self-cascoded reference raised every tail current, so neither was kept.
+Runs with an ideal mirror and XMB's drain held at ng (diagnostics only)
+moved the core current by 1.5% over the supply range while gm RL still
+moved by -5 and +9%. The cause that remained was the cell tail: XMT
+ran in triode (0.13 to 0.30 V of Vds against a saturation voltage of
+0.23 to 0.35 V), so its current per unit of reference current ran from
+26.3 at slow and hot to 36.3 at ss, 1.32 V, -40 C, against 32 at tt.
+
+48. A replica reference needs room in the stack
+-----------------------------------------------
+
+A vbn reference below a replica pair device gated from vcm latched
+vbn to vdd, because the vcm replica is itself biased from vbn. Fed from
+a diode of its own, an exact tap-level replica removed the temperature
+term (gm RL at slow and slow and hot within 1.06 to 1.065 on a short
+schematic bench), but with the right current now forced at 1.08 V the
+cell tail fell to 0.06 to 0.12 V (design review, finding 32). The room
+had to come first. PMOS sources returning the equaliser's 0.4 mA from
+vdd were sized first on paper and in one run: at 0.2 V of Vsd a 20 to
+160 um PMOS gave 0.6 to 3.4 kohm of output resistance, against the
+4 kohm (20 RL) needed, and 14 to 121 fF of drain on the tap, so they
+were dropped. The pair at a lower density (20 um on 24 tail units, the
+core's devices at the same density, the cross capacitors and Cx
+refitted, the core redrawn) raised the cell tail at slow and hot, code
+0 to 0.207 V for 3.4 fF more on the tap (commit c121ab3), with the cell
+delay at tt within 0.8% of before and flat within 0.56 ps at every
+code.
+
+49. Tails made to follow the core
+---------------------------------
+
+Commit 34d105c puts the unit reference XMR at the cell tail's own Vds,
+under a replica pair device held by the spare side of the vcm replica
+load, and runs that replica from a diode of its own (vbr), so it cannot
+latch. XMC, XMD and XME are cascoded at one Vsd, and a 54 ohm rhigh
+segment, about a quarter of Rb at code 3, takes out most of the
+temperature term. A resistor-set cascode bias left XMC at 0.09 V of
+Vsd and gm RL at tt fell to 0.83, so the cascodes got a bias branch of
+their own (XMX, XNX). Equaliser and follower at the pair's density put
+the equaliser tails deep in triode at slow (0.11 to 0.14 V), whose low
+output resistance gave the equaliser a net negative conductance at DC,
+and the fitted gm RL at slow, code 0 rose by 17 to 27%, so that was
+dropped. Tail mirrors at 0.25 um did not help. With the rhigh segment
+at 0.3 of Rb, ff at 1.08 V and 85 C reached 1.056 at code 0; 0.2 to
+0.24 is kept. `make review` on 34d105c gave gm RL within 0.984 to
+1.142 of tt and a gain within -0.20 to +1.06 dB of tt, with 19 of 72
+points missed, all at ff, 1.08 V, -40 C (+3.2 to +3.8%, every code),
+at ss with fast passives (+4.1 to +14%, every code), at ss, 1.08 V,
+85 C, code 0 and at ff, 1.08 V, 85 C, codes 0 and 1. The rhigh segment
+moves 25% across the resistor corners against rppd's 10%, which is
+about 2.5% at the fast passive corners, and at ss with fast passives
+the cell, follower and equaliser tails sit at 0.10 to 0.18 V, where
+the equaliser's triode tails again add a DC negative conductance (gx
+RL up to 0.96). Every tail keeps at least 0.156 V at slow and hot,
+code 0. The likely next step is a lower saturation voltage on every
+vbn mirror (wider units), which needs a redrawn tail row.
+
+50. Start-up of the cascoded core
+---------------------------------
+
+With the mirrors cascoded, the core at slow took 1999 ns to start,
+because the cascode gate floated high while the core was off. A second
+start-up device (XSU4) now pulls that gate down, and the core starts
+within 159 ns at slow. XSU4 alone starts the core on a slow ramp, so
+the planted slip of one start-up gate tied off no longer fails the
+row; the planted start-up fault now ties off both start-up gates. The
+startup bench's runs from a 10 ns ramp and from zero current are
+400 ns long, and a core that never started there was printed as a
+lower bound under the 1000 ns limit; settle_post.py now fails such a
+run.
+
+51. Ring slow to start at ss, 1.08 V
+------------------------------------
+
+Before the loop was changed, state 3 at slow took 6.12, 4.11 and
+5.83 ns to reach full swing at codes 0, 3 and 7; at ss, 1.08 V, 85 C
+codes 0 and 7 gave no ring in 10 ns and code 3 was still growing, and
+at ss with fast passives no ring started at codes 0, 3 or 7. The
+open-loop gain at code 3, state 3 was 4.55 at slow, 1.52 at slow and
+hot and 0.93 at ss with fast passives (tools/loop_gain.py). A probe of
+a running ring showed 9 to 18 mV on the tap line and 14 to 26 mV after
+the limiter, so the limiter does not limit and the level is set by the
+last stages and the injector, and the loop's local bias takes 1.8 to
+2.1 ns after `test` to reach 90%. The attempts, each at slow, code 7,
+state 3 (the window) and at ss with fast passives, code 0, state 3
+(the start), before the cells held gm RL, are given in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop change
+     - Slowest ring at slow (GHz)
+     - Start at ss with fast passives (ns)
+   * - Injector 12 um at 450 uA
+     - 1.9762
+     - 6.90
+   * - Injector 16 or 24 um at 150 to 200 uA
+     - 2.0021 to 1.9669
+     - no ring
+   * - Local bias 1.25 times
+     - 2.0548
+     - no ring
+   * - Local bias 1.5 times, injector of 2 units
+     - 2.0493
+     - still growing at 10 ns
+   * - Local bias 1.75 times
+     - 2.0134
+     - 4.69
+   * - Local bias 2 times
+     - 1.9702
+     - 3.58
+   * - Local bias 1.5 times, stage-1 load skew of 10%
+     - 2.050
+     - not full at 10 ns
+   * - Local bias 1.5 times, injector 6 um
+     - 2.0265
+     - 4.74
+
+More gain starts the ring sooner but drives it further into large
+signal, where it runs below its small-signal frequency (2.19 against
+2.00 GHz at slow and hot, code 7), so the start and the slow end of the
+window trade against each other in this loop. The last row was taken.
+
+52. Slowest ring below 2 GHz once the cells held gm RL
+------------------------------------------------------
+
+With the bias of item 49 and the loop of item 51 together, every ring
+at every corner and crossing reached full swing within 2.72 ns of
+`test`, but the slowest ring (code 7, state 3) was 1.9868 GHz at slow
+and 1.9495 GHz at ss, 1.08 V, 85 C (tools/ring_start.py), because the
+cells now keep their gain at slow and the loop had gain to lose. The
+tenth gain stage was removed (1.9946 GHz at slow and hot, 2.0389 GHz
+at slow), and the local bias set back from 1.5 to 1.25 times the old
+current, which gave 2.0734 GHz at slow and 2.0361 GHz at slow and hot
+with every ring at full swing within 3.42 ns.
+
+53. Shorter ring runs and larger time steps
+-------------------------------------------
+
+At tt, code 3, a largest time step of 8 ps in place of 4 ps read the
+rings 0.2 to 0.3% slow and moved the fitted step by 0.057 ps, for a
+CPU saving of 16% (each accepted point took more Newton iterations),
+so the step stays at 4 ps. Ring runs cut from 10 to 7 ns left fewer
+than three periods at codes 4 and 5 in state 3 before the rings started
+sooner. Once every ring reached full swing within 5 ns of `test`, the
+ring runs were cut to 8 ns, which moved the fitted steps at tt, codes 3
+to 5, by at most 0.011 ps on the records of commit fee0dbd.
