@@ -572,7 +572,7 @@ The same delays are shown below.
 
 With `test` high the limiter takes the shared tap line, ten
 source-degenerated CML stages and a drive stage follow, and an injector
-of 0.15 mA drives tap 0 with inverted sign, so the chain, the selected
+of 0.12 mA drives tap 0 with inverted sign, so the chain, the selected
 throw and the line close into an inverting ring. A ring buffer feeds
 the CML divide-by-16, whose CMOS output `div_out` clocks the counter.
 With `test` low every loop and divider current is off and `div_out` is
@@ -776,6 +776,14 @@ substrate ring surrounds the core. It measures 41.9 um by 100.1 um
 (4183 um2) and is shown below.
 
 .. image:: ttd_core_layout.png
+
+The kit's DRC deck runs on the core without its density rules, and no
+antenna rule is run. The density rules hold for a finished die after
+fill, which a core of 42 um by 100 um cannot meet on its own, so
+sign-off runs them only for a cell that asks for them and the core does
+not. Sign-off runs no antenna check on any cell, and none was run on
+the core by other means, so the antenna rules must be run on the
+assembled chip.
 
 The drawn core passes the kit's DRC with no error and matches its
 schematic in LVS (34 devices, 14 ports), and its extraction adds 172 fF

@@ -12,7 +12,10 @@ it by hand. A second reading of the plan added three cases (R1 to R3).
 A review of the first cut added findings 10 to 15, and a pass over the
 revised plan findings 16 to 20. Findings 21 to 24 came from the
 runs of the model and the test mode on the drawn core, and change the
-plan's bias, divider, model and test procedure. The table below gives each finding with
+plan's bias, divider, model and test procedure. A review of the drawn
+build added findings 25 to 30, and a pass over the plan's third
+revision findings 31 to 35; those of them that the gm RL and test-loop
+work takes up are given here. The table below gives each finding with
 its fix and the run that shows it today. Figures are tt unless named,
 from the runs given, on the extracted core where the run says so.
 
@@ -276,3 +279,56 @@ from the runs given, on the extracted core where the run says so.
        1.67 ps, which the state-0 ring does not show.
      - `trimmed` (fit_error_ps, chosen_code at every corner and
        sample).
+   * - 25
+     - gm RL is not held over the supply and temperature range: 0.884
+       at ss, 1.08 V, 85 C and 1.167 at ss, 1.32 V, -40 C at code 3,
+       against 1.046 at tt, so three cells spread by about three times
+       20 log(gm RL) and the gain spread at slow is 2.34 dB.
+     - high
+     - Open. The core was cascoded off the supply, the stack made room
+       by a lower pair density, and the tail reference set at the
+       tail's own Vds (doc/failures.rst, items 47 to 49). That build
+       held gm RL within 0.984 to 1.142 of tt over every corner,
+       crossing and code (19 of 72 points missed) and met the gain
+       spread at slow (0.850 dB), but under mismatch at tt it missed
+       the step and the gain spread that the build before it met
+       (up to 6.13 ps and 3.99 dB), so it was withdrawn and the gain
+       spread at slow stays listed with its figure. No servo and no
+       table were used.
+     - `make review` (gm RL and the 2 GHz gain against tt, every code,
+       corner and crossing); `make crossings` (the same at code 3, and
+       `trimmed` at each crossing); `trimmed` (gain_spread_db at slow,
+       and its mismatch samples).
+   * - 30
+     - Comments no longer hold: XME gives 62 uA into a reference
+       commented as a 50 uA unit, so the tail comments were about 24%
+       low, and the injector's common-mode current was called under 1%
+       of the tap current.
+     - low
+     - Comments rewritten from the operating point at tt, code 3: the
+       unit behind vbn carries 62 uA, the cell tail 2.0 mA, each
+       follower sink 0.76 mA, each equaliser tail 0.40 mA and each
+       input tail 0.98 mA; in test mode the injector's 0.12 mA returns
+       through the tap-0 loads beside their own 2.7 mA, about 4%.
+     - An operating point at tt, code 3, in normal and in test mode
+       (read for this fix, not a sign-off row).
+   * - 31
+     - A DC replica servo of gm RL is offset-limited: a replica pair
+       the size of a cell pair has about 4.8 mV of offset at one sigma,
+       7.7% of gm RL for the worst of eight seeds on a 100 mV step.
+     - high
+     - No servo. The mend goes into the constant-gm core and the tail
+       mirrors (finding 25).
+     - `make review`; `trimmed` (gain_spread_db under mismatch).
+   * - 32
+     - Holding gm RL at ss, 1.08 V, 85 C, code 0 raises the tail
+       current by about a third and takes about 38 mV from a tail that
+       has 0.156 V.
+     - high
+     - Open with finding 25. The pair at 20 um on 24 tail units raised
+       the cell tail there to 0.207 V for 3.4 fF more on the tap, and
+       every tail kept at least 0.156 V in the build that held gm RL;
+       that build was withdrawn for its mismatch figures, and the
+       restored build has 0.156 V at gm RL 0.855.
+     - `make review` (each tail against 0.15 V at slow and hot,
+       code 0).

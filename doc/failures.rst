@@ -674,48 +674,62 @@ refitted, the core redrawn) raised the cell tail at slow and hot, code
 delay at tt within 0.8% of before and flat within 0.56 ps at every
 code.
 
-49. Tails made to follow the core
----------------------------------
+49. Tails made to follow the core, and lost under mismatch
+---------------------------------------------------------
 
-Commit 34d105c puts the unit reference XMR at the cell tail's own Vds,
+Commit 34d105c put the unit reference XMR at the cell tail's own Vds,
 under a replica pair device held by the spare side of the vcm replica
-load, and runs that replica from a diode of its own (vbr), so it cannot
-latch. XMC, XMD and XME are cascoded at one Vsd, and a 54 ohm rhigh
-segment, about a quarter of Rb at code 3, takes out most of the
-temperature term. A resistor-set cascode bias left XMC at 0.09 V of
-Vsd and gm RL at tt fell to 0.83, so the cascodes got a bias branch of
-their own (XMX, XNX). Equaliser and follower at the pair's density put
-the equaliser tails deep in triode at slow (0.11 to 0.14 V), whose low
-output resistance gave the equaliser a net negative conductance at DC,
-and the fitted gm RL at slow, code 0 rose by 17 to 27%, so that was
-dropped. Tail mirrors at 0.25 um did not help. With the rhigh segment
-at 0.3 of Rb, ff at 1.08 V and 85 C reached 1.056 at code 0; 0.2 to
-0.24 is kept. `make review` on 34d105c gave gm RL within 0.984 to
-1.142 of tt and a gain within -0.20 to +1.06 dB of tt, with 19 of 72
-points missed, all at ff, 1.08 V, -40 C (+3.2 to +3.8%, every code),
-at ss with fast passives (+4.1 to +14%, every code), at ss, 1.08 V,
-85 C, code 0 and at ff, 1.08 V, 85 C, codes 0 and 1. The rhigh segment
-moves 25% across the resistor corners against rppd's 10%, which is
-about 2.5% at the fast passive corners, and at ss with fast passives
-the cell, follower and equaliser tails sit at 0.10 to 0.18 V, where
-the equaliser's triode tails again add a DC negative conductance (gx
-RL up to 0.96). Every tail keeps at least 0.156 V at slow and hot,
-code 0. The likely next step is a lower saturation voltage on every
-vbn mirror (wider units), which needs a redrawn tail row.
+load, ran that replica from a diode of its own (vbr) so it could not
+latch, cascoded XMC, XMD and XME at one Vsd with a bias branch of their
+own (XMX, XNX), and made about a quarter of Rb a 54 ohm rhigh segment
+for the temperature term. A resistor-set cascode bias had left XMC at
+0.09 V of Vsd (gm RL at tt fell to 0.83); equaliser and follower at the
+pair's density put the equaliser tails in triode at slow, whose low
+output resistance gave the equaliser a net negative conductance at DC
+(fitted gm RL at slow, code 0, up by 17 to 27%); tail mirrors at
+0.25 um did not help; the rhigh segment at 0.3 of Rb overshot at ff,
+1.08 V, 85 C. `make review` on 34d105c gave gm RL within 0.984 to 1.142
+of tt and a gain within -0.20 to +1.06 dB of tt, with 19 of 72 points
+missed (ff, 1.08 V, -40 C at +3.2 to +3.8%; ss with fast passives at
++4.1 to +14%, where the rhigh segment moves 25% against rppd's 10% and
+the equaliser's triode tails add a DC negative conductance; ss, 1.08 V,
+85 C, code 0; ff, 1.08 V, 85 C, codes 0 and 1), and every tail kept at
+least 0.156 V at slow and hot, code 0. Together with the loop of item
+51 (cut to nine gain stages at 1.25 times the local bias, because the
+cells' held gain at slow had put the slowest ring at 1.9868 GHz), the
+`trimmed` bench gave step errors of 1.515, 1.725 and 1.383 ps, RMS
+delay errors of 0.958, 2.387 and 0.819 ps and gain spreads of 0.642,
+0.850 and 0.761 dB at tt, slow and fast, so the gain spread at slow was
+met. Its eight mismatch samples at tt, however, gave step errors of
+1.547 to 6.132 ps (five over 2.5 ps), RMS delay errors of 1.175 to
+5.284 ps and gain spreads of 0.635 to 3.993 dB (five over 2 dB), where
+the build of commit fee0dbd met the step and the gain spread in every
+sample. The steps of one sample ran 25.5, 27.0 and 31.1 ps, with a fit
+residual of 3.3 ps. Short AC runs of the chain under mismatch with
+other seeds moved every cell's gain at 2 GHz together by -0.45 to
++0.40 dB from sample to sample. Scaling the reference branch (XRP, XMR)
+and the replica reference (XMQ, XMRQ) by eight, splitting XRP into
+eight instances, enlarging XMX and XNX, and splitting XMA and XMB into
+single-finger instances each left that spread near 0.7 dB, so none of
+those devices carries it; a core at twice the current with Rb halved
+was mis-scaled and left gm RL at 0.69, and was not pursued. The cause
+was not found in the time, and rows met before may not be given up, so
+the bias, cell, equaliser, input stage and drawn core of commit
+fee0dbd were restored and the loop of item 51 kept. The work stays on
+its own branch for the next attempt, which should start from the
+mismatch of the equaliser tails in triode and of the new core's
+devices at their lower Rb.
 
-50. Start-up of the cascoded core
----------------------------------
+50. Start-up figure of a core that never starts
+-----------------------------------------------
 
-With the mirrors cascoded, the core at slow took 1999 ns to start,
-because the cascode gate floated high while the core was off. A second
-start-up device (XSU4) now pulls that gate down, and the core starts
-within 159 ns at slow. XSU4 alone starts the core on a slow ramp, so
-the planted slip of one start-up gate tied off no longer fails the
-row; the planted start-up fault now ties off both start-up gates. The
-startup bench's runs from a 10 ns ramp and from zero current are
-400 ns long, and a core that never started there was printed as a
-lower bound under the 1000 ns limit; settle_post.py now fails such a
-run.
+The startup bench's runs from a 10 ns ramp and from zero current are
+400 ns long, and a core that never started there was printed as the
+rest of the run, a lower bound under the 1000 ns limit, so it passed.
+This was seen with a cascoded core whose cascode gate floated high
+while the core was off (1999 ns at slow until a second start-up device
+pulled it down). settle_post.py now fails a run in which any bias
+current never reaches its operating point.
 
 51. Ring slow to start at ss, 1.08 V
 ------------------------------------
@@ -731,8 +745,7 @@ the limiter, so the limiter does not limit and the level is set by the
 last stages and the injector, and the loop's local bias takes 1.8 to
 2.1 ns after `test` to reach 90%. The attempts, each at slow, code 7,
 state 3 (the window) and at ss with fast passives, code 0, state 3
-(the start), before the cells held gm RL, are given in the following
-table.
+(the start), are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -768,22 +781,14 @@ table.
 More gain starts the ring sooner but drives it further into large
 signal, where it runs below its small-signal frequency (2.19 against
 2.00 GHz at slow and hot, code 7), so the start and the slow end of the
-window trade against each other in this loop. The last row was taken.
+window trade against each other in this loop. With the last row,
+tools/ring_start.py gave every ring at full swing within 4.74 ns of
+`test` at every corner and crossing (every state at slow and hot and at
+ss with fast passives, states 0 and 3 at the other seven), and the
+slowest ring at ss, 1.08 V, 85 C was 1.99999 GHz, 12 kHz under the
+window, at that crossing only. That loop was withdrawn (item 53).
 
-52. Slowest ring below 2 GHz once the cells held gm RL
-------------------------------------------------------
-
-With the bias of item 49 and the loop of item 51 together, every ring
-at every corner and crossing reached full swing within 2.72 ns of
-`test`, but the slowest ring (code 7, state 3) was 1.9868 GHz at slow
-and 1.9495 GHz at ss, 1.08 V, 85 C (tools/ring_start.py), because the
-cells now keep their gain at slow and the loop had gain to lose. The
-tenth gain stage was removed (1.9946 GHz at slow and hot, 2.0389 GHz
-at slow), and the local bias set back from 1.5 to 1.25 times the old
-current, which gave 2.0734 GHz at slow and 2.0361 GHz at slow and hot
-with every ring at full swing within 3.42 ns.
-
-53. Shorter ring runs and larger time steps
+52. Shorter ring runs and larger time steps
 -------------------------------------------
 
 At tt, code 3, a largest time step of 8 ps in place of 4 ps read the
@@ -791,6 +796,25 @@ rings 0.2 to 0.3% slow and moved the fitted step by 0.057 ps, for a
 CPU saving of 16% (each accepted point took more Newton iterations),
 so the step stays at 4 ps. Ring runs cut from 10 to 7 ns left fewer
 than three periods at codes 4 and 5 in state 3 before the rings started
-sooner. Once every ring reached full swing within 5 ns of `test`, the
-ring runs were cut to 8 ns, which moved the fitted steps at tt, codes 3
-to 5, by at most 0.011 ps on the records of commit fee0dbd.
+sooner. An 8 ns run moved the fitted steps at tt, codes 3 to 5, by at
+most 0.011 ps on the records of commit fee0dbd, but it needs every ring
+at full swing within 5 ns of `test`, so the runs stay at 10 ns with the
+loop of commit fee0dbd (item 53).
+
+53. Loop with gain to spare misreads parts under mismatch
+--------------------------------------------------------
+
+With the circuits of commit fee0dbd and the loop of item 51 (local
+bias 1.5 times, injector 6 um on 2 units, 8 ns ring runs), `trimmed`
+gave 1.034 ps of step error, 1.268 ps of RMS delay error and 0.653 dB
+of gain spread at tt, and 1.708 ps, 2.416 ps and 2.249 dB at slow, but
+its eight mismatch samples at tt gave step errors of 0.403 to 3.131 ps
+(two over 2.5 ps, a row the loop of commit fee0dbd meets in every
+sample) and RMS delay errors of 0.744 to 3.822 ps (four over 3 ps),
+with fit residuals of 0.59 to 4.38 ps. The larger loop gain runs the
+ring further into large signal, whose phase the ring law, fitted at
+the three corners, follows less well once the cells differ. Rows met
+before may not be given up, so the loop of commit fee0dbd and its
+10 ns ring runs are kept, and the ring's start at the crossings stays
+listed. The start and the fit have to be solved together, which is the
+work of the fit judged out of sample (plan, section 5.1).

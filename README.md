@@ -168,7 +168,7 @@ level and the core current, is printed by `make review`.
 ## 4 Test mode
 
 With `test` high the limiter takes the shared line, ten source-degenerated
-CML stages and a drive stage follow, and an injector of 0.15 mA drives
+CML stages and a drive stage follow, and an injector of 0.12 mA drives
 tap 0 with inverted sign. The ring is counted at the ring buffer that
 clocks the divider. Every ring run starts from an operating point with
 `test` low and raises `test` through its pin's 1 kohm source. A ring's
@@ -205,41 +205,20 @@ and fast are the table's own points, so those figures show the search
 where its phase is exact; under mismatch at tt the fit errors are 0.13
 to 1.67 ps.
 
-The common-mode amplifier of the first loop is gone with the move of the injector to tap 0, whose loads return its 114 uA
+The common-mode amplifier of the first loop is gone with the move of the injector to tap 0, whose loads return its 0.12 mA
 of common-mode current, so no feedback amplifier is left to step.
 
-The ring reaches its full swing within 5 ns of `test` rising at every
-code and every state run, at tt, slow, fast and the six crossings. The time is
-read at the ring buffer, from the start of the `test` edge to the first
-time after which the swing over every 0.5 ns window keeps 90% of its
-final swing (`make ring-start`). The loop's local diode takes three
-times the mirror current and the injector pair is three times wider
-than its 2-unit tail needs, which raised the open-loop gain at ss with
-fast passives, 1.08 V and -40 C, state 3, from 0.93 to 3.0 at code 3
-(2.06 at code 0).
-Both raise the loop's excess gain, and a ring with more excess gain
-runs further below its small-signal frequency, so the rings at code 3
-now run about 4% lower than in the table above (2.955 GHz in state 0 at
-tt). The latest start and the ring extremes at each point are given in
-the following table, from `tools/ring_start.py` on commit ea5b0cb, with
-all four states at the two crossings at 1.08 V, ss, and states 0 and 3
-elsewhere.
-
-| Point | Latest full swing (ns, code, state) | Slowest ring (GHz, code 7, state 3) | Fastest ring (GHz, code 0, state 0) |
-|---|---|---|---|
-| tt | 1.90 (0, 3) | 2.2460 | 3.0187 |
-| slow | 3.15 (0, 3) | 2.0265 | 2.6383 |
-| fast | 1.45 (0, 3) | 2.4550 | 3.4141 |
-| slow_hot | 3.87 (0, 3) | 2.0000 | 2.6242 |
-| slow_cold_high | 1.88 (0, 3) | 2.0977 | 2.8250 |
-| fast_hot_low | 2.68 (0, 3) | 2.3929 | 3.2395 |
-| fast_cold | 2.03 (0, 3) | 2.4117 | 3.2410 |
-| slow_passive_bcs | 4.74 (0, 3) | 2.4568 | 3.2043 |
-| fast_passive_wcs | 1.48 (0, 3) | 2.0309 | 2.8544 |
-
-The slowest ring at ss, 1.08 V and 85 C lies at the window's edge
-(1.99999 GHz), and code 0 starts last everywhere, because its trimmed
-tap-0 load is the smallest and gives the injector the least gain.
+`make ring-start` runs every code and state at tt, slow, fast and the
+six crossings and prints the ring and the time from `test` rising to
+full swing, the first time after which the swing over every 0.5 ns
+window keeps 90% of its final swing. With this loop, state 3 at slow
+takes 6.12, 4.11 and 5.83 ns at codes 0, 3 and 7, at ss, 1.08 V, 85 C
+codes 0 and 7 do not ring within 10 ns, and at ss with fast passives,
+1.08 V and -40 C no ring starts at codes 0, 3 and 7. A loop with
+1.5 times the local bias and a wider injector reached full swing within
+4.74 ns everywhere, but it changed the fit under mismatch, and the
+test loop of commit fee0dbd is kept (doc/failures.rst, items 51 and
+53).
 
 ## 5 Model and cosimulation
 
@@ -354,8 +333,11 @@ OPEN means that everything that failed stands in `signoff/pending` with
 its reason.
 
 The locked limits are copied unchanged to `signoff/mestau.limits.toml`
-and included by `signoff/mestau.toml`, which adds the cells, benches,
-the project's own rows, faults and the rebuilt ring-law table. The
+and `signoff/core.limits.toml`. The first is included by
+`signoff/mestau.toml`, which adds the cells, benches, the project's own
+rows, faults and the rebuilt ring-law table; the second, with the
+corners and the core's delay row, is included by `signoff/core.toml`,
+which adds the drawn cell, its bench and its fault. The
 `model` bench fits the Verilog-A model at the corner it runs at and
 compares it with the transistors, and `counter_flow` takes the counter
 through the stock OpenROAD flow. The planted faults are a cell
@@ -377,6 +359,14 @@ core measures 41.9 um by 100.1 um (4183 um2). Each tap carries about
 below was made by `make layout-png`.
 
 ![drawn core](doc/ttd_core_layout.png)
+
+The kit's DRC deck runs on the core without its density rules, and no
+antenna rule is run. The density rules hold for a finished die after
+fill, which a core of 42 um by 100 um cannot meet on its own, so
+sign-off runs them only for a cell that asks for them and the core does
+not. Sign-off runs no antenna check on any cell, and none was run on
+the core by other means, so the antenna rules must be run on the
+assembled chip.
 
 `signoff run signoff/core.toml` in the clean-clone run of commit
 5dce3c8 found no DRC error in the kit's deck, matched the layout to the
