@@ -772,7 +772,7 @@ The drawn core, `ttd_core`, holds one all-pass cell with its equaliser
 and its tap throw. The pair, the followers and the equaliser are
 interdigitated with end dummies, the cell capacitors and Cx sit as MIM
 units side by side, the differential nets run as mirror images, and a
-substrate ring surrounds the core. It measures 41.9 um by 100.1 um
+substrate ring surrounds the core. It measures 41.86 um by 99.94 um
 (4183 um2) and is shown below.
 
 .. image:: ttd_core_layout.png

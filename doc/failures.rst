@@ -724,12 +724,17 @@ devices at their lower Rb.
 -----------------------------------------------
 
 The startup bench's runs from a 10 ns ramp and from zero current are
-400 ns long, and a core that never started there was printed as the
-rest of the run, a lower bound under the 1000 ns limit, so it passed.
-This was seen with a cascoded core whose cascode gate floated high
-while the core was off (1999 ns at slow until a second start-up device
-pulled it down). settle_post.py now fails a run in which any bias
-current never reaches its operating point.
+400 ns long, and a core that never starts there is printed as the rest
+of the run, a lower bound under the 1000 ns limit. The worst of the
+three runs is taken, and a core that never starts on the 10 us ramp
+either gives about 10 us and fails, but a core that starts only on the
+slow ramp would pass. This was seen with a cascoded core whose cascode
+gate floated high while the core was off (1999 ns at slow until a
+second start-up device pulled it down). settle_post.py was changed to
+fail such a run, and the clean-clone run of commit 0b60827 then
+counted the planted start-up fault as not caught, because sign-off
+takes a bench that gives no value as an error and not as a failed row.
+The change was undone, and the hole stays listed in the pending list.
 
 51. Ring slow to start at ss, 1.08 V
 ------------------------------------

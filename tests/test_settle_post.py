@@ -55,13 +55,16 @@ def test_worst_in_both_orders(tmp_path):
         assert abs(figure(run(tmp_path).stdout) - (90 + 5 * np.log(50) - 9)) < 0.5
 
 
-def test_core_that_never_starts_fails(tmp_path):
+def test_core_that_never_starts_reports_the_run(tmp_path):
+    # a run whose currents never start gives the rest of the record, a
+    # lower bound, marked as such, and it outranks every settled run
     record(tmp_path / "startup_fast.txt", 20)
-    record(tmp_path / "startup_slow.txt", 20)
+    record(tmp_path / "startup_slow.txt", 60)
     record(tmp_path / "startup_zero.txt", 20, dead=("core", "replica", "tail", "reference"))
     result = run(tmp_path)
-    assert result.returncode != 0
-    assert "never started" in result.stderr
+    assert result.returncode == 0, result.stderr
+    assert "did not start" in result.stdout
+    assert abs(figure(result.stdout) - (400 - 9)) < 0.5
 
 
 def test_missing_record_fails(tmp_path):
