@@ -51,7 +51,7 @@ ORDERS = {
     "stage":  [(1, 2), (1, 1)],
 }
 FACTORS      = 2            # second-order factors a block holds
-LOOP_STAGES  = 12           # limiter, ten gain stages, drive
+LOOP_STAGES  = 11           # limiter, nine gain stages, drive
 TAP_SWING    = 0.021        # tap 0 with the injector fully switched
 SATURATION   = 3.0          # swing of each loop stage over that of the next: at tt, code 3 the
                             # model's rings then lie within 0.6% of the transistors'

@@ -25,26 +25,27 @@ X1 emf 0 0 vup vup 0 0 zp zn zout vup 0 tb_mestau
 * zero-current state of the constant-gm core
 .ic v(x1.xdut.xbias.ng)=0 v(x1.xdut.xbias.pg)={vdd}
 
+* core and reference are one of the bias's four parallel units
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save vdd vup @n.x0.xdut.xbias.xma.nsg13_lv_nmos[ids] @n.x0.xdut.xbias.xmv.nsg13_lv_nmos[ids] @n.x0.xdut.xinput.xmt1.nsg13_lv_nmos[ids] @n.x0.xdut.xbias.xmr.nsg13_lv_nmos[ids]
-+ @n.x1.xdut.xbias.xma.nsg13_lv_nmos[ids] @n.x1.xdut.xbias.xmv.nsg13_lv_nmos[ids] @n.x1.xdut.xinput.xmt1.nsg13_lv_nmos[ids] @n.x1.xdut.xbias.xmr.nsg13_lv_nmos[ids]
+save vdd vup @n.x0.xdut.xbias.xma1.nsg13_lv_nmos[ids] @n.x0.xdut.xbias.xmv.nsg13_lv_nmos[ids] @n.x0.xdut.xinput.xmt1.nsg13_lv_nmos[ids] @n.x0.xdut.xbias.xmr1.nsg13_lv_nmos[ids]
++ @n.x1.xdut.xbias.xma1.nsg13_lv_nmos[ids] @n.x1.xdut.xbias.xmv.nsg13_lv_nmos[ids] @n.x1.xdut.xinput.xmt1.nsg13_lv_nmos[ids] @n.x1.xdut.xbias.xmr1.nsg13_lv_nmos[ids]
 
 * 10 ns ramp, and the zero-current state
 tran 100p 400n 0 100p uic
-let core = @n.x0.xdut.xbias.xma.nsg13_lv_nmos[ids]
+let core = @n.x0.xdut.xbias.xma1.nsg13_lv_nmos[ids]
 let replica = @n.x0.xdut.xbias.xmv.nsg13_lv_nmos[ids]
 let tail = @n.x0.xdut.xinput.xmt1.nsg13_lv_nmos[ids]
-let reference = @n.x0.xdut.xbias.xmr.nsg13_lv_nmos[ids]
+let reference = @n.x0.xdut.xbias.xmr1.nsg13_lv_nmos[ids]
 let supply = v(vdd)
 wrdata startup_fast.txt supply core replica tail reference
-let core = @n.x1.xdut.xbias.xma.nsg13_lv_nmos[ids]
+let core = @n.x1.xdut.xbias.xma1.nsg13_lv_nmos[ids]
 let replica = @n.x1.xdut.xbias.xmv.nsg13_lv_nmos[ids]
 let tail = @n.x1.xdut.xinput.xmt1.nsg13_lv_nmos[ids]
-let reference = @n.x1.xdut.xbias.xmr.nsg13_lv_nmos[ids]
+let reference = @n.x1.xdut.xbias.xmr1.nsg13_lv_nmos[ids]
 let supply = v(vup)
 wrdata startup_zero.txt supply core replica tail reference
 
@@ -53,10 +54,10 @@ alterparam ramp=10u
 alterparam stop=11u
 reset
 tran 10n 11u 0 10n uic
-let core = @n.x0.xdut.xbias.xma.nsg13_lv_nmos[ids]
+let core = @n.x0.xdut.xbias.xma1.nsg13_lv_nmos[ids]
 let replica = @n.x0.xdut.xbias.xmv.nsg13_lv_nmos[ids]
 let tail = @n.x0.xdut.xinput.xmt1.nsg13_lv_nmos[ids]
-let reference = @n.x0.xdut.xbias.xmr.nsg13_lv_nmos[ids]
+let reference = @n.x0.xdut.xbias.xmr1.nsg13_lv_nmos[ids]
 let supply = v(vdd)
 wrdata startup_slow.txt supply core replica tail reference
 .endc

@@ -4,27 +4,31 @@
 * The gm path is non-inverting (outp is the drain of the inn device), so
 * each capacitor, driven from the follower of its own device's gate,
 * opposes it and gives the right-half-plane zero.
+* The pair runs near 40 uA per um of width, which lowers its Vgs and
+* leaves the tail 0.16 V at ss, 1.08 V, 85 C and code 0 with its current
+* held there. Its larger gate capacitance is paid for with smaller cross
+* capacitors.
 
 .include ttd_load.sp
 
 .subckt ttd_cell inp inn outp outn vbn tg0 tg1 tg2 vdd vss
 
 * pair and tail
-XM1  outn inp cs  vss sg13_lv_nmos w=15u l=0.13u ng=4 as=3.98p ad=2.85p ps=24.6u pd=16.5u   $ 1.0 mA at code 3, the core's density, 6.6 mS
-XM2  outp inn cs  vss sg13_lv_nmos w=15u l=0.13u ng=4 as=3.98p ad=2.85p ps=24.6u pd=16.5u   $ matched to XM1
-XMT  cs   vbn vss vss sg13_lv_nmos w=64u l=0.5u  ng=8 as=14.6p ad=12.2p ps=83.6u pd=67u     $ 32 units, 2.0 mA at code 3
+XM1  outn inp cs  vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u     $ 0.82 mA at code 3, 6.6 mS, wide at the core's density for the tail's headroom
+XM2  outp inn cs  vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u     $ matched to XM1
+XMT  cs   vbn vss vss sg13_lv_nmos w=48u l=0.5u  ng=8 as=10.9p ad=9.12p ps=63.6u pd=51u     $ 24 units, 1.63 mA at code 3
 
 * followers driving the capacitors
-XMF1 vdd  inp fp  vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u   $ 5.7 mS at 0.76 mA
-XMF2 vdd  inn fn  vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u   $ matched to XMF1
-XMS1 fp   vbn vss vss sg13_lv_nmos w=24u l=0.5u  ng=4 as=6.36p ad=4.56p ps=38.1u pd=25.5u   $ 12 units, 0.76 mA at code 3
+XMF1 vdd  inp fp  vss sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.1u pd=19.5u   $ 6.3 mS at 0.81 mA, widened with the pair to lift its sink
+XMF2 vdd  inn fn  vss sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.1u pd=19.5u   $ matched to XMF1
+XMS1 fp   vbn vss vss sg13_lv_nmos w=24u l=0.5u  ng=4 as=6.36p ad=4.56p ps=38.1u pd=25.5u   $ 12 units, 0.81 mA at code 3
 XMS2 fn   vbn vss vss sg13_lv_nmos w=24u l=0.5u  ng=4 as=6.36p ad=4.56p ps=38.1u pd=25.5u
 
 * cross capacitors, bottom plate on the follower
-XC1A outp fn cap_cmim w=2.75u l=2.75u                                                     $ two 11.8 fF units, cut from 40 fF for the drawn tap's wiring
-XC1B outp fn cap_cmim w=2.75u l=2.75u
-XC2A outn fp cap_cmim w=2.75u l=2.75u
-XC2B outn fp cap_cmim w=2.75u l=2.75u
+XC1A outp fn cap_cmim w=2.4u l=2.4u                                                       $ two 9.0 fF units, the pair's gate capacitance takes the rest of the tap budget
+XC1B outp fn cap_cmim w=2.4u l=2.4u
+XC2A outn fp cap_cmim w=2.4u l=2.4u
+XC2B outn fp cap_cmim w=2.4u l=2.4u
 
 * trimmed loads
 Xload outp outn tg0 tg1 tg2 vdd vss ttd_load

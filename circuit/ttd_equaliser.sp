@@ -10,14 +10,14 @@
 .subckt ttd_equaliser outp outn sp sn vbn vss
 
 * cross-coupled pair
-XE1 outp outn sp  vss sg13_lv_nmos w=21u l=0.13u ng=4 as=5.57p ad=3.99p ps=33.6u pd=22.5u   $ 4.1 mS at 0.40 mA, gx RL 0.66 at code 3, below the pair's density to spare the tail headroom
+XE1 outp outn sp  vss sg13_lv_nmos w=21u l=0.13u ng=4 as=5.57p ad=3.99p ps=33.6u pd=22.5u   $ 4.3 mS at 0.42 mA, gx RL 0.68 at code 3, below the pair's density to spare the tail headroom
 XE2 outn outp sn  vss sg13_lv_nmos w=21u l=0.13u ng=4 as=5.57p ad=3.99p ps=33.6u pd=22.5u   $ matched to XE1
 
 * split tails
-XT1 sp   vbn  vss vss sg13_lv_nmos w=12u l=0.5u  ng=2 as=4.08p ad=2.28p ps=25.4u pd=12.8u   $ 6 units, 0.40 mA at code 3
+XT1 sp   vbn  vss vss sg13_lv_nmos w=12u l=0.5u  ng=2 as=4.08p ad=2.28p ps=25.4u pd=12.8u   $ 6 units, 0.42 mA at code 3
 XT2 sn   vbn  vss vss sg13_lv_nmos w=12u l=0.5u  ng=2 as=4.08p ad=2.28p ps=25.4u pd=12.8u
 
 * source capacitor
-XCX sp   sn   cap_cmim w=3.0u l=3.0u                                                    $ 14.0 fF, set for a flat delay at tt code 3 on the extracted core
+XCX sp   sn   cap_cmim w=3.28u l=3.28u                                                  $ 16.7 fF, flattens codes 0 and 7 alike at tt on the extracted core
 
 .ends ttd_equaliser

@@ -17,10 +17,16 @@ XM2   test_b          test            vdd             vdd  sg13_lv_pmos w=2u l=0
 * unit gates and charges within 0.3 ns of test. The mirror runs at four
 * times the vbt current with short devices for the same reason. The
 * divider builds its own local bias from the same mirror.
+* The local diode takes 2.5 times the mirror current for loop gain.
+* With twice, and before the cells held gm RL, the loop gain at ss with
+* fast passives, 1.08 V and -40 C was 0.93 at code 3, state 3, and that
+* ring never started. With three times, the extra gain pushed the ring
+* deeper into large signal, and the slowest ring at slow fell below
+* 2 GHz.
 XM3   mirror          vbt             vss             vss  sg13_lv_nmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u     $ four vbt units, 0.2 mA
 XM4   mirror          mirror          vdd             vdd  sg13_lv_pmos w=8u l=0.2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u     $ diode, short so the mirror gates charge in 0.3 ns
-XM5   bias            mirror          vdd             vdd  sg13_lv_pmos w=16u l=0.2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u   $ twice the diode, 0.4 mA into the local diode
-XM6   bias            bias            vss             vss  sg13_lv_nmos w=8u l=0.2u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u    $ 8 local units of 1u/0.2u, 50 uA each
+XM5   bias            mirror          vdd             vdd  sg13_lv_pmos w=20u l=0.2u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u $ 2.5 times the diode, for the loop gain at slow
+XM6   bias            bias            vss             vss  sg13_lv_nmos w=8u l=0.2u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u    $ 8 local units of 1u/0.2u
 XM7   mirror          test            vdd             vdd  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ holds the mirror off with test low
 XM8   bias            test_b          vss             vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ holds every tail off with test low
 
@@ -34,8 +40,8 @@ XM8   bias            test_b          vss             vss  sg13_lv_nmos w=0.5u l
 * the ring's spread across states and corners.
 * With test low each stage's sources are held at vdd, so no node of the
 * stage is left to leakage in the operating point.
-XM9   limiter_tailp   bias            vss             vss  sg13_lv_nmos w=6u l=0.2u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u     $ 6 units, half the 0.48 mA tail
-XM10  limiter_tailn   bias            vss             vss  sg13_lv_nmos w=6u l=0.2u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u     $ 6 units, half the 0.48 mA tail
+XM9   limiter_tailp   bias            vss             vss  sg13_lv_nmos w=6u l=0.2u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u     $ 6 units, half the 0.56 mA tail
+XM10  limiter_tailn   bias            vss             vss  sg13_lv_nmos w=6u l=0.2u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u     $ 6 units, half the 0.56 mA tail
 XR1   limiter_tailp   limiter_tailn   vss             rppd w=1u l=4.777u b=0                                                      $ 1300 ohm, gm Rs/2 near 1
 XC1   limiter_tailp   limiter_tailn   cap_cmim w=7.75u l=7.75u                                                                    $ 90 fF, zero at 1.4 GHz
 XM11  limitern        selp            limiter_tailp   vss  sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u     $ input near 7 fF a side
@@ -47,15 +53,15 @@ XR3   vdd             limitern        vss             rppd w=1u l=3.623u b=0    
 * ----------------------------------------------------------------------
 * Gain stages
 * ----------------------------------------------------------------------
-* Ten equal stages of 0.64 mA (tt, code 3), each near 1.5 at 2 to 3 GHz with under 10
-* degrees of lag there. One load of stage 1 is 3% long, so the bias
-* ramp at test rise leaves a differential step that starts the ring.
-XM14  gain1_tailp     bias            vss             vss  sg13_lv_nmos w=8u l=0.2u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u    $ 8 units, half the 0.64 mA tail
-XM15  gain1_tailn     bias            vss             vss  sg13_lv_nmos w=8u l=0.2u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u    $ 8 units, half the 0.64 mA tail
+* Nine equal stages of 0.70 mA at tt, code 3. One load of stage 1 is 3% long, so
+* the bias ramp at test rise leaves a differential step that starts the
+* ring.
+XM14  gain1_tailp     bias            vss             vss  sg13_lv_nmos w=8u l=0.2u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u    $ 8 units, half the 0.70 mA tail
+XM15  gain1_tailn     bias            vss             vss  sg13_lv_nmos w=8u l=0.2u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u    $ 8 units, half the 0.70 mA tail
 XR4   gain1_tailp     gain1_tailn     vss             rppd w=1u l=2.854u b=0                                                      $ 800 ohm, gm Rs/2 near 1
 XC2   gain1_tailp     gain1_tailn     cap_cmim w=11.55u l=11.55u                                                                  $ 200 fF, zero at 1 GHz
-XM16  gain1n          limiterp        gain1_tailp     vss  sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u    $ 54 uA/um at tt
-XM17  gain1p          limitern        gain1_tailn     vss  sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u    $ 54 uA/um at tt
+XM16  gain1n          limiterp        gain1_tailp     vss  sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u    $ 62 uA/um at tt
+XM17  gain1p          limitern        gain1_tailn     vss  sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u    $ 62 uA/um at tt
 XM18  gain1_tailp     test            vdd             vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ as the limiter
 XR5   vdd             gain1p          vss             rppd w=1u l=4.135u b=0                                                      $ 1133 ohm, 3% long for a defined start
 XR6   vdd             gain1n          vss             rppd w=1u l=4.008u b=0                                                      $ 1100 ohm, about 0.3 V drop at tt
@@ -140,28 +146,18 @@ XM58  gain9_tailp     test            vdd             vdd  sg13_lv_pmos w=0.5u l
 XR29  vdd             gain9p          vss             rppd w=1u l=4.008u b=0                                                      $ as stage 1
 XR30  vdd             gain9n          vss             rppd w=1u l=4.008u b=0                                                      $ as stage 1
 
-XM59  gain10_tailp    bias            vss             vss  sg13_lv_nmos w=8u l=0.2u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u    $ as stage 1
-XM60  gain10_tailn    bias            vss             vss  sg13_lv_nmos w=8u l=0.2u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u    $ as stage 1
-XR31  gain10_tailp    gain10_tailn    vss             rppd w=1u l=2.854u b=0                                                      $ as stage 1
-XC11  gain10_tailp    gain10_tailn    cap_cmim w=11.55u l=11.55u                                                                  $ as stage 1
-XM61  gain10n         gain9p          gain10_tailp    vss  sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u    $ as stage 1
-XM62  gain10p         gain9n          gain10_tailn    vss  sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u    $ as stage 1
-XM63  gain10_tailp    test            vdd             vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ as stage 1
-XR32  vdd             gain10p         vss             rppd w=1u l=4.008u b=0                                                      $ as stage 1
-XR33  vdd             gain10n         vss             rppd w=1u l=4.008u b=0                                                      $ as stage 1
-
 * ----------------------------------------------------------------------
 * Drive stage
 * ----------------------------------------------------------------------
 * The drive stage hangs from a header. With test low the header opens and
 * the pull-downs hold the injector and ring buffer gates at vss.
-XM64  drive_top       test_b          vdd             vdd  sg13_lv_pmos w=48u l=0.13u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u $ header, under 60 mV at 1.2 mA
-XM65  drive_tailp     bias            vss             vss  sg13_lv_nmos w=16u l=0.2u ng=16 as=3.34p ad=3.04p ps=24.68u pd=22.08u  $ 16 units, half the 1.2 mA tail
-XM66  drive_tailn     bias            vss             vss  sg13_lv_nmos w=16u l=0.2u ng=16 as=3.34p ad=3.04p ps=24.68u pd=22.08u  $ 16 units, half the 1.2 mA tail
+XM64  drive_top       test_b          vdd             vdd  sg13_lv_pmos w=48u l=0.13u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u $ header, under 70 mV at 1.3 mA
+XM65  drive_tailp     bias            vss             vss  sg13_lv_nmos w=16u l=0.2u ng=16 as=3.34p ad=3.04p ps=24.68u pd=22.08u  $ 16 units, half the 1.3 mA tail
+XM66  drive_tailn     bias            vss             vss  sg13_lv_nmos w=16u l=0.2u ng=16 as=3.34p ad=3.04p ps=24.68u pd=22.08u  $ 16 units, half the 1.3 mA tail
 XR34  drive_tailp     drive_tailn     vss             rppd w=1u l=1.315u b=0                                                      $ 400 ohm, gm Rs/2 near 1
 XC12  drive_tailp     drive_tailn     cap_cmim w=14.14u l=14.14u                                                                  $ 300 fF, zero at 1.3 GHz
-XM67  driven          gain10p         drive_tailp     vss  sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u  $ drives the injector and the ring buffer
-XM68  drivep          gain10n         drive_tailn     vss  sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u  $ drives the injector and the ring buffer
+XM67  driven          gain9p          drive_tailp     vss  sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u  $ drives the injector and the ring buffer
+XM68  drivep          gain9n          drive_tailn     vss  sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u  $ drives the injector and the ring buffer
 XR35  drive_top       drivep          vss             rppd w=1u l=1.315u b=0                                                      $ 400 ohm, 0.64 V swing switches the injector
 XR36  drive_top       driven          vss             rppd w=1u l=1.315u b=0                                                      $ 400 ohm, 0.64 V swing switches the injector
 XM69  drivep          test_b          vss             vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ pull-down, test off
@@ -173,12 +169,15 @@ XM70  driven          test_b          vss             vss  sg13_lv_nmos w=0.5u l
 * The injector drives tap 0, whose load gives about 15 times the voltage
 * a current gives at the input pins, so a small tail sets the cells to
 * the level of a -20 dBm input. A rise on selp pulls tapp down, so the
-* loop inverts at DC. The tail's 0.12 mA returns through the tap-0
-* loads beside their own 2.7 mA (tt, code 3), so tap 0 sits about 4%
-* lower in test mode.
-XM71  tail_injector   bias            vss             vss  sg13_lv_nmos w=3u l=0.2u ng=3 as=0.72p ad=0.72p ps=5.44u pd=5.44u      $ 3 units, 0.12 mA at tt
-XM72  tapp            drivep          tail_injector   vss  sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ full switch with the drive swing, 2 fF on the tap
-XM73  tapn            driven          tail_injector   vss  sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ full switch with the drive swing, 2 fF on the tap
+* loop inverts at DC. The tail's 0.10 mA returns through the tap-0
+* loads beside their own 2.4 mA (tt, code 3), so tap 0 sits about 4%
+* lower in test mode. The pair is three times wider than its current needs to
+* switch, because its gm at balance sets the loop's small-signal gain
+* at tap 0, the lowest at code 0. A wider pair loads tap 0 and slows
+* the ring at ss, 1.08 V (1.994 GHz at 85 C, code 7, state 3, with 8u).
+XM71  tail_injector   bias            vss             vss  sg13_lv_nmos w=2u l=0.2u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u      $ 2 units, 0.10 mA at tt
+XM72  tapp            drivep          tail_injector   vss  sg13_lv_nmos w=6u l=0.13u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u     $ three times wider for gm
+XM73  tapn            driven          tail_injector   vss  sg13_lv_nmos w=6u l=0.13u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u     $ three times wider for gm
 XM74  tail_injector   test_b          vss             vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ holds the tail at vss with test low
 
 * ----------------------------------------------------------------------
@@ -197,7 +196,7 @@ XM75  ring_top        test_b          vdd             vdd  sg13_lv_pmos w=8u l=0
 XR37  ring_top        ring_bias       vss             rppd w=1u l=9.008u b=0                                                      $ 2400 ohm, 0.16 mA at tt
 XM76  ring_bias       ring_bias       vss             vss  sg13_lv_nmos w=4u l=0.2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u      $ 4 local units
 XM77  ring_bias       test_b          vss             vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ holds the buffer off with test low
-XM78  tail_ring       ring_bias       vss             vss  sg13_lv_nmos w=16u l=0.2u ng=16 as=3.34p ad=3.04p ps=24.68u pd=22.08u  $ four times the diode, 0.66 mA at tt
+XM78  tail_ring       ring_bias       vss             vss  sg13_lv_nmos w=16u l=0.2u ng=16 as=3.34p ad=3.04p ps=24.68u pd=22.08u  $ four times the diode, 0.64 mA at tt
 XM79  ringn           drivep          tail_ring       vss  sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u  $ wide, steers from the 0.27 V drive at slow
 XM80  ringp           driven          tail_ring       vss  sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u  $ wide, steers from the 0.27 V drive at slow
 XM81  tail_hysteresis ring_bias       vss             vss  sg13_lv_nmos w=6u l=0.2u ng=6 as=1.44p ad=1.14p ps=10.88u pd=8.28u     $ 1.5 times the diode, under the input tail

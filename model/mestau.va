@@ -172,7 +172,7 @@ endmodule
 // ----------------------------------------------------------------------
 // Loop stage
 // ----------------------------------------------------------------------
-// The limiter, the ten gain stages and the drive stage are equal
+// The limiter, the nine gain stages and the drive stage are equal
 // degenerated pairs. The pair's current steers as a tanh of its input
 // less the voltage on its source network, which is that current through
 // the source resistor and MIM, so the peaking's lead fades as the pair

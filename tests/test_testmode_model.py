@@ -17,8 +17,8 @@ testmode_model = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(testmode_model)
 
 LAW = testmode_model.load_law()
-SCALE = 23.955e-12       # cell scale at code 3, tt
-T0 = 280.27e-12         # fixed delay of the tt rings at code 3
+SCALE = 24.315e-12       # cell scale at code 3, tt
+T0 = 261.24e-12         # fixed delay of the tt rings at code 3
 TT_RING0 = LAW["fixed_offset"]["ring_hz"][1]   # the tt point, between slow and fast
 WORD_PER_HZ = 1024 / 100e6 / 16
 
@@ -62,14 +62,14 @@ def true_step(factor, code):
 def test_words_at_tt():
     # the tt rings at code 3 that the law was solved from, 640 counts a GHz
     words = words_for([1.0] * 8)
-    expected = [1968.9, 1826.1, 1698.5, 1589.1]
+    expected = [2016.8, 1858.6, 1719.9, 1601.6]
     assert all(abs(words[(3, state)] - count) <= 3 for state, count in enumerate(expected))
 
 
 @pytest.mark.parametrize("factor, expected, counted", [
     (1.0, 4, {3, 4}),           # 4 reads long, and 3 below it is counted already
-    (0.9, 6, {3, 5, 6}),        # 6 reads long, so 5 and not 7
-    (1.12, 2, {1, 2, 3}),       # 2 reads long, so 1
+    (0.88, 6, {3, 5, 6}),       # 6 reads long, so 5 and not 7
+    (1.10, 2, {1, 2, 3}),       # 2 reads long, so 1
     (0.97, 4, {3, 4, 5}),       # 4 reads short, so 5
 ])
 def test_search_keeps_the_nearest_code(factor, expected, counted):
