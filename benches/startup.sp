@@ -9,7 +9,9 @@
 .include fixture.sp
 .include ../circuit/mestau.sp
 
-.param ramp=10n stop=400n
+* The first runs are longer than the 1000 ns limit, so a core that never
+* starts there fails the row rather than giving a lower bound under it.
+.param ramp=10n stop=1100n
 
 * ramped supply
 Vdd  vdd  0 pwl(0 0 {ramp} {vdd})
@@ -35,7 +37,7 @@ save vdd vup @n.x0.xdut.xbias.xma1.nsg13_lv_nmos[ids] @n.x0.xdut.xbias.xmv.nsg13
 + @n.x1.xdut.xbias.xma1.nsg13_lv_nmos[ids] @n.x1.xdut.xbias.xmv.nsg13_lv_nmos[ids] @n.x1.xdut.xinput.xmt1.nsg13_lv_nmos[ids] @n.x1.xdut.xbias.xmr1.nsg13_lv_nmos[ids]
 
 * 10 ns ramp, and the zero-current state
-tran 100p 400n 0 100p uic
+tran 100p 1100n 0 100p uic
 let core = @n.x0.xdut.xbias.xma1.nsg13_lv_nmos[ids]
 let replica = @n.x0.xdut.xbias.xmv.nsg13_lv_nmos[ids]
 let tail = @n.x0.xdut.xinput.xmt1.nsg13_lv_nmos[ids]

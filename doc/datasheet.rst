@@ -23,7 +23,7 @@ gm RL of every cell fixed over process, supply and temperature, and a
 the cell delay at 2 GHz from 0.86 to 1.27 of its code-3 value at tt.
 
 In test mode the chain is closed into an inverting ring through a
-limiter, ten source-degenerated CML stages and an injector into tap 0.
+limiter, nine source-degenerated CML stages and an injector into tap 0.
 The ring is divided by 16 in CML, and a counter in the 100 MHz clock
 domain counts the divided ring over 1024 clock cycles and shifts out a
 14-bit word. A tester fits the cell time constant and the loop's fixed
@@ -48,7 +48,7 @@ bias.
                            |        | buffer SF |---> outp/outn, 100 ohm
                            |        +-----------+
                            | injector     | (test only)
-                           +------<--- limiter, ten CML stages ---> CML /16 ---> div_out ---> counter
+                           +------<--- limiter, nine CML stages --> CML /16 ---> div_out ---> counter
      state[1:0] --> decoder --> sw0..sw3         trim[2:0] --> bias --> vbn, vbt, vcm, loads
 
 2 Pins
@@ -536,29 +536,29 @@ whole chip with the extracted core, is given in the following table.
      - Cell delay at 2 GHz (ps)
      - Against code 3
    * - 0
-     - 20.63
+     - 20.87
      - 0.859
    * - 1
-     - 21.72
-     - 0.904
+     - 21.99
+     - 0.905
    * - 2
-     - 22.73
-     - 0.946
+     - 23.01
+     - 0.947
    * - 3
-     - 24.03
+     - 24.31
      - 1.000
    * - 4
-     - 25.28
-     - 1.052
+     - 25.52
+     - 1.049
    * - 5
-     - 26.88
-     - 1.119
+     - 27.06
+     - 1.112
    * - 6
-     - 28.50
-     - 1.186
+     - 28.57
+     - 1.173
    * - 7
-     - 30.47
-     - 1.268
+     - 30.41
+     - 1.247
 
 The delays come from the ring-law runs of the same clean-clone run
 (`tools/ring_law.py`, tt, extracted core).
@@ -570,9 +570,9 @@ The same delays are shown below.
 7 Test mode
 -----------
 
-With `test` high the limiter takes the shared tap line, ten
+With `test` high the limiter takes the shared tap line, nine
 source-degenerated CML stages and a drive stage follow, and an injector
-of 0.12 mA drives tap 0 with inverted sign, so the chain, the selected
+of 0.10 mA drives tap 0 with inverted sign, so the chain, the selected
 throw and the line close into an inverting ring. A ring buffer feeds
 the CML divide-by-16, whose CMOS output `div_out` clocks the counter.
 With `test` low every loop and divider current is off and `div_out` is
@@ -759,7 +759,7 @@ They come from the sign-off run of `.ci/run` on a clean clone of commit 5dce3c8 
 
 The supply power with test mode off is 29.62 mW at tt, averaged over a
 settled transient (limit 34 mW), from the sign-off run of `.ci/run` on a clean clone of commit 5dce3c8 with an empty HOME. Test mode adds the
-limiter, the ten gain stages, the drive stage, the injector, the ring
+limiter, the nine gain stages, the drive stage, the injector, the ring
 buffer and the divider. The divider alone draws about 3.2 mA at tt
 (divider block bench, schematic).
 Every loop and divider current is off with `test` low, so the test

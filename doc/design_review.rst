@@ -285,16 +285,19 @@ from the runs given, on the extracted core where the run says so.
        against 1.046 at tt, so three cells spread by about three times
        20 log(gm RL) and the gain spread at slow is 2.34 dB.
      - high
-     - Open. The core was cascoded off the supply, the stack made room
-       by a lower pair density, and the tail reference set at the
-       tail's own Vds (doc/failures.rst, items 47 to 49). That build
-       held gm RL within 0.984 to 1.142 of tt over every corner,
-       crossing and code (19 of 72 points missed) and met the gain
-       spread at slow (0.850 dB), but under mismatch at tt it missed
-       the step and the gain spread that the build before it met
-       (up to 6.13 ps and 3.99 dB), so it was withdrawn and the gain
-       spread at slow stays listed with its figure. No servo and no
-       table were used.
+     - Mostly fixed. The core was cascoded off the supply, the stack
+       made room by a lower pair density, and the tail reference set at
+       the tail's own Vds (doc/failures.rst, items 47 to 49). That build
+       missed the step and the gain spread under mismatch, because its
+       core's own mismatch moved every cell's gain together; the core
+       and the tail reference are now four units in parallel (item 54).
+       `make review` on commit f192fa3 holds gm RL within 0.984 to
+       1.142 of tt, with 19 of 72 points missed (ff, 1.08 V, -40 C at
+       +3.2 to +3.8%, ss with fast passives at +4.1 to +14%, ss,
+       1.08 V, 85 C at code 0, ff, 1.08 V, 85 C at codes 0 and 1), and
+       the gain spread at slow is 0.850 dB. Every mismatch sample meets
+       the step, RMS and gain-spread rows. No servo and no table were
+       used. The 19 points stay listed.
      - `make review` (gm RL and the 2 GHz gain against tt, every code,
        corner and crossing); `make crossings` (the same at code 3, and
        `trimmed` at each crossing); `trimmed` (gain_spread_db at slow,
@@ -305,11 +308,12 @@ from the runs given, on the extracted core where the run says so.
        low, and the injector's common-mode current was called under 1%
        of the tap current.
      - low
-     - Comments rewritten from the operating point at tt, code 3: the
-       unit behind vbn carries 62 uA, the cell tail 2.0 mA, each
-       follower sink 0.76 mA, each equaliser tail 0.40 mA and each
-       input tail 0.98 mA; in test mode the injector's 0.12 mA returns
-       through the tap-0 loads beside their own 2.7 mA, about 4%.
+     - Comments rewritten from the operating point at tt, code 3: each
+       of the four units behind vbn carries 60 uA, the cell tail
+       1.63 mA, each follower sink 0.81 mA, each equaliser tail 0.42 mA
+       and each input tail 0.79 mA; in test mode the injector's 0.10 mA
+       returns through the tap-0 loads beside their own 2.4 mA, about
+       4%.
      - An operating point at tt, code 3, in normal and in test mode
        (read for this fix, not a sign-off row).
    * - 31
@@ -325,10 +329,10 @@ from the runs given, on the extracted core where the run says so.
        current by about a third and takes about 38 mV from a tail that
        has 0.156 V.
      - high
-     - Open with finding 25. The pair at 20 um on 24 tail units raised
-       the cell tail there to 0.207 V for 3.4 fF more on the tap, and
-       every tail kept at least 0.156 V in the build that held gm RL;
-       that build was withdrawn for its mismatch figures, and the
-       restored build has 0.156 V at gm RL 0.855.
+     - Fixed. The pair at 20 um on 24 tail units raised the cell tail
+       there to 0.207 V for 3.4 fF more on the tap (doc/failures.rst,
+       item 48), and with the tails referenced at their own Vds every
+       tail keeps at least 0.156 V at gm RL 1.071 of tt (`make review`
+       on commit f192fa3).
      - `make review` (each tail against 0.15 V at slow and hot,
        code 0).

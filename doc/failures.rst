@@ -734,7 +734,13 @@ second start-up device pulled it down). settle_post.py was changed to
 fail such a run, and the clean-clone run of commit 0b60827 then
 counted the planted start-up fault as not caught, because sign-off
 takes a bench that gives no value as an error and not as a failed row.
-The change was undone, and the hole stays listed in the pending list.
+The change was undone. The runs from the 10 ns ramp and from zero
+current are now 1100 ns long, beyond the limit, so a core that never
+starts there gives a figure over 1000 ns and fails the row. On commit
+f192fa3 with that change, `signoff sim` gave 121.6 ns at tt for the
+sound part and 1998.7 and 1996.9 ns at tt and slow with the planted
+start-up fault applied to a copy, at about four CPU minutes a corner
+in place of about one and a half.
 
 51. Ring slow to start at ss, 1.08 V
 ------------------------------------
@@ -823,3 +829,41 @@ before may not be given up, so the loop of commit fee0dbd and its
 10 ns ring runs are kept, and the ring's start at the crossings stays
 listed. The start and the fit have to be solved together, which is the
 work of the fit judged out of sample (plan, section 5.1).
+
+54. The held-gm core's own mismatch moved every cell together
+-------------------------------------------------------------
+
+The mismatch of item 49 was traced by switching the kit's per-device
+mismatch off (`mm_ok=0`) in every device but one family, on the chain
+at tt, code 3, over twelve seeds, and reading each cell's gain and
+phase delay at 2 GHz from tap to tap. With the bias alone under
+mismatch each cell's gain moved by 0.31 dB (one sigma) and the three
+cells moved together, so the sum over the chain spread by 3.3 dB, as
+much as with every device under mismatch. The input stage, the
+equalisers, the followers, the capacitors and the rest of the chain
+each gave under 0.03 dB. Within the bias, XMA alone gave 0.24 dB, XMB
+0.15 dB and the tail reference XMR 0.09 dB, against 0.09, 0.06 and
+0.06 dB in the circuit of commit fee0dbd. The held-gm core runs its
+devices at the pair's lower density on a smaller Rb (0.40 mA through
+about 0.34 kohm, against 0.41 mA through 0.56 kohm before), so a Vt
+step between XMA and XMB is a larger share of the voltage across Rb,
+and the core sits nearer weak inversion, where gm follows the current
+itself rather than its square root. The kit also draws the length and
+width offsets once a device instance, whatever its finger count, so
+scaling XMB's fingers had not averaged them (item 49).
+
+The core and the tail reference were therefore built as four equal
+units in parallel, each unit its own instance and Rb four units in
+parallel (commit f192fa3). The core takes 1.6 mA at code 3 in place of
+0.40 mA and every cell current is unchanged. The bias then gave
+0.14 dB a cell (XMA 0.11, XMB 0.06, XMR 0.06 dB), and every device
+0.14 to 0.15 dB, against 0.16 to 0.17 dB for the circuit of commit
+fee0dbd. The figures at tt, slow and fast were those of commit 34d105c
+(step errors 1.515, 1.725 and 1.383 ps, RMS delay errors 0.958, 2.387
+and 0.820 ps, gain spreads 0.641, 0.850 and 0.762 dB), and the eight
+mismatch samples at tt met every row, with step errors of 1.115 to
+2.492 ps, RMS delay errors of 0.901 to 1.572 ps, gain spreads of 0.838
+to 1.572 dB and fit errors of 0.14 to 1.15 ps (`signoff run --only
+spec` on commit f192fa3), where commit 34d105c had missed the step in
+five samples and the gain spread in five. The core's extra 1.2 mA
+brought the idle power to 32.59 mW against the 34 mW limit.
