@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# test_cpu_time.py  CPU minutes of the CI shell and bench wall times
+# test_cpu_time.py  CPU minutes of the CI shell and of each bench
 # ----------------------------------------------------------------------
 
 import importlib.util
@@ -88,17 +88,35 @@ def test_missing_process_fails():
 
 
 # ----------------------------------------------------------------------
-# Bench wall times
+# Bench wall and CPU times
 # ----------------------------------------------------------------------
 
-def run_folder(top, configuration, bench, corner, start, end):
+def run_folder(top, configuration, bench, corner, start, end, log=None):
+    """A sign-off run folder, with an ngspice deck and log when log is given."""
     folder = top / configuration / "spec" / bench / corner
     folder.mkdir(parents=True)
-    command, log = folder / "command.log.cmd", folder / "command.log"
+    command, output = folder / "command.log.cmd", folder / "command.log"
     command.write_text("cd . && true\n")
-    log.write_text("")
+    output.write_text("")
+    if log is not None:
+        (folder / "run.sp").write_text("* deck\n.end\n")
+        (folder / "run.log").write_text(log)
+    for path in folder.iterdir():
+        os.utime(path, (end, end))
     os.utime(command, (start, start))
-    os.utime(log, (end, end))
+    return folder
+
+
+def ngspice_log(seconds):
+    return ("No. of Data Rows : 3001\n"
+            "idle_mw = 2.091000e+01\n"
+            "Total elapsed time (seconds) = 999.000 \n"
+            f"Total CPU time (seconds) = {seconds}\n"
+            "Note: Simulation executed from .control section \n")
+
+
+def table(capsys):
+    return [line.split() for line in capsys.readouterr().out.splitlines()]
 
 
 def test_bench_wall_seconds_summed_over_runs(tmp_path):
@@ -106,15 +124,91 @@ def test_bench_wall_seconds_summed_over_runs(tmp_path):
     run_folder(tmp_path, "mestau", "trimmed", "slow", 2000, 2900)
     run_folder(tmp_path, "mestau", "tone", "tt", 1000, 1030)
     totals = bench_times.bench_totals(tmp_path)
-    assert totals == {("mestau", "trimmed"): [2, 1500.0], ("mestau", "tone"): [1, 30.0]}
+    assert {key: value[:2] for key, value in totals.items()} == {
+        ("mestau", "trimmed"): [2, 1500.0], ("mestau", "tone"): [1, 30.0]}
 
 
-def test_bench_times_heading_says_wall(tmp_path, capsys):
-    run_folder(tmp_path, "mestau", "tone", "tt", 1000, 1120)
+def test_cpu_line_read_in_seconds():
+    assert bench_times.log_cpu_seconds(ngspice_log("90.000")) == 90.0
+    assert bench_times.log_cpu_seconds(ngspice_log("1.5")) == 1.5
+
+
+def test_cpu_line_last_one_counts():
+    text = ngspice_log("12.000") + ngspice_log("30.500")
+    assert bench_times.log_cpu_seconds(text) == 30.5
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "Total elapsed time (seconds) = 12.000 \n",
+    "delay_ps = 50.1\n",
+    ngspice_log("??.???"),
+    ngspice_log(""),
+    ngspice_log("nan"),
+    ngspice_log("-3.0"),
+    ngspice_log("12.0.1"),
+])
+def test_cpu_line_missing_or_garbled_is_none(text):
+    assert bench_times.log_cpu_seconds(text) is None
+
+
+def test_cpu_minutes_printed_beside_wall(tmp_path, capsys):
+    run_folder(tmp_path, "mestau", "power", "tt", 1000, 1120, ngspice_log("90.000"))
+    bench_times.main(tmp_path)
+    lines = table(capsys)
+    assert lines[0] == ["configuration", "bench", "runs", "wall", "min", "cpu", "min"]
+    assert lines[1] == ["mestau", "power", "1", "2.0", "1.5"]
+    assert lines[2] == ["total", "2.0", "1.5"]
+    assert len(lines) == 3
+
+
+@pytest.mark.parametrize("order", [("tt", "slow"), ("slow", "tt")])
+def test_cpu_of_unequal_runs_summed_in_either_order(tmp_path, capsys, order):
+    logs = {"tt": ngspice_log("60.000"), "slow": ngspice_log("3540.000")}
+    for start, corner in enumerate(order):
+        run_folder(tmp_path, "mestau", "tone", corner, 1000 * start, 1000 * start + 60, logs[corner])
+    assert bench_times.bench_totals(tmp_path)[("mestau", "tone")][:3] == [2, 120.0, 3600.0]
+    bench_times.main(tmp_path)
+    assert table(capsys)[1] == ["mestau", "tone", "2", "2.0", "60.0"]
+
+
+def test_cpu_of_command_bench_summed_over_its_ngspice_runs(tmp_path):
+    folder = run_folder(tmp_path, "mestau", "trimmed", "tt", 1000, 1600)
+    for name, seconds in (("ring_code3", "240.0"), ("ac_code3", "21.0")):
+        (folder / name).mkdir()
+        (folder / name / "run.sp").write_text("* deck\n.end\n")
+        (folder / name / "run.log").write_text(ngspice_log(seconds))
+    assert bench_times.run_cpu(folder) == (261.0, None)
+
+
+@pytest.mark.parametrize("log, reason", [
+    (None, "no ngspice log"),
+    ("Note: Simulation executed from .control section \n", "no CPU line in run.log"),
+    (ngspice_log("??.???"), "unreadable CPU value in run.log"),
+])
+def test_unread_cpu_is_dash_and_listed(tmp_path, capsys, log, reason):
+    run_folder(tmp_path, "mestau", "tone", "tt", 1000, 1120, log)
+    bench_times.main(tmp_path)
+    out = capsys.readouterr().out
+    lines = out.splitlines()
+    assert lines[1].split() == ["mestau", "tone", "1", "2.0", "-"]
+    assert lines[2].split() == ["total", "2.0", "-"]
+    assert "no CPU time read for 1 benches:" in lines
+    assert f"  mestau tone, 1 of 1 runs: tt: {reason}" in lines
+    assert "0.0" not in out
+
+
+def test_one_unread_run_voids_the_bench_cpu(tmp_path, capsys):
+    run_folder(tmp_path, "mestau", "startup", "tt", 1000, 1060, ngspice_log("60.0"))
+    run_folder(tmp_path, "mestau", "startup", "slow", 1000, 1060, "no figure here\n")
+    run_folder(tmp_path, "mestau", "power", "tt", 1000, 1060, ngspice_log("30.0"))
     bench_times.main(tmp_path)
     lines = capsys.readouterr().out.splitlines()
-    assert "wall min" in lines[0] and "CPU" not in lines[0]
-    assert lines[1].split() == ["mestau", "tone", "1", "2.0"]
+    assert lines[1].split() == ["mestau", "power", "1", "1.0", "0.5"]
+    assert lines[2].split() == ["mestau", "startup", "2", "2.0", "-"]
+    assert lines[3].split() == ["total", "3.0", "-"]
+    assert "cpu min of the 1 benches read: 0.5" in lines
+    assert "  mestau startup, 1 of 2 runs: slow: no CPU line in run.log" in lines
 
 
 def test_bench_times_without_runs_fails(tmp_path):
