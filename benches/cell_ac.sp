@@ -71,5 +71,8 @@ let hline = (v(x0.xdut.selp) - v(x0.xdut.seln)) / (v(x0.xdut.t3p) - v(x0.xdut.t3
 let gm_pair = real(h) * 0 + op1.gm_pair_ms * 1e-3
 let gx      = real(h) * 0 + op1.gx_ms * 1e-3
 wrdata cell_ac.txt h ytap hline gm_pair gx
+
+* CPU time of the run
+shell python3 $ROOT/tools/spice_cpu.py
 .endc
 .end

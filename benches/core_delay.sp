@@ -88,5 +88,8 @@ end
 
 echo "code = $bestcode"
 echo "delay_ps = $bestdelay"
+
+* CPU time of the run
+shell python3 $ROOT/tools/spice_cpu.py
 .endc
 .end

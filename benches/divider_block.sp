@@ -115,6 +115,9 @@ meas tran rest_edge1 when v(div_out)=$&rest_half rise=1 td=10n
 meas tran rest_edge3 when v(div_out)=$&rest_half rise=3 td=10n
 let rest_ring_ghz = 16*2/(rest_edge3 - rest_edge1)/1e9
 echo "rest_ring_equivalent_ghz = $&rest_ring_ghz"
+
+* CPU time of the run
+shell python3 $ROOT/tools/spice_cpu.py
 .endc
 
 .end

@@ -188,6 +188,11 @@ meas tran ring_spread pp v(ringp) from=6n to=12n
 meas tran div_spread pp v(div_out) from=6n to=12n
 echo "dead_ring_spread = $&ring_spread"
 echo "dead_div_spread = $&div_spread"
+
+* CPU time of the run
+* Run by hand, the deck needs ROOT in the environment, set to the
+* project's folder, as it needs PDK_ROOT.
+shell python3 $ROOT/tools/spice_cpu.py
 .endc
 
 .end

@@ -386,7 +386,7 @@ def model_netlist(parameters, osdi, code, state):
 def model_deck(title, osdi, body, control):
     return "\n".join([f"* {title}", body, ".option method=gear reltol=1e-4", ".control",
                       osdi_line(osdi), "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-                      control, ".endc", ".end"]) + "\n"
+                      control, trimmed.CPU_REPORT, ".endc", ".end"]) + "\n"
 
 
 def model_s21(parameters, osdi, code):

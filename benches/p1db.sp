@@ -31,5 +31,8 @@ set wr_vecnames
 save emf y0 y1 y2 y3
 tran 4p 21n 0 4p
 wrdata p1db.txt emf y0 y1 y2 y3
+
+* CPU time of the run
+shell python3 $ROOT/tools/spice_cpu.py
 .endc
 .end

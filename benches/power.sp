@@ -22,5 +22,8 @@ let psup = -v(vdd) * i(Vdd)
 meas tran pavg avg psup from=20n to=30n
 let idle_mw = pavg * 1000
 print idle_mw
+
+* CPU time of the run
+shell python3 $ROOT/tools/spice_cpu.py
 .endc
 .end

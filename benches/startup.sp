@@ -60,5 +60,8 @@ let tail = @n.x0.xdut.xinput.xmt1.nsg13_lv_nmos[ids]
 let reference = @n.x0.xdut.xbias.xmr1.nsg13_lv_nmos[ids]
 let supply = v(vdd)
 wrdata startup_slow.txt supply core replica tail reference
+
+* CPU time of the run
+shell python3 $ROOT/tools/spice_cpu.py
 .endc
 .end

@@ -46,5 +46,8 @@ let code7_tap2 = v(x7.xdut.t2p) - v(x7.xdut.t2n)
 let code7_tap3 = v(x7.xdut.t3p) - v(x7.xdut.t3n)
 let code7_tap4 = v(x7.xdut.t4p) - v(x7.xdut.t4n)
 wrdata tap_kick.txt code0_tap0 code0_tap1 code0_tap2 code0_tap3 code0_tap4 code7_tap0 code7_tap1 code7_tap2 code7_tap3 code7_tap4
+
+* CPU time of the run
+shell python3 $ROOT/tools/spice_cpu.py
 .endc
 .end

@@ -55,5 +55,8 @@ let delay_ps = d[2]
 let step_error_ps = vecmax(abs(steps - 25))
 print step1_ps step2_ps step3_ps
 print delay_ps step_error_ps
+
+* CPU time of the run
+shell python3 $ROOT/tools/spice_cpu.py
 .endc
 .end

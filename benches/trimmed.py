@@ -47,6 +47,9 @@ DIVISION    = 16
 GATE        = 1024 / 100e6   # counter gate, 1024 cycles of the 100 MHz clock
 EXTREMES    = ((0, 0), (7, 3))   # fastest and slowest ring, (code, state)
 
+# last line of every .control section, for tools/bench_times.py
+CPU_REPORT  = f"shell python3 {ROOT / 'tools' / 'spice_cpu.py'}"
+
 
 # ----------------------------------------------------------------------
 # Decks
@@ -80,6 +83,7 @@ def deck(title, body, control):
         "set wr_singlescale",
         "set wr_vecnames",
         control,
+        CPU_REPORT,
         ".endc",
         ".end",
     ]) + "\n"

@@ -35,5 +35,8 @@ wrdata typ_ac.txt s21 line tap0 tap1 tap2 tap3
 save emf y
 tran 1p 5n 0 2p
 wrdata typ_tran.txt emf y
+
+* CPU time of the run
+shell python3 $ROOT/tools/spice_cpu.py
 .endc
 .end

@@ -7,7 +7,8 @@
 # the kit, and every .include is inlined so the run folder stands alone.
 # With --extracted, or MESTAU_EXTRACTED=1 in the environment, the
 # schematic ttd_core is replaced by the netlist extracted from the drawn
-# core, as in sign-off.
+# core, as in sign-off. $ROOT in a deck stands for the project's folder,
+# as sign-off has it.
 
 import argparse
 import os
@@ -20,6 +21,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "mestau.limits.toml"
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
+ROOT_WORD = re.compile(r"\$ROOT\b|\$\{ROOT\}")
 CORE = ROOT / "circuit" / "ttd_core.sp"
 CORE_GDS = ROOT / "build" / "gds" / "ttd_core.gds"
 CORE_EXTRACTED = ROOT / "build" / "extracted" / "ttd_core.spice"
@@ -98,6 +100,7 @@ def inline(path, seen=None, extracted=None):
     else:
         text = path.read_text().splitlines()
     for line in text:
+        line = ROOT_WORD.sub(str(ROOT), line)
         match = INCLUDE.match(line)
         if not match:
             out.append(line)

@@ -556,6 +556,26 @@ are not taken, because that loop was withdrawn (section 4).
 `make testmode-model` is not part of CI. Its last run took 240.7 CPU
 minutes, 56 minutes of wall time on five processes (section 5).
 
+Every ngspice run of sign-off ends its deck with `tools/spice_cpu.py`,
+which prints the CPU time of the run into its log, and
+`tools/bench_times.py` sums those lines into a `cpu min` column beside
+the wall minutes. The ngspice of the machine image is built with OpenMP,
+and there `rusage totalcputime` prints wall time (labelled elapsed), so
+the script reads the time of the calling ngspice from `/proc`. A bench
+with a run whose CPU line is not read prints "-" in place of a figure
+and is listed under the table. The counter benches run no ngspice, so
+they are always listed. The tables above were taken before this column
+existed. The `core`, `power` and `tap_kick` benches at tt, each run by
+`signoff sim` with at most two at a time, gave the table below.
+
+```
+configuration                    bench             runs wall min  cpu min
+core.sim.core                    core                 1      0.1      0.1
+mestau.sim.power                 power                1      0.5      0.5
+mestau.sim.tap_kick              tap_kick             1      2.1      2.1
+total                                                        2.7      2.7
+```
+
 ## 13 Faults
 
 In the clean-clone run of commit 5dce3c8 the cell fault failed
