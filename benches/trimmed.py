@@ -38,10 +38,10 @@ STEP        = 25e-12
 TEST_RISE   = 100e-12      # test pin edge, after the operating point
 RING_START  = 2e-9         # local bias settled
 RING_WINDOW = 0.5e-9       # slice for the ring's swing, a period at 2 GHz
-RING_STOP   = 10e-9        # ring transient length, a late ring at slow steady by 7 ns
+RING_STOP   = 8e-9         # ring transient length, every ring steady by 5 ns after test rises
 RING_SKIP   = 1            # crossings after the steady start dropped
 RING_STEP   = 4e-12        # largest time step of a ring run
-DIVIDE_STOP = 48e-9        # divider check, five divided periods at 2 GHz after 7 ns
+DIVIDE_STOP = 46e-9        # divider check, five divided periods at 2 GHz after 5.15 ns
 DIVIDE_SKIP = 1            # first divided period, while the later stages start
 DIVISION    = 16
 GATE        = 1024 / 100e6   # counter gate, 1024 cycles of the 100 MHz clock
@@ -108,9 +108,9 @@ def ring_deck(cases, stop, step=RING_STEP):
 def settled(time, ring, *others):
     """The part of a ring record from where the ring keeps its final swing.
 
-    A ring still growing runs nearer its small-signal frequency, and at
-    slow a ring can take 7 ns to grow, so the start is found for each
-    ring and not fixed.
+    A ring still growing runs nearer its small-signal frequency, and a
+    ring can take up to 5 ns after test rises to grow, so the start is
+    found for each ring and not fixed.
     """
     keep = time >= steady_start(time, ring, RING_START, RING_WINDOW)
     return (time[keep], ring[keep]) + tuple(values[keep] for values in others)
@@ -163,8 +163,8 @@ def check_extremes():
     depend on it still get their figures. Fewer than three divided periods
     count as misses too. The run is long enough for a ring at the
     window's 2 GHz floor (8 ns a divided period) that keeps its swing
-    from 7 ns, the latest seen at slow: up to one period before the first
-    divided edge, the skipped period and three counted ones.
+    from 5.15 ns: up to one period before the first divided edge, the
+    skipped period and three counted ones.
     """
     folder = run("extremes", ring_deck(EXTREMES, DIVIDE_STOP, 5e-12))
     names = [f"{kind}{code}{state}" for code, state in EXTREMES for kind in "yd"]
