@@ -84,7 +84,7 @@ def test_search_keeps_the_nearest_code(factor, expected, counted):
 
 @pytest.mark.parametrize("neighbours, expected, counted", [
     ((1.12, 1.12), 3, {3, 4}),
-    ((0.9, 0.9), 5, {3, 4, 5}),
+    ((0.92, 0.92), 5, {3, 4, 5}),
     ((0.9, 1.0), 3, {3, 4, 5}),
 ])
 def test_pick_among_neighbours_both_ways(neighbours, expected, counted):
