@@ -124,17 +124,17 @@ corner, and the ring window holds.
 
 The chip's absolute delay and gain from the source to the 100 ohm load
 at tt, code 3, are given in the following table. They come from
-`make typ STATE=0` to `STATE=3` on commit 9174df8 (extracted core). The
+`make typ STATE=0` to `STATE=3` on commit 355d11c (extracted core). The
 line pole is that of the selected tap's throw and the shared line.
 
 | State | Delay at 1, 2, 3 GHz (ps) | Gain at 1, 2, 3 GHz (dB) | Line pole (GHz) |
 |---|---|---|---|
-| 0 | 65.20, 53.43, 42.94 | -19.16, -20.29, -21.78 | 6.96 |
-| 1 | 87.31, 75.97, 66.20 | -18.91, -20.13, -21.78 | 7.22 |
-| 2 | 111.25, 99.76, 89.75 | -18.66, -20.06, -22.00 | 7.25 |
-| 3 | 135.58, 124.47, 114.42 | -18.42, -19.99, -22.25 | 7.12 |
+| 0 | 66.36, 54.69, 44.23 | -19.77, -20.90, -22.39 | 7.28 |
+| 1 | 88.72, 77.49, 67.87 | -19.56, -20.77, -22.41 | 7.56 |
+| 2 | 113.04, 101.72, 91.91 | -19.36, -20.74, -22.65 | 7.58 |
+| 3 | 137.78, 126.96, 117.15 | -19.15, -20.70, -22.93 | 7.45 |
 
-The steps at 2 GHz are 22.54, 23.79 and 24.71 ps at code 3 before
+The steps at 2 GHz are 22.80, 24.23 and 25.24 ps at code 3 before
 trim. The slope common to every state comes from the input stage, whose
 tap is a plain pole node, and from the line. The buffer's gain and the
 input stage's gain of 0.5 put the insertion loss near -20 dB.
