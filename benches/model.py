@@ -5,10 +5,11 @@
 # The blocks are fitted from AC runs of the whole transistor circuit at
 # the corner in the environment, each block as a ratio of node voltages
 # with its real loads. The taps are taken with their throws off, so each
-# throw's section carries the load that it adds to its own tap. The
-# loop is fitted from one open-loop run in test mode, broken at the
-# limiter's gates by a 1 kH choke and driven through 1 F, so the
-# operating point is that of the closed loop.
+# throw's section carries the load that it adds to its own tap. Each
+# loop stage is fitted from one open-loop run in test mode, broken at
+# the limiter's gates by a 1 kH choke and driven through 1 F, so the
+# operating point is that of the closed loop. Its saturation comes from
+# a DC sweep of the same loop broken at DC too.
 
 import json
 import os
@@ -24,7 +25,7 @@ sys.path.insert(0, str(ROOT / "python"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import trimmed  # noqa: E402
-from mestau.blockfit import fit_admittance, section_factors, stage_factors, stage_root  # noqa: E402
+from mestau.blockfit import fit_admittance, fit_swing, section_factors, stage_factors  # noqa: E402
 from mestau.delay import delay_at, group_delay, steps  # noqa: E402
 from mestau.errors import MeasurementError  # noqa: E402
 from mestau.ring import read_ring_law, ring_frequency, search_trim  # noqa: E402
@@ -39,23 +40,24 @@ STEP         = trimmed.STEP
 UNTRIMMED    = 2                       # state whose delay over state 0 is the untrimmed nominal
 CHAIN_SWEEP  = "lin 191 0.5g 10g"      # to the ring's third harmonic
 LOOP_SWEEP   = "lin 191 0.5g 10g"      # the loop too, for the ring's third harmonic
+LOOP_DC      = "-0.4 0.4 5m"           # limiter input, well past the injector's full switch
+LOOP         = ROOT / "circuit" / "ttd_loop.sp"
 THROW_TOP    = 4.5e9                   # throws fitted below this
 SOURCE       = ROOT / "model" / "mestau.va"
 
 # zeros and poles that each block's section may take
 ORDERS = {
-    "input":  [(3, 3), (2, 3), (2, 2), (1, 2), (1, 1)],
-    "cell":   [(3, 3), (2, 3), (2, 2), (1, 2), (1, 1)],
-    "throw":  [(3, 3), (2, 3), (2, 2), (1, 2), (1, 1)],
-    "buffer": [(0, 1)],
-    "stage":  [(1, 2), (1, 1)],
+    "input":    [(3, 3), (2, 3), (2, 2), (1, 2), (1, 1)],
+    "cell":     [(3, 3), (2, 3), (2, 2), (1, 2), (1, 1)],
+    "throw":    [(3, 3), (2, 3), (2, 2), (1, 2), (1, 1)],
+    "buffer":   [(0, 1)],
+    "stage":    [(2, 4), (1, 3), (1, 2)],
+    "injector": [(2, 3), (1, 2), (0, 2)],
 }
 FACTORS      = 2            # second-order factors a block holds
-LOOP_STAGES  = 11           # limiter, nine gain stages, drive
-TAP_SWING    = 0.021        # tap 0 with the injector fully switched
-SATURATION   = 3.0          # swing of each loop stage over that of the next: at tt, code 3 the
-                            # model's rings then lie within 0.6% of the transistors'
 OFFSET       = 1e-3         # limiter input offset, starts the ring as the long load does
+SWING_RATIO  = 1.6          # peaked stage's swing in the ring over its DC swing, fitted at
+                            # four crossings (fit_code)
 
 MODEL_STEP   = 2e-12        # largest time step of a model ring run
 MODEL_STOP   = 30e-9        # model ring length, a weak ring at slow grows for 15 ns
@@ -94,8 +96,25 @@ def chain_run(code):
     return read_wrdata(folder / "chain.txt", names)
 
 
-def open_netlist():
-    """The top level with its loop broken at the limiter gates, as mestau_open and tb_open."""
+def loop_stages():
+    """Output nodes of the test loop's stages in ttd_loop, limiter to drive."""
+    text = LOOP.read_text()
+    gains = sorted({int(number) for number in re.findall(r"\bgain(\d+)p\b", text)})
+    if not gains or gains != list(range(1, len(gains) + 1)):
+        raise MeasurementError(f"{LOOP.name}: gain stages {gains} are not numbered from 1")
+    for node in ("limiterp", "drivep"):
+        if not re.search(rf"\b{node}\b", text):
+            raise MeasurementError(f"{LOOP.name}: no node {node}")
+    return ["limiter", *(f"gain{number}" for number in gains), "drive"]
+
+
+def open_netlist(dc=False):
+    """The top level with its loop broken at the limiter gates, as mestau_open and tb_open.
+
+    For AC the gates take the line's DC through a choke and the drive
+    through 1 F. With dc set, they take the line's common mode and the
+    source Vbreak as their difference, so the loop is open at DC too.
+    """
     text = (ROOT / "circuit" / "mestau.sp").read_text()
     block = text[text.index(".subckt mestau "):text.index(".ends mestau")]
     block = block.replace(".subckt mestau ", ".subckt mestau_open ", 1)
@@ -106,35 +125,51 @@ def open_netlist():
     block, dividers = re.subn(r"^Xdiv\s.*$", "Rdiv div_out vss 1meg", block, flags=re.MULTILINE)
     if loops != 1 or dividers != 1:
         raise MeasurementError("mestau.sp: no single Xloop and Xdiv line to break the loop at")
-    block += "\n".join([
-        "Lbreakp selp lsp 1k",
-        "Lbreakn seln lsn 1k",
-        "Cbreakp lsp breakp 1",
-        "Cbreakn lsn breakn 1",
-        "Vbreakp breakp 0 dc 0 ac 0.5",
-        "Vbreakn breakn 0 dc 0 ac 0.5 180",
-        ".ends mestau_open",
-    ])
+    if dc:
+        block += "\n".join([
+            "Bbreakp lsp vss v=(v(selp)+v(seln))/2+v(breakd)/2",
+            "Bbreakn lsn vss v=(v(selp)+v(seln))/2-v(breakd)/2",
+            "Vbreak breakd vss dc 0",
+            ".ends mestau_open",
+        ])
+    else:
+        block += "\n".join([
+            "Lbreakp selp lsp 1k",
+            "Lbreakn seln lsn 1k",
+            "Cbreakp lsp breakp 1",
+            "Cbreakn lsn breakn 1",
+            "Vbreakp breakp 0 dc 0 ac 0.5",
+            "Vbreakn breakn 0 dc 0 ac 0.5 180",
+            ".ends mestau_open",
+        ])
     fixture = (ROOT / "benches" / "fixture.sp").read_text()
     fixture = fixture.replace("tb_mestau", "tb_open").replace("vdd vss mestau\n", "vdd vss mestau_open\n")
     return block + "\n" + fixture
 
 
 def loop_run(code):
-    """Open-loop response from the limiter gates to tap 0, state 3, test high."""
+    """Each loop node against the limiter gates, state 3, test high, in AC and at DC.
+
+    Returns the AC voltages and the DC sweep, each keyed by node: the
+    gates (gates), every stage output and tap 0 (tap0).
+    """
     chip = "x0.xdut"
-    lines = [open_netlist(), "Vsrc emf 0 0",
-             f"X0 emf {trimmed.state_pins(3)} {trimmed.pins(code)} hi o0p o0n d0 vdd 0 tb_open"]
-    control = "\n".join([
-        f"save {chip}.t0p {chip}.t0n {chip}.lsp {chip}.lsn",
-        "op",
-        f"ac {LOOP_SWEEP}",
-        f"let loop = (v({chip}.t0p)-v({chip}.t0n))/(v({chip}.lsp)-v({chip}.lsn))",
-        "wrdata loop.txt loop",
-    ])
-    folder = trimmed.run(f"loop_code{code}", trimmed.deck(f"open loop at trim code {code}",
-                                                           "\n".join(lines), control))
-    return read_wrdata(folder / "loop.txt", ["loop"])
+    nodes = {"gates": (f"{chip}.lsp", f"{chip}.lsn")}
+    nodes |= {stage: (f"{chip}.xloop.{stage}p", f"{chip}.xloop.{stage}n") for stage in loop_stages()}
+    nodes["tap0"] = (f"{chip}.t0p", f"{chip}.t0n")
+    saves = " ".join(f"{positive} {negative}" for positive, negative in nodes.values())
+    lets = [f"let {name} = v({positive})-v({negative})" for name, (positive, negative) in nodes.items()]
+    names = list(nodes)
+
+    runs = {}
+    for kind, analysis in (("ac", f"op\nac {LOOP_SWEEP}"), ("dc", f"dc v.{chip}.vbreak {LOOP_DC}")):
+        lines = [open_netlist(kind == "dc"), "Vsrc emf 0 0",
+                 f"X0 emf {trimmed.state_pins(3)} {trimmed.pins(code)} hi o0p o0n d0 vdd 0 tb_open"]
+        control = "\n".join([f"save {saves}", analysis, *lets, f"wrdata loop.txt {' '.join(names)}"])
+        folder = trimmed.run(f"loop_{kind}_code{code}",
+                             trimmed.deck(f"open loop {kind} at trim code {code}", "\n".join(lines), control))
+        runs[kind] = read_wrdata(folder / "loop.txt", names)
+    return runs["ac"], runs["dc"]
 
 
 # ----------------------------------------------------------------------
@@ -147,7 +182,8 @@ def section(freq, h, kind, top=None):
     The line collects every tap through the throws' off capacitance, so
     a throw's response is not quite a section, and a high order can place
     a pole and a zero close together in the right half plane, which a
-    transient would grow.
+    transient would grow. A loop stage's section must also split into a
+    degeneration and a load (stage_factors).
     """
     if top is not None:
         inside = freq <= top
@@ -156,7 +192,10 @@ def section(freq, h, kind, top=None):
     for zeros, poles in ORDERS[kind]:
         fit = fit_section(freq, h, zeros, poles)
         try:
-            factors = section_factors(fit.zeros, fit.poles, FACTORS)
+            if kind in ("stage", "injector"):
+                factors = stage_factors(fit.zeros, fit.poles, peaked=kind == "stage")
+            else:
+                factors = section_factors(fit.zeros, fit.poles, FACTORS)
         except MeasurementError as error:
             failures.append(f"{zeros}/{poles}: {error}")
             continue
@@ -189,23 +228,37 @@ def fit_code(chain, loop):
         "buffer": section(freq, chain["out0"] / chain["line0"], "buffer"),
     }
 
-    # Loop as equal stages, saturating from the injector back. SATURATION
-    # was set once, at tt and code 3, so that the tester's fit reads the
-    # same cell delay from the model's rings as from the transistors'
-    # rings in ring_law.toml (24.04 against 24.02 ps). The model's rings
-    # then lie about 3% below the transistors'. Driven transients of the
-    # transistor loop, run once at tt outside this bench, lag their
-    # small-signal phase by 18 degrees at 2.4 GHz but 10 at 3.1 GHz with
-    # 20 mV on the line. Equal stages do not follow that, so the rings'
-    # level and spread cannot both be matched.
-    root = stage_root(loop["frequency"], loop["loop"], LOOP_STAGES)
-    stage = section(loop["frequency"], root, "stage")
-    fit = fit_section(loop["frequency"], root, *stage["order"])
-    stage["factors"] = [list(factor) for factor in stage_factors(fit.zeros, fit.poles)]
-    stage["swings"] = [TAP_SWING * SATURATION ** (LOOP_STAGES - index)
-                       for index in range(1, LOOP_STAGES + 1)]
-    parameters["stage"] = stage
+    # Each loop stage from its own node ratio and DC transfer, the
+    # injector pair last. Driven open-loop transients at slow_hot and
+    # slow_cold_high showed the transistors' late stages lagging less
+    # under compression than the model's with their DC swings, so every
+    # peaked stage swings SWING_RATIO times its DC fit. The ratio is the
+    # least-squares fit, at slow_hot, fast_cold, slow_cold_high and
+    # fast_hot_low and code 3, of the cell delay that the tester's fit
+    # reads from the model's rings to that read from the transistors'.
+    # With 1.6 the model reads +0.59, +0.30, -1.01 and +0.51 ps off
+    # there, and with 1 +0.99, +1.02, -0.09 and +0.96 ps. slow_cold_high,
+    # where the gain stages from gain6 on run saturated, pulls the other
+    # way.
+    ac, dc = loop
+    nodes = ["gates", *loop_stages(), "tap0"]
+    stages = []
+    for before, node in zip(nodes, nodes[1:]):
+        kind, sign = ("injector", -1) if node == "tap0" else ("stage", 1)
+        h = sign * ac[node] / ac[before]
+        stage = section(ac["frequency"], h, kind)
+        swing, stage["swing_error"] = fit_swing(dc[before], sign * dc[node], stage["gain"],
+                                                degeneration(stage["factors"]))
+        stage["swing"] = swing if kind == "injector" else SWING_RATIO * swing
+        stages.append(stage)
+    parameters["stages"] = stages
     return parameters
+
+
+def degeneration(factors):
+    """A loop stage's peaked gain over its low-frequency gain, 1 for a plain pair."""
+    zero, _, pole, _ = factors[0]
+    return zero / pole if zero else 1.0
 
 
 def supply():
@@ -274,11 +327,14 @@ def factor_values(block):
 
 
 def stage_values(stage):
-    """A loop stage's degeneration, from its peaking zero and pole, and its load pole."""
-    (zero, _, pole, _), (zero_sum, zero_product, pole_sum, pole_product) = stage["factors"]
-    return {"gain": stage["gain"], "degeneration": zero / pole, "degeneration_time": zero,
-            "zero_sum_b": zero_sum, "zero_product_b": zero_product,
-            "pole_sum_b": pole_sum, "pole_product_b": pole_product}
+    """A loop stage's degeneration, from its peaking zero and pole, its load and its swing."""
+    (zero, _, _, _), *loads = stage["factors"]
+    values = {"gain": stage["gain"], "swing": stage["swing"],
+              "degeneration": degeneration(stage["factors"]), "degeneration_time": zero}
+    for tag, (zero_sum, zero_product, pole_sum, pole_product) in zip("bc", loads):
+        values |= {f"zero_sum_{tag}": zero_sum, f"zero_product_{tag}": zero_product,
+                   f"pole_sum_{tag}": pole_sum, f"pole_product_{tag}": pole_product}
+    return values
 
 
 def card(name, module, values):
@@ -288,7 +344,6 @@ def card(name, module, values):
 def cards(parameters, code):
     """Model cards of one trim code, named after the code."""
     block = parameters["codes"][str(code)]
-    stage = block["stage"]
     lines = [
         card(f"input_{code}", "ttd_input_model",
              factor_values(block["input"]) | {"resistance": block["input"]["resistance"],
@@ -299,20 +354,22 @@ def cards(parameters, code):
           for state, throw in enumerate(block["throws"])),
         card(f"buffer_{code}", "ttd_buffer_model", factor_values(block["buffer"])),
         *(card(f"stage{index}_{code}", "ttd_stage_model",
-               stage_values(stage) | {"swing": swing, "offset": OFFSET if index == 1 else 0.0})
-          for index, swing in enumerate(stage["swings"], start=1)),
+               stage_values(stage) | {"offset": OFFSET if index == 1 else 0.0})
+          for index, stage in enumerate(block["stages"], start=1)),
         ".model line_sum ttd_line_model",
         ".model injector ttd_injector_model",
     ]
     return lines
 
 
-def chip(code, state, tag=""):
+def chip(parameters, code, state, tag=""):
     """One model chip with its source, pin drivers and load, nodes suffixed by tag.
 
     The source and load are those of benches/fixture.sp. The trim code
     selects the model cards, as the trim pins select the loads.
     """
+    stages = len(parameters["codes"][str(code)]["stages"])
+
     def node(name):
         return name + tag
 
@@ -343,8 +400,8 @@ def chip(code, state, tag=""):
 
         # test loop
         *(f"Nstage{index}{tag} {node('line') if index == 1 else node(f'stage{index - 1}')} "
-          f"{node(f'stage{index}')} stage{index}_{code}" for index in range(1, LOOP_STAGES + 1)),
-        f"Ninject{tag} {node(f'stage{LOOP_STAGES}')} {node('inject')} {node('ringp')} {node('ringn')} "
+          f"{node(f'stage{index}')} stage{index}_{code}" for index in range(1, stages + 1)),
+        f"Ninject{tag} {node(f'stage{stages}')} {node('inject')} {node('ringp')} {node('ringn')} "
         f"{node('te')} vdd 0 injector",
 
         # load
@@ -375,7 +432,7 @@ def model_netlist(parameters, osdi, code, state):
     """
     lines = [f"* model chip at trim code {code}, state {state}, from {Path(osdi).name}",
              *cards(parameters, code), *supplies(parameters),
-             "Vsrc emf 0 dc 0 ac 1", *chip(code, state)]
+             "Vsrc emf 0 dc 0 ac 1", *chip(parameters, code, state)]
     return "\n".join(lines) + "\n"
 
 
@@ -392,7 +449,7 @@ def model_deck(title, osdi, body, control):
 def model_s21(parameters, osdi, code):
     body = [*cards(parameters, code), *supplies(parameters), "Vsrc emf 0 dc 0 ac 1"]
     for state in STATES:
-        body += chip(code, state, f"_{state}")
+        body += chip(parameters, code, state, f"_{state}")
     control = "\n".join(["op", f"ac {CHAIN_SWEEP}",
                          *(f"let s{state} = 2*(v(outp_{state})-v(outn_{state}))" for state in STATES),
                          "wrdata s21.txt " + " ".join(f"s{state}" for state in STATES)])
@@ -406,7 +463,7 @@ def model_s21(parameters, osdi, code):
 def model_rings(parameters, osdi, code):
     body = [*cards(parameters, code), *supplies(parameters), "Vsrc emf 0 0"]
     for state in STATES:
-        body += chip(code, state, f"_{state}")
+        body += chip(parameters, code, state, f"_{state}")
     names = [f"y{state}" for state in STATES]
     control = "\n".join([
         f"tran {MODEL_STEP:g} {MODEL_STOP:g} 0 {MODEL_STEP:g}",

@@ -823,3 +823,77 @@ before may not be given up, so the loop of commit fee0dbd and its
 10 ns ring runs are kept, and the ring's start at the crossings stays
 listed. The start and the fit have to be solved together, which is the
 work of the fit judged out of sample (plan, section 5.1).
+
+54. Model's rings spread wider than the nine-stage loop's
+---------------------------------------------------------
+
+The model's loop of item 46, eleven equal stages each at 3 times the
+next stage's swing, was set for the loop of ten gain stages. On the
+nine-stage loop of commit b79ebb1 its rings spread wider across the
+states than the transistors' (3.1451 to 2.4792 GHz at tt, code 3,
+against 3.1512 to 2.5025 GHz), so the tester's fit read its cell at
+code 3 0.9 ps long at tt and 1.8 ps long at slow, and the search kept
+code 0 at slow, where the chip keeps code 1 (2.872 ps on
+`model_trim_step`). The ratio of 3 had also been set at tt, which the
+rows judge.
+
+Every fit below was judged at crossings only, by the cell delay that
+the tester's fit reads from the rings at code 3 (offset table read at
+the state-0 ring, as in the search), against 30.40 ps from the
+transistors' rings at slow_hot and 22.75 ps at fast_cold. The attempts
+are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop model
+     - slow_hot (ps)
+     - fast_cold (ps)
+   * - equal stages, ratio of 1.5 to 10 between stages
+     - 33.67 to 34.81
+     - 23.50 to 26.19
+   * - one stage a node, first-order load fitted to 10 GHz, DC swings
+     - 33.02
+     - 24.38
+   * - the same, fitted to 4.5 GHz
+     - 31.56
+     - 23.71
+   * - one stage a node, two load factors fitted to 10 GHz, DC swings
+     - 31.39
+     - 23.77
+   * - the same, a sharper steering law (exponents 3 to 6)
+     - 31.33 to 31.34
+     - 23.60 to 23.69
+   * - the same, swings 2.4 times the DC fit
+     - 30.79
+     - 22.57
+   * - the same, swings 1.6 times the DC fit (kept)
+     - 30.99
+     - 23.05
+
+With a first-order load each stage misses its node ratio by 0.2 to 1.0
+degrees near 3 GHz, and the twelve stages together put the loop 4 to
+7 degrees short of the transistors' lag at 2.5 to 3 GHz at slow_hot,
+which spreads the rings. The two load factors bring the loop within 0.7
+degrees of the transistors' from 2 to 7 GHz and within 1.3 degrees at
+10 GHz. The rest is large signal: driven
+open-loop transients at slow_hot and slow_cold_high showed the
+transistors' late gain stages lagging less under compression than the
+model's with their DC swings, and the steering law's shape did not
+change that. The swing ratio of 2.4 was fitted at slow_hot and
+fast_cold. Its signoff sim of the `model` bench met the row at every
+corner (1.985, 2.428 and 1.511 ps at tt, slow and fast), but kept code 2
+at slow, and at slow_cold_high it read the cell 1.70 ps short, so the
+ratio was fitted again over four crossings: slow_hot, fast_cold,
+slow_cold_high (26.58 ps on transistors) and fast_hot_low (25.10 ps).
+The least-squares ratio is 1.6, which reads +0.59, +0.30, -1.01 and
++0.51 ps off there. slow_cold_high, whose gain stages from gain6 on run
+saturated, pulls against the other three, so no single ratio holds them
+all within 0.5 ps.
+
+With the kept model the signoff sim of the `model` bench read the
+cell within 0.23 ps of the transistors' at every code that the search
+counted, and kept code 4 at tt, code 1 at slow and code 6 at fast, as
+the `trimmed` bench does on transistors (1.985, 1.769 and 1.511 ps on
+`model_trim_step`). The agreement and untrimmed delay at tt stay at
+0.328 and 46.996 ps, because the chain is unchanged.

@@ -172,17 +172,18 @@ endmodule
 // ----------------------------------------------------------------------
 // Loop stage
 // ----------------------------------------------------------------------
-// The limiter, the nine gain stages and the drive stage are equal
-// degenerated pairs. The pair's current steers as a tanh of its input
-// less the voltage on its source network, which is that current through
-// the source resistor and MIM, so the peaking's lead fades as the pair
-// saturates. Factor b is the load pole. The limiter is the first, with
-// the input offset that starts the ring.
+// One instance a stage of the loop, each with its own fit: the limiter,
+// the gain stages and the drive stage as degenerated pairs, then the
+// injector pair with degeneration 1. The pair's current steers as a
+// tanh of its input less the voltage on its source network, which is
+// that current through the source resistor and MIM, so the peaking's
+// lead fades as the pair saturates. Factors b and c are the load. The
+// limiter is the first, with the input offset that starts the ring.
 
 module ttd_stage_model(stage_in, stage_out);
     inout stage_in, stage_out;
     electrical stage_in, stage_out;
-    electrical current, source, w2, v2;
+    electrical current, source, w2, v2, w3, v3;
 
     parameter real gain              = 1.0;
     parameter real swing             = 1.0 from (0:inf);
@@ -193,8 +194,12 @@ module ttd_stage_model(stage_in, stage_out);
     parameter real zero_product_b    = 0.0;
     parameter real pole_sum_b        = 0.0 from [0:inf);
     parameter real pole_product_b    = 0.0 from [0:inf);
+    parameter real zero_sum_c        = 0.0;
+    parameter real zero_product_c    = 0.0;
+    parameter real pole_sum_c        = 0.0 from [0:inf);
+    parameter real pole_product_c    = 0.0 from [0:inf);
 
-    real open_gain, second;
+    real open_gain, second, third;
 
     analog begin
         // small-signal gain times (1 + s T) / (1 + s T / degeneration)
@@ -205,7 +210,8 @@ module ttd_stage_model(stage_in, stage_out);
                       - (degeneration - 1.0) / open_gain * V(current));
 
         `FACTOR(V(current), second, w2, v2, zero_sum_b, zero_product_b, pole_sum_b, pole_product_b)
-        V(stage_out) <+ second;
+        `FACTOR(second, third, w3, v3, zero_sum_c, zero_product_c, pole_sum_c, pole_product_c)
+        V(stage_out) <+ third;
     end
 endmodule
 

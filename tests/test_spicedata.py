@@ -35,6 +35,21 @@ def test_ac_columns_are_complex(cases):
     np.testing.assert_allclose(data["v(out)"], expected, rtol=1e-7)
 
 
+def test_dc_sweep_columns(cases):
+    # the RC passes DC, so the output follows the swept source
+    data = read_wrdata(cases / "wrdata_dc.txt", ["v(out)"])
+
+    np.testing.assert_allclose(data["v-sweep"], [0.0, 0.1, 0.2, 0.3])
+    np.testing.assert_allclose(data["v(out)"], data["v-sweep"])
+
+
+def test_unknown_scale_is_refused(cases, tmp_path):
+    path = tmp_path / "current_sweep.txt"
+    path.write_text((cases / "wrdata_dc.txt").read_text().replace("v-sweep", "i-sweep"))
+    with pytest.raises(MeasurementError, match="first column is 'i-sweep'"):
+        read_wrdata(path, ["v(out)"])
+
+
 def test_names_match_without_case(cases):
     data = read_wrdata(cases / "wrdata_ac.txt", ["V(OUT)"])
 
@@ -67,7 +82,6 @@ def test_bad_name_list(cases, names):
     ("garbled_nan.txt",            "line 5 holds NaN"),
     ("garbled_blank_line.txt",     "line 4 is blank"),
     ("garbled_repeated_name.txt",  r"repeats 'v\(out\)'"),
-    ("wrdata_dc.txt",              "first column is 'v-sweep'"),
     ("wrdata_ac_multiscale.txt",   "wr_singlescale"),
 ])
 def test_refused_files(cases, file_name, message):

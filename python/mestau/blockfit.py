@@ -1,12 +1,19 @@
 # ----------------------------------------------------------------------
-# blockfit.py  Model parameters from block AC responses
+# blockfit.py  Model parameters from block AC and DC responses
 # ----------------------------------------------------------------------
 
 import numpy as np
 
-from .errors import MeasurementError, check_array, check_count, check_response
+from .errors import (MeasurementError, check_array, check_count, check_increasing, check_response,
+                     check_same_length, check_scalar)
 
-REAL = 1e-9            # imaginary part, relative, below which a time constant is real
+REAL              = 1e-9            # imaginary part, relative, below which a time constant is real
+LOAD_FACTORS      = 2               # second-order factors of a loop stage's load
+BISECTIONS        = 60              # halvings of the stage current's bracket
+SWING_RANGE       = (1e-4, 10.0)    # saturation swings scanned, V
+GRID_POINTS       = 241             # log-spaced scan of the swing range
+GOLDEN_ITERATIONS = 40              # bracket shrinks by 0.618 each step
+GRID_MINIMUM      = 5               # points of a DC transfer
 
 
 def section_factors(zeros, poles, count):
@@ -46,40 +53,104 @@ def section_factors(zeros, poles, count):
     return [_sums(zeros_of) + _sums(poles_of) for zeros_of, poles_of in factors]
 
 
-def stage_factors(zeros, poles):
-    """A peaked stage's degeneration factor and load factor.
+def stage_factors(zeros, poles, peaked=True):
+    """A loop stage's degeneration factor and its two load factors.
 
-    The degeneration factor holds the real zero and the pole nearest it
-    on a log scale, and the load factor the other pole, if any, as
-    (zero_sum, zero_product, pole_sum, pole_product) each. A stage
-    saturates between the two, where its current does.
+    A peaked stage's degeneration factor holds its slowest zero and the
+    pole nearest it on a log scale, both of which must be real and in
+    the left half plane, the zero the slower. The load factors hold the other zeros and
+    poles, as section_factors arranges them. A plain stage (the injector
+    pair) has no degeneration, so its first factor is (0, 0, 0, 0). Each
+    factor is (zero_sum, zero_product, pole_sum, pole_product). A stage
+    saturates between its degeneration and its load, where its current
+    does.
     """
-    zeros = check_array("zeros", zeros, complex_ok=True).astype(complex)
+    zeros = check_array("zeros", zeros, minimum_length=0, complex_ok=True).astype(complex)
     poles = check_array("poles", poles, complex_ok=True).astype(complex)
-    if len(zeros) != 1 or not 1 <= len(poles) <= 2:
-        raise MeasurementError(f"stage: one zero and one or two poles expected, got {len(zeros)} and {len(poles)}")
-    if np.any(np.abs(zeros.imag) > REAL * np.abs(zeros)) or np.any(np.abs(poles.imag) > REAL * np.abs(poles)):
-        raise MeasurementError("stage: complex time constants, not a peaked stage")
-    zero, poles = zeros[0].real, poles.real
-    if zero == 0 or np.any(poles <= 0):
-        raise MeasurementError(f"stage: zero {zero:.6g} s or poles {poles!r} not a stable stage")
-    nearest = int(np.argmin(np.abs(np.log(poles / abs(zero)))))
-    load = [pole for index, pole in enumerate(poles) if index != nearest]
-    return [(float(zero), 0.0, float(poles[nearest]), 0.0),
-            (0.0, 0.0, float(load[0]) if load else 0.0, 0.0)]
+    if not peaked:
+        return [(0.0, 0.0, 0.0, 0.0), *section_factors(zeros, poles, LOAD_FACTORS)]
+    if not zeros.size:
+        raise MeasurementError("stage: no zero, not a peaked stage")
+    slowest = int(np.argmax(zeros.real))
+    zero = zeros[slowest]
+    if abs(zero.imag) > REAL * abs(zero) or zero.real <= 0:
+        raise MeasurementError(f"stage: slowest zero {zero:.6g} s is not a real lead")
+    nearest = int(np.argmin(np.abs(np.log(np.abs(poles) / zero.real))))
+    pole = poles[nearest]
+    if abs(pole.imag) > REAL * abs(pole) or pole.real <= 0:
+        raise MeasurementError(
+            f"stage: pole {pole:.6g} s nearest the zero {zero.real:.6g} s is not a real lag")
+    if pole.real >= zero.real:
+        raise MeasurementError(f"stage: zero {zero.real:.6g} s does not lead its pole {pole.real:.6g} s")
+    load = section_factors(np.delete(zeros, slowest), np.delete(poles, nearest), LOAD_FACTORS)
+    return [(float(zero.real), 0.0, float(poles[nearest].real), 0.0), *load]
 
 
-def stage_root(freq, h, count):
-    """Response of one of `count` equal stages whose cascade inverts to h.
+def stage_transfer(x, gain, degeneration, swing):
+    """DC output of a loop stage of the model for the input x.
 
-    The magnitude is |h|^(1/count) and the phase that of -h, unwrapped
-    from the lowest frequency, over count. The lowest frequency must lie
-    where -h is within a half turn of its DC phase.
+    The stage's current is swing tanh(gain degeneration (x - source) / swing),
+    and its source voltage is that current times (degeneration - 1) /
+    (gain degeneration), so u = current / swing solves
+    u = tanh(gain degeneration x / swing - (degeneration - 1) u), which
+    has one root in (-1, 1). It is found by bisection of fixed length.
     """
-    freq, h = check_response(freq, h)
-    count = check_count("count", count, 1)
-    phase = np.unwrap(np.angle(-h))
-    return np.abs(h) ** (1 / count) * np.exp(1j * phase / count)
+    x = check_array("x", x, ndim=(0, 1))
+    gain = check_scalar("gain", gain, positive=True)
+    degeneration = check_scalar("degeneration", degeneration, positive=True)
+    swing = check_scalar("swing", swing, positive=True)
+    drive = gain * degeneration * x / swing
+    low, high = -np.ones_like(drive), np.ones_like(drive)
+    for _ in range(BISECTIONS):
+        middle = (low + high) / 2
+        above = middle - np.tanh(drive - (degeneration - 1) * middle) >= 0
+        high = np.where(above, middle, high)
+        low = np.where(above, low, middle)
+    current = swing * (low + high) / 2
+    return float(current) if current.ndim == 0 else current
+
+
+def fit_swing(x, y, gain, degeneration, swing_range=SWING_RANGE):
+    """Saturation swing of a loop stage from its DC transfer y(x).
+
+    The stage's own offset is taken out by moving x to where y crosses
+    zero, so y must rise through zero and never fall. The swing is the
+    least-squares fit of stage_transfer with the stage's AC gain and
+    degeneration, found by a log-spaced scan of swing_range refined by
+    golden-section search, both of fixed length. An optimum on a bound
+    fails. Returns (swing, RMS error of the fit in the units of y).
+    """
+    x = check_array("x", x, minimum_length=GRID_MINIMUM)
+    y = check_array("y", y, minimum_length=GRID_MINIMUM)
+    check_same_length(("x", "y"), (x, y))
+    check_increasing("x", x)
+    lowest, highest = swing_range
+    if np.any(np.diff(y) < 0):
+        raise MeasurementError("y: the stage's DC transfer falls somewhere")
+    if not y[0] < 0 < y[-1]:
+        raise MeasurementError(f"y: {y[0]:.6g} to {y[-1]:.6g}, does not cross zero")
+    x = x - np.interp(0.0, y, x)
+
+    def cost(swing):
+        return float(np.sum((stage_transfer(x, gain, degeneration, swing) - y) ** 2))
+
+    grid = np.geomspace(lowest, highest, GRID_POINTS)
+    costs = [cost(swing) for swing in grid]
+    best = int(np.argmin(costs))
+    if best in (0, GRID_POINTS - 1):
+        raise MeasurementError(
+            f"swing: optimum at the bound {grid[best]:.6g} of {lowest:.6g} to {highest:.6g} V")
+    low, high = np.log(grid[best - 1]), np.log(grid[best + 1])
+    inverse_golden = (np.sqrt(5) - 1) / 2
+    for _ in range(GOLDEN_ITERATIONS):
+        left = high - inverse_golden * (high - low)
+        right = low + inverse_golden * (high - low)
+        if cost(np.exp(left)) < cost(np.exp(right)):
+            high = right
+        else:
+            low = left
+    swing = float(np.exp((low + high) / 2))
+    return swing, float(np.sqrt(cost(swing) / len(x)))
 
 
 def fit_admittance(freq, voltage, current):

@@ -9,17 +9,17 @@ import numpy as np
 
 from .errors import MeasurementError
 
-SCALES = ("time", "frequency")
+SCALES = ("time", "frequency", "v-sweep")
 
 
 def read_wrdata(path, names):
     """Read the vectors `names` from an ngspice wrdata file.
 
     The file must be written with wr_singlescale and wr_vecnames set, so
-    the first column is the scale (time or frequency) and the header names
-    every column. A complex vector is written as two adjacent columns under
-    the same name, real part first. Names match without regard to case,
-    as ngspice vector names do.
+    the first column is the scale (time, frequency or v-sweep) and the
+    header names every column. A complex vector is written as two adjacent
+    columns under the same name, real part first. Names match without
+    regard to case, as ngspice vector names do.
 
     Returns a dict of numpy arrays keyed by each requested name and by the
     scale's name. Complex vectors come back complex.

@@ -263,14 +263,19 @@ time) holds one module a block: the input stage with tap 0, the cell
 with its equaliser, the throw, the line sum, the buffer, a loop stage
 and the injector with the ring buffer. Each block is a gain times
 second-order factors written as ddt states, because OpenVAF compiles
-`laplace_nd` with the wrong phase. Each loop stage is a degenerated
-pair with its tanh inside the source feedback, saturating from the
-injector back. The `model` bench fits every block at the corner it
-runs at, from AC runs of the whole transistor circuit at every code
-(each block a ratio of node voltages with its real loads) and one
-open-loop run of the test loop, then compiles the model, compares its
-group delay with the transistors' and runs the test procedure on the
-model's own rings with the committed ring-law tables.
+`laplace_nd` with the wrong phase. The test loop is held stage by
+stage: the limiter, the gain stages and the drive stage are degenerated
+pairs with the tanh inside the source feedback, and the injector is a
+plain pair. The `model` bench fits every block at the corner it runs
+at, from AC runs of the whole transistor circuit at every code (each
+block a ratio of node voltages with its real loads) and from an AC and
+a DC run of the test loop broken at the limiter's gates, then compiles
+the model, compares its group delay with the transistors' and runs the
+test procedure on the model's own rings with the committed ring-law
+tables. Each loop stage takes its section from its own node ratio and
+its swing from its own DC transfer, and every degenerated pair swings
+1.6 times its DC fit, a ratio fitted at four crossings of the ranges
+(doc/failures.rst, item 54).
 
 The model's figures from the clean-clone run of commit 5dce3c8 are
 given in the following table. The untrimmed delay is the model's group
@@ -284,10 +289,17 @@ model_untrimmed_delay); it is printed at every corner.
 | slow | 0.369 | 2.6827, 2.5000, 2.3364, 2.1915 | 1 | 23.407, 24.808, 25.066 | 1.593 | 53.496 |
 | fast | 0.139 | 3.5044, 3.2464, 3.0144, 2.8102 | 6 | 23.617, 24.932, 26.024 | 1.383 | 40.916 |
 
-The loop stages each run at 3 times the next stage's swing and the loop
-is fitted to 10 GHz, which puts the model's rings at code 3 within 0.6%
-of the transistors' at tt, 0.6 to 1.2% above them at slow and 0.2 to
-0.6% above them at fast (doc/failures.rst, item 46).
+The model of the nine-stage loop gave the figures in the following
+table, from one `signoff sim` of the `model` bench at each corner on
+the working tree of item 54 (extracted core). Its rings at code 3 lie
+0.3 to 0.7% below the transistors', and its search keeps the codes that
+the `trimmed` bench keeps on transistors.
+
+| Corner | delay_error_ps | Model rings at code 3 (GHz) | Chosen code | Model steps at 2 GHz (ps) | trim_step_error_ps | untrimmed_delay_ps |
+|---|---|---|---|---|---|---|
+| tt | 0.328 | 3.1328, 2.8918, 2.6801, 2.4951 | 4 | 23.976, 25.430, 26.985 | 1.985 | 46.996 |
+| slow | 0.476 | 2.7025, 2.5058, 2.3321, 2.1782 | 1 | 23.231, 24.665, 26.207 | 1.769 | 52.711 |
+| fast | 0.159 | 3.5629, 3.2711, 3.0144, 2.7914 | 6 | 23.847, 25.371, 26.511 | 1.511 | 41.814 |
 
 `make testmode-model` runs the model's ring at every corner, code and
 state through the full 1024-cycle gate of the SystemVerilog counter,

@@ -12,7 +12,7 @@ The samples are listed in the following table.
 |---|---|---|
 | `wrdata_tran.txt` | transient, `v(in)` and `v(out)`, 10 ps maximum step to 2.5 ns | read |
 | `wrdata_ac.txt` | AC, 21 points from 1 to 3 GHz, complex `v(in)` and `v(out)` | read |
-| `wrdata_dc.txt` | DC sweep, scale `v-sweep` | refused |
+| `wrdata_dc.txt` | DC sweep of the source, scale `v-sweep` | read |
 | `wrdata_ac_multiscale.txt` | AC written without `wr_singlescale` | refused |
 
 The `garbled_*.txt` files are copies of the first rows of the AC or
