@@ -36,8 +36,8 @@ from the runs given, on the extracted core where the run says so.
        the tap still carries about 70 fF of device capacitance, so
        tau_p/tau_z is 4.4 (tau_z 4.9 ps, tau_p 21.4 ps) and the cell
        delay falls 2.5 ps from 1 to 3 GHz. The equaliser of finding 10
-       closes it: the RMS delay error is 1.32, 2.96 and 1.05 ps at tt,
-       slow and fast (clean-clone run of commit 5dce3c8).
+       closes it: the RMS delay error is 0.96, 2.39 and 0.82 ps at tt,
+       slow and fast (clean-clone run of commit 7c021dc).
      - `make review` (per-cell AC: tau_z, tau_p, delay and gain at 1, 2
        and 3 GHz, every code, tt, slow, fast, slow and hot); `trimmed`
        (rms_error_ps, gain_spread_db).
@@ -52,8 +52,8 @@ from the runs given, on the extracted core where the run says so.
        no cell, and read at the part's own state-0 ring; the search
        counts again at the chosen code and at the neighbour on the
        target's side. Fit agreement
-       is 0.10 ps at tt, 0.05 ps at slow and 0.08 ps at fast (clean-clone
-       run of commit 5dce3c8; doc/failures.rst, item 45).
+       is 0.09 ps at tt, 0.12 ps at slow and 0.01 ps at fast (clean-clone
+       run of commit 7c021dc; doc/failures.rst, item 45).
      - `trimmed` (fit_error_ps, fit_residual_ps, each step).
    * - 3
      - Input compression reaches 1 dB at -14 to -18 dBm at slow and
@@ -101,19 +101,22 @@ from the runs given, on the extracted core where the run says so.
      - medium
      - Ring runs with four states in one run, one stepped transient for
        the compression point. On the extracted core the clean-clone run
-       of commit 5dce3c8 took 116 CPU minutes with the machine to
-       itself, within the 150 of the plan (231 in the run of ad8d608,
-       with the cosimulation running beside it).
+       of commit 7c021dc took 210.7 CPU minutes, over the 150 of the
+       plan; the trimmed runs hold 105 of them, and the miss is
+       recorded with each bench's wall and CPU minutes (README,
+       section 12).
      - Bench times printed by .ci/run and recorded in the README.
    * - 9
      - The ring leaves 2 to 5 GHz at the extreme codes.
      - medium
      - T0 is set by the loop's peaked gain stages, which the loop gain
        needs. With the changes of finding 20 the window rows hold at
-       every corner: the rings run from 2.06 GHz (slow, code 7, state
-       3) to 3.55 GHz (fast, code 0, state 0) in the clean-clone run of
-       commit 5dce3c8. At ss with fast passives, 1.08 V and -40 C the
-       state-3 ring at code 3 does not start (pending, crossing_ring).
+       every corner: the rings run from 2.07 GHz (slow, code 7, state
+       3) to 3.64 GHz (fast, code 0, state 0) in the clean-clone run of
+       commit 7c021dc. With the nine-stage loop every ring run of
+       codes 0, 3 and 7 in states 0 and 3 reaches full swing within
+       3.52 ns at tt, slow, fast and the six crossings, and the window
+       holds there (tools/ring_start.py on commit f192fa3).
      - `trimmed` prints the ring frequencies and runs the divider at
        code 0, state 0 and code 7, state 3.
    * - R1
@@ -122,18 +125,19 @@ from the runs given, on the extracted core where the run says so.
      - high
      - The gm-setting devices are NMOS at the pair's length and current
        density, with Rb at their source. gm Rb still moves from 0.95
-       (slow) to 1.08 (fast) with velocity saturation. Open for the
-       corner work.
+       (slow) to 1.08 (fast) with velocity saturation in the first
+       build; the held-gm bias of finding 25 keeps gm RL within 0.984
+       to 1.142 of tt.
      - `make review` (gm_rl per corner and code).
    * - R2
      - The RMS row has no budget, and a part midway between two trim
        codes reaches 3 ps from dispersion alone.
      - high
      - Held by the project's row midway_rms_delay_error: a part with
-       every MIM half a trim step long gives 1.15 ps at tt. The RMS row
-       is met at every corner (1.32, 2.96 and 1.05 ps); under mismatch
-       two of eight samples miss it (3.18 and 3.23 ps, pending),
-       clean-clone run of commit 5dce3c8.
+       every MIM half a trim step long gives 1.18 ps at tt. The RMS row
+       is met at every corner (0.96, 2.39 and 0.82 ps) and in every
+       mismatch sample (worst 1.57 ps), clean-clone run of commit
+       7c021dc.
      - `trimmed` (rms_error_ps at the chosen code).
    * - R3
      - No bench shows that the transistor divider divides by 16, so a
@@ -273,10 +277,11 @@ from the runs given, on the extracted core where the run says so.
      - high
      - The phase is tabled at slow, tt and fast against the state-0
        ring, which holds no cell, and read at the part's own ring. The
-       fit agrees with S21 within 0.10 ps at every corner, and the
+       fit agrees with S21 within 0.12 ps at every corner, and the
        delay step and RMS rows are met at every corner (clean-clone run
-       of commit 5dce3c8). Under mismatch the fit still errs by up to
-       1.67 ps, which the state-0 ring does not show.
+       of commit 7c021dc). Under mismatch the fit still errs by up to
+       1.14 ps, and at the crossings by up to 2.04 ps (README, section
+       11), which the state-0 ring does not show.
      - `trimmed` (fit_error_ps, chosen_code at every corner and
        sample).
    * - 25

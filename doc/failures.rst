@@ -810,7 +810,12 @@ than three periods at codes 4 and 5 in state 3 before the rings started
 sooner. An 8 ns run moved the fitted steps at tt, codes 3 to 5, by at
 most 0.011 ps on the records of commit fee0dbd, but it needs every ring
 at full swing within 5 ns of `test`, so the runs stay at 10 ns with the
-loop of commit fee0dbd (item 53).
+loop of commit fee0dbd (item 53). With the nine-stage loop of commit
+b79ebb1 on the cells of commit f192fa3, every ring run of
+`tools/ring_start.py` reached full swing within 3.52 ns at tt, slow,
+fast and the six crossings, so from commit c265fc9 the ring runs are
+8 ns and the divider check 46 ns long, and the ring-law tables were
+rebuilt with them (their rings moved by under 0.01%).
 
 53. Loop with gain to spare misreads parts under mismatch
 --------------------------------------------------------
@@ -863,7 +868,7 @@ fee0dbd. The figures at tt, slow and fast were those of commit 34d105c
 and 0.820 ps, gain spreads 0.641, 0.850 and 0.762 dB), and the eight
 mismatch samples at tt met every row, with step errors of 1.115 to
 2.492 ps, RMS delay errors of 0.901 to 1.572 ps, gain spreads of 0.838
-to 1.572 dB and fit errors of 0.14 to 1.15 ps (`signoff run --only
+to 1.572 dB and fit errors of 0.14 to 1.14 ps (`signoff run --only
 spec` on commit f192fa3), where commit 34d105c had missed the step in
 five samples and the gain spread in five. The core's extra 1.2 mA
 brought the idle power to 32.59 mW against the 34 mW limit.
