@@ -115,8 +115,10 @@ from the runs given, on the extracted core where the run says so.
        3) to 3.64 GHz (fast, code 0, state 0) in the clean-clone run of
        commit 7c021dc. With the nine-stage loop every ring run of
        codes 0, 3 and 7 in states 0 and 3 reaches full swing within
-       3.52 ns at tt, slow, fast and the six crossings, and the window
-       holds there (tools/ring_start.py on commit f192fa3).
+       3.52 ns at tt, slow, fast and the six crossings, as does every
+       code and state at slow, slow_hot and slow_passive_bcs, and the
+       window holds there (tools/ring_start.py on commits f192fa3 and
+       355d11c).
      - `trimmed` prints the ring frequencies and runs the divider at
        code 0, state 0 and code 7, state 3.
    * - R1

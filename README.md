@@ -243,18 +243,21 @@ is three times wider than its 2-unit tail needs, because its gm at
 balance sets the loop gain at tap 0, the lowest at code 0. The latest
 start and the ring extremes at each point are given in the following
 table, from `tools/ring_start.py` on commit f192fa3 with codes 0, 3
-and 7 in states 0 and 3 (the other codes and states were not run).
+and 7 in states 0 and 3 at every point, and on commit 355d11c, whose
+circuit is the same, with every code and state at slow, slow_hot and
+slow_passive_bcs, the three points that start last. The other codes
+and states at the other six points were not run.
 
 | Point | Latest full swing (ns, code, state) | Slowest ring (GHz, code 7, state 3) | Fastest ring (GHz, code, state) |
 |---|---|---|---|
 | tt | 1.98 (0, 3) | 2.3609 | 3.1949 (0, 0) |
 | slow | 3.19 (0, 3) | 2.0740 | 2.7478 (0, 0) |
 | fast | 1.53 (0, 3) | 2.6343 | 3.6434 (0, 0) |
-| slow_hot | 3.44 (0, 3) | 2.0368 | 2.6858 (0, 0) |
+| slow_hot | 3.51 (0, 2) | 2.0368 | 2.6858 (0, 0) |
 | slow_cold_high | 2.17 (0, 0) | 2.1790 | 2.9677 (0, 0) |
 | fast_hot_low | 2.52 (0, 3) | 2.4577 | 3.3398 (0, 0) |
 | fast_cold | 2.05 (0, 3) | 2.5030 | 3.4074 (0, 0) |
-| slow_passive_bcs | 3.52 (0, 0) | 2.4616 | 3.2123 (7, 0) |
+| slow_passive_bcs | 3.52 (0, 0) | 2.4616 | 3.2164 (4, 0) |
 | fast_passive_wcs | 1.62 (0, 3) | 2.1738 | 3.0227 (0, 0) |
 
 Every ring run reaches full swing within 3.52 ns, and the window holds
