@@ -4,8 +4,9 @@
 * The gm-setting devices are NMOS at the cell pair's length and current
 * density, so gm of every pair tracks 1/Rb with both device types free
 * to skew. Rb is built from the load's rppd and switch types, so gm RL
-* holds over process and codes. Every PMOS mirror runs at one cascoded
-* Vsd, which keeps the supply out of the currents.
+* holds over process and codes. The core's mirrors and the cell and
+* replica references run at one cascoded Vsd, which keeps the supply out
+* of the currents.
 *
 * The cell tails run near or below their saturation voltage at 1.08 V.
 * Their unit reference therefore sits at the tail's own Vds, below a
@@ -54,7 +55,7 @@ XMDC4 ng  pc  md  vdd sg13_lv_pmos w=120u l=0.5u ng=12 as=25.8p ad=22.8p ps=145u
 
 * cascode bias
 XMX  pc  pc  vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ dense, sits a saturation voltage below the cascodes
-XNX  pc  ng  vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ 24 uA, a tenth of one XMA unit
+XNX  pc  ng  vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ 24 uA, a small branch beside 0.40 mA a core unit
 
 * Rb
 * Every Rb device is written m=4, the four core units' Rb in parallel;
@@ -109,7 +110,7 @@ XMR4 rr  vbn vss vss sg13_lv_nmos w=2u  l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u p
 XCB  vbn vss cap_cmim w=20u l=20u                                                         $ 600 fF, holds vbn under tail switching
 
 * replica bias
-XMQ  mq  pg  vdd vdd sg13_lv_pmos w=35.1u l=0.5u ng=6 as=8.42p ad=6.67p ps=49.7u pd=37.4u     $ as XME
+XMQ  mq  pg  vdd vdd sg13_lv_pmos w=35.1u l=0.5u ng=6 as=8.42p ad=6.67p ps=49.7u pd=37.4u     $ as one XME unit, 60 uA
 XMQC vbr pc  mq  vdd sg13_lv_pmos w=17.55u l=0.5u ng=3 as=3.98p ad=4.45p ps=24.8u pd=24.9u $ cascode, as XMCC
 XMRQ vbr vbr vss vss sg13_lv_nmos w=2u  l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ unit reference of the replicas, 60 uA at code 3
 XCQ  vbr vss cap_cmim w=11.55u l=11.55u                                                   $ 200 fF, holds vbr

@@ -849,9 +849,10 @@ equalisers, the followers, the capacitors and the rest of the chain
 each gave under 0.03 dB. Within the bias, XMA alone gave 0.24 dB, XMB
 0.15 dB and the tail reference XMR 0.09 dB, against 0.09, 0.06 and
 0.06 dB in the circuit of commit fee0dbd. The held-gm core runs its
-devices at the pair's lower density on a smaller Rb (0.40 mA through
-about 0.34 kohm, against 0.41 mA through 0.56 kohm before), so a Vt
-step between XMA and XMB is a larger share of the voltage across Rb,
+devices at the pair's lower density on a smaller Rb (0.11 V across Rb
+at 0.40 mA and code 3, against 0.16 V at 0.41 mA before, from operating
+points at tt), so a Vt step between XMA and XMB is a larger share of
+the voltage across Rb,
 and the core sits nearer weak inversion, where gm follows the current
 itself rather than its square root. The kit also draws the length and
 width offsets once a device instance, whatever its finger count, so
@@ -870,8 +871,9 @@ mismatch samples at tt met every row, with step errors of 1.115 to
 2.492 ps, RMS delay errors of 0.901 to 1.572 ps, gain spreads of 0.838
 to 1.572 dB and fit errors of 0.14 to 1.14 ps (`signoff run --only
 spec` on commit f192fa3), where commit 34d105c had missed the step in
-five samples and the gain spread in five. The core's extra 1.2 mA
-brought the idle power to 32.59 mW against the 34 mW limit.
+five samples and the gain spread in five. The core's four units draw
+1.6 mA, and the idle power is 32.59 mW against the 34 mW limit (29.62 mW
+for the circuit of commit fee0dbd).
 
 55. Model's rings spread wider than the nine-stage loop's
 ---------------------------------------------------------
@@ -946,3 +948,20 @@ counted, and kept code 4 at tt, code 1 at slow and code 6 at fast, as
 the `trimmed` bench does on transistors (1.985, 1.769 and 1.511 ps on
 `model_trim_step`). The agreement and untrimmed delay at tt stay at
 0.328 and 46.996 ps, because the chain is unchanged.
+
+56. Trimmed bench off the judged corners
+----------------------------------------
+
+`make crossings` on commit 355d11c ran the whole trimmed bench once at
+each crossing. Three crossings met every trimmed row. At ff, 1.08 V,
+85 C the fit read the step 2.04 ps long and kept code 3, where the
+chain's steps are 21.6 to 24.3 ps (step error 3.37 ps, RMS delay error
+4.96 ps). At ss with fast passives, 1.08 V, -40 C gm RL runs 8% over
+tt, the gain spread is 2.73 dB and the fit again kept code 3 (step
+error 3.39 ps, RMS delay error 4.95 ps). At ff with slow passives,
+1.32 V, 85 C the RMS delay error is 3.86 ps. The first two are the
+fit's error away from the points its phase table was made at, and the
+second also the rhigh term of Rb, which moves 25% against rppd's 10% at
+the resistor corners (item 49). No change was made in this work; the
+misses are listed in the pending list for the fit judged out of sample
+(plan, section 5.1).

@@ -95,12 +95,12 @@ row and is caught there (section 13). The lock was compared in the
 same run with the locked limits beside the clone and passed for both
 configurations.
 
-The cells hold gm RL, so the gain spread at slow fell from 2.34 to
-0.85 dB, and the constant-gm core and the tail reference are built as
+The cells hold gm RL, so the gain spread at slow fell from 2.34 dB
+(clean-clone run of commit 5dce3c8) to 0.85 dB, and the constant-gm core and the tail reference are built as
 four units in parallel, so the core's own mismatch no longer moves every
 cell together (doc/failures.rst, items 47 to 49 and 54). Under mismatch
 every sample meets the delay step (worst 2.492 ps), the RMS delay error
-(worst 1.572 ps, against 3.23 ps before) and the gain spread (worst
+(worst 1.572 ps, against 3.23 ps in that run) and the gain spread (worst
 1.572 dB). The search keeps code 4 at tt, code 1 at slow and code 6 at
 fast, and the fit agrees with S21 within 0.12 ps at every corner. The
 model's own rings trim it within 2.0 ps at every corner. The divider
@@ -187,7 +187,13 @@ ss with fast passives, where rhigh moves 25% against rppd's 10% and the
 equaliser tails near triode add a negative conductance at DC, and
 ff at -40 C, 3.2 to 3.8% high; they stay listed in `signoff/pending`.
 
-The cell is flat within 0.6 ps at every tt code. The trim spans 0.835
+The cell is flat within 0.6 ps at every tt code. The cell budgets still
+missed in the same run are the delay flatness at slow (0.78 to 1.20 ps
+at codes 0 to 6), at fast, codes 5 to 7 (up to 1.16 ps) and at all six
+crossings (up to 1.65 ps), gx RL above 0.75 at ss, 1.08 V, 85 C,
+at ff, 1.08 V, 85 C and at ss with fast passives (up to 0.96 there,
+code 0), and the gain within 0.25 dB of its 2 GHz value at codes 5 to 7
+(0.27 to 0.36 dB at tt). The trim spans 0.835
 to 1.216 of 25 ps at tt with steps of 4.6 to 6.4%. The full table,
 with the input, follower and tap-0 tails, the tap level and the core
 current, is printed by `make review`.
@@ -242,7 +248,7 @@ local diode takes 2.5 times the mirror current, and the injector pair
 is three times wider than its 2-unit tail needs, because its gm at
 balance sets the loop gain at tap 0, the lowest at code 0. The latest
 start and the ring extremes at each point are given in the following
-table, from `tools/ring_start.py` on commit f192fa3 with codes 0, 3
+table, from `tools/ring_start.py` (extracted core) on commit f192fa3 with codes 0, 3
 and 7 in states 0 and 3 at every point, and on commit 355d11c, whose
 circuit is the same, with every code and state at slow, slow_hot and
 slow_passive_bcs, the three points that start last. The other codes
