@@ -846,7 +846,9 @@ mismatch each cell's gain moved by 0.31 dB (one sigma) and the three
 cells moved together, so the sum over the chain spread by 3.3 dB, as
 much as with every device under mismatch. The input stage, the
 equalisers, the followers, the capacitors and the rest of the chain
-each gave under 0.03 dB. Within the bias, XMA alone gave 0.24 dB, XMB
+each gave 0.03 dB or less. These runs were made with a diagnostic
+script that appends mm_ok=0 to the devices of the other families in a
+copy of the netlists; it is not part of the project. Within the bias, XMA alone gave 0.24 dB, XMB
 0.15 dB and the tail reference XMR 0.09 dB, against 0.09, 0.06 and
 0.06 dB in the circuit of commit fee0dbd. The held-gm core runs its
 devices at the pair's lower density on a smaller Rb (0.11 V across Rb
