@@ -543,7 +543,16 @@ the CPU time of the calling ngspice into the run's log, read from
 so they have no CPU figure. `.ci/run` ends by printing its own CPU
 time, user and system, of itself and of every child it waited for.
 
-The `trimmed` runs hold 104.9 of the 194.9 CPU minutes read: three
+The clean-clone `.ci/run` of commit cb45551, the same circuit after
+the review's comment and record changes, ran with nothing else on the
+machine. It ended green with every figure of the results table
+unchanged, and took 50.7 minutes of wall time and 238.1 CPU minutes,
+with `make check` at 2721 s (spec group 1782 s, faults group 888 s).
+Its benches read 218.1 CPU minutes, of which `trimmed` took 120.4,
+`startup` 31.1 and `p1db` 20.7, so the CPU time of a run is not steady
+to within about 12% from one run to the next on this machine.
+
+In the run of commit 7c021dc the `trimmed` runs hold 104.9 of the 194.9 CPU minutes read: three
 corners and eight samples, each with ring runs at two or three codes of
 four whole circuits, the ring-extremes check and an AC run. Their ring
 runs are now 8 ns long in place of 10 (section 4). The `startup` runs
