@@ -83,3 +83,32 @@ def test_extraction_without_layout_fails(runspice):
 
     with pytest.raises(SystemExit, match="gds is missing"):
         runspice.extracted_core()
+
+
+def test_point_of_process_passives_supply_and_temperature(runspice):
+    corner = runspice.corner_of("ss-wcs@1.26@-10")
+
+    assert (corner["process"], corner["vdd"], corner["temp"]) == ("ss", 1.26, -10.0)
+    assert corner["res"] == corner["cap"] == "wcs"
+    assert "res" not in runspice.corner_of("ff@1.14@55")
+
+
+def test_named_range_end_and_corner(runspice):
+    assert runspice.corner_of("tt_hot_low") == {"name": "tt_hot_low", "process": "tt",
+                                                "vdd": 1.08, "temp": 85}
+    assert runspice.corner_of("slow")["temp"] == -40
+
+
+@pytest.mark.parametrize("name", ["nokit@1.2@27", "tt@1.2", "tt-hot@1.2@27", "tt@@27", "warm"])
+def test_unknown_point_fails(runspice, name):
+    with pytest.raises(SystemExit, match="unknown corner"):
+        runspice.corner_of(name)
+
+
+def test_mismatch_header_takes_the_seed(runspice):
+    plain = runspice.header(runspice.corner_of("tt"), "/kit")
+    sample = runspice.header(runspice.corner_of("tt"), "/kit", seed=20003)
+
+    assert "mismatch" not in plain and "seed" not in plain
+    assert "mos_tt_mismatch" in sample and "res_typ_mismatch" in sample and "cap_typ_mismatch" in sample
+    assert ".option seed=20003" in sample

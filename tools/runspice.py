@@ -48,22 +48,59 @@ CROSSINGS = {
 }
 
 
+# ends of the supply and temperature ranges that neither the sign-off
+# corners nor the crossings hold
+RANGE_ENDS = {
+    "tt_cold_low":      {"name": "tt_cold_low",      "process": "tt", "vdd": 1.08, "temp": -40},
+    "tt_cold_high":     {"name": "tt_cold_high",     "process": "tt", "vdd": 1.32, "temp": -40},
+    "tt_hot_low":       {"name": "tt_hot_low",       "process": "tt", "vdd": 1.08, "temp": 85},
+    "tt_hot_high":      {"name": "tt_hot_high",      "process": "tt", "vdd": 1.32, "temp": 85},
+    "slow_hot_high":    {"name": "slow_hot_high",    "process": "ss", "vdd": 1.32, "temp": 85,
+                         "res": "wcs", "cap": "wcs"},
+    "fast_cold_high":   {"name": "fast_cold_high",   "process": "ff", "vdd": 1.32, "temp": -40,
+                         "res": "bcs", "cap": "bcs"},
+}
+
+# any other point, written PROCESS[-PASSIVES]@VDD@TEMP, such as ss-wcs@1.26@-10
+POINT = re.compile(r"^(tt|ss|ff|sf|fs)(?:-(typ|wcs|bcs))?@([0-9]*\.?[0-9]+)@(-?[0-9]*\.?[0-9]+)$")
+
+
 def corners():
     with open(LIMITS, "rb") as handle:
         table = {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
-    return table | CROSSINGS
+    return table | CROSSINGS | RANGE_ENDS
 
 
-def header(corner, kit):
+def corner_of(name):
+    """A named corner, crossing or range end, or a point written PROCESS[-PASSIVES]@VDD@TEMP."""
+    table = corners()
+    if name in table:
+        return table[name]
+    match = POINT.match(name)
+    if not match:
+        raise SystemExit(f"runspice: unknown corner {name}; known: {', '.join(table)}, "
+                         "or PROCESS[-PASSIVES]@VDD@TEMP")
+    process, passives, vdd, temp = match.groups()
+    corner = {"name": name, "process": process, "vdd": float(vdd), "temp": float(temp)}
+    if passives and passives != "typ":
+        corner |= {"res": passives, "cap": passives}
+    return corner
+
+
+def header(corner, kit, seed=None):
+    """Model header of a corner, with the kit's mismatch models under seed when given."""
     models = Path(kit) / "libs.tech" / "ngspice" / "models"
+    mismatch = "" if seed is None else "_mismatch"
     lines = [
-        f"* {corner['name']}",
-        f".lib {models / 'cornerMOSlv.lib'} {MOS[corner['process']]}",
-        f".lib {models / 'cornerRES.lib'} res_{PASSIVE[corner.get('res')]}",
-        f".lib {models / 'cornerCAP.lib'} cap_{PASSIVE[corner.get('cap')]}",
+        f"* {corner['name']}" + ("" if seed is None else f" mismatch seed {seed}"),
+        f".lib {models / 'cornerMOSlv.lib'} {MOS[corner['process']]}{mismatch}",
+        f".lib {models / 'cornerRES.lib'} res_{PASSIVE[corner.get('res')]}{mismatch}",
+        f".lib {models / 'cornerCAP.lib'} cap_{PASSIVE[corner.get('cap')]}{mismatch}",
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
     ]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
     return "\n".join(lines) + "\n"
 
 
@@ -115,24 +152,27 @@ def inline(path, seen=None, extracted=None):
     return "\n".join(out)
 
 
-def command_environment(folder, corner_name):
+def command_environment(folder, corner_name, seed=None):
     """Header, netlist and environment for a command bench run outside sign-off.
 
     The netlist holds the extracted core, which wins over the schematic
-    one because ngspice keeps the first definition of a subcircuit.
+    one because ngspice keeps the first definition of a subcircuit. A
+    seed gives the kit's mismatch models, and the run is marked as a
+    sample as sign-off marks its own.
     """
     kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
-    table = corners()
-    if corner_name not in table:
-        raise SystemExit(f"runspice: unknown corner {corner_name}; known: {', '.join(table)}")
+    corner = corner_of(corner_name)
     folder.mkdir(parents=True, exist_ok=True)
     header_path = folder / "header.sp"
-    header_path.write_text(header(table[corner_name], kit))
+    header_path.write_text(header(corner, kit, seed))
     write_spiceinit(folder, kit)
     netlist = folder / "netlist.sp"
     netlist.write_text(f".include {extracted_core()}\n")
-    return {"SIGNOFF_HEADER": str(header_path), "SIGNOFF_NETLIST": str(netlist),
-            "SIGNOFF_DIR": str(folder), "SPICE_USERINIT_DIR": str(folder)}
+    environment = {"SIGNOFF_HEADER": str(header_path), "SIGNOFF_NETLIST": str(netlist),
+                   "SIGNOFF_DIR": str(folder), "SPICE_USERINIT_DIR": str(folder)}
+    if seed is not None:
+        environment["SIGNOFF_SEED"] = str(seed)
+    return environment
 
 
 def main():
@@ -148,13 +188,10 @@ def main():
     arguments = parser.parse_args()
 
     kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
-    table = corners()
-    if arguments.corner not in table:
-        raise SystemExit(f"runspice: unknown corner {arguments.corner}; "
-                         f"known: {', '.join(table)}")
+    corner = corner_of(arguments.corner)
     if arguments.header:
         arguments.header.parent.mkdir(parents=True, exist_ok=True)
-        arguments.header.write_text(header(table[arguments.corner], kit))
+        arguments.header.write_text(header(corner, kit))
         write_spiceinit(arguments.header.parent, kit)
         return
     deck = arguments.deck.resolve()
@@ -164,7 +201,7 @@ def main():
     extracted = extracted_core() if arguments.extracted else None
     body = inline(deck, extracted=extracted).splitlines()
     params = [f".param {item}" for item in arguments.param]
-    text = "\n".join([body[0], header(table[arguments.corner], kit), *body[1:]])
+    text = "\n".join([body[0], header(corner, kit), *body[1:]])
     if params:
         text = text.replace("\n.control", "\n" + "\n".join(params) + "\n.control", 1)
     (folder / "run.sp").write_text(text + "\n")
