@@ -22,7 +22,7 @@ state0 = $(shell echo $$(( $(STATE) & 1 )))
 state1 = $(shell echo $$(( ($(STATE) >> 1) & 1 )))
 
 .PHONY: typ testmode testmode-model ring-start corners mc check test signoff ring-law review crossings clean \
-        layout extract layout-png datasheet-plots counter-flow
+        layout extract layout-png datasheet-plots counter-flow trim-record
 
 # ----------------------------------------------------------------------
 # Design runs
@@ -65,6 +65,11 @@ ring-law: extract
 # crossings, once, outside sign-off
 crossings: extract
 	$(PYTHON) tools/crossings.py --jobs 3
+
+# the trimmed bench at every end of the supply and temperature ranges
+# and at sixteen mismatch samples that sign-off does not judge
+trim-record: extract
+	$(PYTHON) tools/trim_record.py --jobs 3 --commit "commit $$(git rev-parse --short HEAD)"
 
 # cell response, trim sweep and headroom for the design review
 REVIEW_CORNERS = tt slow fast slow_hot slow_cold_high fast_hot_low fast_cold \

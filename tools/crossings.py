@@ -111,9 +111,10 @@ def testmode_bench(crossing):
             "division_min": min(counts), "division_max": max(counts)}, ""
 
 
-def trimmed_bench(crossing):
-    folder = ROOT / "build" / "crossings" / f"{crossing}-trimmed"
-    environment = dict(os.environ, **command_environment(folder, crossing))
+def trimmed_bench(crossing, seed=None, folder=None):
+    """Figures of the whole trimmed bench at one point, and the reason it failed, if it did."""
+    folder = folder or ROOT / "build" / "crossings" / f"{crossing}-trimmed"
+    environment = dict(os.environ, **command_environment(folder, crossing, seed))
     code, text = run([sys.executable, "benches/trimmed.py"], folder, environment)
     figures = figures_of(text)
     if code:

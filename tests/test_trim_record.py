@@ -1,0 +1,72 @@
+# ----------------------------------------------------------------------
+# test_trim_record.py  Tables of the trim record
+# ----------------------------------------------------------------------
+
+import importlib.util
+import json
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+spec = importlib.util.spec_from_file_location("trim_record", ROOT / "tools" / "trim_record.py")
+trim_record = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(trim_record)
+
+MET = {"chosen_code": 2, "step1_ps": 24.1, "step2_ps": 24.6, "step3_ps": 25.0,
+       "step_error_ps": 0.9, "rms_error_ps": 1.4, "gain_spread_db": 0.7,
+       "fit_step_ps": 24.8, "s21_step_ps": 24.57, "fit_error_ps": 0.23}
+
+
+@pytest.fixture
+def folders(tmp_path, monkeypatch):
+    monkeypatch.setattr(trim_record, "ROOT", tmp_path)
+    return tmp_path
+
+
+def store(job, figures, failure=""):
+    folder = trim_record.folder_of(job)
+    folder.mkdir(parents=True)
+    (folder / "result.json").write_text(json.dumps({"figures": figures, "failure": failure}))
+
+
+def test_met_point_has_no_miss(folders):
+    store(("tt_hot_low", None), MET)
+    job, figures, missed = trim_record.stored(("tt_hot_low", None))
+    assert missed == [] and figures["chosen_code"] == 2
+
+
+@pytest.mark.parametrize("key, value", [("step_error_ps", 3.04), ("rms_error_ps", 4.321)])
+def test_row_over_its_limit_is_missed(folders, key, value):
+    store(("tt", 20003), MET | {key: value})
+    _, _, missed = trim_record.stored(("tt", 20003))
+    assert len(missed) == 1 and missed[0].startswith(key.removesuffix("_ps"))
+
+
+def test_point_not_run_and_failed_run_are_missed(folders):
+    store(("slow_hot", None), {}, "trimmed run failed: no ring")
+    assert trim_record.stored(("fast", None))[2] == ["not run"]
+    assert trim_record.stored(("slow_hot", None))[2] == ["trimmed run failed: no ring"]
+
+
+def test_missing_figure_is_printed_as_none_and_missed(folders):
+    figures = {key: value for key, value in MET.items() if key != "rms_error_ps"}
+    store(("tt", 20001), figures)
+    result = trim_record.stored(("tt", 20001))
+    text = trim_record.table([], [result], "commit 0000000")
+    assert "rms_error_ps not printed" in text
+    assert "     - none\n" in text
+
+
+def test_table_names_the_point_the_seed_and_the_run(folders):
+    store(("tt_hot_low", None), MET)
+    store(("tt", 20009), MET | {"step_error_ps": 2.6})
+    ends = [trim_record.stored(("tt_hot_low", None))]
+    samples = [trim_record.stored(("tt", 20009))]
+    text = trim_record.table(ends, samples, "commit abc1234")
+    assert "commit abc1234" in text
+    assert "tt_hot_low (tt, 1.08 V, 85 C, passives typ)" in text
+    assert "   * - 20009" in text and "step_error_ps 2.6 over 2.5" in text
+    assert "24.10, 24.60, 25.00" in text
