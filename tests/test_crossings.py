@@ -90,7 +90,7 @@ def test_cell_run_judged_on_limits_and_budgets():
 def fake_run(monkeypatch, tmp_path):
     def install(code, text):
         monkeypatch.setattr(crossings, "ROOT", tmp_path)
-        monkeypatch.setattr(crossings, "command_environment", lambda folder, corner: {})
+        monkeypatch.setattr(crossings, "command_environment", lambda folder, corner, seed=None: {})
         monkeypatch.setattr(crossings, "run", lambda command, folder, environment=None: (code, text))
     return install
 
