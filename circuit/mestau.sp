@@ -25,6 +25,8 @@ Xcore1  t0p t0n t1p t1n selp seln vbn tg0 tg1 tg2 en1 en1b vdd vss ttd_core
 Xcore2  t1p t1n t2p t2n selp seln vbn tg0 tg1 tg2 en2 en2b vdd vss ttd_core
 Xcore3  t2p t2n t3p t3n selp seln vbn tg0 tg1 tg2 en3 en3b vdd vss ttd_core
 Xdummy  t3p t3n t4p t4n selp seln vbn tg0 tg1 tg2 vss vdd  vdd vss ttd_core
+XCDP    t4p vss cap_cmim w=5.83u l=5.83u                        $ 52 fF, a core's input, so the dummy loads tap 3 as a core loads its tap
+XCDN    t4n vss cap_cmim w=5.83u l=5.83u
 Xbuffer selp seln outp outn vdd vss ttd_buffer
 
 * test loop

@@ -25,10 +25,8 @@ XMS1 fp   vbn vss vss sg13_lv_nmos w=24u l=0.5u  ng=4 as=6.36p ad=4.56p ps=38.1u
 XMS2 fn   vbn vss vss sg13_lv_nmos w=24u l=0.5u  ng=4 as=6.36p ad=4.56p ps=38.1u pd=25.5u
 
 * cross capacitors, bottom plate on the follower
-XC1A outp fn cap_cmim w=2.4u l=2.4u                                                       $ two 9.0 fF units, the pair's gate capacitance takes the rest of the tap budget
-XC1B outp fn cap_cmim w=2.4u l=2.4u
-XC2A outn fp cap_cmim w=2.4u l=2.4u
-XC2B outn fp cap_cmim w=2.4u l=2.4u
+XC1  outp fn cap_cmim w=3u l=3u                                                           $ 14.0 fF, 25 ps between codes 3 and 4 at tt with the crossed line tracks
+XC2  outn fp cap_cmim w=3u l=3u
 
 * trimmed loads
 Xload outp outn tg0 tg1 tg2 vdd vss ttd_load

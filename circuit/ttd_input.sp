@@ -3,8 +3,12 @@
 * ----------------------------------------------------------------------
 * Tap 0 must look like every other tap, so it has the cell's trimmed
 * load, equaliser and throw, and a MIM equal to the cell capacitor. It
-* is not drawn, so it carries the wiring of the extracted core's tap and
-* equaliser sources as estimated loads.
+* is not drawn, so its devices take the kit's post-layout setting, as
+* the extracted core's do, and estimated loads give it a drawn tap's
+* admittance at 2 GHz. A drawn tap also sees its own pair's gate-drain
+* capacitance through the tap before it, which the input pair, driven
+* from the source, cannot copy, so the ground load is fitted rather than
+* copied from the extraction.
 
 .include ttd_load.sp
 .include ttd_equaliser.sp
@@ -17,26 +21,27 @@ XRT1 inp vcm vss rppd w=10u l=1.7u b=0                                          
 XRT2 inn vcm vss rppd w=10u l=1.7u b=0
 
 * degenerated pair
-XM1  outn inp s1  vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u   $ wide for the tail's headroom below vcm
-XM2  outp inn s2  vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
+XM1  outn inp s1  vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u pre_layout=0 $ wide for the tail's headroom below vcm
+XM2  outp inn s2  vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u pre_layout=0
 XRD  s1   s2  vss rppd w=1u l=1.3u b=0                                                     $ 400 ohm sets the gain near 0.5
 XMT1 s1   vbn vss vss sg13_lv_nmos w=23u l=0.5u ng=4 as=6.1p ad=4.37p ps=36.6u pd=24.5u     $ 11.5 units, 0.79 mA at code 3, puts tap 0 at the level of the other taps
 XMT2 s2   vbn vss vss sg13_lv_nmos w=23u l=0.5u ng=4 as=6.1p ad=4.37p ps=36.6u pd=24.5u
 
 * tap 0 load
 Xload outp outn tg0 tg1 tg2 vdd vss ttd_load
-XC0PA outp vss cap_cmim w=2.4u l=2.4u                                                       $ two units, equal to the cell capacitor
-XC0PB outp vss cap_cmim w=2.4u l=2.4u
-XC0NA outn vss cap_cmim w=2.4u l=2.4u
-XC0NB outn vss cap_cmim w=2.4u l=2.4u
+XC0P outp vss cap_cmim w=3u l=3u                                                          $ equal to the cell capacitor
+XC0N outn vss cap_cmim w=3u l=3u
 Xeq  outp outn esp esn vbn vss ttd_equaliser
+XRX  outp outn vss rppd w=1u l=33u b=0                                                    $ 8.6 kohm, the conductance that a drawn tap's pair adds
 
 * tap 0 wiring
-XWTP outp vss  cparasitic c=19f                                                           $ extracted core: outp 19.9 fF, outn 21.9 fF
-XWTN outn vss  cparasitic c=19f
-XWLP outp selp cparasitic c=2f                                                            $ 1.9 fF of the drawn tap couples to the line
-XWLN outn seln cparasitic c=2f
-XWSP esp  vss  cparasitic c=12f                                                           $ extracted core: sp 13.1 fF, sn 11.8 fF
+XWTP outp vss  cparasitic c=43.3f                                                         $ with XRX, a drawn tap's admittance at 2 GHz (tt, 1.2 V, 60 C, code 3)
+XWTN outn vss  cparasitic c=43.3f
+XWLP outp selp cparasitic c=1.95f                                                         $ the throw's stripes, as extracted
+XWLN outn seln cparasitic c=1.95f
+XWXP outp seln cparasitic c=1.95f                                                         $ the crossed line track that cancels them
+XWXN outn selp cparasitic c=1.95f
+XWSP esp  vss  cparasitic c=13f                                                           $ extracted core: sp 13.4 fF, sn 12.1 fF
 XWSN esn  vss  cparasitic c=12f
 
 * tap 0 throw

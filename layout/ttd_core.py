@@ -65,11 +65,9 @@ RPPD = {
 }
 
 CMIM = {
-    "XC1A": 2.4,
-    "XC1B": 2.4,
-    "XC2A": 2.4,
-    "XC2B": 2.4,
-    "XCX":  3.28,
+    "XC1":  3.0,
+    "XC2":  3.0,
+    "XCX":  3.35,
 }
 
 # ----------------------------------------------------------------------
@@ -111,9 +109,9 @@ RESISTOR_ENDS = {
 
 # cmim groups from left to right: units, top plate, bottom plate
 CAPACITORS = [
-    (("XC1A", "XC1B"), "outp", "fn"),
+    (("XC1",),         "outp", "fn"),
     (("XCX",),         "sp",   "sn"),
-    (("XC2B", "XC2A"), "outn", "fp"),
+    (("XC2",),         "outn", "fp"),
 ]
 
 PORTS = ["inp", "inn", "outp", "outn", "selp", "seln", "vbn",
@@ -134,7 +132,7 @@ PORTS = ["inp", "inn", "outp", "outn", "selp", "seln", "vbn",
 
 CHANNELS = [
     ["vbn", "vss"],
-    ["fp", "sp", "sn", "fn", "cs", "selp", "seln", "vss"],
+    ["fp", "sp", "sn", "fn", "cs", "outp", "seln", "selp", "outn", "vss"],
     ["outp", "outn", "en", "enb", "vdd", "inp", "inn", "fp", "fn", "vss"],
     ["vdd"],
     ["sp", "sn", "vss", "outp", "outn"],
@@ -168,13 +166,14 @@ def mim_groups():
 
 
 # Metal4 trunks joining the channels, mirrored about x = 0 where the net
-# has a partner. The MIM nets land on theirs above the inner unit of each
-# group (top plates) and between the units (bottom plates).
-INNER_UNIT = mim_groups()[-1][0][0][0] + mim_groups()[-1][0][0][1] / 2
-BETWEEN    = mim_groups()[-1][0][0][0] + mim_groups()[-1][1] / 2
+# has a partner. The MIM nets land on theirs above the inner part of each
+# outer unit (top plates) and under its outer part (bottom plates).
+OUTER_LEFT, OUTER_SIDE = mim_groups()[-1][0][0]
+TOP_LANDING    = OUTER_LEFT + 0.3 * OUTER_SIDE
+BOTTOM_LANDING = OUTER_LEFT + 0.75 * OUTER_SIDE
 TRUNKS = {
-    "outp": -INNER_UNIT, "outn": INNER_UNIT,
-    "fn":   -BETWEEN, "fp": BETWEEN,
+    "outp": -TOP_LANDING, "outn": TOP_LANDING,
+    "fn":   -BOTTOM_LANDING, "fp": BOTTOM_LANDING,
     "sp":   -0.4, "sn": 0.8,
     "vss":  -13.8,
     "vdd":  13.8,
@@ -189,6 +188,19 @@ TAP_STRIP    = 0.8
 # trades channel height for less coupling on the nodes that set the delay.
 QUIET     = {"outp", "outn", "sp", "sn", "fp", "fn"}
 QUIET_GAP = 1.2
+
+# The throw's own source and drain stripes couple each tap to its own
+# line wire by 1.9 fF. In channel 1 each tap runs beside the other line
+# wire at the plain pitch for the same coupling, so that an off throw
+# feeds no line signal into its tap. The spans were set until the two
+# extracted couplings of each tap agreed within 0.01 fF.
+CROSSED = {("outp", "seln"), ("selp", "outn")}
+SPANS = {
+    (1, "outp"): (TRUNKS["outp"], 18.4),
+    (1, "seln"): (5.5, 18.4),
+    (1, "selp"): (-18.4, -6.35),
+    (1, "outn"): (-18.4, TRUNKS["outn"]),
+}
 
 DEVICE_GAP = 1.6
 RESISTOR_GAP = 2.4
@@ -413,7 +425,8 @@ class Floorplan:
             self.y += 1.2
         y = self.y + ROW_MARGIN
         for i, net in enumerate(nets):
-            if i and (net in QUIET or nets[i - 1] in QUIET):
+            crossed = (nets[i - 1], net) in CROSSED
+            if i and (net in QUIET or nets[i - 1] in QUIET) and not crossed:
                 y += QUIET_GAP - TRACK_GAP
             self.tracks[(self.channel, net)] = y
             y += TRACK_GAP
@@ -603,7 +616,7 @@ def wire(drawing, plan):
 
     track_ends = {}
     for (channel, net), y in plan.tracks.items():
-        xs = drops.get((channel, net), [])
+        xs = drops.get((channel, net), []) + list(SPANS.get((channel, net), ()))
         if net in TRUNKS:
             xs = xs + [TRUNKS[net]]
             drawing.square("Via3", TRUNKS[net], y, VIA)
