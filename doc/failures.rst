@@ -967,3 +967,101 @@ second also the rhigh term of Rb, which moves 25% against rppd's 10% at
 the resistor corners (item 49). No change was made in this work; the
 misses are listed in the pending list for the fit judged out of sample
 (plan, section 5.1).
+
+57. Steps grew along the extracted chain
+----------------------------------------
+
+At code 3 the S21 steps at 2 GHz on the extracted chain were 22.80,
+24.23 and 25.24 ps at tt, so each cell looked slower than the one
+before it. The tap delays in every state and the admittance of every
+tap with the source quiet showed three causes.
+
+The throw's own source and drain stripes couple each tap to its own
+line wire by 1.94 fF (Metal1 at 0.35 um, about 0.10 fF a um of throw
+width), so an off throw fed the line signal into its tap, and in state k
+every earlier tap took in the later signal. The stripes cannot be moved
+apart, so the coupling is cancelled. In channel 1 of the drawn core each
+tap now runs beside the other line wire for the same coupling: outp to
+selp 1.944 fF and to seln 1.949 fF, outn to seln 1.946 fF and to selp
+1.951 fF. The cancelling track costs line capacitance, so the line pole
+in state 1 fell from 7.56 to 6.66 GHz at tt and from 5.29 to 4.65 GHz at
+slow, and S21 at 2 GHz from -20.77 to -21.43 dB at tt (`make typ`).
+
+Tap 0 loaded the line unlike a drawn tap. With its wiring copied from
+the extraction it was still 22 fF and 233 uS a side short of a drawn
+tap's admittance at 2 GHz. About 10 fF of that is the loop through a
+drawn tap's own pair, whose gate-drain capacitance reflects the tap
+before it, which the input pair, driven from the source, does not have.
+Tap 0's devices now take the kit's post-layout setting, as the extracted
+core's do, and 43.3 fF and 8.6 kohm across the pair bring its admittance
+to a drawn tap's. They were fitted at tt, 1.2 V, 60 C, code 3, which no
+sign-off run holds. The dummy core's tap, with no core after it, sat
+52 fF a side below a drawn tap, which made the third cell 0.3 ps slower,
+so a 52 fF MIM now stands for that core on each side.
+
+The cancelling tracks raised the tap wiring from 19.9 and 21.9 fF to
+24.1 and 26.4 fF on outp and outn, so C went from two 2.4 um units to
+one 3.0 um unit (14.0 fF), which puts 25 ps between codes 3 and 4 at tt
+again, and Cx from 3.28 to 3.35 um, which keeps codes 0 and 7 equally
+flat at tt (0.48 and 0.41 ps, `make review` points).
+
+The steps at 2 GHz before and after are given in the following table.
+They come from the AC deck of the trimmed bench alone on the extracted
+chain, on commits 7afb34e and 0fd4ad2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Steps before (ps)
+     - Steps after (ps)
+   * - tt
+     - 0
+     - 19.50, 20.84, 21.67
+     - 21.17, 20.96, 20.95
+   * - tt
+     - 3
+     - 22.80, 24.23, 25.24
+     - 24.45, 24.41, 24.39
+   * - tt
+     - 7
+     - 28.93, 30.25, 31.49
+     - 30.18, 30.52, 30.46
+   * - slow
+     - 0
+     - 22.19, 23.57, 24.74
+     - 24.12, 23.77, 23.74
+   * - slow
+     - 3
+     - 25.67, 27.06, 28.42
+     - 27.54, 27.31, 27.26
+   * - slow
+     - 7
+     - 32.50, 33.63, 35.22
+     - 33.83, 33.93, 33.83
+   * - fast
+     - 0
+     - 17.26, 18.64, 19.26
+     - 18.76, 18.78, 18.78
+   * - fast
+     - 3
+     - 20.19, 21.68, 22.46
+     - 21.71, 21.88, 21.88
+   * - fast
+     - 7
+     - 25.52, 27.03, 28.06
+     - 26.79, 27.32, 27.31
+   * - tt, 1.08 V, 85 C
+     - 2
+     - 23.35, 24.84, 26.00
+     - 25.12, 25.28, 25.23
+
+The widest spread left is 0.54 ps at fast, code 7, where the first step
+is short. A drawn tap's capacitance grows with the code and at fast
+faster than tap 0's fixed estimate does, by 7.5 fF at fast, code 7.
+The cell slip of the planted fault now shortens the tone delay at tt
+from 48.55 to 44.76 ps and the model's untrimmed delay from 48.85 to
+45.18 ps (signoff sim of the tone and model benches on a patched copy),
+so the model's row no longer catches it. The steps no longer start
+short, which had kept the untrimmed delay near 47 ps.
