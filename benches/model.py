@@ -512,7 +512,7 @@ def main():
     # test procedure on the model
     law = read_ring_law(ROOT / "benches" / "ring_law.toml")
     search = search_trim(lambda code: model_rings(fitted(code), osdi, code), law, STATES,
-                         REFERENCE, F0, STEP)
+                         REFERENCE, F0, STEP, trimmed.conditions())
     chosen_freq, chosen = model_s21(fitted(search.code), osdi, search.code)
     chosen_steps = steps(delays_at_f0(chosen_freq, chosen))
 

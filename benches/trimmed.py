@@ -127,6 +127,17 @@ def ac_deck(code):
     return deck(f"S21 at trim code {code}", "\n".join(lines), control)
 
 
+def conditions():
+    """Supply and temperature of the run, which a tester sets and so may read, from the model header."""
+    path = os.environ["SIGNOFF_HEADER"]
+    text = Path(path).read_text()
+    vdd = re.search(r"^\.param\s+vdd\s*=\s*([-+0-9.eE]+)\s*$", text, re.MULTILINE)
+    temp = re.search(r"^\.temp\s+([-+0-9.eE]+)\s*$", text, re.MULTILINE)
+    if not vdd or not temp:
+        raise MeasurementError(f"{path}: no .param vdd or no .temp line")
+    return {"vdd": float(vdd.group(1)), "temp": float(temp.group(1))}
+
+
 def run(name, text):
     folder = Path(os.environ["SIGNOFF_DIR"]) / name
     folder.mkdir(parents=True, exist_ok=True)
@@ -216,7 +227,7 @@ def testmode(code):
 
 def main(extremes=True):
     law = read_ring_law(ROOT / "benches" / "ring_law.toml")
-    search = search_trim(count_rings, law, STATES, REFERENCE, F0, STEP)
+    search = search_trim(count_rings, law, STATES, REFERENCE, F0, STEP, conditions())
     counted, fitted, code, fit, fitted_step = (search.counted, search.fitted, search.code,
                                                search.fit, search.step)
 

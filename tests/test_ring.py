@@ -10,7 +10,7 @@ import pytest
 
 from mestau import (MeasurementError, cell_delay, choose_code, cycles_per_period, fit_ring,
                     loop_phase, ring_frequency, rising_crossings, steady_start)
-from mestau.ring import offset_for, read_ring_law, search_trim
+from mestau.ring import fit_offset_law, offset_for, read_ring_law, search_trim, solve_offset
 
 PS = 1e-12
 STATES = [0, 1, 2, 3]
@@ -530,76 +530,180 @@ def test_search_refuses_a_count_that_is_not_a_function():
         search_trim([3e9, 2.8e9, 2.6e9, 2.5e9], LAW, STATES, 3, 2e9, 25 * PS)
 
 
-def test_search_takes_the_fixed_phase_from_the_state_0_ring():
-    # Two parts whose loops run at different speeds and whose fixed
-    # paths lead by different constant phases, as the table says: the
-    # search reads each part's phase from its own state-0 ring and
-    # recovers its scale. A search that held one phase for both reads
-    # the slower part's cell wrongly.
-    slow_t0, fast_t0 = 160 * PS, 120 * PS
-    slow_offset, fast_offset = -0.4, 0.3
-    slow_ring = ring_frequencies(10 * PS, slow_t0, offset=slow_offset)[0]
-    fast_ring = ring_frequencies(10 * PS, fast_t0, offset=fast_offset)[0]
-    table = {"ring_hz": [slow_ring, fast_ring], "radians": [slow_offset, fast_offset]}
-    for t0, offset in ((slow_t0, slow_offset), (fast_t0, fast_offset)):
+TT_CENTRE = {"ring0_ghz": 3.0, "vdd": 1.2, "temp": 27.0}
+FULL_LAW = {"radians": -2.4, "centre": TT_CENTRE,
+            "terms": ["ring0_ghz", "vdd", "temp", "vdd*temp", "temp*temp"],
+            "per_term": [0.5, -1.0, 0.002, 0.01, 1e-5]}
+RING_LAW = {"radians": -2.4, "centre": {"ring0_ghz": 3.0}, "terms": ["ring0_ghz"], "per_term": [0.5]}
+
+
+def test_search_takes_the_fixed_phase_from_the_state_0_ring_and_conditions():
+    # Two parts whose loops run at different speeds, at different supplies,
+    # and whose fixed paths lead by the constant phases that the law gives:
+    # the search reads each part's phase from its own state-0 ring and
+    # conditions and recovers its scale. A search that held one phase for
+    # both reads the other part's cell wrongly.
+    parts = [(160 * PS, -0.4, {"vdd": 1.1, "temp": 27.0}), (120 * PS, 0.3, {"vdd": 1.3, "temp": 27.0})]
+    rings = [ring_frequencies(10 * PS, t0, offset=offset)[0] for t0, offset, _ in parts]
+
+    # a law through both parts: per GHz of ring and per volt
+    slope = (parts[1][1] - parts[0][1]) / 2
+    law = {"radians": (parts[0][1] + parts[1][1]) / 2,
+           "centre": {"ring0_ghz": (rings[0] + rings[1]) / 2e9, "vdd": 1.2},
+           "terms": ["ring0_ghz", "vdd"],
+           "per_term": [slope / ((rings[1] - rings[0]) / 2e9) / 2, slope / 0.1 / 2]}
+    for (t0, offset, conditions), ring in zip(parts, rings):
+        assert offset_for(law, ring, conditions) == pytest.approx(offset, abs=1e-9)
         scales = {code: 10 * PS * ratio for code, ratio in DESIGN_TABLE.items()}
 
         def count(code, t0=t0, offset=offset):
             return ring_frequencies(scales[code], t0, offset=offset)
-        search = search_trim(count, LAW | {"fixed_offset": table}, STATES, 3, 2e9, target_for(1.12))
+        search = search_trim(count, LAW | {"fixed_offset": law}, STATES, 3, 2e9, target_for(1.12),
+                             conditions)
         assert search.code == 5
         assert search.fit.scale == pytest.approx(11.2 * PS, rel=1e-5)
         assert search.fit.t0 == pytest.approx(t0, rel=1e-5)
 
-    held = search_trim(lambda code: ring_frequencies(10 * PS * DESIGN_TABLE[code], slow_t0,
-                                                     offset=slow_offset),
-                       LAW | {"fixed_offset": fast_offset}, STATES, 3, 2e9, target_for(1.12))
+    held = search_trim(lambda code: ring_frequencies(10 * PS * DESIGN_TABLE[code], parts[0][0],
+                                                     offset=parts[0][1]),
+                       LAW | {"fixed_offset": parts[1][1]}, STATES, 3, 2e9, target_for(1.12))
     assert abs(held.fit.scale / (11.2 * PS) - 1) > 0.02
 
 
+def test_search_needs_the_conditions_that_the_law_reads():
+    count, _ = part({code: 10 * PS * ratio for code, ratio in DESIGN_TABLE.items()})
+    with pytest.raises(MeasurementError, match="vdd"):
+        search_trim(count, LAW | {"fixed_offset": FULL_LAW}, STATES, 3, 2e9, 25 * PS)
+
+
 def test_search_needs_the_state_0_ring():
-    table = {"ring_hz": [2e9, 3e9], "radians": [-0.4, 0.3]}
     with pytest.raises(MeasurementError, match="state 0"):
-        search_trim(lambda code: ring_frequencies(10 * PS, 120 * PS)[1:], LAW | {"fixed_offset": table},
+        search_trim(lambda code: ring_frequencies(10 * PS, 120 * PS)[1:], LAW | {"fixed_offset": RING_LAW},
                     [1, 2, 3], 3, 2e9, 25 * PS)
 
 
+# ----------------------------------------------------------------------
+# Constant-phase law
+# ----------------------------------------------------------------------
+
+def test_offset_law_known_answer():
+    # -2.4 + 0.5*0.2 - 1.0*(-0.1) + 0.002*50 + 0.01*(-0.1*50) + 1e-5*50**2
+    conditions = {"vdd": 1.1, "temp": 77.0}
+    assert offset_for(FULL_LAW, 3.2e9, conditions) == pytest.approx(-2.125, abs=1e-12)
+    assert offset_for(FULL_LAW, 3.0e9, {"vdd": 1.2, "temp": 27.0}) == pytest.approx(-2.4, abs=1e-12)
+
+
 @pytest.mark.parametrize("ring, expected", [
-    (2.5e9, -0.05),         # midway between the points
-    (2.0e9, -0.4),          # on a point
-    (3.5e9, 0.3),           # held beyond the fast end
-    (1.0e9, -0.4),          # held beyond the slow end
+    (3.5e9, -2.15),         # faster loop, less lag
+    (2.5e9, -2.65),         # slower loop, more lag
 ])
-def test_offset_between_calibration_points(ring, expected):
-    table = {"ring_hz": [2e9, 3e9], "radians": [-0.4, 0.3]}
-    assert offset_for(table, ring) == pytest.approx(expected, abs=1e-12)
+def test_offset_law_of_the_ring_alone(ring, expected):
+    assert offset_for(RING_LAW, ring) == pytest.approx(expected, abs=1e-12)
 
 
-def test_offset_three_points_and_a_number():
-    table = {"ring_hz": [2e9, 3e9, 4e9], "radians": [-1.0, 0.0, 2.0]}
-    assert offset_for(table, 3.5e9) == pytest.approx(1.0, abs=1e-12)
-    assert offset_for(table, 2.5e9) == pytest.approx(-0.5, abs=1e-12)
+def test_offset_as_a_number():
     assert offset_for(-2.7, 3e9) == -2.7
 
 
-@pytest.mark.parametrize("table, message", [
-    ({"ring_hz": [3e9, 2e9], "radians": [0.3, -0.4]}, "rising"),
-    ({"ring_hz": [2e9, 2e9], "radians": [0.3, -0.4]}, "rising"),
-    ({"ring_hz": [2e9, 3e9], "radians": [0.3]}, "length|same"),
-    ({"ring_hz": [2e9, 3e9]}, "radians"),
-    ({"ring_hz": [], "radians": []}, "at least"),
-    ({"ring_hz": [2e9, np.nan], "radians": [0.3, 0.4]}, "NaN"),
-    ({"ring_hz": [-2e9, 3e9], "radians": [0.3, 0.4]}, "positive"),
-    ({"ring_hz": ["2e9", "3e9"], "radians": [0.3, 0.4]}, "numeric"),
+@pytest.mark.parametrize("conditions, message", [
+    (None, "vdd"),
+    ({"vdd": 1.2}, "temp"),
+    ({"vdd": 1.2, "temp": np.nan}, "temp"),
+    ({"vdd": "1.2", "temp": 27.0}, "vdd"),
 ])
-def test_offset_refuses_a_garbled_table(table, message):
+def test_offset_law_refuses_missing_conditions(conditions, message):
     with pytest.raises(MeasurementError, match=message):
-        offset_for(table, 2.5e9)
+        offset_for(FULL_LAW, 3e9, conditions)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda law: {key: value for key, value in law.items() if key != "per_term"}, "per_term"),
+    (lambda law: law | {"per_term": law["per_term"][:-1]}, "coefficient"),
+    (lambda law: law | {"per_term": [0.5, np.nan, 0.0, 0.0, 0.0]}, "NaN"),
+    (lambda law: law | {"terms": ["ring0_ghz", "vdd", "temp", "vdd*pressure", "temp*temp"]}, "pressure"),
+    (lambda law: law | {"terms": "vdd"}, "list"),
+    (lambda law: law | {"centre": {"ring0_ghz": 3.0, "vdd": 1.2}}, "centre: no temp"),
+    (lambda law: law | {"centre": 3.0}, "centre"),
+    (lambda law: law | {"radians": "-2.4"}, "radians"),
+    (lambda law: [law["radians"]], "fixed_offset"),
+])
+def test_offset_law_refuses_a_garbled_law(change, message):
+    with pytest.raises(MeasurementError, match=message):
+        offset_for(change(FULL_LAW), 3e9, {"vdd": 1.2, "temp": 27.0})
 
 
 def test_offset_refuses_a_bad_ring():
     with pytest.raises(MeasurementError):
-        offset_for({"ring_hz": [2e9, 3e9], "radians": [-0.4, 0.3]}, -1.0)
+        offset_for(RING_LAW, -1.0)
+
+
+def calibration(law, grid):
+    return [{"ring0": ring, "vdd": vdd, "temp": temp,
+             "radians": offset_for(law, ring, {"vdd": vdd, "temp": temp})} for ring, vdd, temp in grid]
+
+
+GRID = [(ring, vdd, temp) for ring in (2.8e9, 3.1e9, 3.5e9) for vdd in (1.14, 1.26) for temp in (-10.0, 55.0)]
+GRID += [(3.05e9, 1.14, 85.0), (3.2e9, 1.26, 85.0)]
+
+
+def test_fit_offset_law_recovers_a_known_law():
+    law = fit_offset_law(calibration(FULL_LAW, GRID), FULL_LAW["terms"], TT_CENTRE)
+    assert law["radians"] == pytest.approx(-2.4, abs=1e-9)
+    np.testing.assert_allclose(law["per_term"], FULL_LAW["per_term"], rtol=1e-6, atol=1e-12)
+    assert law["terms"] == FULL_LAW["terms"] and law["centre"] == TT_CENTRE
+
+
+def test_fit_offset_law_in_any_point_order():
+    points = calibration(FULL_LAW, GRID)
+    forward = fit_offset_law(points, FULL_LAW["terms"], TT_CENTRE)
+    backward = fit_offset_law(points[::-1], FULL_LAW["terms"], TT_CENTRE)
+    np.testing.assert_allclose(backward["per_term"], forward["per_term"], rtol=1e-9, atol=1e-15)
+
+
+def test_fit_offset_law_is_least_squares():
+    # two points at each of three rings, phases 0.1 rad either side of a
+    # line, so the line is the fit
+    points = [{"ring0": ring, "radians": -2.4 + 0.5 * (ring / 1e9 - 3.0) + sign * 0.1}
+              for ring in (2.8e9, 3.0e9, 3.4e9) for sign in (1, -1)]
+    law = fit_offset_law(points, ["ring0_ghz"], {"ring0_ghz": 3.0})
+    assert law["radians"] == pytest.approx(-2.4, abs=1e-12)
+    assert law["per_term"] == pytest.approx([0.5], abs=1e-12)
+
+
+@pytest.mark.parametrize("points, message", [
+    (calibration(FULL_LAW, GRID[:5]), "more needed"),
+    (calibration(FULL_LAW, [(ring, 1.2, temp) for ring in (2.8e9, 3.1e9, 3.5e9) for temp in (-10.0, 55.0, 85.0)]),
+     "independently"),
+    ([{"ring0": 3e9, "vdd": 1.2, "temp": 27.0}] * 8, "radians"),
+    ([{"ring0": 3e9, "vdd": 1.2, "temp": 27.0, "radians": np.nan}] * 8, "nan"),
+    ([{"ring0": -3e9, "vdd": 1.2, "temp": 27.0, "radians": -2.4}] * 8, "positive"),
+    ("points", "list"),
+])
+def test_fit_offset_law_refuses(points, message):
+    with pytest.raises(MeasurementError, match=message):
+        fit_offset_law(points, FULL_LAW["terms"], TT_CENTRE)
+
+
+@pytest.mark.parametrize("offset", [-2.6, -0.4])
+def test_solve_offset_inverts_the_fit(offset):
+    # rings of a part whose fixed path leads by `offset`; the phase for
+    # which the fit reads the part's own cell is that offset
+    frequencies = ring_frequencies(10 * PS, 150 * PS, offset=offset)
+    step = cell_delay(2e9, 10 * PS, CELL_RATIOS)
+    solved = solve_offset(frequencies, STATES, CELL_RATIOS, FIXED_POLES, 2e9, step)
+    assert solved == pytest.approx(offset, abs=1e-6)
+
+    # a longer step needs more lag
+    longer = solve_offset(frequencies, STATES, CELL_RATIOS, FIXED_POLES, 2e9, 1.1 * step)
+    assert longer < solved - 0.05
+
+
+def test_solve_offset_refuses_a_step_out_of_reach():
+    frequencies = ring_frequencies(10 * PS, 150 * PS, offset=-1.0)
+    with pytest.raises(MeasurementError, match="no constant phase"):
+        solve_offset(frequencies, STATES, CELL_RATIOS, FIXED_POLES, 2e9, 1000 * PS)
+    with pytest.raises(MeasurementError):
+        solve_offset(frequencies, STATES, CELL_RATIOS, FIXED_POLES, 2e9, -10 * PS)
 
 
 def test_committed_ring_law_reads():
@@ -607,19 +711,17 @@ def test_committed_ring_law_reads():
     assert sorted(law["code_ratios"]) == list(range(8))
     assert law["code_ratios"][3] == pytest.approx(1.0)
     assert all(isinstance(ratio, complex) for ratio in law["cell_ratios"])
-    rings, radians = law["fixed_offset"]["ring_hz"], law["fixed_offset"]["radians"]
-    assert len(rings) == len(radians) == 3
-    assert all(later > earlier for earlier, later in zip(rings, rings[1:]))
-    assert all(value < 0 for value in radians)
+    phase = offset_for(law["fixed_offset"], 3.15e9, {"vdd": 1.2, "temp": 27.0})
+    assert -math.pi < phase < 0
 
 
-def test_ring_law_refuses_a_falling_phase_table(tmp_path):
+def test_ring_law_refuses_an_unknown_law_variable(tmp_path):
     committed = Path(__file__).resolve().parent.parent / "benches" / "ring_law.toml"
     lines = committed.read_text().splitlines()
-    index = next(number for number, line in enumerate(lines) if line.startswith("ring_hz"))
-    lines[index] = "ring_hz = [3.0e9, 2.0e9, 4.0e9]"
+    index = next(number for number, line in enumerate(lines) if line.startswith("terms"))
+    lines[index] = lines[index].replace('"vdd"', '"pressure"', 1)
     (tmp_path / "law.toml").write_text("\n".join(lines) + "\n")
-    with pytest.raises(MeasurementError, match="rising"):
+    with pytest.raises(MeasurementError, match="pressure"):
         read_ring_law(tmp_path / "law.toml")
 
 

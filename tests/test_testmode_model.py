@@ -16,10 +16,14 @@ spec = importlib.util.spec_from_file_location("testmode_model", SCRIPT)
 testmode_model = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(testmode_model)
 
-LAW = testmode_model.load_law()
-SCALE = 24.315e-12       # cell scale at code 3, tt
-T0 = 261.24e-12         # fixed delay of the tt rings at code 3
-TT_RING0 = LAW["fixed_offset"]["ring_hz"][1]   # the tt point, between slow and fast
+# The script's search reads no supply or temperature, so the tests hold
+# the committed law's phase at the tt part as a number.
+TT_RING0 = 3.1511e9     # state-0 ring of the tt rings at code 3
+TT_CONDITIONS = {"vdd": 1.2, "temp": 27.0}
+COMMITTED = testmode_model.load_law()
+LAW = COMMITTED | {"fixed_offset": offset_for(COMMITTED["fixed_offset"], TT_RING0, TT_CONDITIONS)}
+SCALE = 24.026e-12      # cell scale at code 3, the law's fit of the tt rings
+T0 = 258.56e-12         # fixed delay of the same fit
 WORD_PER_HZ = 1024 / 100e6 / 16
 
 
@@ -28,7 +32,7 @@ def ring(scale, state):
     """Ring frequency where the law's loop phase reaches pi, by bisection."""
     def excess(frequency):
         return loop_phase(2 * math.pi * frequency, state, scale, T0, LAW["cell_ratios"],
-                          LAW["fixed_poles"], offset_for(LAW["fixed_offset"], TT_RING0)) - math.pi
+                          LAW["fixed_poles"], LAW["fixed_offset"]) - math.pi
 
     low, high = 0.5e9, 10e9
     for _ in range(80):
@@ -68,7 +72,7 @@ def test_words_at_tt():
 
 @pytest.mark.parametrize("factor, expected, counted", [
     (1.0, 4, {3, 4}),           # 4 reads long, and 3 below it is counted already
-    (0.88, 6, {3, 5, 6}),       # 6 reads long, so 5 and not 7
+    (0.90, 6, {3, 5, 6}),       # 6 reads long, so 5 and not 7
     (1.10, 2, {1, 2, 3}),       # 2 reads long, so 1
     (0.97, 4, {3, 4, 5}),       # 4 reads short, so 5
 ])

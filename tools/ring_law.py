@@ -4,15 +4,18 @@
 # ----------------------------------------------------------------------
 # The cell's section, the per-code scales and the fixed path's phase
 # are what a tester can hold: fixed numbers taken once from simulation.
+# Every table is built at calibration points that sign-off does not
+# judge, so that the trimmed bench judges the procedure out of sample.
 # The cell is the whole tap-to-tap response with its equaliser, fitted
-# at tt as a rational section and scaled by one time constant. The
-# fixed path is the tap line's pole, a pure delay T0 and a constant
-# phase, both solved from the four rings at code 3 with the cell's
-# scale from its own AC run. The constant phase moves with the loop's
-# speed (the peaking stages lead by different amounts), so it is solved
-# at tt, slow and fast and tabled against the state-0 ring, which holds
-# no cell and so tells the tester how fast the part's loop runs. Every
-# run simulates the extracted core, as the sign-off benches do.
+# at one calibration point as a rational section and scaled by one time
+# constant. The fixed path is the tap line's pole, a pure delay T0 and
+# a constant phase. At each calibration point the constant phase is the
+# one for which the tester's fit of the four rings at code 3 reads the
+# chain's own S21 step, and the law over the points is linear in the
+# state-0 ring, which holds no cell and so tells how fast the loop
+# runs, and second order in the supply and temperature that the tester
+# sets. Every run simulates the extracted core, as the sign-off benches
+# do.
 
 import multiprocessing
 import os
@@ -30,22 +33,48 @@ sys.path.insert(0, str(ROOT / "tools"))
 from mestau.cellfit import fit_pole  # noqa: E402
 from mestau.delay import delay_at, group_delay  # noqa: E402
 from mestau.errors import MeasurementError  # noqa: E402
-from mestau.ring import cell_delay, loop_phase  # noqa: E402
+from mestau.ring import cell_delay, fit_offset_law, offset_for, solve_offset  # noqa: E402
 from mestau.section import fit_section  # noqa: E402
 from mestau.spicedata import read_wrdata  # noqa: E402
-from runspice import command_environment  # noqa: E402
+from runspice import command_environment, corner_of, corners  # noqa: E402
 
 CODES     = range(8)
-CORNERS   = ("slow", "tt", "fast")   # calibration points of the fixed phase
 REFERENCE = 3
 F0        = 2e9
 ORDER     = (3, 3)         # zeros and poles of the cell section
 BISECTION = 60
+WORKERS   = 3              # one ngspice run a worker, each on one thread
+
+# cell section and code ratios
+SECTION_POINT = "tt@1.26@55"
+
+# Calibration points of the constant phase: the inner square of the
+# supply and temperature ranges and the hot edge at 1.14 V, on the
+# process and passive corners that sign-off pairs. Each costs one ring
+# run of four circuits, about 3 CPU minutes.
+CALIBRATION = (
+    "tt@1.14@-10", "tt@1.14@55", "tt@1.26@-10", "tt@1.26@55", "tt@1.14@85",
+    "ss-wcs@1.14@55", "ss-wcs@1.26@-10", "ss-wcs@1.14@85",
+    "ff-bcs@1.14@-10", "ff-bcs@1.26@55", "ff-bcs@1.14@85",
+)
+TERMS  = ("ring0_ghz", "vdd", "temp", "vdd*temp", "temp*temp")
+CENTRE = {"ring0_ghz": 3.15, "vdd": 1.2, "temp": 27.0}
+
+# supply and temperature pairs whose points are recorded as range ends
+RECORDED_ENDS = {(vdd, temp) for vdd in (1.08, 1.32) for temp in (-40.0, 85.0)}
 
 
-def cell_run(code, corner="tt"):
-    name = f"ring_law-code{code}" if corner == "tt" else f"ring_law-{corner}-code{code}"
-    folder = ROOT / "build" / "runs" / name
+def judged(name):
+    """True when a point is a named corner, crossing or range end, or a recorded supply and temperature end."""
+    point = corner_of(name)
+    key = (point["process"], point.get("res"), point.get("cap"), float(point["vdd"]), float(point["temp"]))
+    named = {(corner["process"], corner.get("res"), corner.get("cap"), float(corner["vdd"]), float(corner["temp"]))
+             for corner in corners().values()}
+    return key in named or (float(point["vdd"]), float(point["temp"])) in RECORDED_ENDS
+
+
+def cell_run(code, corner=SECTION_POINT):
+    folder = ROOT / "build" / "runs" / f"ring_law-{corner}-code{code}"
     bits = [(code >> bit) & 1 for bit in range(3)]
     params = [f"--param=trim{bit}v={value}" for bit, value in enumerate(bits)]
     subprocess.run([sys.executable, str(ROOT / "tools" / "runspice.py"),
@@ -73,27 +102,24 @@ def delay_at_f0(run):
     return delay_at(run["frequency"], group_delay(run["frequency"], run["h"]), F0)
 
 
-def fixed_path(corner, scale, ratios, line_pole):
-    """Constant phase, T0 and the four rings at code 3 at one corner.
-
-    scale is the cell's at that corner, the one whose section delay at
-    F0 equals the cell's own AC delay there.
-    """
-    name = "ring_law-ring" if corner == "tt" else f"ring_law-ring-{corner}"
-    os.environ.update(command_environment(ROOT / "build" / "runs" / name, corner))
+def calibration_point(name, ratios, line_pole):
+    """Rings and S21 at code 3 at one point, and the constant phase solved from them."""
+    os.environ.update(command_environment(ROOT / "build" / "runs" / f"ring_law-{name}", name))
     import trimmed
     frequencies = np.array(trimmed.count_rings(REFERENCE))
-    states = np.array(trimmed.STATES)
-    omega = 2 * np.pi * frequencies
-
-    # the law with no delay and no offset leaves both to the solve
-    known = loop_phase(omega, states, scale, 0.0, ratios, [line_pole])
-    matrix = np.column_stack([omega, np.ones_like(omega)])
-    (t0, offset), *_ = np.linalg.lstsq(matrix, np.pi - known, rcond=None)
-    return float(offset), float(t0), frequencies
+    freq, response = trimmed.s21(REFERENCE)
+    delays = np.array([delay_at(freq, row, F0) for row in group_delay(freq, response)])
+    step = (delays[-1] - delays[0]) / (len(delays) - 1)
+    radians = solve_offset(frequencies, trimmed.STATES, ratios, [line_pole], F0, step)
+    conditions = trimmed.conditions()
+    return {"name": name, "rings": frequencies, "ring0": float(frequencies[0]), "step": float(step),
+            "radians": float(radians), **conditions}
 
 
 def main(target):
+    inside = [name for name in (SECTION_POINT, *CALIBRATION) if judged(name)]
+    if inside:
+        raise MeasurementError(f"calibration points {inside} are points that sign-off judges or records")
     os.environ["MESTAU_EXTRACTED"] = "1"
     runs = {code: cell_run(code) for code in CODES}
 
@@ -109,23 +135,16 @@ def main(target):
     delays = {code: delay_at_f0(run) for code, run in runs.items()}
     scales = {code: scale_for(delay, ratios, scale) for code, delay in delays.items()}
 
-    # the cell's scale at code 3 at each corner, tt from the runs above
-    corner_scales = {corner: scales[REFERENCE] if corner == "tt" else
-                     scale_for(delay_at_f0(cell_run(REFERENCE, corner)), ratios, scale)
-                     for corner in CORNERS}
-
-    # one worker a corner, each ngspice run on one thread
     context = multiprocessing.get_context("fork")
-    with context.Pool(len(CORNERS)) as pool:
-        points = pool.starmap(fixed_path, [(corner, corner_scales[corner], ratios, line_pole)
-                                           for corner in CORNERS])
-    points = sorted(zip(CORNERS, points), key=lambda item: item[1][2][0])
-    rings = [frequencies[0] for _, (_, _, frequencies) in points]
-    if any(later <= earlier for earlier, later in zip(rings, rings[1:])):
-        raise MeasurementError("two corners give the same state-0 ring, so the phase cannot be tabled against it")
+    with context.Pool(WORKERS) as pool:
+        points = pool.starmap(calibration_point, [(name, ratios, line_pole) for name in CALIBRATION])
+    law = fit_offset_law(points, TERMS, CENTRE)
+    residuals = [point["radians"] - offset_for(law, point["ring0"], point) for point in points]
+
     lines = [
         "# ring_law.toml  Ring-law tables for the test-mode trim search",
-        "# Generated by tools/ring_law.py from AC runs at tt and ring runs at slow, tt and fast.",
+        f"# Generated by tools/ring_law.py from AC runs at {SECTION_POINT} and ring and S21 runs",
+        "# at the calibration points below, none of them a point that sign-off judges.",
         "# Do not edit; run `make ring-law` after a change to the chain or the loop.",
         "",
         f"# cell section, {ORDER[0]} zeros and {ORDER[1]} poles, as signed lag time",
@@ -137,19 +156,25 @@ def main(target):
         f"# ({line.pole / 1e9:.3f} GHz, fit residual {line.residual:.5f})",
         f"fixed_poles = [{line_pole:.5e}]",
         "",
-        "# constant phase of the fixed path in radians against the state-0 ring",
-        "# at code 3, solved from the four rings at code 3 at each corner:",
-        *(f"# {corner}: " + ", ".join(f"{value / 1e9:.4f}" for value in frequencies)
-          + f" GHz in states 0 to 3, T0 {t0 * 1e12:.2f} ps" for corner, (_, t0, frequencies) in points),
+        "# constant phase of the fixed path in radians, a law in the state-0 ring",
+        "# at code 3 (GHz), the supply (V) and the temperature (C) about the",
+        "# centre, fitted to the phase for which the fit of the four rings at",
+        "# code 3 reads the S21 step at each calibration point:",
+        "# point: rings in states 0 to 3 (GHz), S21 step (ps), phase (rad), law residual (rad)",
+        *(f"# {point['name']}: " + ", ".join(f"{value / 1e9:.4f}" for value in point["rings"])
+          + f"; {point['step'] * 1e12:.3f}; {point['radians']:.4f}; {residual:+.4f}"
+          for point, residual in zip(points, residuals)),
         "[fixed_offset]",
-        "ring_hz = [" + ", ".join(f"{frequencies[0]:.6e}" for _, (_, _, frequencies) in points) + "]",
-        "radians = [" + ", ".join(f"{offset:.5f}" for _, (offset, _, _) in points) + "]",
+        f"radians  = {law['radians']:.5f}",
+        "centre   = {" + ", ".join(f"{name} = {value}" for name, value in CENTRE.items()) + "}",
+        "terms    = [" + ", ".join(f'"{term}"' for term in TERMS) + "]",
+        "per_term = [" + ", ".join(f"{value:.6g}" for value in law["per_term"]) + "]",
         "",
         "# scale of each code against code 3, matched at 2 GHz",
         "[code_ratios]",
     ]
     lines += [f'"{code}" = {scales[code] / scales[REFERENCE]:.5f}' for code in CODES]
-    lines += ["", "# cell delay at 2 GHz of each code, for reference", "[cell_delays_ps]"]
+    lines += ["", f"# cell delay at 2 GHz of each code at {SECTION_POINT}, for reference", "[cell_delays_ps]"]
     lines += [f'"{code}" = {delays[code] * 1e12:.3f}' for code in CODES]
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text("\n".join(lines) + "\n")

@@ -20,6 +20,9 @@ SCALE_RANGE        = (1e-12, 100e-12)
 GRID_POINTS        = 401            # log-spaced scan of the scale range
 GOLDEN_ITERATIONS  = 60             # bracket shrinks by 0.618 each step
 MINIMUM_STATES     = 3
+OFFSET_RANGE       = (-2 * math.pi, 0.0)    # bracket of a solved constant phase, rad
+OFFSET_BISECTION   = 60
+LAW_VARIABLES      = ("ring0_ghz", "vdd", "temp")
 
 
 class RingFit(NamedTuple):
@@ -284,23 +287,106 @@ def choose_code(scale_at_reference, code_ratios, f0, target, cell_ratios, refere
     return CodeChoice(code, predictions)
 
 
-def offset_for(fixed_offset, ring0):
+def offset_for(fixed_offset, ring0, conditions=None):
     """Constant phase of the fixed path for a part whose state-0 ring runs at ring0 Hz.
 
-    fixed_offset is a number, the same for every part, or a table
-    {"ring_hz": [...], "radians": [...]} of calibration points in rising
-    ring frequency. The state-0 ring holds no cell, so it tells how fast
-    the part's loop runs; the phase is linear in it between the points
-    and held at the end points beyond them.
+    fixed_offset is a number, the same for every part, or a law: radians
+    at a centre plus one coefficient a term, each term a product of the
+    variables ring0_ghz, vdd (V) and temp (C) taken about the centre. The
+    state-0 ring at the reference code holds no cell, so it tells how fast
+    the part's loop runs; conditions gives the supply and temperature
+    that the tester applies, and is needed only by a law that reads them.
     """
     ring0 = check_scalar("ring0", ring0, positive=True)
     if not isinstance(fixed_offset, Mapping):
         return check_scalar("fixed_offset", fixed_offset)
-    rings, radians = _offset_table(fixed_offset)
-    return float(np.interp(ring0, rings, radians))
+    radians, centre, terms, coefficients = _offset_law(fixed_offset)
+    values = {"ring0_ghz": ring0 / 1e9}
+    needed = sorted({name for term in terms for name in term} - {"ring0_ghz"})
+    given = conditions if isinstance(conditions, Mapping) else {}
+    missing = [name for name in needed if name not in given]
+    if missing:
+        raise MeasurementError(
+            f"fixed_offset: the law reads {', '.join(missing)}, which the conditions {conditions!r} do not give")
+    for name in needed:
+        values[name] = check_scalar(f"conditions {name}", given[name])
+    return radians + sum(coefficient * math.prod(values[name] - centre[name] for name in term)
+                         for term, coefficient in zip(terms, coefficients))
 
 
-def search_trim(count, law, states, reference_code, f0, target):
+def solve_offset(frequencies, states, cell_ratios, fixed_poles, f0, step):
+    """Constant phase of the fixed path for which fit_ring reads the cell delay `step` at f0.
+
+    This is the inverse of the tester's fit at a calibration point, where
+    step comes from the chain's own S21. The fitted delay falls as the
+    constant phase rises, so the phase is found by bisection over
+    OFFSET_RANGE, and a step outside what that range gives fails.
+    """
+    step = check_scalar("step", step, positive=True)
+    f0 = check_scalar("f0", f0, positive=True)
+
+    def excess(offset):
+        fit = fit_ring(frequencies, states, cell_ratios, fixed_poles, fixed_offset=offset)
+        return cell_delay(f0, fit.scale, cell_ratios) - step
+
+    low, high = OFFSET_RANGE
+    low_excess, high_excess = excess(low), excess(high)
+    if not low_excess > 0 > high_excess:
+        raise MeasurementError(
+            f"solve_offset: no constant phase from {low:.4g} to {high:.4g} rad gives "
+            f"{step * 1e12:.3f} ps (fit reads {(low_excess + step) * 1e12:.3f} to "
+            f"{(high_excess + step) * 1e12:.3f} ps)")
+    for _ in range(OFFSET_BISECTION):
+        middle = (low + high) / 2
+        if excess(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def fit_offset_law(points, terms, centre):
+    """Least-squares law of the constant phase over calibration points.
+
+    Each point maps ring0 (Hz), the variables of its conditions and
+    radians, the phase solved there (solve_offset). terms lists products
+    of LAW_VARIABLES written "vdd" or "vdd*temp", and centre maps every
+    variable used to the value about which it is taken. A law that the
+    points cannot pin down (fewer points than constants, or terms that
+    do not vary independently over them) fails. Returns the law as
+    offset_for reads it.
+    """
+    law = {"radians": 0.0, "centre": dict(centre), "terms": list(terms),
+           "per_term": [0.0] * len(terms)}
+    _, centre, parsed, _ = _offset_law(law)
+    if not isinstance(points, (list, tuple)) or not all(isinstance(point, Mapping) for point in points):
+        raise MeasurementError(f"points: expected a list of calibration points, got {points!r}")
+    if len(points) <= len(parsed):
+        raise MeasurementError(
+            f"points: {len(points)} calibration point(s) for {len(parsed) + 1} constants, more needed")
+
+    rows, radians = [], []
+    for index, point in enumerate(points):
+        try:
+            values = {"ring0_ghz": check_scalar(f"point {index} ring0", point["ring0"], positive=True) / 1e9}
+            for name in ("vdd", "temp"):
+                if name in centre:
+                    values[name] = check_scalar(f"point {index} {name}", point[name])
+            radians.append(check_scalar(f"point {index} radians", point["radians"]))
+        except KeyError as error:
+            raise MeasurementError(f"point {index}: no {error.args[0]}") from None
+        rows.append([1.0] + [math.prod(values[name] - centre[name] for name in term) for term in parsed])
+
+    matrix = np.array(rows)
+    if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+        raise MeasurementError(f"points: the terms {list(terms)} do not vary independently over the calibration points")
+    solution, *_ = np.linalg.lstsq(matrix, np.array(radians), rcond=None)
+    law["radians"] = float(solution[0])
+    law["per_term"] = [float(value) for value in solution[1:]]
+    return law
+
+
+def search_trim(count, law, states, reference_code, f0, target, conditions=None):
     """Tester's trim search from ring counts and the ring-law tables.
 
     count(code) returns the ring frequencies of `states` at a trim code.
@@ -313,8 +399,9 @@ def search_trim(count, law, states, reference_code, f0, target):
     fitted cell delay is nearest target is kept, the lower code on a
     tie. law holds cell_ratios, fixed_poles, fixed_offset and
     code_ratios (trim code to ratio). The fixed path's constant phase is
-    taken once, from the state-0 ring at reference_code (offset_for),
-    and holds for every code's fit.
+    taken once, from the state-0 ring at reference_code and the supply
+    and temperature in conditions (offset_for), and holds for every
+    code's fit.
     """
     if not callable(count):
         raise MeasurementError(f"count: expected a function of the trim code, got {count!r}")
@@ -337,7 +424,7 @@ def search_trim(count, law, states, reference_code, f0, target):
     states_at = list(check_array("states", states, minimum_length=1))
     if 0 not in states_at:
         raise MeasurementError("states: the fixed phase needs the state-0 ring, and state 0 is not counted")
-    offset = offset_for(fixed_offset, rings[states_at.index(0)])
+    offset = offset_for(fixed_offset, rings[states_at.index(0)], conditions)
     fitted = {reference_code: fit_step(counted[reference_code])}
     choice = choose_code(fitted[reference_code][0].scale, ratios, f0, target, cell_ratios,
                          reference_code)
@@ -374,7 +461,10 @@ def read_ring_law(path):
     if missing:
         raise MeasurementError(f"{path}: not a ring-law table, no {', '.join(sorted(missing))}")
     try:
-        _offset_table(law["fixed_offset"])
+        if isinstance(law["fixed_offset"], Mapping):
+            _offset_law(law["fixed_offset"])
+        else:
+            check_scalar("fixed_offset", law["fixed_offset"])
     except MeasurementError as error:
         raise MeasurementError(f"{path}: not a ring-law table ({error})") from None
     return law
@@ -391,19 +481,39 @@ def _states(name, state, ndim):
     return state
 
 
-def _offset_table(table):
-    """Calibration points (ring_hz, radians) of a fixed-phase table, checked."""
-    if not isinstance(table, Mapping):
-        raise MeasurementError(f"fixed_offset: expected a table of ring_hz and radians, got {table!r}")
-    try:
-        rings = check_array("fixed_offset ring_hz", table["ring_hz"], minimum_length=1)
-        radians = check_array("fixed_offset radians", table["radians"], minimum_length=1)
-    except KeyError as error:
-        raise MeasurementError(f"fixed_offset: no {error.args[0]} in the table") from None
-    check_same_length(("fixed_offset ring_hz", "fixed_offset radians"), (rings, radians))
-    if np.any(rings <= 0) or np.any(np.diff(rings) <= 0):
-        raise MeasurementError(f"fixed_offset ring_hz: expected positive and rising, got {rings!r}")
-    return rings, radians
+def _offset_law(law):
+    """Radians, centre, terms as tuples of variable names and coefficients of a law, checked."""
+    if not isinstance(law, Mapping):
+        raise MeasurementError(f"fixed_offset: expected a law of radians, centre, terms and per_term, got {law!r}")
+    missing = {"radians", "centre", "terms", "per_term"} - law.keys()
+    if missing:
+        raise MeasurementError(f"fixed_offset: no {', '.join(sorted(missing))} in the law")
+    radians = check_scalar("fixed_offset radians", law["radians"])
+    centre, terms = law["centre"], law["terms"]
+    if not isinstance(centre, Mapping):
+        raise MeasurementError(f"fixed_offset centre: expected a map of variables, got {centre!r}")
+    if not isinstance(terms, (list, tuple)) or not all(isinstance(term, str) for term in terms):
+        raise MeasurementError(f"fixed_offset terms: expected a list of names such as \"vdd*temp\", got {terms!r}")
+    coefficients = check_array("fixed_offset per_term", law["per_term"], minimum_length=0)
+    if len(coefficients) != len(terms):
+        raise MeasurementError(
+            f"fixed_offset: {len(terms)} term(s) and {len(coefficients)} coefficient(s)")
+
+    parsed = []
+    for term in terms:
+        names = tuple(name.strip() for name in term.split("*"))
+        unknown = [name for name in names if name not in LAW_VARIABLES]
+        if unknown:
+            raise MeasurementError(
+                f"fixed_offset term {term!r}: unknown variable(s) {unknown}, known {list(LAW_VARIABLES)}")
+        parsed.append(names)
+    used = {name for names in parsed for name in names}
+    centres = {}
+    for name in sorted(used):
+        if name not in centre:
+            raise MeasurementError(f"fixed_offset centre: no {name}")
+        centres[name] = check_scalar(f"fixed_offset centre {name}", centre[name])
+    return radians, centres, parsed, [float(value) for value in coefficients]
 
 
 def _time_constants(name, values, allow_empty):
