@@ -967,3 +967,138 @@ second also the rhigh term of Rb, which moves 25% against rppd's 10% at
 the resistor corners (item 49). No change was made in this work; the
 misses are listed in the pending list for the fit judged out of sample
 (plan, section 5.1).
+
+57. Ring law built off the judged points
+----------------------------------------
+
+The ring-law tables of item 45 held the loop's constant phase at the
+state-0 rings of tt, slow and fast, which sign-off judges, so the fit
+agreed there by construction (item 56). `make ring-law` now builds
+every table at points that sign-off does not judge. The cell section,
+the code ratios and the line pole come from AC runs at tt, 1.26 V,
+55 C. At eleven calibration points, tt at 1.14 and 1.26 V with -10 and
+55 C and at 1.14 V, 85 C, and ss with slow passives and ff with fast
+passives at three of those points each, the phase is solved for which
+the tester's fit of the four rings at code 3 reads the chain's own S21
+step. The law fitted to those phases is linear in the state-0 ring and
+second order in the supply and temperature, which a tester sets and so
+may read. The trimmed and model benches take both from the model
+header. The rebuild took 41 CPU minutes (15.5 minutes on three
+workers).
+
+A study outside the project ran the rings, S21 and the cell at code 3
+at 64 points and solved the phase at each: the eleven, 28 other points
+of the five process and passive pairings, tt, slow and fast, the
+twelve range ends, the two passive crossings and mismatch seeds 20001
+to 20008 at tt. The worst fit error at code 3 against the S21 step
+under each law, every law but the old table calibrated at the same
+eleven points, is given in the following table (ps).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Law of the constant phase
+     - tt, slow, fast
+     - Range ends
+     - Passive crossings
+     - Seeds
+   * - old table at tt, slow and fast
+     - 0.26
+     - 2.04
+     - 1.68
+     - 0.99
+   * - one number (the loop's shape scaled in frequency)
+     - 1.25
+     - 1.93
+     - 1.13
+     - 1.56
+   * - linear in the state-0 ring
+     - 0.40
+     - 1.54
+     - 1.03
+     - 1.58
+   * - linear in the ring, supply and temperature
+     - 0.26
+     - 0.83
+     - 1.38
+     - 1.44
+   * - the same, second order in supply and temperature (kept)
+     - 0.16
+     - 0.71
+     - 1.51
+     - 1.27
+   * - linear in the ring spread, state 0 over state 3
+     - 0.50
+     - 0.66
+     - 0.92
+     - 0.67
+
+A loop whose phase is one shape scaled in frequency and pinned by the
+state-0 ring has the same ratio of group to phase delay at that ring in
+every part, so its constant phase is one number. The solved phase runs
+from -2.59 rad at slow to -1.91 rad at ff, 1.08 V, 85 C, so the loop is
+not one shape scaled. The phase follows the transistors and the
+passives alike, while the state-0 ring follows mostly the passives: ss
+and ff with slow passives ring within 0.1 GHz of each other at the same
+supply and temperature and differ by 0.24 rad. The law is therefore
+fitted on the pairings that the corners use, and the passive crossings
+keep their error (1.51 ps at ff with slow passives, 1.32 V, 85 C). Under
+mismatch the phase runs from -2.32 to -2.69 rad while the state-0 ring
+stays within 0.8% of tt, which no law in that ring can follow (seed
+20008 reads 1.27 ps short, seed 20004 0.60 ps). The ring spread meets
+the seeds better, because it follows the loop's group delay when the
+cell is as expected, but it reads a cell 5% slower in a part with the
+same loop as 0.11 ps slower in place of 1.22 ps, so a fit with it
+measures the loop and not the cell, and it is not used. The range ends
+missed by more than 0.5 ps are ff with fast passives at 1.32 V, -40 C
+(0.71 ps short) and ss with slow passives at 1.08 V, 85 C (0.65 ps
+long).
+
+The signoff sim of the `trimmed` bench on commit 1a35a47 (extracted
+core) gave the figures in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Code
+     - Fitted step (ps)
+     - S21 step (ps)
+     - Step error (ps)
+     - RMS delay error (ps)
+   * - tt
+     - 4
+     - 24.914
+     - 25.317
+     - 1.515
+     - 0.958
+   * - slow
+     - 2
+     - 25.477
+     - 25.692
+     - 2.023
+     - 2.062
+   * - fast
+     - 6
+     - 25.120
+     - 25.223
+     - 1.383
+     - 0.820
+   * - tt, 1.08 V, 85 C
+     - 2
+     - 24.860
+     - 24.730
+     - 1.649
+     - 1.668
+
+At tt, 1.08 V, 85 C the search kept code 0 with the old table, where
+the fit read 1.16 ps long. At slow the fit reads codes 1 and 2 0.17 and
+0.22 ps short, so the search keeps code 2 where code 1 was nearer
+(step error 1.725 ps with code 1). At tt the fit reads code 3 within
+0.09 ps and code 4 0.40 ps short, because the trim changes the cell's
+shape, which one section scaled by the code ratio does not follow. The
+model bench on the same commit kept codes 4, 2 and 6 at tt, slow and
+fast (1.985, 2.428 and 1.511 ps on `model_trim_step`). The mismatch
+samples of `trimmed` were not run. `tools/testmode_model.py` still
+calls the search without the supply and temperature, so its search
+fails until it passes them.
