@@ -987,10 +987,10 @@ header. The rebuild took 41 CPU minutes (15.5 minutes on three
 workers).
 
 A study outside the project ran the rings, S21 and the cell at code 3
-at 64 points and solved the phase at each: the eleven, 28 other points
-of the five process and passive pairings, tt, slow and fast, the
-twelve range ends, the two passive crossings and mismatch seeds 20001
-to 20008 at tt. The worst fit error at code 3 against the S21 step
+at 67 points and solved the phase at each: the eleven, 33 other points
+of the five process and passive pairings, tt, slow and fast, the other
+ten range ends, the two passive crossings and mismatch seeds 20001 to
+20008 at tt. The worst fit error at code 3 against the S21 step
 under each law, every law but the old table calibrated at the same
 eleven points, is given in the following table (ps).
 
@@ -1044,7 +1044,7 @@ supply and temperature and differ by 0.24 rad. The law is therefore
 fitted on the pairings that the corners use, and the passive crossings
 keep their error (1.51 ps at ff with slow passives, 1.32 V, 85 C). Under
 mismatch the phase runs from -2.32 to -2.69 rad while the state-0 ring
-stays within 0.8% of tt, which no law in that ring can follow (seed
+stays within 0.6% of tt, which no law in that ring can follow (seed
 20008 reads 1.27 ps short, seed 20004 0.60 ps). The ring spread meets
 the seeds better, because it follows the loop's group delay when the
 cell is as expected, but it reads a cell 5% slower in a part with the
