@@ -672,8 +672,8 @@ def test_fit_offset_law_is_least_squares():
 
 @pytest.mark.parametrize("points, message", [
     (calibration(FULL_LAW, GRID[:5]), "more needed"),
-    (calibration(FULL_LAW, [(ring, 1.2, temp) for ring in (2.8e9, 3.1e9, 3.5e9) for temp in (-10.0, 55.0, 85.0)]),
-     "independently"),
+    (calibration(FULL_LAW, [(ring, 1.2, temp) for ring in (2.8e9, 3.1e9, 3.5e9)
+                            for temp in (-10.0, 55.0, 85.0)]), "independently"),
     ([{"ring0": 3e9, "vdd": 1.2, "temp": 27.0}] * 8, "radians"),
     ([{"ring0": 3e9, "vdd": 1.2, "temp": 27.0, "radians": np.nan}] * 8, "nan"),
     ([{"ring0": -3e9, "vdd": 1.2, "temp": 27.0, "radians": -2.4}] * 8, "positive"),

@@ -65,12 +65,13 @@ RECORDED_ENDS = {(vdd, temp) for vdd in (1.08, 1.32) for temp in (-40.0, 85.0)}
 
 
 def judged(name):
-    """True when a point is a named corner, crossing or range end, or a recorded supply and temperature end."""
+    """True for a named corner, crossing or range end, or a point at a recorded supply and temperature end."""
+    def key(point):
+        return (point["process"], point.get("res"), point.get("cap"), float(point["vdd"]), float(point["temp"]))
+
     point = corner_of(name)
-    key = (point["process"], point.get("res"), point.get("cap"), float(point["vdd"]), float(point["temp"]))
-    named = {(corner["process"], corner.get("res"), corner.get("cap"), float(corner["vdd"]), float(corner["temp"]))
-             for corner in corners().values()}
-    return key in named or (float(point["vdd"]), float(point["temp"])) in RECORDED_ENDS
+    named = {key(corner) for corner in corners().values()}
+    return key(point) in named or key(point)[3:] in RECORDED_ENDS
 
 
 def cell_run(code, corner=SECTION_POINT):

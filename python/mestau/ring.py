@@ -307,7 +307,8 @@ def offset_for(fixed_offset, ring0, conditions=None):
     missing = [name for name in needed if name not in given]
     if missing:
         raise MeasurementError(
-            f"fixed_offset: the law reads {', '.join(missing)}, which the conditions {conditions!r} do not give")
+            f"fixed_offset: the law reads {', '.join(missing)}, "
+            f"which the conditions {conditions!r} do not give")
     for name in needed:
         values[name] = check_scalar(f"conditions {name}", given[name])
     return radians + sum(coefficient * math.prod(values[name] - centre[name] for name in term)
@@ -379,7 +380,8 @@ def fit_offset_law(points, terms, centre):
 
     matrix = np.array(rows)
     if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
-        raise MeasurementError(f"points: the terms {list(terms)} do not vary independently over the calibration points")
+        raise MeasurementError(
+            f"points: the terms {list(terms)} do not vary independently over the calibration points")
     solution, *_ = np.linalg.lstsq(matrix, np.array(radians), rcond=None)
     law["radians"] = float(solution[0])
     law["per_term"] = [float(value) for value in solution[1:]]
@@ -484,7 +486,8 @@ def _states(name, state, ndim):
 def _offset_law(law):
     """Radians, centre, terms as tuples of variable names and coefficients of a law, checked."""
     if not isinstance(law, Mapping):
-        raise MeasurementError(f"fixed_offset: expected a law of radians, centre, terms and per_term, got {law!r}")
+        raise MeasurementError(
+            f"fixed_offset: expected a law of radians, centre, terms and per_term, got {law!r}")
     missing = {"radians", "centre", "terms", "per_term"} - law.keys()
     if missing:
         raise MeasurementError(f"fixed_offset: no {', '.join(sorted(missing))} in the law")
@@ -493,7 +496,8 @@ def _offset_law(law):
     if not isinstance(centre, Mapping):
         raise MeasurementError(f"fixed_offset centre: expected a map of variables, got {centre!r}")
     if not isinstance(terms, (list, tuple)) or not all(isinstance(term, str) for term in terms):
-        raise MeasurementError(f"fixed_offset terms: expected a list of names such as \"vdd*temp\", got {terms!r}")
+        raise MeasurementError(
+            f"fixed_offset terms: expected a list of names such as \"vdd*temp\", got {terms!r}")
     coefficients = check_array("fixed_offset per_term", law["per_term"], minimum_length=0)
     if len(coefficients) != len(terms):
         raise MeasurementError(
