@@ -59,7 +59,7 @@ mc:
 	$(SIGNOFF) sim signoff/mestau.toml trimmed --corner tt
 
 ring-law: extract
-	$(EXTRACTED) $(PYTHON) tools/ring_law.py
+	$(EXTRACTED) $(PYTHON) tools/ring_law.py --jobs 3
 
 # shortest block benches and the whole trimmed bench at the range
 # crossings, once, outside sign-off

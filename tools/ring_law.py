@@ -17,6 +17,7 @@
 # sets. Every run simulates the extracted core, as the sign-off benches
 # do.
 
+import argparse
 import multiprocessing
 import os
 import subprocess
@@ -43,7 +44,6 @@ REFERENCE = 3
 F0        = 2e9
 ORDER     = (3, 3)         # zeros and poles of the cell section
 BISECTION = 60
-WORKERS   = 3              # one ngspice run a worker, each on one thread
 
 # cell section and code ratios
 SECTION_POINT = "tt@1.26@55"
@@ -117,7 +117,7 @@ def calibration_point(name, ratios, line_pole):
             "radians": float(radians), **conditions}
 
 
-def main(target):
+def main(target, workers):
     inside = [name for name in (SECTION_POINT, *CALIBRATION) if judged(name)]
     if inside:
         raise MeasurementError(f"calibration points {inside} are points that sign-off judges or records")
@@ -137,7 +137,7 @@ def main(target):
     scales = {code: scale_for(delay, ratios, scale) for code, delay in delays.items()}
 
     context = multiprocessing.get_context("fork")
-    with context.Pool(WORKERS) as pool:
+    with context.Pool(workers) as pool:
         points = pool.starmap(calibration_point, [(name, ratios, line_pole) for name in CALIBRATION])
     law = fit_offset_law(points, TERMS, CENTRE)
     residuals = [point["radians"] - offset_for(law, point["ring0"], point) for point in points]
@@ -182,7 +182,13 @@ def main(target):
 
 
 if __name__ == "__main__":
+    parser = argparse.ArgumentParser()
+    parser.add_argument("target", type=Path, nargs="?", default=ROOT / "benches" / "ring_law.toml")
+    parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once, each on one thread")
+    arguments = parser.parse_args()
+    if not 1 <= arguments.jobs <= len(CALIBRATION):
+        raise SystemExit(f"ring_law: --jobs runs 1 to {len(CALIBRATION)} calibration points at once")
     try:
-        main(Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "benches" / "ring_law.toml")
+        main(arguments.target, arguments.jobs)
     except MeasurementError as error:
         raise SystemExit(f"ring_law: {error}")
