@@ -114,10 +114,10 @@ $(CORE_NETLIST): $(CORE_GDS) $(wildcard circuit/ttd_*.sp) signoff/core.toml
 layout-png: layout
 	$(KLAYOUT_PYTHON) layout/plot.py $(CORE_GDS) doc/ttd_core_layout.png 450
 
-# datasheet curves from the last whole sign-off run and ring-law runs
-# (needs the packages of doc/requirements.txt)
+# datasheet curves from the last whole sign-off run and the review runs
+# at tt (needs the packages of doc/requirements.txt)
 datasheet-plots:
-	$(PYTHON) tools/datasheet_plots.py build/signoff/mestau build/runs doc
+	$(PYTHON) tools/datasheet_plots.py build/signoff/mestau build/review doc
 
 # ----------------------------------------------------------------------
 # Counter flow

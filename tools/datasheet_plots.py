@@ -2,12 +2,12 @@
 # ----------------------------------------------------------------------
 # datasheet_plots.py  Datasheet curves from a sign-off run
 # ----------------------------------------------------------------------
-# Usage: datasheet_plots.py SIGNOFF_FOLDER RING_LAW_RUNS OUTPUT_FOLDER
+# Usage: datasheet_plots.py SIGNOFF_FOLDER REVIEW_RUNS OUTPUT_FOLDER
 #
 # SIGNOFF_FOLDER is build/signoff/mestau of a whole sign-off run, whose
 # trimmed bench leaves S21 at the chosen code for each corner.
-# RING_LAW_RUNS is build/runs of the same checkout, where the ring-law
-# tables leave the cell's AC response at every trim code at tt. The
+# REVIEW_RUNS is build/review of the same checkout, where `make review`
+# leaves the cell's AC response at every trim code at tt. The
 # datasheet's response and trim tables are printed as reStructuredText.
 
 import sys
@@ -85,10 +85,10 @@ def gain_plot(runs, target):
     figure.savefig(target, dpi=DPI)
 
 
-def trim_plot(ring_law_runs, target):
+def trim_plot(review_runs, target):
     delays = []
     for code in CODES:
-        data = read_wrdata(ring_law_runs / f"ring_law-code{code}" / "cell_ac.txt", ["h"])
+        data = read_wrdata(review_runs / f"tt-{code}" / "cell_ac.txt", ["h"])
         delays.append(delay_at(data["frequency"], group_delay(data["frequency"], data["h"]), F0))
     delays = np.array(delays) * 1e12
     figure, axes = plt.subplots(figsize=SIZE)
@@ -130,12 +130,12 @@ def trim_table(delays):
 
 def main(argv):
     if len(argv) != 4:
-        raise SystemExit("usage: datasheet_plots.py SIGNOFF_FOLDER RING_LAW_RUNS OUTPUT_FOLDER")
-    signoff, ring_law_runs, output = (Path(argument) for argument in argv[1:])
+        raise SystemExit("usage: datasheet_plots.py SIGNOFF_FOLDER REVIEW_RUNS OUTPUT_FOLDER")
+    signoff, review_runs, output = (Path(argument) for argument in argv[1:])
     runs = {corner: chosen_s21(signoff, corner) for corner in CORNERS}
     delay_plot(runs, output / "group_delay.png")
     gain_plot(runs, output / "gain.png")
-    delays = trim_plot(ring_law_runs, output / "trim.png")
+    delays = trim_plot(review_runs, output / "trim.png")
     print(response_table(runs))
     print()
     print(trim_table(delays))

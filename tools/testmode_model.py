@@ -128,16 +128,26 @@ def simulate(model_path, corners, workers=WORKERS):
 # Test procedure on the words
 # ----------------------------------------------------------------------
 
+def conditions_of(corner):
+    sys.path.insert(0, str(ROOT / "tools"))
+    from runspice import corner_of
+
+    point = corner_of(corner)
+    return {"vdd": float(point["vdd"]), "temp": float(point["temp"])}
+
+
 def load_law():
     from mestau.ring import read_ring_law
 
     return read_ring_law(ROOT / "benches" / "ring_law.toml")
 
 
-def search(words, law):
+def search(words, law, conditions=None):
     """Chosen code and fitted steps from the words, by the search that benches/trimmed.py runs.
 
-    Returns (code or None, {code: fitted step}, failures).
+    conditions holds the corner's supply and temperature, which the law
+    of the loop's constant phase may read. Returns (code or None,
+    {code: fitted step}, failures).
     """
     from mestau.cosim import ring_from_word
     from mestau.errors import MeasurementError
@@ -150,7 +160,7 @@ def search(words, law):
         return [ring_from_word(words[(code, state)]) for state in STATES]
 
     try:
-        result = search_trim(count, law, STATES, REFERENCE, F0, STEP)
+        result = search_trim(count, law, STATES, REFERENCE, F0, STEP, conditions)
     except MeasurementError as error:
         return None, {}, [f"search failed: {error}"]
     return result.code, {code: step for code, (_, step) in result.fitted.items()}, []
@@ -228,7 +238,7 @@ def main():
                  for code in CODES for state in STATES}
         failures = [f"code {code} state {state}: {results[(corner, code, state)][2]}"
                     for code in CODES for state in STATES if results[(corner, code, state)][2]]
-        code, fitted, search_failures = search(words, law)
+        code, fitted, search_failures = search(words, law, conditions_of(corner))
         seconds = None if arguments.decode else sum(
             results[(corner, row, state)][1] for row in CODES for state in STATES)
         tables.append(corner_table(corner, words, code, fitted, failures + search_failures, seconds))

@@ -369,7 +369,7 @@ the layout first.
 | `make ring-start` | ring frequency and time from `test` rising to full swing at every code and state, at tt, slow, fast and the six crossings, misses marked |
 | `make testmode-model` | the model's ring at every corner, code and state, the full counter gate through d_cosim, the fit and the code search |
 | `make counter-flow` | the counter through the stock OpenROAD flow, slack at slow and fast with 5% derate, routed violations |
-| `make datasheet-plots` | the datasheet's curves from the last whole sign-off run (needs `doc/requirements.txt`) |
+| `make datasheet-plots` | the datasheet's curves from the last whole sign-off run and the `make review` runs at tt (needs `doc/requirements.txt`) |
 | `make check` | the tests, the layout, then `signoff run` on each configuration in `signoff/` |
 
 `make check` is the test command, and `make typ STATE=2` is the run
