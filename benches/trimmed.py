@@ -2,10 +2,14 @@
 # ----------------------------------------------------------------------
 # trimmed.py  Test-mode trim on transistors, then S21 at the chosen code
 # ----------------------------------------------------------------------
-# Each ring run holds four copies of the whole circuit in test mode, one
-# a state, at one trim code. The fit and the code search use only what a
-# tester would have: the four ring frequencies and the tables in
-# ring_law.toml. S21 is then taken at the chosen code.
+# Each ring run and each S21 run holds one copy of the whole circuit, in
+# one state at one trim code. The kit's mismatch models draw every device
+# instance anew, in the order of the instances, so four copies in one
+# deck would be four dice, and a sample's states would come from
+# different parts. One copy a run is the same die in every run of a
+# sample. The fit and the code search use only what a tester would have:
+# the four ring frequencies, the supply and temperature, and the tables
+# in ring_law.toml. S21 is then taken at the chosen code.
 #
 # Every ring run starts from the operating point with test low, where no
 # loop or divider current flows, and test then rises through the pin's
@@ -116,15 +120,13 @@ def settled(time, ring, *others):
     return (time[keep], ring[keep]) + tuple(values[keep] for values in others)
 
 
-def ac_deck(code):
-    lines = ["Vsrc emf 0 dc 0 ac 1"]
-    for state in STATES:
-        lines.append(f"X{state} emf {state_pins(state)} {pins(code)} 0 o{state}p o{state}n "
-                     f"d{state} vdd 0 tb_mestau")
-    control = "op\nac lin 141 0.5g 4.5g\n" + "\n".join(
-        f"let s{state} = 2*(v(o{state}p)-v(o{state}n))" for state in STATES
-    ) + "\nwrdata s21.txt " + " ".join(f"s{state}" for state in STATES)
-    return deck(f"S21 at trim code {code}", "\n".join(lines), control)
+def ac_deck(code, state):
+    lines = ["Vsrc emf 0 dc 0 ac 1",
+             f"X{state} emf {state_pins(state)} {pins(code)} 0 o{state}p o{state}n "
+             f"d{state} vdd 0 tb_mestau"]
+    control = (f"op\nac lin 141 0.5g 4.5g\nlet s{state} = 2*(v(o{state}p)-v(o{state}n))\n"
+               f"wrdata s21.txt s{state}")
+    return deck(f"S21 at trim code {code}, state {state}", "\n".join(lines), control)
 
 
 def conditions():
@@ -159,12 +161,18 @@ def run(name, text):
 # Steps of the procedure
 # ----------------------------------------------------------------------
 
+def ring_record(code, state, stop, step=RING_STEP, prefix="ring"):
+    """Ring and divided output of one state at one code, from a run of its own."""
+    folder = run(f"{prefix}_code{code}_state{state}", ring_deck([(code, state)], stop, step))
+    return read_wrdata(folder / "ring.txt", [f"y{code}{state}", f"d{code}{state}"])
+
+
 def count_rings(code):
-    cases = [(code, state) for state in STATES]
-    folder = run(f"ring_code{code}", ring_deck(cases, RING_STOP))
-    names = [f"y{code}{state}" for state in STATES]
-    data = read_wrdata(folder / "ring.txt", names)
-    return [ring_frequency(*settled(data["time"], data[name]), RING_SKIP) for name in names]
+    frequencies = []
+    for state in STATES:
+        data = ring_record(code, state, RING_STOP)
+        frequencies.append(ring_frequency(*settled(data["time"], data[f"y{code}{state}"]), RING_SKIP))
+    return frequencies
 
 
 def check_extremes():
@@ -177,11 +185,10 @@ def check_extremes():
     from 5.15 ns: up to one period before the first divided edge, the
     skipped period and three counted ones.
     """
-    folder = run("extremes", ring_deck(EXTREMES, DIVIDE_STOP, 5e-12))
-    names = [f"{kind}{code}{state}" for code, state in EXTREMES for kind in "yd"]
-    data = read_wrdata(folder / "ring.txt", names)
     frequencies, misses = [], 0
     for code, state in EXTREMES:
+        data = ring_record(code, state, DIVIDE_STOP, 5e-12, "extremes")
+
         # A ring that never starts gives no frequency, and its divider
         # counts as three missed periods.
         try:
@@ -205,18 +212,22 @@ def check_extremes():
 
 
 def s21(code):
-    folder = run(f"ac_code{code}", ac_deck(code))
-    names = [f"s{state}" for state in STATES]
-    data = read_wrdata(folder / "s21.txt", names)
-    return data["frequency"], np.array([data[name] for name in names])
+    """Frequency and S21 of every state at one code, each state from a run of its own."""
+    frequency, response = None, []
+    for state in STATES:
+        folder = run(f"ac_code{code}_state{state}", ac_deck(code, state))
+        data = read_wrdata(folder / "s21.txt", [f"s{state}"])
+        if frequency is not None and not np.array_equal(frequency, data["frequency"]):
+            raise MeasurementError(f"{folder}: S21 frequencies differ from state 0's")
+        frequency = data["frequency"]
+        response.append(data[f"s{state}"])
+    return frequency, np.array(response)
 
 
 def testmode(code):
     """Rings of all four states at one code, each with its divided output."""
-    folder = run(f"testmode_code{code}", ring_deck([(code, state) for state in STATES], DIVIDE_STOP))
-    names = [f"{kind}{code}{state}" for state in STATES for kind in "yd"]
-    data = read_wrdata(folder / "ring.txt", names)
     for state in STATES:
+        data = ring_record(code, state, DIVIDE_STOP, prefix="testmode")
         time, ring, divided = settled(data["time"], data[f"y{code}{state}"], data[f"d{code}{state}"])
         frequency = ring_frequency(time, ring, RING_SKIP)
         counts = cycles_per_period(time, ring, divided)[DIVIDE_SKIP:]

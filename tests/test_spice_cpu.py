@@ -112,7 +112,7 @@ def test_trimmed_decks_end_with_the_report(monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
     trimmed = load("trimmed", "benches")
     assert trimmed.CPU_REPORT == REPORT
-    for text in (trimmed.ring_deck([(3, 0), (3, 1)], trimmed.RING_STOP), trimmed.ac_deck(3)):
+    for text in (trimmed.ring_deck([(3, 0), (3, 1)], trimmed.RING_STOP), trimmed.ac_deck(3, 0)):
         lines = control_lines(text)
         assert lines[-1] == REPORT and lines.count(REPORT) == 1
         assert lines[-2].startswith("wrdata ")

@@ -9,19 +9,24 @@ from pathlib import Path
 
 import pytest
 
-from mestau.ring import cell_delay, loop_phase, offset_for
+from mestau.ring import cell_delay, loop_phase
 
 SCRIPT = Path(__file__).resolve().parent.parent / "tools" / "testmode_model.py"
 spec = importlib.util.spec_from_file_location("testmode_model", SCRIPT)
 testmode_model = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(testmode_model)
 
-# The script's search reads no supply or temperature, so the tests hold
-# the committed law's phase at the tt part as a number.
-TT_RING0 = 3.1511e9     # state-0 ring of the tt rings at code 3
-TT_CONDITIONS = {"vdd": 1.2, "temp": 27.0}
-COMMITTED = testmode_model.load_law()
-LAW = COMMITTED | {"fixed_offset": offset_for(COMMITTED["fixed_offset"], TT_RING0, TT_CONDITIONS)}
+# A law of the form the ring-law tables hold, typed in from one build of
+# them with its phase at the tt part as a number, so that rebuilding
+# the tables does not move these cases.
+LAW = {
+    "cell_ratios": [-2.419019, -0.538905, 0.118948, 0.695223 - 0.447544j,
+                    0.695223 + 0.447544j, 2.448530],
+    "fixed_poles": [2.15059e-11],
+    "fixed_offset": -2.38332,
+    "code_ratios": {0: 0.85868, 1: 0.90472, 2: 0.94683, 3: 1.00000,
+                    4: 1.04971, 5: 1.11276, 6: 1.17406, 7: 1.24853},
+}
 SCALE = 24.026e-12      # cell scale at code 3, the law's fit of the tt rings
 T0 = 258.56e-12         # fixed delay of the same fit
 WORD_PER_HZ = 1024 / 100e6 / 16

@@ -26,10 +26,11 @@ def folders(tmp_path, monkeypatch):
     return tmp_path
 
 
-def store(job, figures, failure=""):
+def store(job, figures, failure="", commit="commit abc1234"):
     folder = trim_record.folder_of(job)
     folder.mkdir(parents=True)
-    (folder / "result.json").write_text(json.dumps({"figures": figures, "failure": failure}))
+    (folder / "result.json").write_text(json.dumps({"figures": figures, "failure": failure,
+                                                    "commit": commit}))
 
 
 def test_met_point_has_no_miss(folders):
@@ -55,18 +56,18 @@ def test_missing_figure_is_printed_as_none_and_missed(folders):
     figures = {key: value for key, value in MET.items() if key != "rms_error_ps"}
     store(("tt", 20001), figures)
     result = trim_record.stored(("tt", 20001))
-    text = trim_record.table([], [result], "commit 0000000")
+    text = trim_record.table([], [result])
     assert "rms_error_ps not printed" in text
     assert "     - none\n" in text
 
 
 def test_table_names_the_point_the_seed_and_the_run(folders):
     store(("tt_hot_low", None), MET)
-    store(("tt", 20009), MET | {"step_error_ps": 2.6})
+    store(("tt", 20009), MET | {"step_error_ps": 2.6}, commit="commit def5678")
     ends = [trim_record.stored(("tt_hot_low", None))]
     samples = [trim_record.stored(("tt", 20009))]
-    text = trim_record.table(ends, samples, "commit abc1234")
-    assert "commit abc1234" in text
+    text = trim_record.table(ends, samples)
+    assert "table (commit abc1234)" in text and "table (commit def5678)" in text
     assert "tt_hot_low (tt, 1.08 V, 85 C, passives typ)" in text
     assert "   * - 20009" in text and "step_error_ps 2.6 over 2.5" in text
     assert "24.10, 24.60, 25.00" in text

@@ -40,10 +40,10 @@ def folder_of(job):
     return ROOT / "build" / "trim_record" / job_name(job)
 
 
-def one(job):
+def one(job, commit):
     point, seed = job
     figures, failure = trimmed_bench(point, seed, folder_of(job))
-    result = {"figures": figures, "failure": failure}
+    result = {"figures": figures, "failure": failure, "commit": commit}
     (folder_of(job) / "result.json").write_text(json.dumps(result))
     return job, figures, missed(figures, failure)
 
@@ -53,7 +53,8 @@ def stored(job):
     if not path.is_file():
         return job, {}, ["not run"]
     result = json.loads(path.read_text())
-    return job, result["figures"], missed(result["figures"], result["failure"])
+    return job, result["figures"] | {"commit": result.get("commit", "an unnamed tree")}, \
+        missed(result["figures"], result["failure"])
 
 
 def missed(figures, failure):
@@ -90,7 +91,13 @@ def describe(point):
     return f"{point} ({corner['process']}, {corner['vdd']} V, {corner['temp']:g} C, passives {passives})"
 
 
-def table(ends, samples, commit):
+def runs_of(results):
+    """The trees that the results of one table were run on."""
+    names = sorted({figures["commit"] for _, figures, _ in results if "commit" in figures})
+    return " and ".join(names) or "no tree, because nothing was run"
+
+
+def table(ends, samples):
     lines = [
         "..",
         "   ----------------------------------------------------------------------",
@@ -101,19 +108,19 @@ def table(ends, samples, commit):
         "Trim record",
         "===========",
         "",
-        f"The whole trimmed bench was run with the extracted core on {commit}.",
-        "At each point the test-mode search ran on that point's own rings, and",
+        "The whole trimmed bench was run with the extracted core. At each point",
+        " the test-mode search ran on that point's own rings, and",
         "S21 was taken at the code it kept. The limits are those of the",
         "sign-off rows on the same figures (step error 2.5 ps, RMS delay error",
         "3 ps, gain spread 2 dB, fit error 2 ps).",
     ]
     if ends:
         lines += ["", "The ends of the supply and temperature ranges on each process with",
-                  "its own passives gave the figures in the following table.", "",
+                  f"its own passives gave the figures in the following table ({runs_of(ends)}).", "",
                   *heading("Point"), *rows(ends, lambda job: describe(job[0]))]
     if samples:
         lines += ["", f"The kit's mismatch models at {SAMPLE_CORNER}, with seeds that sign-off does not judge,",
-                  "gave the figures in the following table.", "",
+                  f"gave the figures in the following table ({runs_of(samples)}).", "",
                   *heading("Seed"), *rows(samples, lambda job: str(job[1]))]
     return "\n".join(lines) + "\n"
 
@@ -125,7 +132,7 @@ def main():
     parser.add_argument("--only", choices=("ends", "samples"), help="run the points of one table only")
     parser.add_argument("--table", action="store_true",
                         help="write the tables from the results the runs left in their folders")
-    parser.add_argument("--commit", default="the working tree", help="what the tables name as run")
+    parser.add_argument("--commit", default="the working tree", help="the tree that the runs are made on")
     arguments = parser.parse_args()
 
     ends = [(point, None) for point in ENDS]
@@ -133,14 +140,14 @@ def main():
     chosen = {"ends": ends, "samples": samples}.get(arguments.only, ends + samples)
     if not arguments.table:
         with ThreadPoolExecutor(arguments.jobs) as pool:
-            for job, figures, misses in pool.map(one, chosen):
+            for job, figures, misses in pool.map(lambda job: one(job, arguments.commit), chosen):
                 print(f"{job_name(job):24s} "
                       + " ".join(f"{key}={figures[key]:.4g}" for key in SHOWN if key in figures)
                       + (f"  MISSED: {'; '.join(misses)}" if misses else ""), flush=True)
 
     # the tables hold every point, from what each run left in its folder
     results = [stored(job) for job in ends + samples]
-    arguments.output.write_text(table(results[:len(ends)], results[len(ends):], arguments.commit))
+    arguments.output.write_text(table(results[:len(ends)], results[len(ends):]))
     return 1 if any(misses for job, _, misses in results if job in chosen) else 0
 
 
