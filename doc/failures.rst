@@ -1197,6 +1197,41 @@ the fit read 1.16 ps long. At slow the fit reads codes 1 and 2 0.17 and
 shape, which one section scaled by the code ratio does not follow. The
 model bench on the same commit kept codes 4, 2 and 6 at tt, slow and
 fast (1.985, 2.428 and 1.511 ps on `model_trim_step`). The mismatch
-samples of `trimmed` were not run. `tools/testmode_model.py` still
-calls the search without the supply and temperature, so its search
-fails until it passes them.
+samples of `trimmed` were not run in that change. The tables were then
+rebuilt on the chain of item 57 (commit c0afada), and
+`tools/testmode_model.py` now passes each corner's supply and
+temperature to the search.
+
+59. Mismatch samples mixed four dice
+------------------------------------
+
+The `trimmed` bench held four copies of the chip in each ring run and
+each S21 run, one copy a state. The kit's mismatch models draw every
+device instance anew, in the order of the instances, so each copy was
+another die, and a sample's four rings and four S21 states came from
+four parts. The fit and the S21 step of a sample then mixed them. On
+seed 20009 at tt (the chain and tables of commit 7afb34e) the four dice
+read alone gave fit errors of +1.34, +0.11, -0.35 and -0.93 ps at code
+5, and the mixture -1.90 ps, and their own gain spreads 1.06, 0.94,
+1.06 and 1.82 dB against 2.03 dB for the mixture. A one-copy deck gives
+the same die as the first copy of a four-copy deck (S21 within 1e-9,
+the ring within 1 kHz), so every ring and S21 run now holds one copy,
+and a sample is one die in every run. The nominal corners are
+unchanged by this.
+
+Read die by die, the fit error under mismatch comes from the loop's
+own current chain, the single test-mode unit reference XMH and the
+local mirror XM3 to XM6, which move every loop stage's current
+together. That tilts the loop's phase line (constant phase up, T0
+down), about 0.08 ps of fit error for 1% of loop current, while the
+state-0 ring moves by 0.04%, so no law in that ring can follow it. The
+cells, equalisers, throws, loads and capacitors moved the fit by
+0.04 ps or less. The bias core and the tail reference move every cell's
+gm together, up to 0.25 dB a cell in one die, which gives that die
+1.7 dB of gain spread and about 0.3 ps of fit error through the cell's
+shape. These were found with the kit's mismatch switched on one device
+family at a time in a copy of the kit's models in which every device
+still draws its value, so the other devices keep their draws (switching
+mm_ok off skips a draw and shifts every later device's value), on
+seeds 20009 and 20008. The copy and its scripts are not part of the
+project.
