@@ -65,7 +65,10 @@ XNX  pc  ng  vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 * to 0.40 mA at code 3. The branch weights are fitted to the simulated gm RL
 * of all eight codes at tt.
 * Each NMOS switch sits at vss with its gate at the full supply and takes
-* about 0.2 of its branch.
+* about 0.4 of its branch, twice the load switches' share, so that slow
+* switches raise the core current less at the low codes. At ss, 1.08 V,
+* 85 C the cell tails sit near triode, and there switches three times
+* wider lengthened code 0 by 3% while tt did not move.
 * A quarter of Rb at code 3 is rhigh, whose negative TC lowers gm at
 * -40 C and raises it at 85 C against the rppd loads. It removes most of
 * the 5% by which cold parts ran high, and costs about 2% of gm RL at the
@@ -73,15 +76,15 @@ XNX  pc  ng  vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 XRH  sh   sb   vss rhigh w=15.5u l=0.5u b=0 m=4 $ 54 ohm of negative TC, 0.24 of Rb at code 3
 XRM1 sb   rm   vss rppd w=5u l=2.529u  b=0 m=4 $ 145 ohm, half of the main Rb
 XRM2 rm   vss  vss rppd w=5u l=2.529u  b=0 m=4
-XR2A sb   r2a  vss rppd w=1u l=1.32u  b=0 m=4 $ weight 0.289
-XR2B r2a  r2b  vss rppd w=1u l=1.32u  b=0 m=4
-XSB2 r2b  tb2  vss vss sg13_lv_nmos w=3.441u l=0.13u ng=1 as=1.23p ad=1.23p ps=7.82u pd=7.82u m=4 $ 188 ohm on
-XR1A sb   r1a  vss rppd w=1u l=2.914u b=0 m=4 $ weight 0.142
-XR1B r1a  r1b  vss rppd w=1u l=2.914u b=0 m=4
-XSB1 r1b  tb1  vss vss sg13_lv_nmos w=1.689u l=0.13u ng=1 as=0.603p ad=0.603p ps=4.32u pd=4.32u m=4 $ 403 ohm on
-XR0A sb   r0a  vss rppd w=1u l=6.204u b=0 m=4 $ weight 0.069
-XR0B r0a  r0b  vss rppd w=1u l=6.204u b=0 m=4
-XSB0 r0b  tb0  vss vss sg13_lv_nmos w=0.8255u l=0.13u ng=1 as=0.295p ad=0.295p ps=2.59u pd=2.59u m=4 $ 876 ohm on
+XR2A sb   r2a  vss rppd w=1u l=0.91u  b=0 m=4 $ weight 0.289
+XR2B r2a  r2b  vss rppd w=1u l=0.91u  b=0 m=4
+XSB2 r2b  tb2  vss vss sg13_lv_nmos w=1.72u l=0.13u ng=1 as=0.614p ad=0.614p ps=4.38u pd=4.38u m=4 $ 397 ohm on
+XR1A sb   r1a  vss rppd w=1u l=2.015u b=0 m=4 $ weight 0.142
+XR1B r1a  r1b  vss rppd w=1u l=2.015u b=0 m=4
+XSB1 r1b  tb1  vss vss sg13_lv_nmos w=0.845u l=0.13u ng=1 as=0.302p ad=0.302p ps=2.63u pd=2.63u m=4 $ 862 ohm on
+XR0A sb   r0a  vss rppd w=1u l=4.325u b=0 m=4 $ weight 0.069
+XR0B r0a  r0b  vss rppd w=1u l=4.325u b=0 m=4
+XSB0 r0b  tb0  vss vss sg13_lv_nmos w=0.415u l=0.13u ng=1 as=0.148p ad=0.148p ps=1.77u pd=1.77u m=4 $ 1841 ohm on
 
 * start-up
 XSU1 su  vss vdd vdd sg13_lv_pmos w=0.3u l=4u   ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ weak pull-up, a few uA

@@ -28,21 +28,27 @@ XMT1 s1   vbn vss vss sg13_lv_nmos w=23u l=0.5u ng=4 as=6.1p ad=4.37p ps=36.6u p
 XMT2 s2   vbn vss vss sg13_lv_nmos w=23u l=0.5u ng=4 as=6.1p ad=4.37p ps=36.6u pd=24.5u
 
 * tap 0 load
-Xload outp outn tg0 tg1 tg2 vdd vss ttd_load
+Xload outp outn b0p b0n b1p b1n b2p b2n tg0 tg1 tg2 vdd vss ttd_load_body
 XC0P outp vss cap_cmim w=3u l=3u                                                          $ equal to the cell capacitor
 XC0N outn vss cap_cmim w=3u l=3u
 Xeq  outp outn esp esn vbn vss ttd_equaliser
 XRX  outp outn vss rppd w=1u l=33u b=0                                                    $ 8.6 kohm, the conductance that a drawn tap's pair adds
 
 * tap 0 wiring
-XWTP outp vss  cparasitic c=43.3f                                                         $ with XRX, a drawn tap's admittance at 2 GHz (tt, 1.2 V, 60 C, code 3)
-XWTN outn vss  cparasitic c=43.3f
+XWTP outp vss  cparasitic c=40.3f                                                         $ with XRX, a drawn tap's admittance at 2 GHz (tt, 1.2 V, 60 C, code 3), less the 3 fF of branch wiring behind the off branches there
+XWTN outn vss  cparasitic c=40.3f
 XWLP outp selp cparasitic c=1.95f                                                         $ the throw's stripes, as extracted
 XWLN outn seln cparasitic c=1.95f
 XWXP outp seln cparasitic c=1.95f                                                         $ the crossed line track that cancels them
 XWXN outn selp cparasitic c=1.95f
 XWSP esp  vss  cparasitic c=13f                                                           $ extracted core: sp 13.4 fF, sn 12.1 fF
 XWSN esn  vss  cparasitic c=12f
+XWB2P b2p  vss  cparasitic c=2.8f                                                          $ switch ends of the trim branches, as extracted
+XWB2N b2n  vss  cparasitic c=3.05f
+XWB1P b1p  vss  cparasitic c=1.8f
+XWB1N b1n  vss  cparasitic c=1.9f
+XWB0P b0p  vss  cparasitic c=1.2f
+XWB0N b0n  vss  cparasitic c=1.22f
 
 * tap 0 throw
 Xthrow outp outn selp seln en enb vdd vss ttd_switch

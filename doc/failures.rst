@@ -1235,3 +1235,108 @@ still draws its value, so the other devices keep their draws (switching
 mm_ok off skips a draw and shifts every later device's value), on
 seeds 20009 and 20008. The copy and its scripts are not part of the
 project.
+
+60. Trim range short at ss, 1.08 V, 85 C
+----------------------------------------
+
+At ss with slow passives, 1.08 V, 85 C the trimmed bench chose code 0
+and still read steps of 26.66, 26.47 and 26.39 ps (RMS delay error
+3.234 ps), because code 0 was 0.918 of code 3 there against 0.858 at
+tt. Two causes were found, each by a run of the S21 deck of the
+trimmed bench alone at that point, on the extracted core of commit
+1bb1b77 with one change at a time.
+
+The load switches took 0.21 of their branch at tt and 0.25 at that
+point, so every branch weight fell by 6% and code 0 kept a higher RL.
+The switch share was read from the operating point of the chain at
+code 0. The bias switches lost their overdrive too, but that lowered
+the core current at code 0 and helped. With the bias switches three
+times wider, code 0 went from 26.51 to 27.31 ps at that point and
+from 21.03 to 20.99 ps at tt. At that point the extra current
+of code 0 lengthens it, because the cell tails run near triode (0.160 V
+at code 0) and gm RL and gx RL of the cell rose to 1.069 and 0.824
+against 1.036 and 0.696 at tt (`benches/cell_ac.sp`, tap 1 to tap 2).
+
+Load switches three times wider, with the branch resistors lengthened
+to keep the weights at tt, brought code 0 to 26.05 ps at that point.
+They were drawn and then given up, because an off branch leaves the
+switch's junction and overlap behind its resistor, and the loss of that
+stub grows with the square of the switch width. The gain spread at tt
+rose from 0.62 to 1.18 dB at code 4 and from 1.57 to 3.14 dB at code 7,
+and code 7 grew 1.7% at tt.
+
+The load switches are now 1.5 times wider (0.14 of the branch at tt)
+and the bias switches half as wide (about 0.4 of the branch), each
+branch resistor refitted so that every weight at tt is unchanged. A
+drawn tap's branch ends carry 1.2 to 3.05 fF of wiring, which tap 0
+did not have, so the first step at fast, code 7, ran 0.63 ps short of
+the others. Tap 0's load now carries that wiring, and its ground load
+fell from 43.3 to 40.3 fF by the wiring behind the two off branches at
+code 3. The drawn core grew from 99.72 to 104.53 um in height.
+
+The steps at 2 GHz, RMS delay error and gain spread before and after
+are given in the following table. They come from the S21 deck of the
+trimmed bench alone on the extracted core, on commit 1bb1b77 and on
+this change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Code
+     - Steps before (ps)
+     - RMS, gain spread before
+     - Steps after (ps)
+     - RMS, gain spread after
+   * - ss, 1.08 V, 85 C
+     - 0
+     - 26.66, 26.47, 26.39
+     - 3.23 ps, 1.33 dB
+     - 25.99, 25.94, 25.87
+     - 1.85 ps, 0.77 dB
+   * - ss, 1.08 V, 85 C
+     - 1
+     - 27.42, 27.25, 27.17
+     - 4.82 ps, 1.23 dB
+     - 26.91, 26.84, 26.77
+     - 3.88 ps, 1.00 dB
+   * - tt
+     - 0
+     - 21.17, 20.96, 20.95
+     - 8.11 ps, 0.66 dB
+     - 20.98, 20.92, 20.91
+     - 8.25 ps, 0.60 dB
+   * - tt
+     - 3
+     - 24.45, 24.41, 24.39
+     - 1.43 ps, 0.65 dB
+     - 24.60, 24.59, 24.56
+     - 1.22 ps, 0.60 dB
+   * - tt
+     - 7
+     - 30.18, 30.52, 30.46
+     - 10.34 ps, 1.57 dB
+     - 30.74, 30.95, 30.90
+     - 12.22 ps, 1.97 dB
+   * - fast
+     - 7
+     - 26.79, 27.32, 27.31
+     - 4.92 ps, 0.93 dB
+     - 27.37, 27.81, 27.79
+     - 6.63 ps, 1.27 dB
+   * - ff, 1.32 V, -40 C
+     - 7
+     - 26.86, 27.49, 27.49
+     - 5.14 ps, 1.43 dB
+     - 27.44, 27.98, 27.98
+     - 6.86 ps, 1.38 dB
+
+At tt the steps between codes now run from 5.0 to 6.2% and the trim
+spans 0.838 to 1.234 of 25 ps. The cell's gm RL at tt stays at 1.034,
+1.038 and 1.030 at codes 0, 3 and 7 (1.036, 1.040 and 1.033 before),
+and at ss, 1.08 V, 85 C, code 0 it fell to 1.037. The gain spread grew
+by 0.4 dB at code 7 at tt, where the larger switches leave more stub.
+`signoff run signoff/core.toml` passed with the core at 24.49 ps at
+code 3 (tt), 24.88 ps at code 1 (slow) and 24.57 ps at code 5 (fast).
+The search, the ring-law tables and the mismatch samples were not run
+in this change.
