@@ -123,16 +123,20 @@ XCQ  vbr vss cap_cmim w=11.55u l=11.55u                                         
 * which would starve the loop and the divider at code 7. Each trim bit
 * therefore adds its own mirror branch, weighted to undo that bit's
 * share, and vbt stays within 0.91 to 1.0 of its code-3 value at tt.
-XMF  tf  pg  vdd vdd sg13_lv_pmos w=22.6u l=0.5u ng=6 as=5.42p ad=4.29p ps=33u pd=24.9u       $ 41 uA of the 53 uA at code 3
-XMF0 tf0 pg  vdd vdd sg13_lv_pmos w=2.35u l=0.5u ng=1 as=0.799p ad=0.799p ps=5.38u pd=5.38u   $ 4 uA with trim0
-XMF1 tf1 pg  vdd vdd sg13_lv_pmos w=4.69u l=0.5u ng=2 as=1.59p ad=0.891p ps=10.7u pd=5.45u  $ 8 uA with trim1
-XMF2 tf2 pg  vdd vdd sg13_lv_pmos w=8.39u l=0.5u ng=2 as=2.85p ad=1.59p ps=18.1u pd=9.15u    $ 15 uA with trim2
-XMS0 tf  tb0 tf0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ on with trim0 high
-XMS1 tf  tb1 tf1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     $ on with trim1 high
-XMS2 tf  tb2 tf2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ on with trim2 high
-XMG  vbt testb tf vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ passes it in test mode
-XMH  vbt vbt vss vss sg13_lv_nmos w=2u  l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ unit reference
-XMI  vbt testb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ holds every loop current off
+* Every device here is four units (m=4), and the loop's mirror takes
+* vbt one to one. The loop's phase follows its current by about 0.085
+* ps of fitted step for 1%, and a single unit reference moved it by
+* 0.45 ps in one die at tt.
+XMF  tf  pg  vdd vdd sg13_lv_pmos w=22.6u l=0.5u ng=6 as=5.42p ad=4.29p ps=33u pd=24.9u m=4       $ 0.16 of the 0.21 mA at code 3
+XMF0 tf0 pg  vdd vdd sg13_lv_pmos w=2.35u l=0.5u ng=1 as=0.799p ad=0.799p ps=5.38u pd=5.38u m=4   $ 16 uA with trim0
+XMF1 tf1 pg  vdd vdd sg13_lv_pmos w=4.69u l=0.5u ng=2 as=1.59p ad=0.891p ps=10.7u pd=5.45u m=4    $ 32 uA with trim1
+XMF2 tf2 pg  vdd vdd sg13_lv_pmos w=8.39u l=0.5u ng=2 as=2.85p ad=1.59p ps=18.1u pd=9.15u m=4     $ 60 uA with trim2
+XMS0 tf  tb0 tf0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u m=4       $ on with trim0 high
+XMS1 tf  tb1 tf1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u m=4       $ on with trim1 high
+XMS2 tf  tb2 tf2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=4       $ on with trim2 high
+XMG  vbt testb tf vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=4      $ passes it in test mode
+XMH  vbt vbt vss vss sg13_lv_nmos w=2u  l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u m=4       $ four unit references
+XMI  vbt testb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u         $ holds every loop current off
 
 * common-mode replica
 * One side of a trimmed load carries a pair half's current, so vcm

@@ -13,9 +13,9 @@ XM2   test_b          test            vdd             vdd  sg13_lv_pmos w=2u l=0
 * ----------------------------------------------------------------------
 * Local bias
 * ----------------------------------------------------------------------
-* The tails hang on a local 1u/0.2u unit instead of vbt, so vbt sees four
-* unit gates and charges within 0.3 ns of test. The mirror runs at four
-* times the vbt current with short devices for the same reason. The
+* The tails hang on a local 1u/0.2u unit instead of vbt, so vbt sees
+* eight unit gates and charges within 0.3 ns of test. The mirror runs
+* at the vbt current with short devices for the same reason. The
 * divider builds its own local bias from the same mirror.
 * The local diode takes 2.5 times the mirror current for loop gain.
 * With twice, and before the cells held gm RL, the loop gain at ss with
@@ -23,7 +23,7 @@ XM2   test_b          test            vdd             vdd  sg13_lv_pmos w=2u l=0
 * ring never started. With three times, the extra gain pushed the ring
 * deeper into large signal, and the slowest ring at slow fell below
 * 2 GHz.
-XM3   mirror          vbt             vss             vss  sg13_lv_nmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u     $ four vbt units, 0.2 mA
+XM3   mirror          vbt             vss             vss  sg13_lv_nmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u     $ four vbt units, as XMH, 0.2 mA
 XM4   mirror          mirror          vdd             vdd  sg13_lv_pmos w=8u l=0.2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u     $ diode, short so the mirror gates charge in 0.3 ns
 XM5   bias            mirror          vdd             vdd  sg13_lv_pmos w=20u l=0.2u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u $ 2.5 times the diode, for the loop gain at slow
 XM6   bias            bias            vss             vss  sg13_lv_nmos w=8u l=0.2u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u    $ 8 local units of 1u/0.2u

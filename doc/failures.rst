@@ -1340,3 +1340,137 @@ by 0.4 dB at code 7 at tt, where the larger switches leave more stub.
 code 3 (tt), 24.88 ps at code 1 (slow) and 24.57 ps at code 5 (fast).
 The search, the ring-law tables and the mismatch samples were not run
 in this change.
+
+61. Fit under mismatch read the loop's current
+----------------------------------------------
+
+The `trimmed` bench on commit 3e64329 with the kit's mismatch models at
+tt, seed 20002, kept code 5 and read its step as 25.657 ps where S21
+gives 27.324 ps (fit error 1.667 ps, residual 0.647 ps, step error
+2.567 ps, RMS delay error 4.295 ps). The constant phase that makes the
+fit read the S21 step in that die is -2.694 rad, and the law gives
+-2.346 rad at its state-0 ring of 3.150 GHz.
+
+The die was taken apart with the kit's mismatch switched on one block
+or device group at a time, by the method of item 59. Every device of a
+copy of the kit's models still draws its value, and the draw is scaled
+by a factor of the instance, so the other devices keep their draws.
+The copy with every factor at one gives the sample's rings and S21 step
+exactly. The shifts of the fitted and S21 steps at code 5 against the
+die with every factor at zero (fitted 26.875 ps, S21 27.173 ps) are
+given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch switched on
+     - Fitted step (ps)
+     - S21 step (ps)
+   * - every device
+     - -1.218
+     - +0.151
+   * - the loop
+     - -0.878
+     - 0
+   * - loop, gain-stage loads (stage 1 alone)
+     - -0.394 (-0.193)
+     - 0
+   * - loop, injector
+     - -0.190
+     - 0
+   * - loop, gain-stage pairs, tails and degeneration
+     - -0.060, -0.028, +0.028
+     - 0
+   * - loop, limiter, local mirror, drive and ring buffer
+     - +0.043, -0.022, -0.012, -0.001
+     - 0
+   * - test-mode bias (XMH alone)
+     - -0.456 (-0.452)
+     - 0
+   * - constant-gm core
+     - -0.212
+     - +0.063
+   * - cell bias and replica
+     - -0.053, -0.016
+     - +0.049, +0.010
+   * - cores (cells, equalisers, throws), input stage
+     - +0.021, +0.018
+     - +0.025, +0.002
+   * - selector and buffer, divider
+     - 0.000, 0.000
+     - 0.000, 0
+
+The gain stages run limited, and their phase across the ring band
+follows their current. On the nominal die at tt, code 5, 5% more vbt
+current lengthens the fitted step by 0.44 ps and 5% less shortens it by
+0.42 ps, while the state-0 ring moves by 0.2% and S21 not at all. The
+nine gain-stage tails alone give 0.42 ps for 5%, the injector tail
+0.13 ps and the limiter and drive tails 0.07 ps. The law in the
+state-0 ring follows 0.004 rad of the 0.09 rad that 5% of current
+moves, which is item 59's finding in another form. In seed 20002 the
+single 2u/0.5u unit reference XMH is worth 0.45 ps, about 5% of loop
+current by that slope. The 3% long load of stage 1, which starts the ring, is a
+standing offset, so the loop's phase follows the stage-1 load mismatch
+to first order. With equal loads that group gives -0.078 ps in place of
+-0.193 ps. The core moves vbt through XMF and the cells' gm together,
+so the two steps part by 0.28 ps. The cells, equalisers, throws and the
+rest of the chain move the fit by 0.02 ps or less.
+
+Two mends were tried in the loop and the test-mode bias, with the
+ring-law tables of commit c0afada left as they were. Attempt 1 built
+XMH and every device of the test-mode bias from four units (m=4), so
+vbt carries 0.21 mA and the loop's XM3 takes it one to one, with the
+loop's currents unchanged. Attempt 2 added to it equal loads in stage 1
+and a 13 fF MIM on gain1p for the start. Their figures are given in
+the following table, from the `trimmed` bench at tt (tools/crossings.py
+trimmed_bench) on the working tree of commit 1bb1b77 with each change,
+and the slowest ring from one ring run at slow, code 7, state 3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Die
+     - Before: code, fit error, residual (ps)
+     - Attempt 1
+     - Attempt 2
+   * - seed 20002
+     - 5, 1.667, 0.647
+     - 4, 1.392, 0.621
+     - 4, 0.880, 0.593
+   * - seed 20001
+     - 4, 0.53, 0.49
+     - 3, 0.023, 0.396
+     - 3, 0.620, 0.385
+   * - seed 20006
+     - 4, 0.614, 0.666
+     - 4, 0.646, 0.666
+     - 4, 0.782, 0.660
+   * - nominal
+     - 4, 0.397, 0.454
+     - 4, 0.337, 0.442
+     - 3, 0.219, 0.391
+   * - slowest ring at slow (GHz)
+     - 2.0668
+     - 2.0650
+     - 2.0389
+
+The figures before are those of commit 3e64329 for seeds 20001 and
+20002 and of commit 1bb1b77 for the others, on the same circuit.
+Attempt 1 cuts the XMH term to -0.175 ps and brings seed 20002 to code
+4, with a step error of 1.003 ps and an RMS delay error of 1.630 ps,
+but its fit error stays above 1 ps, seed 20006 reads 0.03 ps worse and
+the slowest ring falls by 1.8 MHz. Attempt 2's MIM slows every ring by
+about 1.6%, so the slowest ring at slow falls to 2.039 GHz. With the
+tables unchanged the fit then reads every die about 0.5 ps longer (the
+nominal die reads 0.22 ps long at code 3 where it read 0.40 ps short
+at code 4), so its lower error in seed 20002 is that shift and not a
+cure, and seeds 20001 and 20006 read 0.62 and 0.78 ps. Attempt 1 is
+kept, because it removes the largest single term without moving the
+loop's currents, and attempt 2 is not. The ring-law tables were then
+rebuilt on it and the sixteen samples run again (the trim record,
+README section 11). The loop's phase still
+moves about 0.085 ps of fitted step for 1% of gain-stage current, and
+that current is set by the core, XMF, XMH, the local mirror and every
+tail, so a cure must make the gain stages' phase insensitive to their
+current or give the tester a reading of it. The copy of the models
+and the scripts are not part of the project.
