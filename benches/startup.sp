@@ -52,10 +52,13 @@ let supply = v(vup)
 wrdata startup_zero.txt supply core replica tail reference
 
 * 10 us ramp
+* The print step is 100 ps, as in the first run. The second chip starts
+* powered in this run too, and with a 10 ns print step its first time
+* point did not converge at fast with the start-up gates tied off.
 alterparam ramp=10u
 alterparam stop=11u
 reset
-tran 10n 11u 0 10n uic
+tran 100p 11u 0 10n uic
 let core = @n.x0.xdut.xbias.xma1.nsg13_lv_nmos[ids]
 let replica = @n.x0.xdut.xbias.xmv.nsg13_lv_nmos[ids]
 let tail = @n.x0.xdut.xinput.xmt1.nsg13_lv_nmos[ids]

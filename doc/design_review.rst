@@ -15,7 +15,8 @@ runs of the model and the test mode on the drawn core, and change the
 plan's bias, divider, model and test procedure. A review of the drawn
 build added findings 25 to 30, and a pass over the plan's third
 revision findings 31 to 35; those of them that the gm RL and test-loop
-work takes up are given here. The table below gives each finding with
+work takes up are given here. Finding 36 came from the trimmed bench
+at the ends of the supply and temperature ranges. The table below gives each finding with
 its fix and the run that shows it today. Figures are tt unless named,
 from the runs given, on the extracted core where the run says so.
 
@@ -343,3 +344,11 @@ from the runs given, on the extracted core where the run says so.
        on commit f192fa3).
      - `make review` (each tail against 0.15 V at slow and hot,
        code 0).
+   * - 36
+     - Trimmed at tt, 1.08 V, 85 C, the fit read the step 1.16 ps long
+       and the steps grew along the chain, so step error 3.04 ps.
+     - high
+     - Even steps, and a phase law in supply and temperature fitted off
+       the judged points.
+     - Rows delay_step_hot_low and rms_delay_error_hot_low;
+       `make trim-record`.

@@ -1474,3 +1474,27 @@ that current is set by the core, XMF, XMH, the local mirror and every
 tail, so a cure must make the gain stages' phase insensitive to their
 current or give the tester a reading of it. The copy of the models
 and the scripts are not part of the project.
+
+62. Start-up fault's run stopped at fast
+----------------------------------------
+
+The sign-off run of commit 2cd8409 (`signoff run signoff/mestau.toml`)
+did not count the planted start-up fault as caught. With the start-up
+gates tied off, the second transient of the `startup` bench, the 10 us
+ramp, stopped at fast with "Timestep too small" at its first time
+point, so the row gave no value there, and a row without a value is an
+error and not a failure. The second chip of the bench has its supply up
+from time zero in that run too, and its first step, set by the 10 ns
+print step, was too long for that jump. The print step of the second
+run is now 100 ps, as in the first. The patched copy then gave 1990.5,
+1997.4 and 841.2 ns at tt, slow and fast, and the sound part 121, 154.9
+and 103.6 ns (signoff sim of `startup` on a patched copy and on the
+tree).
+
+The same sign-off run also showed that the planted cell slip is caught
+by no row any more. The even steps of items 57 and 60 raised the
+untrimmed tone delay at tt to 49.22 ps and the model's to 49.18 ps, and
+with the slip they are 45.43 and 45.50 ps, inside 45 to 55 ps. The
+three fault entries of the slip stand in `signoff/pending` as listed
+misses.
+

@@ -36,14 +36,25 @@ DPI     = 110
 
 
 def chosen_s21(signoff, corner):
-    """Frequency, S21 per state and the code of the trimmed bench at one corner."""
-    folders = sorted((signoff / "spec" / "trimmed" / corner).glob("ac_code*"))
-    if len(folders) != 1:
-        raise MeasurementError(f"{corner}: expected one ac_code folder, found {len(folders)}")
-    names = [f"s{state}" for state in STATES]
-    data = read_wrdata(folders[0] / "s21.txt", names)
-    code = int(folders[0].name.removeprefix("ac_code"))
-    return data["frequency"], np.array([data[name] for name in names]), code
+    """Frequency, S21 per state and the code of the trimmed bench at one corner.
+
+    The bench runs each state of the chosen code in its own folder,
+    ac_code{code}_state{state}; exactly one code must be there.
+    """
+    folders = sorted((signoff / "spec" / "trimmed" / corner).glob("ac_code*_state*"))
+    codes = {folder.name.removeprefix("ac_code").split("_state")[0] for folder in folders}
+    if len(codes) != 1:
+        raise MeasurementError(f"{corner}: expected the ac folders of one code, found codes {sorted(codes)}")
+    code = codes.pop()
+    responses = []
+    for state in STATES:
+        folder = signoff / "spec" / "trimmed" / corner / f"ac_code{code}_state{state}"
+        data = read_wrdata(folder / "s21.txt", [f"s{state}"])
+        if responses and not np.array_equal(data["frequency"], frequency):
+            raise MeasurementError(f"{corner}: state {state} was run on another frequency grid")
+        frequency = data["frequency"]
+        responses.append(data[f"s{state}"])
+    return frequency, np.array(responses), int(code)
 
 
 def in_band(freq):

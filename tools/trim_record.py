@@ -109,7 +109,7 @@ def table(ends, samples):
         "===========",
         "",
         "The whole trimmed bench was run with the extracted core. At each point",
-        " the test-mode search ran on that point's own rings, and",
+        "the test-mode search ran on that point's own rings, and",
         "S21 was taken at the code it kept. The limits are those of the",
         "sign-off rows on the same figures (step error 2.5 ps, RMS delay error",
         "3 ps, gain spread 2 dB, fit error 2 ps).",
