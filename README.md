@@ -381,7 +381,8 @@ the layout first.
 | `make corners` | tone, compression and trimmed benches at slow, typical and fast |
 | `make mc` | the trimmed bench with eight fixed-seed mismatch samples at tt |
 | `make review` | per-cell AC at every trim code at tt, slow, fast and the six crossings, gm RL and the 2 GHz gain against tt at the same code and the tails against their budgets, misses marked |
-| `make ring-law` | rewrites `benches/ring_law.toml` from AC runs at tt and ring runs at slow, tt and fast |
+| `make ring-law` | rewrites `benches/ring_law.toml` from AC runs at tt, 1.26 V, 55 C and ring and S21 runs at eleven calibration points that sign-off does not judge |
+| `make trim-record` | the whole trimmed bench at every end of the supply and temperature ranges and at sixteen mismatch samples at tt, written to `doc/trim_record.rst` |
 | `make crossings` | each block's shortest bench and the whole trimmed bench at the range crossings, cell gm RL and gain held against tt, written to `doc/crossings.rst` |
 | `make layout` | draws the core into `build/gds/ttd_core.gds` |
 | `make extract` | kit DRC on one thread, then the LVS match and the extracted netlist |
