@@ -102,6 +102,10 @@ the patched copy gives a value at every corner and fails at tt and slow
 (doc/failures.rst, item 62). The core's run (`signoff run
 signoff/core.toml`, same commit) ended SIGNOFF PASS, and the lock was
 compared in both runs with the locked limits beside the tree and passed.
+The clean-clone `.ci/run` of commit 3b07f79 with an empty HOME gave
+the same figures, counted the start-up fault as caught and exited 0,
+with SIGNOFF PASS for the core and SIGNOFF OPEN for mestau on the three
+listed misses of the cell slip (section 12).
 
 The cells hold gm RL, and the constant-gm core and the tail reference
 are built as four units in parallel, so the core's own mismatch does
@@ -553,33 +557,32 @@ fit errors of 0.005 to 1.594 ps.
 
 ## 12 CPU time
 
-The clean-clone `.ci/run` of commit 7c021dc took 46.4 minutes of wall
-time and 210.7 CPU minutes (209.9 of them user time of its children),
-with `make check` at 2539 s, of which the spec group took 1709 s and
-the faults group 800 s. Its first 23 minutes shared the machine with
-the last two runs of a crossings run. It missed the 40 minutes
-for `make check` by 2.3 minutes and the 150 CPU minutes by 61. The
-wall and CPU minutes of each bench's runs, summed over corners,
-samples and fault runs, are given below, as `tools/bench_times.py`
-printed them in that run.
+The clean-clone `.ci/run` of commit 3b07f79, with an empty HOME and
+nothing else on the machine, took 53.1 minutes of wall time and 229.5
+CPU minutes (228.4 of them user time of its children), with `make
+check` at 2782 s, of which the spec group took 1827 s and the faults
+group 904 s. It missed the 40 minutes for `make check` by 6.4 minutes
+and the 150 CPU minutes by 80. The wall and CPU minutes of each bench's
+runs, summed over corners, samples and fault runs, are given below, as
+`tools/bench_times.py` printed them in that run.
 
 ```
 configuration                    bench             runs wall min  cpu min
-core                             core                 3      0.4      0.4
-mestau                           bias_step            3      5.3      5.1
+core                             core                 3      0.5      0.4
+mestau                           bias_step            3      4.5      4.4
 mestau                           counter_bench        2      0.0        -
-mestau                           counter_flow         1      2.7        -
+mestau                           counter_flow         1      2.6        -
 mestau                           counter_reset        1      0.0        -
-mestau                           midway               1      6.6      6.5
-mestau                           model                7     18.0     11.9
-mestau                           p1db                 3     22.2     17.5
-mestau                           power                1      0.6      0.4
-mestau                           startup              6     43.4     29.7
-mestau                           tap_kick             3      8.1      7.8
-mestau                           tone                 4     10.7     10.7
-mestau                           trimmed             11    119.5    104.9
-total                                                      237.5        -
-cpu min of the 10 benches read: 194.9
+mestau                           midway               1      5.2      5.1
+mestau                           model                7     19.0     13.1
+mestau                           p1db                 3     22.2     22.1
+mestau                           power                1      0.5      0.5
+mestau                           startup              6     45.7     30.0
+mestau                           tap_kick             3      7.9      7.5
+mestau                           tone                 4     11.3     11.3
+mestau                           trimmed             12     96.7     96.1
+total                                                      216.0        -
+cpu min of the 10 benches read: 190.5
 no CPU time read for 3 benches:
   mestau counter_bench, 2 of 2 runs: tt: no ngspice log
   mestau counter_flow, 1 of 1 runs: tt: no ngspice log
