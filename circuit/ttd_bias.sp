@@ -65,8 +65,8 @@ XNX  pc  ng  vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 * to 0.40 mA at code 3. The branch weights are fitted to the simulated gm RL
 * of all eight codes at tt.
 * Each NMOS switch sits at vss with its gate at the full supply and takes
-* about 0.4 of its branch, twice the load switches' share, so that slow
-* switches raise the core current less at the low codes. At ss, 1.08 V,
+* about 0.4 of its branch, near three times the load switches' share,
+* so that slow switches raise the core current less at the low codes. At ss, 1.08 V,
 * 85 C the cell tails sit near triode, and there switches three times
 * wider lengthened code 0 by 3% while tt did not move.
 * A quarter of Rb at code 3 is rhigh, whose negative TC lowers gm at
@@ -123,8 +123,8 @@ XCQ  vbr vss cap_cmim w=11.55u l=11.55u                                         
 * which would starve the loop and the divider at code 7. Each trim bit
 * therefore adds its own mirror branch, weighted to undo that bit's
 * share, and vbt stays within 0.91 to 1.0 of its code-3 value at tt.
-* Every device here is four units (m=4), and the loop's mirror takes
-* vbt one to one. The loop's phase follows its current by about 0.085
+* Every mirror and switch device here is four units (m=4), and the
+* loop's mirror takes vbt one to one. The loop's phase follows its current by about 0.085
 * ps of fitted step for 1%, and a single unit reference moved it by
 * 0.45 ps in one die at tt.
 XMF  tf  pg  vdd vdd sg13_lv_pmos w=22.6u l=0.5u ng=6 as=5.42p ad=4.29p ps=33u pd=24.9u m=4       $ 0.16 of the 0.21 mA at code 3

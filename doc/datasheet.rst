@@ -455,7 +455,8 @@ not judge (section 7).
 
 The chip's absolute delay and gain from the source to the 100 ohm load
 at the trimmed code of each corner are given in the following table,
-from the sign-off run of commit 2cd8409 (`trimmed`, S21). The table and the curves below are
+from the sign-off run of commit 2cd8409 (`trimmed`, S21, extracted
+core). The table and the curves below are
 made by `make datasheet-plots`.
 
 .. list-table::

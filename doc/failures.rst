@@ -1339,7 +1339,14 @@ by 0.4 dB at code 7 at tt, where the larger switches leave more stub.
 `signoff run signoff/core.toml` passed with the core at 24.49 ps at
 code 3 (tt), 24.88 ps at code 1 (slow) and 24.57 ps at code 5 (fast).
 The search, the ring-law tables and the mismatch samples were not run
-in this change.
+in this change. The cell's own flatness was not run either, and a later
+run of the `make review` points at tt on commit 2cd8409 shows what the
+stubs cost there: the delay from 1 to 3 GHz spreads by 0.68, 0.73 and
+1.53 ps at codes 5 to 7 against the 0.6 ps budget (0.41 ps at code 7
+after item 57), and the gain falls 0.30 to 0.41 dB below its 2 GHz
+value at those codes. The trimmed rows, judged at the kept codes, still
+meet at every corner and range end, and the budget miss stands in
+`signoff/pending`.
 
 61. Fit under mismatch read the loop's current
 ----------------------------------------------

@@ -204,15 +204,19 @@ ss with fast passives, where rhigh moves 25% against rppd's 10% and the
 equaliser tails near triode add a negative conductance at DC, and
 ff at -40 C, 3.2 to 3.8% high; they stay listed in `signoff/pending`.
 
-The cell is flat within 0.6 ps at every tt code. The cell budgets still
-missed in the same run are the delay flatness at slow (0.78 to 1.20 ps
+In that run the cell was flat within 0.6 ps at every tt code. With the
+wider trim switches of doc/failures.rst, item 60, the `make review`
+points at tt, run alone on commit 2cd8409, give 0.17 to 0.49 ps at codes 0 to 4 and 0.68, 0.73 and
+1.53 ps at codes 5 to 7, and the gain 0.30 to 0.41 dB off its 2 GHz
+value at codes 5 to 7 (extracted core; the other corners were not run
+again). The cell budgets missed in the run of commit f192fa3 are the delay flatness at slow (0.78 to 1.20 ps
 at codes 0 to 6), at fast, codes 5 to 7 (up to 1.16 ps) and at all six
 crossings (up to 1.65 ps), gx RL above 0.75 at ss, 1.08 V, 85 C,
 at ff, 1.08 V, 85 C and at ss with fast passives (up to 0.96 there,
 code 0), and the gain within 0.25 dB of its 2 GHz value at codes 5 to 7
 (0.27 to 0.36 dB at tt). The trim spans 0.838
 to 1.234 of 25 ps at tt with steps of 5.0 to 6.2% (the S21 deck of the
-trimmed bench at every code on commit 53ef86c). The full table,
+trimmed bench at every code on commit 53ef86c, extracted core). The full table,
 with the input, follower and tap-0 tails, the tap level and the core
 current, is printed by `make review`.
 
@@ -436,8 +440,9 @@ left out of the drawn core.
 the followers and the equaliser interdigitated with end dummies, the
 cell capacitors and Cx as MIM units side by side, the differential nets
 as mirror images, a substrate ring and ports labelled on Metal3. The
-core measures 41.86 um by 104.53 um (4376 um2). Each tap carries 24 to
-26 fF of drawn wiring, for which the cell was re-centred. The picture
+core measures 41.86 um by 104.53 um (4376 um2). Each tap carried 24.1
+and 26.4 fF of drawn wiring on outp and outn in the extraction of
+commit 0fd4ad2, for which the cell was re-centred. The picture
 below was made by `make layout-png`.
 
 ![drawn core](doc/ttd_core_layout.png)
@@ -529,24 +534,9 @@ stand in `signoff/pending`.
 supply and temperature ranges on tt, ss with slow passives and ff with
 fast passives, each searched at its own supply and temperature, and in
 sixteen mismatch samples at tt (seeds 20001 to 20016, none of them a
-seed that sign-off judges). The tables are in `doc/trim_record.rst`,
-from one run on commit 2cd8409 (about 75 minutes on four workers beside
-a sign-off run). The ends gave the figures in the following table.
-
-| Point | Process, passives | Supply (V) | Temperature (C) | Code | Step error (ps) | RMS delay error (ps) | Gain spread (dB) | Fit error (ps) |
-|---|---|---|---|---|---|---|---|---|
-| tt_cold_low | tt, typ | 1.08 | -40 | 3 | 0.072 | 0.667 | 0.927 | 0.020 |
-| tt_cold_high | tt, typ | 1.32 | -40 | 4 | 0.699 | 1.188 | 1.273 | 0.809 |
-| tt_hot_low | tt, typ | 1.08 | 85 | 2 | 0.129 | 1.042 | 0.814 | 0.046 |
-| tt_hot_high | tt, typ | 1.32 | 85 | 4 | 0.807 | 1.461 | 0.889 | 0.312 |
-| slow | ss, wcs | 1.08 | -40 | 2 | 1.204 | 2.579 | 0.602 | 0.492 |
-| slow_hot | ss, wcs | 1.08 | 85 | 0 | 0.988 | 1.848 | 0.772 | 0.228 |
-| slow_cold_high | ss, wcs | 1.32 | -40 | 2 | 0.396 | 1.315 | 1.088 | 0.188 |
-| slow_hot_high | ss, wcs | 1.32 | 85 | 2 | 0.747 | 1.664 | 0.706 | 0.067 |
-| fast_cold | ff, bcs | 1.08 | -40 | 5 | 0.215 | 1.490 | 1.416 | 0.287 |
-| fast_hot_low | ff, bcs | 1.08 | 85 | 4 | 0.892 | 2.610 | 0.787 | 0.212 |
-| fast_cold_high | ff, bcs | 1.32 | -40 | 6 | 1.219 | 2.972 | 1.565 | 1.174 |
-| fast | ff, bcs | 1.32 | 85 | 5 | 0.598 | 2.202 | 0.803 | 0.035 |
+seed that sign-off judges), with the extracted core. The tables are in
+`doc/trim_record.rst`, from one run on commit 2cd8409 (54 minutes of
+wall time on four workers beside a sign-off run).
 
 Every end meets the delay-step, RMS and gain-spread rows. The closest
 is ff with fast passives at 1.32 V and -40 C, where the fit reads the
@@ -554,6 +544,12 @@ step 1.17 ps short and the RMS delay error is 2.972 ps. Every one of
 the sixteen samples meets the same rows, with a worst step error of
 1.274 ps, RMS delay error of 2.177 ps and gain spread of 1.561 dB, and
 fit errors of 0.005 to 1.594 ps.
+
+The test ring has no loop gain to start at ss with fast passives,
+1.08 V, 85 C: `tools/loop_gain.py` gives 0.763, 0.738, 0.706 and 0.678
+in states 0 to 3 at code 0 there (commit 3b07f79's circuit, extracted
+core), so the part cannot be trimmed at that crossing. The case stands
+in `signoff/pending`.
 
 ## 12 CPU time
 
