@@ -211,17 +211,25 @@ def check_extremes():
     return frequencies, misses
 
 
-def s21(code):
-    """Frequency and S21 of every state at one code, each state from a run of its own."""
+def ac_name(code, state):
+    return f"ac_code{code}_state{state}"
+
+
+def read_s21(folders):
+    """Frequency and S21 of every state, one run folder a state in state order."""
     frequency, response = None, []
-    for state in STATES:
-        folder = run(f"ac_code{code}_state{state}", ac_deck(code, state))
+    for state, folder in zip(STATES, folders, strict=True):
         data = read_wrdata(folder / "s21.txt", [f"s{state}"])
         if frequency is not None and not np.array_equal(frequency, data["frequency"]):
             raise MeasurementError(f"{folder}: S21 frequencies differ from state 0's")
         frequency = data["frequency"]
         response.append(data[f"s{state}"])
     return frequency, np.array(response)
+
+
+def s21(code):
+    """Frequency and S21 of every state at one code, each state from a run of its own."""
+    return read_s21([run(ac_name(code, state), ac_deck(code, state)) for state in STATES])
 
 
 def testmode(code):

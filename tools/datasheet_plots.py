@@ -10,6 +10,7 @@
 # leaves the cell's AC response at every trim code at tt. The
 # datasheet's response and trim tables are printed as reStructuredText.
 
+import re
 import sys
 from pathlib import Path
 
@@ -20,13 +21,15 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from mestau.delay import delay_at, group_delay  # noqa: E402
 from mestau.errors import MeasurementError  # noqa: E402
 from mestau.spicedata import read_wrdata  # noqa: E402
+import trimmed  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
-STATES  = (0, 1, 2, 3)
+STATES  = trimmed.STATES
 CODES   = range(8)
 F0      = 2e9
 BAND    = (1e9, 3e9)
@@ -36,25 +39,15 @@ DPI     = 110
 
 
 def chosen_s21(signoff, corner):
-    """Frequency, S21 per state and the code of the trimmed bench at one corner.
-
-    The bench runs each state of the chosen code in its own folder,
-    ac_code{code}_state{state}; exactly one code must be there.
-    """
-    folders = sorted((signoff / "spec" / "trimmed" / corner).glob("ac_code*_state*"))
-    codes = {folder.name.removeprefix("ac_code").split("_state")[0] for folder in folders}
+    """Frequency, S21 per state and the code of the trimmed bench at one corner."""
+    runs = signoff / "spec" / "trimmed" / corner
+    codes = {int(match.group(1)) for folder in runs.glob("ac_code*_state*")
+             if (match := re.fullmatch(r"ac_code(\d)_state\d", folder.name))}
     if len(codes) != 1:
-        raise MeasurementError(f"{corner}: expected the ac folders of one code, found codes {sorted(codes)}")
+        raise MeasurementError(f"{corner}: expected the S21 runs of one code, found codes {sorted(codes)}")
     code = codes.pop()
-    responses = []
-    for state in STATES:
-        folder = signoff / "spec" / "trimmed" / corner / f"ac_code{code}_state{state}"
-        data = read_wrdata(folder / "s21.txt", [f"s{state}"])
-        if responses and not np.array_equal(data["frequency"], frequency):
-            raise MeasurementError(f"{corner}: state {state} was run on another frequency grid")
-        frequency = data["frequency"]
-        responses.append(data[f"s{state}"])
-    return frequency, np.array(responses), int(code)
+    frequency, response = trimmed.read_s21([runs / trimmed.ac_name(code, state) for state in STATES])
+    return frequency, response, code
 
 
 def in_band(freq):
