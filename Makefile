@@ -22,7 +22,7 @@ state0 = $(shell echo $$(( $(STATE) & 1 )))
 state1 = $(shell echo $$(( ($(STATE) >> 1) & 1 )))
 
 .PHONY: typ testmode testmode-model ring-start corners mc check test signoff ring-law review crossings clean \
-        layout extract layout-png datasheet-plots counter-flow trim-record
+        layout extract layout-png datasheet-plots counter-flow trim-record crossing-rings
 
 # ----------------------------------------------------------------------
 # Design runs
@@ -65,6 +65,10 @@ ring-law: extract
 # crossings, once, outside sign-off
 crossings: extract
 	$(PYTHON) tools/crossings.py --jobs 3
+
+# test ring at the passive crossings, outside sign-off
+crossing-rings: extract
+	$(PYTHON) tools/crossings.py --rings --jobs 3
 
 # the trimmed bench at every end of the supply and temperature ranges
 # and at sixteen mismatch samples that sign-off does not judge

@@ -138,6 +138,93 @@ def test_trimmed_limits_match_the_locked_rows():
 
 
 # ----------------------------------------------------------------------
+# Ring at the passive crossings
+# ----------------------------------------------------------------------
+
+RING_OUTPUT = """# code 0 state 0: ring 3.1611 GHz, ring cycles per divided period [16, 16, 16]
+# code 7 state 3: ring 2.2775 GHz, ring cycles per divided period [16, 16, 16]
+ring_fastest_ghz = 3.1611
+ring_slowest_ghz = 2.2775
+divider_misses = 0
+"""
+LOOP_OUTPUT = """state 0: ring 3.213 GHz, loop gain 1.763 (4.93 dB), group delay 252.1 ps, gain at 2 GHz 0.601
+state 1: ring 3.032 GHz, loop gain 1.738 (4.80 dB), group delay 277.7 ps, gain at 2 GHz 0.591
+state 2: ring 2.873 GHz, loop gain 1.606 (4.12 dB), group delay 302.7 ps, gain at 2 GHz 0.582
+state 3: ring 2.738 GHz, loop gain 1.678 (4.50 dB), group delay 326.9 ps, gain at 2 GHz 0.573
+"""
+
+
+@pytest.fixture
+def fake_runs(monkeypatch, tmp_path):
+    def install(*outputs):
+        answers = list(outputs)
+        monkeypatch.setattr(crossings, "ROOT", tmp_path)
+        monkeypatch.setattr(crossings, "command_environment", lambda folder, corner, seed=None: {})
+        monkeypatch.setattr(crossings, "run", lambda command, folder, environment=None: answers.pop(0))
+    return install
+
+
+def test_ring_points_are_the_passive_crossings():
+    assert len(crossings.RING_POINTS) == 8
+    for name in crossings.RING_POINTS:
+        corner = (crossings.CROSSINGS | crossings.PASSIVE_CROSSINGS)[name]
+        assert (corner["process"], corner["res"]) in (("ss", "bcs"), ("ff", "wcs"))
+    ends = {(crossings.PASSIVE_CROSSINGS | crossings.CROSSINGS)[name]["vdd"] for name in crossings.RING_POINTS}
+    assert ends == {1.08, 1.32}
+
+
+def test_ring_figures_and_lowest_loop_gain(fake_runs):
+    fake_runs((0, RING_OUTPUT), (0, LOOP_OUTPUT))
+    figures, failure = crossings.ring_bench("slow_passive_bcs_hot")
+    assert failure == ""
+    assert figures["ring_slowest_ghz"] == 2.2775 and figures["loop_gain_min"] == 1.606
+    assert crossings.judge("ring", figures) == []
+
+
+def test_ring_that_never_starts_misses(fake_runs):
+    fake_runs((0, "# code 0 state 0: no ring, v: 0 rising crossings\ndivider_misses = 6\n"),
+              (0, LOOP_OUTPUT.replace("1.606", "0.706")))
+    figures, failure = crossings.ring_bench("slow_passive_bcs_hot")
+    missed = crossings.judged("ring", figures, failure, None)
+    assert "ring_fastest_ghz not printed" in missed and "divider_misses 6 over 0" in missed
+    assert "loop_gain_min 0.706 under 1" in missed
+
+
+@pytest.mark.parametrize("name, value, message", [
+    ("ring_fastest_ghz", 5.2, "ring_fastest_ghz 5.2 over 5"),
+    ("ring_slowest_ghz", 1.98, "ring_slowest_ghz 1.98 under 2"),
+])
+def test_ring_window_both_ends(name, value, message):
+    figures = crossings.figures_of(RING_OUTPUT) | {"loop_gain_min": 1.6, name: value}
+    assert crossings.judge("ring", figures) == [message]
+
+
+def test_garbled_loop_gain_fails(fake_runs):
+    fake_runs((0, RING_OUTPUT), (0, LOOP_OUTPUT.splitlines()[0] + "\nstate 1: loop gain\n"))
+    _, failure = crossings.ring_bench("slow_passive_bcs_hot")
+    assert failure == "loop gain run failed or gave fewer than four states"
+
+
+def test_failed_ring_run_reported(fake_runs):
+    fake_runs((1, "ring_crossing: ngspice failed in build/x\n"))
+    _, failure = crossings.ring_bench("fast_passive_wcs_cold")
+    assert failure == "ring run failed: ring_crossing: ngspice failed in build/x"
+
+
+def test_ring_table_rows():
+    results = [("slow_passive_bcs_hot", "ring", "loop, divider",
+                crossings.figures_of(RING_OUTPUT) | {"loop_gain_min": 1.606}, []),
+               ("fast_passive_wcs_cold", "ring", "loop, divider", {}, ["ring run failed: x"])]
+    text = crossings.ring_table(results, "commit abc1234")
+    assert "circuit of\ncommit abc1234 at" in text
+    rows = text.split("   * - ")
+    found = [row for row in rows if row.startswith("slow_passive_bcs_hot\n     - 3.161")]
+    assert found and found[0].split("\n     - ")[1:5] == ["3.161", "2.277", "0", "1.606"]
+    assert any(row.startswith("fast_passive_wcs_cold\n     - none") and "ring run failed: x" in row
+               for row in rows)
+
+
+# ----------------------------------------------------------------------
 # Table
 # ----------------------------------------------------------------------
 

@@ -47,6 +47,23 @@ CROSSINGS = {
                          "res": "wcs", "cap": "wcs"},
 }
 
+# passives against transistors at the other ends of supply and temperature,
+# where the test ring is recorded
+PASSIVE_CROSSINGS = {
+    "slow_passive_bcs_hot":      {"name": "slow_passive_bcs_hot",      "process": "ss", "vdd": 1.08,
+                                  "temp": 85, "res": "bcs", "cap": "bcs"},
+    "slow_passive_bcs_high":     {"name": "slow_passive_bcs_high",     "process": "ss", "vdd": 1.32,
+                                  "temp": -40, "res": "bcs", "cap": "bcs"},
+    "slow_passive_bcs_hot_high": {"name": "slow_passive_bcs_hot_high", "process": "ss", "vdd": 1.32,
+                                  "temp": 85, "res": "bcs", "cap": "bcs"},
+    "fast_passive_wcs_low":      {"name": "fast_passive_wcs_low",      "process": "ff", "vdd": 1.08,
+                                  "temp": 85, "res": "wcs", "cap": "wcs"},
+    "fast_passive_wcs_cold":     {"name": "fast_passive_wcs_cold",     "process": "ff", "vdd": 1.32,
+                                  "temp": -40, "res": "wcs", "cap": "wcs"},
+    "fast_passive_wcs_cold_low": {"name": "fast_passive_wcs_cold_low", "process": "ff", "vdd": 1.08,
+                                  "temp": -40, "res": "wcs", "cap": "wcs"},
+}
+
 
 # ends of the supply and temperature ranges that neither the sign-off
 # corners nor the crossings hold
@@ -68,7 +85,7 @@ POINT = re.compile(r"^(tt|ss|ff|sf|fs)(?:-(typ|wcs|bcs))?@([0-9]*\.?[0-9]+)@(-?[
 def corners():
     with open(LIMITS, "rb") as handle:
         table = {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
-    return table | CROSSINGS | RANGE_ENDS
+    return table | CROSSINGS | PASSIVE_CROSSINGS | RANGE_ENDS
 
 
 def corner_of(name):
