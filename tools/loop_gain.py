@@ -73,8 +73,10 @@ def deck(code, states, source):
         loop = f"x{name}.xdut.xloop"
         lets.append(f"let h{state} = (v({loop}.drivep)-v({loop}.driven))/(v({loop}.injp)-v({loop}.injn))")
     names = " ".join(f"h{state}" for state in states)
+    # The 1 H breaks hold the transient fallback of the operating point for
+    # hours, so it is cut to 10 ns and a run that needs it is refused.
     lines += [".option method=gear reltol=1e-4", ".control", "set num_threads=1",
-              "set wr_singlescale", "set wr_vecnames", "op",
+              "set wr_singlescale", "set wr_vecnames", "optran 1 1 1 1n 10n 0", "op",
               "ac lin 241 1e9 5.8e9", *lets, f"wrdata loop.txt {names}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -94,6 +96,8 @@ def main():
     (folder / "run.log").write_text(result.stdout)
     if result.returncode or re.search(r"^\s*Error", result.stdout, re.MULTILINE):
         raise SystemExit(f"loop_gain: ngspice failed in {folder}")
+    if re.search(r"Transient op started", result.stdout):
+        raise SystemExit(f"loop_gain: no operating point but by the transient fallback in {folder}")
     data = read_wrdata(folder / "loop.txt", [f"h{state}" for state in STATES])
     freq = data["frequency"]
     for state in STATES:

@@ -22,10 +22,10 @@ from mestau.errors import MeasurementError  # noqa: E402
 from mestau.growth import full_swing_time  # noqa: E402
 from mestau.ring import ring_frequency  # noqa: E402
 from mestau.spicedata import read_wrdata  # noqa: E402
-from runspice import CROSSINGS, command_environment, corners  # noqa: E402
+from runspice import CROSSINGS, PASSIVE_CROSSINGS, command_environment, corners  # noqa: E402
 import trimmed  # noqa: E402
 
-POINTS      = ("tt", "slow", "fast", *CROSSINGS)
+POINTS      = ("tt", "slow", "fast", *CROSSINGS, *PASSIVE_CROSSINGS)
 CODES       = tuple(range(8))
 STATES      = (0, 1, 2, 3)
 STOP        = 10e-9        # ring record, 5 ns of tail after the latest allowed start
@@ -100,7 +100,7 @@ def show(value, scale, digits):
 def main():
     parser = argparse.ArgumentParser(description="Ring start-up time and ring window in test mode.")
     parser.add_argument("points", nargs="*", default=list(POINTS),
-                        help="corners and crossings (default all nine)")
+                        help="corners and crossings (default all fifteen)")
     parser.add_argument("--codes", default=",".join(map(str, CODES)))
     parser.add_argument("--states", default=",".join(map(str, STATES)))
     parser.add_argument("--stop", type=float, default=STOP, help="ring record length, s")

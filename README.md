@@ -392,10 +392,11 @@ the layout first.
 | `make ring-law` | rewrites `benches/ring_law.toml` from AC runs at tt, 1.26 V, 55 C and ring and S21 runs at eleven calibration points that sign-off does not judge |
 | `make trim-record` | the whole trimmed bench at every end of the supply and temperature ranges and at sixteen mismatch samples at tt, written to `doc/trim_record.rst` |
 | `make crossings` | each block's shortest bench and the whole trimmed bench at the range crossings, cell gm RL and gain held against tt, written to `doc/crossings.rst` |
+| `make crossing-rings` | the test ring's extremes with the divider and the open loop's gain at the eight crossings of passives against transistors, written to `doc/crossing_rings.rst` |
 | `make layout` | draws the core into `build/gds/ttd_core.gds` |
 | `make extract` | kit DRC on one thread, then the LVS match and the extracted netlist |
 | `make layout-png` | the picture of the drawn core in `doc/ttd_core_layout.png` |
-| `make ring-start` | ring frequency and time from `test` rising to full swing at every code and state, at tt, slow, fast and the six crossings, misses marked |
+| `make ring-start` | ring frequency and time from `test` rising to full swing at every code and state, at tt, slow, fast and the twelve crossings, misses marked |
 | `make testmode-model` | the model's ring at every corner, code and state, the full counter gate through d_cosim, the fit and the code search |
 | `make counter-flow` | the counter through the stock OpenROAD flow, slack at slow and fast with 5% derate, routed violations |
 | `make datasheet-plots` | the datasheet's curves from the last whole sign-off run and the `make review` runs at tt (needs `doc/requirements.txt`) |
