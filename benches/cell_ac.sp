@@ -17,7 +17,12 @@ Vt2  t2  0 {trim2v*vdd}
 Vsrc emf 0 dc 0 ac 1
 
 * whole circuit, state 0
+* Under gmin stepping the whole circuit's bias can settle on a false
+* point with about 7% less current (code 1 at tt, 1.26 V, 55 C), which a
+* transient leaves within 300 ns. The node sets start it near its own
+* point, which the lone bias below reaches unaided.
 X0 emf hi hi t0 t1 t2 0 op on dout vdd 0 tb_mestau
+.nodeset v(x0.xdut.xbias.pc)=0.3 v(x0.xdut.xbias.ng)=0.65 v(x0.xdut.xbias.pg)={vdd-0.5}
 
 * lone tap with its own bias
 * A core with quiet inputs drives the tap and a second core loads it,

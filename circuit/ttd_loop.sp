@@ -172,8 +172,8 @@ XM70  driven          test_b          vss             vss  sg13_lv_nmos w=0.5u l
 * The injector drives tap 0, whose load gives about 15 times the voltage
 * a current gives at the input pins, so a small tail sets the cells to
 * the level of a -20 dBm input. A rise on selp pulls tapp down, so the
-* loop inverts at DC. The tail's 0.10 mA returns through the tap-0
-* loads beside their own 2.4 mA (tt, code 3), so tap 0 sits about 4%
+* loop inverts at DC. The tail's 0.11 mA returns through the tap-0
+* loads beside their own 2.4 mA (tt, code 3), so tap 0 sits about 5%
 * lower in test mode. The pair is three times wider than its current needs to
 * switch, because its gm at balance sets the loop's small-signal gain
 * at tap 0, the lowest at code 0. A wider pair loads tap 0 and slows

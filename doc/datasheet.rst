@@ -591,7 +591,7 @@ The same delays are shown below.
 
 With `test` high the limiter takes the shared tap line, nine
 source-degenerated CML stages and a drive stage follow, and an injector
-of 0.10 mA drives tap 0 with inverted sign, so the chain, the selected
+of 0.11 mA drives tap 0 with inverted sign, so the chain, the selected
 throw and the line close into an inverting ring. A ring buffer feeds
 the CML divide-by-16, whose CMOS output `div_out` clocks the counter.
 With `test` low every loop and divider current is off and `div_out` is

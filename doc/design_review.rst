@@ -16,7 +16,8 @@ plan's bias, divider, model and test procedure. A review of the drawn
 build added findings 25 to 30, and a pass over the plan's third
 revision findings 31 to 35; those of them that the gm RL and test-loop
 work takes up are given here. Finding 36 came from the trimmed bench
-at the ends of the supply and temperature ranges. The table below gives each finding with
+at the ends of the supply and temperature ranges, and finding 37 from
+the test ring at the crossings of passives against transistors. The table below gives each finding with
 its fix and the run that shows it today. Figures are tt unless named,
 from the runs given, on the extracted core where the run says so.
 
@@ -352,3 +353,10 @@ from the runs given, on the extracted core where the run says so.
        the judged points.
      - Rows delay_step_hot_low and rms_delay_error_hot_low;
        `make trim-record`.
+   * - 37
+     - At ss with fast passives, 1.08 V, 85 C the loop's tails ran in
+       triode, the loop gain was 0.68 and no ring started.
+     - high
+     - Tails eight times wider, so the stage currents follow the bias.
+     - Rows ring_crossing_fastest, ring_crossing_slowest and
+       ring_crossing_division; `make crossing-rings`.

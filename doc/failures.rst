@@ -1505,3 +1505,92 @@ with the slip they are 45.43 and 45.50 ps, inside 45 to 55 ps. The
 three fault entries of the slip stand in `signoff/pending` as listed
 misses.
 
+
+63. Test ring did not start at ss with fast passives, 1.08 V, 85 C
+------------------------------------------------------------------
+
+The crossing runs took passives against transistors at ss with fast
+passives, 1.08 V, -40 C and at ff with slow passives, 1.32 V, 85 C
+only. At ss with fast passives, 1.08 V and 85 C the open loop's gain at
+its ring frequency was 0.678 to 0.763 at code 0 (`tools/loop_gain.py`
+on commit 9d78c16's circuit), no ring started in 46 ns and the divider
+ran free, so the part could not be trimmed there (`make crossing-rings`
+and the ring_crossing bench on that circuit, doc/crossing_rings.rst of
+commit 2064184).
+
+Every tail of the loop was one 1u/0.2u unit for each share of the
+local diode's current, and the diode's Vdsat was 0.28 V at that point.
+The pairs left 0.13 to 0.17 V below them, so the tails ran in triode
+and the stage currents were set by the headroom and not by the bias:
+0.26 mA a side where the bias asked 0.43 mA. A gain stage gave 1.30 at
+3 GHz there against 1.72 at tt. With rppd at its fast corner the loads
+fall 10% while the currents hardly rise, and the loop gain fell by 2.5
+times against slow passives at the same point, and by 2.6 times against
+-40 C.
+
+The ring frequency falls as the loop gain rises, because the stages
+that run in large signal lose the phase lead of their degeneration. A
+mend must therefore raise the gain at this point and not at ss or ff
+with slow passives at 1.08 V, where the slowest rings sit near 2 GHz
+(2.047 GHz at ff with slow passives, 1.08 V, 85 C, code 7, state 3, on
+commit 9d78c16). The trials below ran `tools/loop_gain.py --loop` on
+copies of ttd_loop.sp and the trimmed bench's ring deck, 10 ns, on the
+same copies (the scripts are not part of the project). Each row gives
+the lowest loop gain at ss with fast passives, 1.08 V, 85 C, code 0,
+and the ring at code 7, state 3 at the three slowest points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial
+     - Loop gain
+     - ss, 1.08 V, 85 C (GHz)
+     - ff, slow passives, 1.08 V, 85 C (GHz)
+     - slow (GHz)
+   * - commit 9d78c16
+     - 0.678
+     - 2.149
+     - 2.046
+     - 2.051
+   * - 1: tails four times wider, rsil for 40% of each gain-stage load
+     - 1.379
+     - 1.991
+     - not run
+     - 2.087
+   * - 2: tails eight times wider, diode ten times the mirror, drive
+       pair 12 um, ring buffer 8 um, rsil for 20% of each load
+     - 1.615
+     - 2.138
+     - 1.963
+     - 2.106
+   * - 3: as trial 2 with no rsil and a 10 um drive pair
+     - 1.330
+     - 2.199
+     - 2.029
+     - 2.068
+
+The rsil's positive TC raised the gain at 85 C and lowered it at
+-40 C, which sped up the cold ring at slow, but it slowed both hot rings
+with slow passives, and trial 2 put one below 2 GHz. More local current
+(three times the mirror), a wider injector pair, a larger limiter MIM
+or a wider limiter pair each raised the gain at the cost of 20 to 40
+MHz at slow. Degeneration in rhigh lowered the gain at this point, and
+a load 10% long in stage 1 for a larger start step cost gain at
+balance. Eight gain stages in place of nine gained 50 MHz and lost 30%
+of the gain.
+
+Trial 3 is kept. Its tails stay near saturation, so the stage currents
+follow the bias, and the diode's larger current settles the bias line,
+with its eight times wider tail gates, within 2.5 ns of test at slow.
+The narrower drive and ring-buffer pairs take load off the last stages,
+which run in large signal. The ring-law tables were rebuilt on it.
+
+The first ring-law rebuild on trial 3 gave code 1 a scale of 0.922
+against 0.897 on commit 9d78c16, with its cell 0.6 ps slower. In the
+cell bench at tt, 1.26 V, 55 C and code 1 the whole circuit's bias had
+settled under gmin stepping on a false point with about 7% less
+current (its cascode bias at 0.347 V where the lone bias of the same
+bench sits at 0.296 V). A transient from that point returns to 0.296 V
+within 300 ns, so it is no state of the chip, and only the larger
+matrix of the new loop led the solver there. The bench now gives the
+bias node sets near its own point, and the tables were built again.

@@ -275,6 +275,20 @@ SHOWN = {
 }
 
 
+def point_table(points):
+    """Lines of the list-table of crossings with their process, supply, temperature and passives."""
+    return [
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Crossing",
+        "     - Process, supply, temperature, passives",
+        "   * - " + "\n   * - ".join(
+            f"{name}\n     - {c['process']}, {c['vdd']} V, {c['temp']} C, rppd and MIM {c['res']}"
+            for name, c in points.items()),
+    ]
+
+
 def table(results, reference):
     blocks = [result for result in results if result[1] != "trimmed"]
     trimmed = [result for result in results if result[1] == "trimmed"]
@@ -297,14 +311,7 @@ def table(results, reference):
         "with the extracted core, at the crossings below, which the sign-off",
         "corners leave out. The block benches run at trim code 3.",
         "",
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - Crossing",
-        "     - Process, supply, temperature, passives",
-        "   * - " + "\n   * - ".join(
-            f"{name}\n     - {c['process']}, {c['vdd']} V, {c['temp']} C, rppd and MIM {c['res']}"
-            for name, c in CROSSINGS.items()),
+        *point_table(CROSSINGS),
         "",
         "The figures of each block bench are given in the following table. A",
         "missed limit names the row or cell budget that it misses. The cell",
@@ -366,14 +373,7 @@ def ring_table(rings, commit):
         f"{commit} at every crossing of passives against transistors, at both",
         "ends of the supply and temperature ranges, as listed below.",
         "",
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - Crossing",
-        "     - Process, supply, temperature, passives",
-        "   * - " + "\n   * - ".join(
-            f"{name}\n     - {c['process']}, {c['vdd']} V, {c['temp']} C, rppd and MIM {c['res']}"
-            for name, c in (CROSSINGS | PASSIVE_CROSSINGS).items() if name in RING_POINTS),
+        *point_table({name: (CROSSINGS | PASSIVE_CROSSINGS)[name] for name in RING_POINTS}),
         "",
         "The fastest ring is taken at code 0, state 0, and the slowest at code 7,",
         "state 3, each over 46 ns with the divider. The loop gain is that of the",

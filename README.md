@@ -223,7 +223,7 @@ current, is printed by `make review`.
 ## 4 Test mode
 
 With `test` high the limiter takes the shared line, nine source-degenerated
-CML stages and a drive stage follow, and an injector of 0.10 mA drives
+CML stages and a drive stage follow, and an injector of 0.11 mA drives
 tap 0 with inverted sign. The ring is counted at the ring buffer that
 clocks the divider. Every ring run starts from an operating point with
 `test` low and raises `test` through its pin's 1 kohm source. A ring's
@@ -264,41 +264,49 @@ it at every end of the ranges, up to 1.17 ps (ff with fast passives,
 the loop's limited gain stages move their phase with their current
 (doc/failures.rst, item 61).
 
-The common-mode amplifier of the first loop is gone with the move of the injector to tap 0, whose loads return its 0.10 mA
+The common-mode amplifier of the first loop is gone with the move of the injector to tap 0, whose loads return its 0.11 mA
 of common-mode current, so no feedback amplifier is left to step.
 
 `make ring-start` runs every code and state at tt, slow, fast and the
-six crossings and prints the ring and the time from `test` rising to
+twelve crossings and prints the ring and the time from `test` rising to
 full swing, the first time after which the swing over every 0.5 ns
-window keeps 90% of its final swing. The loop has nine gain stages, its
-local diode takes 2.5 times the mirror current, and the injector pair
-is three times wider than its 2-unit tail needs, because its gm at
-balance sets the loop gain at tap 0, the lowest at code 0. The latest
-start and the ring extremes at each point are given in the following
-table, from `tools/ring_start.py` (extracted core) on commit f192fa3 with codes 0, 3
-and 7 in states 0 and 3 at every point, and on commit 355d11c, whose
-circuit is the same, with every code and state at slow, slow_hot and
-slow_passive_bcs, the three points that start last. The other codes
-and states at the other six points were not run.
+window keeps 90% of its final swing. The loop has nine gain stages,
+every tail is eight units a share of the local current so that it stays
+near saturation at 1.08 V, and the injector pair is three times wider
+than its tail needs, because its gm at balance sets the loop gain at
+tap 0, the lowest at code 0. The latest start and the ring extremes at
+each point are given in the following table, from `tools/ring_start.py
+--codes 0,3,7 --states 0,3` (extracted core) on commit 38950be. The
+other codes and states were not run.
 
-| Point | Latest full swing (ns, code, state) | Slowest ring (GHz, code 7, state 3) | Fastest ring (GHz, code, state) |
+| Point | Latest full swing (ns, code, state) | Slowest ring (GHz, code 7, state 3) | Fastest ring (GHz, code 0, state 0) |
 |---|---|---|---|
-| tt | 1.98 (0, 3) | 2.3609 | 3.1949 (0, 0) |
-| slow | 3.19 (0, 3) | 2.0740 | 2.7478 (0, 0) |
-| fast | 1.53 (0, 3) | 2.6343 | 3.6434 (0, 0) |
-| slow_hot | 3.51 (0, 2) | 2.0368 | 2.6858 (0, 0) |
-| slow_cold_high | 2.17 (0, 0) | 2.1790 | 2.9677 (0, 0) |
-| fast_hot_low | 2.52 (0, 3) | 2.4577 | 3.3398 (0, 0) |
-| fast_cold | 2.05 (0, 3) | 2.5030 | 3.4074 (0, 0) |
-| slow_passive_bcs | 3.52 (0, 0) | 2.4616 | 3.2164 (4, 0) |
-| fast_passive_wcs | 1.62 (0, 3) | 2.1738 | 3.0227 (0, 0) |
+| tt | 2.26 (0, 3) | 2.3339 | 3.2051 |
+| slow | 3.99 (0, 3) | 2.0679 | 2.7654 |
+| fast | 1.66 (0, 3) | 2.5834 | 3.6789 |
+| slow_hot | 3.76 (0, 3) | 2.0344 | 2.7394 |
+| slow_cold_high | 2.67 (0, 3) | 2.1232 | 2.9165 |
+| fast_hot_low | 2.34 (0, 3) | 2.3763 | 3.3711 |
+| fast_cold | 2.35 (0, 3) | 2.4911 | 3.4519 |
+| slow_passive_bcs | 3.88 (0, 3) | 2.5087 | 3.3367 |
+| fast_passive_wcs | 1.73 (0, 3) | 2.1501 | 3.0673 |
+| slow_passive_bcs_hot | over 10 (0, 3) | 2.3219 | 3.2383 |
+| slow_passive_bcs_high | 2.17 (0, 3) | 2.6385 | 3.5966 |
+| slow_passive_bcs_hot_high | 2.15 (0, 3) | 2.5982 | 3.5286 |
+| fast_passive_wcs_low | 2.26 (0, 3) | 2.0282 | 2.8462 |
+| fast_passive_wcs_cold | 1.98 (0, 3) | 2.1460 | 3.0207 |
+| fast_passive_wcs_cold_low | 2.61 (0, 3) | 2.0640 | 2.8449 |
 
-Every ring run reaches full swing within 3.52 ns, and the window holds
-at every point run. At ss with fast passives, 1.08 V and -40 C, where
-the loop of commit fee0dbd started no ring, the cells' held gain and
-the loop's larger local bias start every ring within 3.52 ns. The ring
-runs are therefore 8 ns long and the divider check 46 ns (doc/failures.rst,
-item 52).
+The window holds at every point run. Every ring reaches full swing
+within 3.99 ns except at ss with fast passives, 1.08 V and 85 C, where
+the loop gain is lowest (1.329 at code 0, state 3). There the rings of
+code 0, state 0, code 3, state 3 and code 7, state 3 reach full swing
+5.31 to 6.04 ns after `test`, and that of code 0, state 3 is still
+growing at the end of the 10 ns record, so the four miss the 5 ns aim.
+Each ring there starts, and in the 46 ns divider runs both extremes
+divide by exactly 16 (section 11). The trimmed bench's ring runs
+are 8 ns long, which is too short for the slowest starts at that
+crossing, and its divider check 46 ns (doc/failures.rst, item 52).
 
 ## 5 Model and cosimulation
 
@@ -537,7 +545,9 @@ fast passives, each searched at its own supply and temperature, and in
 sixteen mismatch samples at tt (seeds 20001 to 20016, none of them a
 seed that sign-off judges), with the extracted core. The tables are in
 `doc/trim_record.rst`, from one run on commit 2cd8409 (54 minutes of
-wall time on four workers beside a sign-off run).
+wall time on four workers beside a sign-off run). It was not run again
+on the loop of commit 38950be, whose wider tails move every ring and so
+every search, so its figures are those of the earlier loop.
 
 Every end meets the delay-step, RMS and gain-spread rows. The closest
 is ff with fast passives at 1.32 V and -40 C, where the fit reads the
@@ -546,11 +556,19 @@ the sixteen samples meets the same rows, with a worst step error of
 1.274 ps, RMS delay error of 2.177 ps and gain spread of 1.561 dB, and
 fit errors of 0.005 to 1.594 ps.
 
-The test ring has no loop gain to start at ss with fast passives,
-1.08 V, 85 C: `tools/loop_gain.py` gives 0.763, 0.738, 0.706 and 0.678
-in states 0 to 3 at code 0 there (commit 3b07f79's circuit, extracted
-core), so the part cannot be trimmed at that crossing. The case stands
-in `signoff/pending`.
+`make crossing-rings` runs the test ring at the eight crossings of
+passives against transistors, ss with fast passives and ff with slow
+passives at both ends of the supply and temperature ranges, with the
+extracted core. It takes the fastest and slowest rings over 46 ns with
+the divider and the open loop's lowest gain at code 0. The table is in
+`doc/crossing_rings.rst`, from one run on commit 38950be (19 minutes of
+wall time on two processes beside a sign-off run). Every ring starts
+and divides by exactly 16, and the window holds. The lowest loop gain
+is 1.329, at ss with fast passives, 1.08 V and 85 C, where the rings
+run at 3.234 and 2.323 GHz, and the slowest ring is 2.030 GHz, at ff
+with slow passives, 1.08 V and 85 C. The rows ring_crossing_fastest,
+ring_crossing_slowest and ring_crossing_division hold the first of
+these points in every sign-off run.
 
 ## 12 CPU time
 
