@@ -112,15 +112,12 @@ from the runs given, on the extracted core where the run says so.
      - The ring leaves 2 to 5 GHz at the extreme codes.
      - medium
      - T0 is set by the loop's peaked gain stages, which the loop gain
-       needs. With the changes of finding 20 the window rows hold at
-       every corner: the rings run from 2.07 GHz (slow, code 7, state
-       3) to 3.64 GHz (fast, code 0, state 0) in the clean-clone run of
-       commit 7c021dc. With the nine-stage loop every ring run of
-       codes 0, 3 and 7 in states 0 and 3 reaches full swing within
-       3.52 ns at tt, slow, fast and the six crossings, as does every
-       code and state at slow, slow_hot and slow_passive_bcs, and the
-       window holds there (tools/ring_start.py on commits f192fa3 and
-       355d11c).
+       needs. The window holds at codes 0, 3 and 7 in states 0 and 3
+       at tt, slow, fast and all twelve crossings, from 2.028 GHz (ff
+       with slow passives, 1.08 V, 85 C, code 7, state 3) to 3.68 GHz
+       (fast, code 0, state 0), and every ring there reaches full swing
+       within 3.99 ns except at ss with fast passives, 1.08 V, 85 C
+       (tools/ring_start.py on commit 38950be).
      - `trimmed` prints the ring frequencies and runs the divider at
        code 0, state 0 and code 7, state 3.
    * - R1
