@@ -154,7 +154,7 @@ XR30  vdd             gain9n          vss             rppd w=1u l=4.008u b=0    
 * the pull-downs hold the injector and ring buffer gates at vss. Its
 * pair and the ring buffer's are narrow, because the last stages run
 * in large signal and their delay sets the slowest rings.
-XM64  drive_top       test_b          vdd             vdd  sg13_lv_pmos w=48u l=0.13u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u $ header, under 70 mV at 1.3 mA
+XM64  drive_top       test_b          vdd             vdd  sg13_lv_pmos w=48u l=0.13u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u $ header, under 70 mV at 1.2 mA
 XM65  drive_tailp     bias            vss             vss  sg13_lv_nmos w=16u l=0.2u ng=16 as=3.34p ad=3.04p ps=24.68u pd=22.08u m=8 $ 16 units a share, half the 1.2 mA tail
 XM66  drive_tailn     bias            vss             vss  sg13_lv_nmos w=16u l=0.2u ng=16 as=3.34p ad=3.04p ps=24.68u pd=22.08u m=8 $ 16 units a share, half the 1.2 mA tail
 XR34  drive_tailp     drive_tailn     vss             rppd w=1u l=1.315u b=0                                                      $ 400 ohm, gm Rs/2 near 1

@@ -1544,7 +1544,7 @@ and the ring at code 7, state 3 at the three slowest points.
 
    * - Trial
      - Loop gain
-     - ss, 1.08 V, 85 C (GHz)
+     - ss, typical passives, 1.08 V, 85 C (GHz)
      - ff, slow passives, 1.08 V, 85 C (GHz)
      - slow (GHz)
    * - commit 9d78c16
@@ -1570,8 +1570,11 @@ and the ring at code 7, state 3 at the three slowest points.
      - 2.068
 
 The rsil's positive TC raised the gain at 85 C and lowered it at
--40 C, which sped up the cold ring at slow, but it slowed both hot rings
-with slow passives, and trial 2 put one below 2 GHz. More local current
+-40 C, which sped up the cold ring at slow, but it slowed the hot rings,
+and trial 2 put the one with slow passives on ff below 2 GHz. The
+trials ran ss at 1.08 V and 85 C with typical passives; with slow
+passives (slow_hot) the kept loop rings at 2.034 GHz at code 7, state 3
+(tools/ring_start.py on commit 38950be). More local current
 (three times the mirror), a wider injector pair, a larger limiter MIM
 or a wider limiter pair each raised the gain at the cost of 20 to 40
 MHz at slow. Degeneration in rhigh lowered the gain at this point, and
