@@ -71,7 +71,8 @@ crossing-rings: extract
 	$(PYTHON) tools/crossings.py --rings --jobs 3
 
 # the trimmed bench at every end of the supply and temperature ranges
-# and at sixteen mismatch samples that sign-off does not judge
+# and at sixteen mismatch samples that sign-off does not judge, and the
+# code of a 1.2 V, 27 C search held at each end
 trim-record: extract
 	$(PYTHON) tools/trim_record.py --jobs 3 --commit "commit $$(git rev-parse --short HEAD)"
 

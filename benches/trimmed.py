@@ -257,15 +257,7 @@ def main(extremes=True):
     else:
         extremes = None
 
-    # S21 at the chosen code
-    freq, response = s21(code)
-    delay = group_delay(freq, response)
-    at_f0 = np.array([np.interp(F0, freq, row) for row in delay])
-    step_list = steps(at_f0)
-    rms, rms_frequency = rms_delay_error(freq, delay, STEP, 1e9, 3e9)
-    rms_4g, _ = rms_delay_error(freq, delay, STEP, 1e9, 4e9)
-    spread, spread_frequency = gain_spread(freq, response, 1e9, 3e9)
-    s21_step = (at_f0[-1] - at_f0[0]) / 3
+    s21_step = s21_figures(code)
 
     for key in sorted(counted):
         print(f"# code {key} ring GHz: " + " ".join(f"{f / 1e9:.4f}" for f in counted[key]))
@@ -279,29 +271,51 @@ def main(extremes=True):
             print(f"ring_slowest_ghz = {slowest / 1e9:.4f}")
         print(f"divider_misses = {misses}")
     print(f"chosen_code = {code}")
-    for index, value in enumerate(step_list, start=1):
-        print(f"step{index}_ps = {value * 1e12:.3f}")
     for state, frequency in zip(STATES, counted[code]):
         print(f"ring{state}_ghz = {frequency / 1e9:.4f}")
     print(f"fit_t0_ps = {fit.t0 * 1e12:.3f}")
     print(f"fit_residual_ps = {fit.residual * 1e12:.4f}")
     print(f"fit_step_ps = {fitted_step * 1e12:.3f}")
+    print(f"fit_error_ps = {abs(fitted_step - s21_step) * 1e12:.3f}")
+
+
+def s21_figures(code):
+    """Print the chain's figures from S21 at one code, and return its mean step at 2 GHz."""
+    freq, response = s21(code)
+    delay = group_delay(freq, response)
+    at_f0 = np.array([np.interp(F0, freq, row) for row in delay])
+    step_list = steps(at_f0)
+    rms, rms_frequency = rms_delay_error(freq, delay, STEP, 1e9, 3e9)
+    rms_4g, _ = rms_delay_error(freq, delay, STEP, 1e9, 4e9)
+    spread, spread_frequency = gain_spread(freq, response, 1e9, 3e9)
+    s21_step = (at_f0[-1] - at_f0[0]) / 3
+
+    for index, value in enumerate(step_list, start=1):
+        print(f"step{index}_ps = {value * 1e12:.3f}")
     print(f"s21_step_ps = {s21_step * 1e12:.3f}")
     print(f"# worst RMS at {rms_frequency / 1e9:.3f} GHz, worst spread at {spread_frequency / 1e9:.3f} GHz")
     print(f"step_error_ps = {max(abs(value - STEP) for value in step_list) * 1e12:.3f}")
     print(f"rms_error_ps = {rms * 1e12:.3f}")
     print(f"rms_error_4g_ps = {rms_4g * 1e12:.3f}")
     print(f"gain_spread_db = {spread:.3f}")
-    print(f"fit_error_ps = {abs(fitted_step - s21_step) * 1e12:.3f}")
+    return s21_step
+
+
+def held(code):
+    """S21 figures at a code kept from a search made elsewhere, with no search here."""
+    print(f"held_code = {code}")
+    s21_figures(code)
 
 
 if __name__ == "__main__":
     try:
         if len(sys.argv) == 3 and sys.argv[1] == "--testmode":
             testmode(int(sys.argv[2]))
+        elif len(sys.argv) == 3 and sys.argv[1] == "--held":
+            held(int(sys.argv[2]))
         elif len(sys.argv) == 1:
             main()
         else:
-            raise SystemExit("usage: trimmed.py [--testmode CODE]")
+            raise SystemExit("usage: trimmed.py [--testmode CODE | --held CODE]")
     except (MeasurementError, KeyError, OSError) as error:
         raise SystemExit(f"trimmed: {error}")

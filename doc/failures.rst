@@ -1597,3 +1597,67 @@ bench sits at 0.296 V). A transient from that point returns to 0.296 V
 within 300 ns, so it is no state of the chip, and only the larger
 matrix of the new loop led the solver there. The bench now gives the
 bias node sets near its own point, and the tables were built again.
+
+64. Trim missed at -40 C on the loop with wider tails
+-----------------------------------------------------
+
+The trim record was run again on commit cbac417, the loop of item 63
+with every tail eight units a share. Three range ends that met every
+trimmed row on the loop of commit 2cd8409 now miss, and so does the
+search at 1.2 V and 27 C on ff with fast passives, which the record
+runs for its held-code table. At each of the three ends the search
+keeps a code one step from the one kept on the old loop, because the fit
+reads the step short or long there. The figures are given in the
+following table (`make trim-record`).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Code, commit 2cd8409
+     - Fit error, commit 2cd8409 (ps)
+     - Code, commit cbac417
+     - Fit error, commit cbac417 (ps)
+     - Missed, commit cbac417
+   * - tt, 1.32 V, -40 C
+     - 4
+     - 0.809
+     - 5
+     - 1.743
+     - RMS 4.666 ps
+   * - ff, fast passives, 1.08 V, -40 C
+     - 5
+     - 0.287
+     - 4
+     - 0.536
+     - RMS 3.512 ps
+   * - ff, fast passives, 1.32 V, -40 C
+     - 6
+     - 1.174
+     - 7
+     - 3.245
+     - step 2.979 ps, RMS 6.856 ps, fit 3.245 ps
+   * - ff, fast passives, 1.2 V, 27 C
+     - not run
+     - not run
+     - 6
+     - 0.548
+     - RMS 3.143 ps
+
+The three ends are at -40 C, 30 C below the coldest of the ring law's
+calibration points, so the law's temperature terms are read there by
+extrapolation, and on the new loop that read is further off. At ff
+with fast passives, 1.32 V, -40 C the fit read code 3 at 19.70 ps, so
+the search went straight to code 7, whose fitted 24.56 ps left no longer
+neighbour to try. At tt, 1.32 V, -40 C codes 4 and 5 were fitted at
+23.93 and 25.54 ps, and at ff with fast passives, 1.08 V, -40 C codes 4
+and 5 at 24.14 and 25.86 ps, 0.857 and 0.863 ps either side of 25 ps.
+At ff with fast passives, 1.2 V, 27 C, inside the calibration span,
+codes 5 and 6 were fitted at 24.30 and 25.59 ps, so a fit error of
+0.55 ps was enough to keep code 6. Held at code 6, the end at 1.32 V,
+-40 C meets every row (RMS 2.972 ps), so the chain can be trimmed there
+and the miss is the search's.
+
+No mend was made in this work, which changed only the documents. The
+misses stand in `signoff/pending` as trim_record_misses, and the
+datasheet names each condition in its operating conditions.

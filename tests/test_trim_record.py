@@ -71,3 +71,58 @@ def test_table_names_the_point_the_seed_and_the_run(folders):
     assert "tt_hot_low (tt, 1.08 V, 85 C, passives typ)" in text
     assert "   * - 20009" in text and "step_error_ps 2.6 over 2.5" in text
     assert "24.10, 24.60, 25.00" in text
+
+
+HELD = {"held_code": 4, "step1_ps": 27.9, "step2_ps": 28.1, "step3_ps": 28.0,
+        "step_error_ps": 3.1, "rms_error_ps": 2.2, "gain_spread_db": 0.8, "s21_step_ps": 28.0}
+
+
+def store_held(point, figures, failure=""):
+    folder = trim_record.held_folder(point)
+    folder.mkdir(parents=True)
+    (folder / "result.json").write_text(json.dumps({"figures": figures, "failure": failure,
+                                                    "commit": "commit abc1234"}))
+
+
+@pytest.mark.parametrize("point, room", [("tt_hot_low", "tt@1.2@27"), ("slow_hot", "ss-wcs@1.2@27"),
+                                         ("fast_cold_high", "ff-bcs@1.2@27")])
+def test_end_holds_the_code_of_its_own_process_and_passives(point, room):
+    assert trim_record.room_point(point) == room
+
+
+def test_held_code_is_judged_without_a_fit(folders):
+    store_held("tt_hot_low", HELD)
+    store_held("tt_cold_low", HELD | {"step_error_ps": 0.4, "rms_error_ps": 3.3})
+    assert trim_record.stored_held("tt_hot_low")[2] == ["step_error_ps 3.1 over 2.5"]
+    assert trim_record.stored_held("tt_cold_low")[2] == ["rms_error_ps 3.3 over 3"]
+
+
+def test_held_run_not_made_or_failed_is_missed(folders):
+    store_held("slow_hot", {}, "no code kept at ss-wcs@1.2@27")
+    assert trim_record.stored_held("fast")[2] == ["not run"]
+    assert trim_record.stored_held("slow_hot")[2] == ["no code kept at ss-wcs@1.2@27"]
+    assert not trim_record.judge_only(["not run"])
+    assert trim_record.judge_only(["step_error_ps 3.1 over 2.5"])
+
+
+def test_held_room_search_without_a_code_gives_no_run(folders, monkeypatch):
+    calls = []
+    monkeypatch.setattr(trim_record, "trimmed_bench", lambda *args: calls.append(args))
+    store(("tt@1.2@27", None), {}, "trimmed run failed: no ring")
+    _, _, missed = trim_record.one_held("tt_hot_low", "commit abc1234")
+    assert missed == ["no code kept at tt@1.2@27"] and calls == []
+
+
+def test_held_table_gives_both_codes(folders):
+    store(("tt_hot_low", None), MET)
+    store(("tt@1.2@27", None), MET | {"chosen_code": 4})
+    store_held("tt_hot_low", HELD)
+    ends = [trim_record.stored(("tt_hot_low", None))]
+    rooms = [trim_record.stored(("tt@1.2@27", None))]
+    held = [trim_record.stored_held("tt_hot_low")]
+    text = trim_record.table(ends, [], rooms, held)
+    section = text[text.index("held at each range end"):]
+    assert "tt@1.2@27 (tt, 1.2 V, 27 C, passives typ)" in text
+    assert "   * - tt_hot_low (tt, 1.08 V, 85 C, passives typ)\n     - 4\n     - 2\n" \
+           "     - 27.90, 28.10, 28.00\n     - 3.100\n     - 2.200\n     - 0.800\n" \
+           "     - step_error_ps 3.1 over 2.5\n" in section

@@ -71,6 +71,7 @@ CELL_BUDGETS = {
     "gain_2g_db": ("difference", 0.25),
 }
 TRIMMED_FIGURES = ("chosen_code", "step_error_ps", "rms_error_ps", "gain_spread_db", "fit_error_ps")
+HELD_FIGURES    = ("held_code", "step_error_ps", "rms_error_ps", "gain_spread_db")
 
 
 def run(command, folder, environment=None):
@@ -141,16 +142,21 @@ def ring_bench(crossing):
     return figures, ""
 
 
-def trimmed_bench(crossing, seed=None, folder=None):
-    """Figures of the whole trimmed bench at one point, and the reason it failed, if it did."""
+def trimmed_bench(crossing, seed=None, folder=None, held=None):
+    """Figures of the whole trimmed bench at one point, and the reason it failed, if it did.
+
+    With held, S21 is taken at that code and no search is run.
+    """
     folder = folder or ROOT / "build" / "crossings" / f"{crossing}-trimmed"
     environment = dict(os.environ, **command_environment(folder, crossing, seed))
-    code, text = run([sys.executable, "benches/trimmed.py"], folder, environment)
+    options = [] if held is None else ["--held", str(held)]
+    code, text = run([sys.executable, "benches/trimmed.py", *options], folder, environment)
     figures = figures_of(text)
     if code:
         last = text.strip().splitlines()[-1] if text.strip() else "no output"
         return figures, f"trimmed run failed: {last}"
-    missing = [name for name in TRIMMED_FIGURES if name not in figures]
+    wanted = TRIMMED_FIGURES if held is None else HELD_FIGURES
+    missing = [name for name in wanted if name not in figures]
     if missing:
         return figures, f"trimmed run printed no {', '.join(missing)}"
     return figures, ""

@@ -22,6 +22,9 @@ from runspice import corner_of  # noqa: E402
 ENDS = ["tt_cold_low", "tt_cold_high", "tt_hot_low", "tt_hot_high",
         "slow", "slow_hot", "slow_cold_high", "slow_hot_high",
         "fast_cold", "fast_hot_low", "fast_cold_high", "fast"]
+# one search at room conditions on each process with its passives, whose
+# code is then held at that process's range ends
+ROOM = {"tt": "tt@1.2@27", "ss-wcs": "ss-wcs@1.2@27", "ff-bcs": "ff-bcs@1.2@27"}
 SEEDS = range(20001, 20017)       # the draw of `signoff sim --seed 2`, not the judged one
 SAMPLE_CORNER = "tt"
 
@@ -29,6 +32,8 @@ SHOWN = ("chosen_code", "step1_ps", "step2_ps", "step3_ps", "step_error_ps", "rm
          "gain_spread_db", "fit_step_ps", "s21_step_ps", "fit_error_ps")
 HEADINGS = ("Code", "Steps at 2 GHz (ps)", "Step error (ps)", "RMS delay error (ps)",
             "Gain spread (dB)", "Fitted step (ps)", "S21 step (ps)", "Fit error (ps)")
+HELD_HEADINGS = ("Held code", "Code of its own search", "Steps at 2 GHz (ps)", "Step error (ps)",
+                 "RMS delay error (ps)", "Gain spread (dB)")
 
 
 def job_name(job):
@@ -57,6 +62,40 @@ def stored(job):
         missed(result["figures"], result["failure"])
 
 
+def room_point(point):
+    """The 1.2 V, 27 C point on the process and passives of a range end."""
+    corner = corner_of(point)
+    return ROOM[corner["process"] + (f"-{corner['res']}" if "res" in corner else "")]
+
+
+def held_folder(point):
+    return ROOT / "build" / "trim_record" / f"{point}-held"
+
+
+def one_held(point, commit):
+    """S21 at a range end with the code that its process's room search kept."""
+    room = stored((room_point(point), None))[1]
+    if "chosen_code" in room:
+        figures, failure = trimmed_bench(point, None, held_folder(point), int(room["chosen_code"]))
+    else:
+        figures, failure = {}, f"no code kept at {room_point(point)}"
+    held_folder(point).mkdir(parents=True, exist_ok=True)
+    (held_folder(point) / "result.json").write_text(
+        json.dumps({"figures": figures, "failure": failure, "commit": commit}))
+    return stored_held(point)
+
+
+def stored_held(point):
+    path = held_folder(point) / "result.json"
+    if not path.is_file():
+        return (point, None), {}, ["not run"]
+    result = json.loads(path.read_text())
+    figures, failure = result["figures"], result["failure"]
+    misses = [failure] if failure else [
+        miss for miss in judge("trimmed", figures) if not miss.startswith("fit_error_ps")]
+    return (point, None), figures | {"commit": result.get("commit", "an unnamed tree")}, misses
+
+
 def missed(figures, failure):
     return [failure] if failure else judge("trimmed", figures)
 
@@ -72,17 +111,24 @@ def cells(figures):
             value("fit_error_ps", "{:.3f}")]
 
 
-def rows(results, label):
+def held_cells(figures, searched):
+    """Table cells of a held run, with the code that the point's own search kept."""
+    full = cells(figures | {"chosen_code": figures["held_code"]} if "held_code" in figures else figures)
+    own = f"{searched['chosen_code']:.0f}" if "chosen_code" in searched else "none"
+    return [full[0], own, *full[1:5]]
+
+
+def rows(results, label, cells=cells):
     lines = []
     for job, figures, misses in results:
-        lines += [f"   * - {label(job)}", *(f"     - {cell}" for cell in cells(figures)),
+        lines += [f"   * - {label(job)}", *(f"     - {cell}" for cell in cells(job, figures)),
                   f"     - {'; '.join(misses) or 'none'}"]
     return lines
 
 
-def heading(first):
+def heading(first, headings=HEADINGS):
     return [".. list-table::", "   :header-rows: 1", "", f"   * - {first}",
-            *(f"     - {name}" for name in HEADINGS), "     - Missed"]
+            *(f"     - {name}" for name in headings), "     - Missed"]
 
 
 def describe(point):
@@ -97,7 +143,7 @@ def runs_of(results):
     return " and ".join(names) or "no tree, because nothing was run"
 
 
-def table(ends, samples):
+def table(ends, samples, rooms=(), held=()):
     lines = [
         "..",
         "   ----------------------------------------------------------------------",
@@ -117,19 +163,42 @@ def table(ends, samples):
     if ends:
         lines += ["", "The ends of the supply and temperature ranges on each process with",
                   f"its own passives gave the figures in the following table ({runs_of(ends)}).", "",
-                  *heading("Point"), *rows(ends, lambda job: describe(job[0]))]
+                  *heading("Point"), *rows(ends, lambda job: describe(job[0]), plain)]
     if samples:
         lines += ["", f"The kit's mismatch models at {SAMPLE_CORNER}, with seeds that sign-off does not judge,",
                   f"gave the figures in the following table ({runs_of(samples)}).", "",
-                  *heading("Seed"), *rows(samples, lambda job: str(job[1]))]
+                  *heading("Seed"), *rows(samples, lambda job: str(job[1]), plain)]
+    if rooms:
+        lines += ["", "The search at 1.2 V and 27 C on each process with its own passives",
+                  f"gave the figures in the following table ({runs_of(rooms)}).", "",
+                  *heading("Point"), *rows(rooms, lambda job: describe(job[0]), plain)]
+    if held:
+        searched = {job[0]: figures for job, figures, _ in ends}
+        lines += ["", "The code that the search kept at 1.2 V and 27 C, held at each range end",
+                  "of the same process and passives with no search there, gave the",
+                  f"figures in the following table ({runs_of(held)}). The fit error is not",
+                  "judged, because no fit was made at the end.", "",
+                  *heading("Point", HELD_HEADINGS),
+                  *rows(held, lambda job: describe(job[0]),
+                        lambda job, figures: held_cells(figures, searched.get(job[0], {})))]
     return "\n".join(lines) + "\n"
+
+
+def plain(job, figures):
+    return cells(figures)
+
+
+def report(job, figures, misses):
+    print(f"{job_name(job):24s} "
+          + " ".join(f"{key}={figures[key]:.4g}" for key in SHOWN + ("held_code",) if key in figures)
+          + (f"  MISSED: {'; '.join(misses)}" if misses else ""), flush=True)
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--output", type=Path, default=ROOT / "doc" / "trim_record.rst")
-    parser.add_argument("--only", choices=("ends", "samples"), help="run the points of one table only")
+    parser.add_argument("--only", choices=("ends", "samples", "held"), help="run the points of one table only")
     parser.add_argument("--table", action="store_true",
                         help="write the tables from the results the runs left in their folders")
     parser.add_argument("--commit", default="the working tree", help="the tree that the runs are made on")
@@ -137,18 +206,32 @@ def main():
 
     ends = [(point, None) for point in ENDS]
     samples = [(SAMPLE_CORNER, seed) for seed in SEEDS]
-    chosen = {"ends": ends, "samples": samples}.get(arguments.only, ends + samples)
+    rooms = [(point, None) for point in ROOM.values()]
+    chosen = {"ends": ends, "samples": samples, "held": rooms}.get(arguments.only, ends + samples + rooms)
     if not arguments.table:
         with ThreadPoolExecutor(arguments.jobs) as pool:
-            for job, figures, misses in pool.map(lambda job: one(job, arguments.commit), chosen):
-                print(f"{job_name(job):24s} "
-                      + " ".join(f"{key}={figures[key]:.4g}" for key in SHOWN if key in figures)
-                      + (f"  MISSED: {'; '.join(misses)}" if misses else ""), flush=True)
+            for result in pool.map(lambda job: one(job, arguments.commit), chosen):
+                report(*result)
+            if arguments.only in (None, "held"):
+                for result in pool.map(lambda point: one_held(point, arguments.commit), ENDS):
+                    report(*result)
 
     # the tables hold every point, from what each run left in its folder
-    results = [stored(job) for job in ends + samples]
-    arguments.output.write_text(table(results[:len(ends)], results[len(ends):]))
-    return 1 if any(misses for job, _, misses in results if job in chosen) else 0
+    results = [stored(job) for job in ends + samples + rooms]
+    held = [stored_held(point) for point in ENDS]
+    arguments.output.write_text(table(results[:len(ends)], results[len(ends):len(ends) + len(samples)],
+                                      results[len(ends) + len(samples):], held))
+
+    # A held code is expected to miss rows off its own point, so only a held
+    # run that failed or was not made counts against the record.
+    failed = [misses for job, _, misses in held if misses and not judge_only(misses)]
+    searched = any(misses for job, _, misses in results if job in chosen)
+    return 1 if searched or (arguments.only in (None, "held") and failed) else 0
+
+
+def judge_only(misses):
+    """True when every miss is a limit missed, not a run that failed."""
+    return all(" over " in miss or " under " in miss for miss in misses)
 
 
 if __name__ == "__main__":
