@@ -50,8 +50,9 @@ transistor circuit with the drawn core's extracted netlist and every
 other block from its schematic with junction areas and estimated wire
 loads (the sign-off tool labels these schematic), model for the
 Verilog-A model fitted at the same corner, RTL for the counter in
-Icarus and routed for the counter's routed layout. Rows not yet met
-stand in `signoff/pending` with their reasons.
+Icarus and routed for the counter's routed layout. The input_p1db row
+is taken at trim code 3 in every state, not at the code that the search
+keeps. Rows not yet met stand in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | slow | fast | Worst | Where | Source | State |
 |---|---|---|---|---|---|---|---|---|
@@ -100,8 +101,9 @@ groups were not part of that run. In the sign-off run of commit 2cd8409
 the planted cell slip was caught by no row (its three fault entries are
 listed misses in `signoff/pending`, section 13), the start-up and
 counter faults were caught after the start-up bench's fix of
-doc/failures.rst, item 62, and the core ended SIGNOFF PASS. No
-clean-clone `.ci/run` has been made on this loop.
+doc/failures.rst, item 62, and the core ended SIGNOFF PASS. The
+project's CI run at the landing of commit cbac417 passed in 2336 s, and
+its output was not kept.
 
 The cells hold gm RL, and the constant-gm core and the tail reference
 are built as four units in parallel, so the core's own mismatch does
@@ -109,13 +111,27 @@ not move every cell together (doc/failures.rst, items 47 to 49 and 54).
 Each of the eight judged samples meets the delay step (worst 1.255 ps),
 the RMS delay error (worst 2.084 ps) and the gain spread (worst
 1.162 dB). The search keeps code 4 at tt, code 1 at slow and code 5 at
-fast, and the fit agrees with S21 within 0.43 ps at tt, 0.37 ps at slow
-and 0.29 ps at fast. The model's own rings trim it within 0.93 ps at
-every corner. The divider divides by 16 at both ring extremes at every
-corner, and the ring window holds, the slowest ring at slow being
-2.068 GHz. The trim record of section 11 holds the trimmed rows at
-every end of the supply and temperature ranges and in sixteen more
-mismatch samples.
+fast. At these three sign-off corners the fit agrees with S21 within
+0.43 ps at tt, 0.37 ps at slow and 0.29 ps at fast. Away from them it
+agrees less well, up to 3.25 ps at the range ends and up to 1.67 ps in
+the sixteen extra mismatch samples of the trim record (section 11). The
+model's own rings trim it within 0.93 ps at every corner. The divider
+divides by 16 at both ring extremes at every corner, and the ring
+window holds, the slowest ring at slow being 2.068 GHz.
+
+With the code searched at the supply and temperature of use, the
+trimmed rows still fail at some points between and beyond the corners
+(section 11). After trim at tt, 1.32 V, -40 C the RMS row fails
+(4.67 ps). After trim at ff with fast passives the RMS row fails at
+1.08 V, -40 C (3.51 ps) and at 1.2 V, 27 C (3.14 ps), and at 1.32 V,
+-40 C the delay-step, RMS and fit rows fail (2.98, 6.86 and 3.25 ps).
+After trim at ff with slow passives, 1.32 V, 85 C the RMS row fails
+(5.26 ps). The trimmed rows were not run at six of the eight crossings
+of passives against transistors, where the test ring starts and
+divides by 16 (section 11).
+A code searched at 27 C and 1.2 V and held at 85 C and 1.08 V fails
+the RMS row on every process (section 4). The sixteen extra mismatch
+samples meet every trimmed row.
 
 ## 2 Chip response
 
@@ -227,17 +243,20 @@ frequency is taken from where it keeps its final swing, because a ring
 still growing runs nearer its small-signal frequency.
 
 The rings at code 3 and the chosen code, from the `trimmed` runs of the
-sign-off run of commit 2cd8409, are given in the following table.
-The counter word is the ring frequency over 16 times the 10.24 us gate.
+trim record at tt and at the slow and fast corners on commit cbac417,
+are given in the following table. Their chosen codes, fit errors and
+ring extremes equal those of the sign-off run of commit df457e5, whose
+circuit is the same. The
+counter word is the ring frequency over 16 times the 10.24 us gate.
 
 | Corner | Rings at code 3, states 0 to 3 (GHz) | Words at code 3 | Chosen code | Fitted step (ps) | S21 step (ps) | Fastest, code 0, state 0 (GHz) | Slowest, code 7, state 3 (GHz) | Divider misses |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3.1481, 2.8819, 2.6637, 2.4817 | 2014, 1844, 1704, 1588 | 3 | 24.525 | 24.584 | 3.1856 | 2.3377 | 0 |
-| slow | 2.7254, 2.5210, 2.3512, 2.2083 | 1744, 1613, 1504, 1413 | 2 | 25.570 | 26.063 | 2.7396 | 2.0516 | 0 |
-| fast | 3.5650, 3.2182, 2.9345, 2.6995 | 2281, 2059, 1878, 1727 | 5 | 24.579 | 24.614 | 3.6381 | 2.6094 | 0 |
+| tt | 3.1689, 2.8945, 2.6695, 2.4830 | 2028, 1852, 1708, 1589 | 4 | 25.462 | 25.890 | 3.2018 | 2.3346 | 0 |
+| slow | 2.7473, 2.5293, 2.3466, 2.1957 | 1758, 1618, 1501, 1405 | 1 | 25.236 | 24.867 | 2.7639 | 2.0685 | 0 |
+| fast | 3.6099, 3.2661, 2.9837, 2.7489 | 2310, 2090, 1909, 1759 | 5 | 24.908 | 24.614 | 3.6764 | 2.5868 | 0 |
 
 The divider divides by 16 at both ring extremes at every corner, and
-every ring of the window lies between 2.05 and 3.64 GHz. The test-mode
+every ring of the window lies between 2.06 and 3.68 GHz. The test-mode
 bias is held across the trim codes by trim-weighted mirror branches, so
 the loop and the divider see the same current at code 7 as at code 0,
 and every latch of the divider runs free with its clock at balance, so
@@ -254,11 +273,19 @@ passives between 1.14 and 1.26 V and -10 and 85 C, none of them a point
 that sign-off judges (doc/failures.rst, item 58). The tester therefore
 reads the supply and temperature at which it trims. The fit's error
 against S21 is 0.428 ps at tt, 0.369 ps at slow and 0.294 ps at fast
-(sign-off run of commit df457e5, spec group). The trim record of section 11, on the earlier loop, gives
-it at every end of the ranges, up to 1.17 ps (ff with fast passives,
-1.32 V, -40 C), and in sixteen mismatch samples, up to 1.59 ps, where
-the loop's limited gain stages move their phase with their current
-(doc/failures.rst, item 61).
+(sign-off run of commit df457e5, spec group). Away from these corners
+it is larger. The trim record of section 11 gives it at every end of
+the ranges, up to 3.25 ps (ff with fast passives, 1.32 V, -40 C), and in
+sixteen mismatch samples, up to 1.67 ps, where the loop's limited gain
+stages move their phase with their current (doc/failures.rst, items 61
+and 64).
+
+The code holds only at the supply and temperature at which it was
+searched, so the search is run at the condition of use. A code found at
+27 C and 1.2 V and held at 85 C and 1.08 V meets the delay-step row but
+fails the RMS row on every process, with 4.39 ps on tt (code 4),
+3.88 ps on ss with slow passives (code 1) and 4.68 ps on ff with fast
+passives (code 6), in the held-code table of the trim record.
 
 The common-mode amplifier of the first loop is gone with the move of the injector to tap 0, whose loads return its 0.11 mA
 of common-mode current, so no feedback amplifier is left to step.
@@ -394,7 +421,7 @@ the layout first.
 | `make mc` | the trimmed bench with eight fixed-seed mismatch samples at tt |
 | `make review` | per-cell AC at every trim code at tt, slow, fast and the six crossings, gm RL and the 2 GHz gain against tt at the same code and the tails against their budgets, misses marked |
 | `make ring-law` | rewrites `benches/ring_law.toml` from AC runs at tt, 1.26 V, 55 C and ring and S21 runs at eleven calibration points that sign-off does not judge |
-| `make trim-record` | the whole trimmed bench at every end of the supply and temperature ranges and at sixteen mismatch samples at tt, written to `doc/trim_record.rst` |
+| `make trim-record` | the whole trimmed bench at every end of the supply and temperature ranges, at 1.2 V and 27 C on each process and at sixteen mismatch samples at tt, and the 1.2 V, 27 C code held at each end, written to `doc/trim_record.rst` |
 | `make crossings` | each block's shortest bench and the whole trimmed bench at the range crossings, cell gm RL and gain held against tt, written to `doc/crossings.rst` |
 | `make crossing-rings` | the test ring's extremes with the divider and the open loop's gain at the eight crossings of passives against transistors, written to `doc/crossing_rings.rst` |
 | `make layout` | draws the core into `build/gds/ttd_core.gds` |
@@ -506,51 +533,63 @@ ss at 1.32 V and -40 C, ff at 1.08 V and 85 C, ff at 1.08 V and -40 C,
 ss with rppd and MIM at their fast corner, and ff with them at their
 slow corner. It holds the cell to gm RL within 3% and the gain at
 2 GHz within 0.25 dB of its own tt run. The tables are in
-`doc/crossings.rst`, from one run on commit 355d11c (64 minutes of
-wall time and 215 CPU minutes on four processes, the first minutes
-beside other runs).
+`doc/crossings.rst`, from one run on commit cbac417 (84 minutes of wall
+time on three processes, beside the trim record).
 
-The bias starts within 186 ns and settles after a supply step within
-67 ns, every tap decays within 321 ps, and in test mode the divider
+The bias starts within 184 ns and settles after a supply step within
+64 ns, every tap decays within 345 ps, and in test mode the divider
 divides by 16 at every crossing. The tone steps before trim stay
-within 4.8 ps of 25 ps. The cell misses its gm RL and gain budget at
-ff, 1.08 V, -40 C (+3.2%, +0.31 dB) and at ss with fast passives
-(+8.2%, +0.66 dB), and its flatness budget of 0.6 ps at four crossings
-(0.77 to 1.13 ps). The trimmed bench gave the figures in the following
+within 4.2 ps of 25 ps. The cell misses its gm RL and gain budget at ss
+with fast passives (+5.3%, +0.44 dB) and its gain budget at ff, 1.08 V,
+-40 C (+0.26 dB), and its flatness budget of 0.6 ps at four crossings
+(0.77 to 1.45 ps). The trimmed bench gave the figures in the following
 table.
 
 | Crossing | Chosen code | Step error (ps) | RMS delay error (ps) | Gain spread (dB) | Fit error (ps) |
 |---|---|---|---|---|---|
-| slow_hot | 0 | 2.372 | 1.969 | 1.267 | 1.505 |
-| slow_cold_high | 2 | 1.397 | 2.265 | 0.727 | 0.026 |
-| fast_hot_low | 3 | 3.365 | 4.962 | 1.292 | 2.043 |
-| fast_cold | 5 | 2.148 | 2.194 | 1.529 | 0.799 |
-| slow_passive_bcs | 3 | 3.391 | 4.945 | 2.732 | 1.539 |
-| fast_passive_wcs | 1 | 2.346 | 3.855 | 0.675 | 0.999 |
+| slow_hot | 0 | 0.988 | 1.848 | 0.772 | 1.121 |
+| slow_cold_high | 2 | 0.396 | 1.315 | 1.088 | 0.601 |
+| fast_hot_low | 4 | 0.892 | 2.610 | 0.787 | 0.189 |
+| fast_cold | 4 | 1.605 | 3.512 | 1.435 | 0.536 |
+| slow_passive_bcs | 5 | 0.617 | 1.938 | 1.572 | 0.633 |
+| fast_passive_wcs | 0 | 2.350 | 5.263 | 0.503 | 1.515 |
 
-In that run three crossings met every trimmed row. At ff, 1.08 V, 85 C
-the fit read the step 2.0 ps long and kept code 3, and at ss with fast
-passives, 1.08 V and -40 C the cells' gm RL 8% over tt spread the gain
-by 2.73 dB. The four transistor crossings were run again in the trim
-record below, and the two passive crossings were not, so their misses
-stand in `signoff/pending`.
+Four crossings meet every trimmed row. At ff, 1.08 V, -40 C the fit
+kept code 4 over code 5 by 0.006 ps of fitted step (doc/failures.rst,
+item 64), and at ff with slow passives, 1.32 V, 85 C it read code 0
+1.5 ps long and kept it, where the chain's steps are 22.65 to 22.99 ps.
+Both misses stand in `signoff/pending`.
 
 `make trim-record` runs the whole trimmed bench at every end of the
 supply and temperature ranges on tt, ss with slow passives and ff with
-fast passives, each searched at its own supply and temperature, and in
-sixteen mismatch samples at tt (seeds 20001 to 20016, none of them a
-seed that sign-off judges), with the extracted core. The tables are in
-`doc/trim_record.rst`, from one run on commit 2cd8409 (54 minutes of
-wall time on four workers beside a sign-off run). It was not run again
-on the loop of commit 38950be, whose wider tails move every ring and so
-every search, so its figures are those of the earlier loop.
+fast passives, each searched at its own supply and temperature, at
+1.2 V and 27 C on each of the three, and in sixteen mismatch samples at
+tt (seeds 20001 to 20016, none of them a seed that sign-off judges),
+with the extracted core. It then holds the code of each 1.2 V, 27 C
+search at every end of its own process and takes S21 there with no
+search. The tables are in `doc/trim_record.rst`, from one run on commit
+cbac417 (70 minutes of wall time, on three to eight workers beside the
+crossings run).
 
-Every end meets the delay-step, RMS and gain-spread rows. The closest
-is ff with fast passives at 1.32 V and -40 C, where the fit reads the
-step 1.17 ps short and the RMS delay error is 2.972 ps. Every one of
-the sixteen samples meets the same rows, with a worst step error of
-1.274 ps, RMS delay error of 2.177 ps and gain spread of 1.561 dB, and
-fit errors of 0.005 to 1.594 ps.
+Nine of the twelve ends meet the delay-step, RMS, gain-spread and fit
+rows. At tt, 1.32 V, -40 C the search keeps code 5 and the RMS delay
+error is 4.666 ps. On ff with fast passives, at 1.08 V, -40 C it keeps
+code 4 with 3.512 ps, and at 1.32 V, -40 C code 7, where the fit reads
+the step 3.25 ps short and the step error is 2.979 ps and the RMS delay
+error 6.856 ps. At 1.2 V and 27 C the searches on tt and on ss with slow
+passives meet every row, and on ff with fast passives code 6 gives an
+RMS delay error of 3.143 ps. These misses came with the loop of commit
+38950be and its rebuilt ring-law tables (doc/failures.rst, item 64), and
+they stand in `signoff/pending`.
+Every one of the sixteen samples meets the same rows, with a worst step
+error of 1.273 ps, RMS delay error of 2.177 ps and gain spread of
+1.561 dB, and fit errors of 0.028 to 1.670 ps.
+
+Held from 1.2 V and 27 C, code 4 on tt, code 1 on ss with slow passives
+and code 6 on ff with fast passives meet the delay-step row at every
+end. They miss the RMS row at 85 C and 1.08 V on every process
+(section 4), at ss with slow passives, 1.32 V, -40 C (3.130 ps) and at
+ff with fast passives, 1.08 V, -40 C (3.769 ps).
 
 `make crossing-rings` runs the test ring at the eight crossings of
 passives against transistors, ss with fast passives and ff with slow
