@@ -96,14 +96,12 @@ In that run every specification row and every project row passed,
 among them the three rows on the test ring at ss with fast passives,
 1.08 V, 85 C. The stretch rows rms_delay_error_tight (1.663 ps at tt,
 2.201 ps at fast) and rms_delay_error_4ghz (4.265 ps at fast) were
-missed, which sign-off notes and does not fail. The fault and lock
-groups were not part of that run. In the sign-off run of commit 2cd8409
-the planted cell slip was caught by no row (its three fault entries are
-listed misses in `signoff/pending`, section 13), the start-up and
-counter faults were caught after the start-up bench's fix of
-doc/failures.rst, item 62, and the core ended SIGNOFF PASS. The
-project's CI run at the landing of commit cbac417 passed in 2336 s, and
-its output was not kept.
+missed, which sign-off notes and does not fail. The clean-clone
+`.ci/run` of commit b1b184e, on the same circuit, gave every figure of
+the table again and ended green. In its fault group the planted cell
+slip was caught by no row (its three fault entries are listed misses in
+`signoff/pending`, section 13), the start-up and counter faults were
+caught, and the core ended SIGNOFF PASS.
 
 The cells hold gm RL, and the constant-gm core and the tail reference
 are built as four units in parallel, so the core's own mismatch does
@@ -668,21 +666,23 @@ minutes, that is fewer circuits a ring run or shorter rings than the
 slowest start allows, and no row may be sampled less to get there, so
 the miss stays recorded here.
 
+The clean-clone `.ci/run` of commit b1b184e ran with the machine
+otherwise idle. It took 49.3 minutes of wall time and 236.7 CPU
+minutes, with `make check` at 2534 s (spec group 1689 s, faults group
+787 s), so it still misses both aims.
+
 `make testmode-model` is not part of CI. Its last run took 240.7 CPU
 minutes, 56 minutes of wall time on five processes (section 5).
 
 ## 13 Faults
 
-In the sign-off run of commit 2cd8409 the counter fault failed
-`counter_bench` and the core fault (a contact left out) failed the
-core's LVS, so both were caught. The start-up fault failed
-`bias_startup` at tt (1999.6 ns, at most 1000), but its run at fast
-stopped at the first time point, so sign-off counted it as not caught.
-The bench's second transient now takes a 100 ps print step, and the
-patched copy then gives 1990.5, 1997.4 and 841.2 ns at tt, slow and
-fast (doc/failures.rst, item 62). The cell fault is caught by no row. It shortens the untrimmed tone
-delay at tt from 49.22 to 45.43 ps and the model's from 49.18 to
-45.50 ps, both inside 45 to 55 ps, and the model's trim search trims it
-out (model_trim_step 0.479 to 0.952 ps with it, against 0.614 to
-1.197 ps without). Its three entries are listed misses in
+In the clean-clone `.ci/run` of commit b1b184e the counter fault failed
+`counter_bench` (10, at most 0) and the core fault (a contact left out)
+failed the core's LVS, so both were caught. The start-up fault failed
+`bias_startup` at tt and slow (1997.9 and 1992.1 ns, at most 1000) and
+gave 841.3 ns at fast. The cell fault is caught by no row. It shortens
+the untrimmed tone delay at tt from 49.22 to 45.43 ps and the model's
+from 49.18 to 45.50 ps, both inside 45 to 55 ps, and the model's trim
+search trims it out (model_trim_step 0.479 to 0.995 ps with it, against
+0.215 to 0.928 ps without). Its three entries are listed misses in
 `signoff/pending`.
