@@ -153,7 +153,8 @@ With the code searched at the condition of use, the trimmed rows were
 run at every end of the supply and temperature ranges on tt, on ss with
 slow passives and on ff with fast passives, at 1.2 V and 27 C on each,
 and at the crossings of the specification's ranges (trim record and
-crossings, `make trim-record` and `make crossings` on commit cbac417).
+crossings, `make trim-record` and `make crossings` on the circuit of
+commit cbac417).
 They fail at the following conditions.
 
 - After trim at tt, 1.32 V, -40 C the RMS row fails (4.67 ps).
@@ -685,7 +686,7 @@ but fails the RMS row on every process, with 4.39 ps on tt (code 4),
 passives (code 6). Held at -40 C it fails the RMS row on ss with slow
 passives at 1.32 V (3.13 ps) and on ff with fast passives at 1.08 V
 (3.77 ps). These figures come from the held-code table of the trim
-record (`make trim-record` on commit cbac417).
+record (`make trim-record` on the circuit of commit cbac417).
 
 The counter words of the procedure on the model, with the full gate of
 the SystemVerilog counter run through d_cosim, are given in the

@@ -1601,7 +1601,7 @@ bias node sets near its own point, and the tables were built again.
 64. Trim missed at -40 C on the loop with wider tails
 -----------------------------------------------------
 
-The trim record was run again on commit cbac417, the loop of item 63
+The trim record was run again on the circuit of commit cbac417, the loop of item 63
 with every tail eight units a share. Three range ends that met every
 trimmed row on the loop of commit 2cd8409 now miss, and so does the
 search at 1.2 V and 27 C on ff with fast passives, which the record

@@ -101,8 +101,14 @@ def test_held_run_not_made_or_failed_is_missed(folders):
     store_held("slow_hot", {}, "no code kept at ss-wcs@1.2@27")
     assert trim_record.stored_held("fast")[2] == ["not run"]
     assert trim_record.stored_held("slow_hot")[2] == ["no code kept at ss-wcs@1.2@27"]
-    assert not trim_record.judge_only(["not run"])
-    assert trim_record.judge_only(["step_error_ps 3.1 over 2.5"])
+    assert trim_record.held_result("fast")["failure"] == "not run"
+    assert trim_record.held_result("slow_hot")["failure"] == "no code kept at ss-wcs@1.2@27"
+
+
+def test_held_limit_miss_is_no_run_failure(folders):
+    store_held("tt_hot_low", HELD)
+    assert trim_record.held_result("tt_hot_low")["failure"] == ""
+    assert trim_record.stored_held("tt_hot_low")[2] == ["step_error_ps 3.1 over 2.5"]
 
 
 def test_held_room_search_without_a_code_gives_no_run(folders, monkeypatch):

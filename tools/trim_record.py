@@ -85,14 +85,21 @@ def one_held(point, commit):
     return stored_held(point)
 
 
-def stored_held(point):
+def held_result(point):
+    """Stored result of a held run, with 'not run' as the failure of one never made."""
     path = held_folder(point) / "result.json"
     if not path.is_file():
-        return (point, None), {}, ["not run"]
-    result = json.loads(path.read_text())
+        return {"figures": {}, "failure": "not run"}
+    return json.loads(path.read_text())
+
+
+def stored_held(point):
+    result = held_result(point)
     figures, failure = result["figures"], result["failure"]
     misses = [failure] if failure else [
         miss for miss in judge("trimmed", figures) if not miss.startswith("fit_error_ps")]
+    if failure == "not run":
+        return (point, None), {}, misses
     return (point, None), figures | {"commit": result.get("commit", "an unnamed tree")}, misses
 
 
@@ -118,10 +125,10 @@ def held_cells(figures, searched):
     return [full[0], own, *full[1:5]]
 
 
-def rows(results, label, cells=cells):
+def rows(results, label, cells_of):
     lines = []
     for job, figures, misses in results:
-        lines += [f"   * - {label(job)}", *(f"     - {cell}" for cell in cells(job, figures)),
+        lines += [f"   * - {label(job)}", *(f"     - {cell}" for cell in cells_of(job, figures)),
                   f"     - {'; '.join(misses) or 'none'}"]
     return lines
 
@@ -224,14 +231,9 @@ def main():
 
     # A held code is expected to miss rows off its own point, so only a held
     # run that failed or was not made counts against the record.
-    failed = [misses for job, _, misses in held if misses and not judge_only(misses)]
+    failed = any(held_result(point)["failure"] for point in ENDS)
     searched = any(misses for job, _, misses in results if job in chosen)
     return 1 if searched or (arguments.only in (None, "held") and failed) else 0
-
-
-def judge_only(misses):
-    """True when every miss is a limit missed, not a run that failed."""
-    return all(" over " in miss or " under " in miss for miss in misses)
 
 
 if __name__ == "__main__":

@@ -565,9 +565,11 @@ fast passives, each searched at its own supply and temperature, at
 tt (seeds 20001 to 20016, none of them a seed that sign-off judges),
 with the extracted core. It then holds the code of each 1.2 V, 27 C
 search at every end of its own process and takes S21 there with no
-search. The tables are in `doc/trim_record.rst`, from one run on commit
-cbac417 (70 minutes of wall time, on three to eight workers beside the
-crossings run).
+search. The tables are in `doc/trim_record.rst`, from runs on the
+circuit of commit cbac417 with the held path of commit ea0019c: the
+ends on three workers, the 1.2 V, 27 C searches and held codes on two,
+and the samples on eight after the first run was stopped, 68 minutes of
+wall time in all beside the crossings run.
 
 Nine of the twelve ends meet the delay-step, RMS, gain-spread and fit
 rows. At tt, 1.32 V, -40 C the search keeps code 5 and the RMS delay
