@@ -11,11 +11,10 @@
 # constant. The fixed path is the tap line's pole, a pure delay T0 and
 # a constant phase. At each calibration point the constant phase is the
 # one for which the tester's fit of the four rings at code 3 reads the
-# chain's own S21 step, and the law over the points is linear in the
-# state-0 ring, which holds no cell and so tells how fast the loop
-# runs, and second order in the supply and temperature that the tester
-# sets. Every run simulates the extracted core, as the sign-off benches
-# do.
+# chain's own S21 step, and the law over the points is second order in
+# the state-0 ring, which holds no cell and so tells how fast the loop
+# runs, and in the supply and temperature that the tester sets. Every
+# run simulates the extracted core, as the sign-off benches do.
 
 import argparse
 import multiprocessing
@@ -48,30 +47,31 @@ BISECTION = 60
 # cell section and code ratios
 SECTION_POINT = "tt@1.26@55"
 
-# Calibration points of the constant phase: the inner square of the
-# supply and temperature ranges and the hot edge at 1.14 V, on the
-# process and passive corners that sign-off pairs. Each costs one ring
-# run of four circuits, about 3 CPU minutes.
-CALIBRATION = (
-    "tt@1.14@-10", "tt@1.14@55", "tt@1.26@-10", "tt@1.26@55", "tt@1.14@85",
-    "ss-wcs@1.14@55", "ss-wcs@1.26@-10", "ss-wcs@1.14@85",
-    "ff-bcs@1.14@-10", "ff-bcs@1.26@55", "ff-bcs@1.14@85",
-)
-TERMS  = ("ring0_ghz", "vdd", "temp", "vdd*temp", "temp*temp")
+# Calibration points of the constant phase, on each process and passive
+# corner that sign-off pairs: the low and high supply at -10 and 55 C,
+# 1.2 V at -40, -10 and 85 C. The law then reads every range end inside
+# its span in supply or temperature. Each point costs one ring run of
+# four circuits and four AC runs, about 2 CPU minutes.
+CONDITIONS = ((1.08, -10), (1.32, -10), (1.2, -40), (1.08, 55), (1.32, 55), (1.2, 85), (1.2, -10))
+CALIBRATION = tuple(f"{process}@{vdd}@{temp}" for process in ("tt", "ss-wcs", "ff-bcs")
+                    for vdd, temp in CONDITIONS)
+TERMS  = ("ring0_ghz", "vdd", "temp", "vdd*temp", "temp*temp",
+          "ring0_ghz*vdd", "ring0_ghz*temp", "vdd*vdd", "ring0_ghz*ring0_ghz")
 CENTRE = {"ring0_ghz": 3.15, "vdd": 1.2, "temp": 27.0}
 
-# supply and temperature pairs whose points are recorded as range ends
-RECORDED_ENDS = {(vdd, temp) for vdd in (1.08, 1.32) for temp in (-40.0, 85.0)}
+# supply and temperature pairs whose points are recorded: the range
+# ends, and the room point of the trim record's held-code searches
+RECORDED = {(vdd, temp) for vdd in (1.08, 1.32) for temp in (-40.0, 85.0)} | {(1.2, 27.0)}
 
 
 def judged(name):
-    """True for a named corner, crossing or range end, or a point at a recorded supply and temperature end."""
+    """True for a named corner, crossing or range end, or a point at a recorded supply and temperature."""
     def key(point):
         return (point["process"], point.get("res"), point.get("cap"), float(point["vdd"]), float(point["temp"]))
 
     point = corner_of(name)
     named = {key(corner) for corner in corners().values()}
-    return key(point) in named or key(point)[3:] in RECORDED_ENDS
+    return key(point) in named or key(point)[3:] in RECORDED
 
 
 def cell_run(code, corner=SECTION_POINT):
@@ -157,10 +157,10 @@ def main(target, workers):
         f"# ({line.pole / 1e9:.3f} GHz, fit residual {line.residual:.5f})",
         f"fixed_poles = [{line_pole:.5e}]",
         "",
-        "# constant phase of the fixed path in radians, a law in the state-0 ring",
-        "# at code 3 (GHz), the supply (V) and the temperature (C) about the",
-        "# centre, fitted to the phase for which the fit of the four rings at",
-        "# code 3 reads the S21 step at each calibration point:",
+        "# constant phase of the fixed path in radians, a second-order law in",
+        "# the state-0 ring at code 3 (GHz), the supply (V) and the temperature",
+        "# (C) about the centre, fitted to the phase for which the fit of the",
+        "# four rings at code 3 reads the S21 step at each calibration point:",
         "# point: rings in states 0 to 3 (GHz), S21 step (ps), phase (rad), law residual (rad)",
         *(f"# {point['name']}: " + ", ".join(f"{value / 1e9:.4f}" for value in point["rings"])
           + f"; {point['step'] * 1e12:.3f}; {point['radians']:.4f}; {residual:+.4f}"
