@@ -357,3 +357,9 @@ from the runs given, on the extracted core where the run says so.
      - Tails eight times wider, so the stage currents follow the bias.
      - Rows ring_crossing_fastest, ring_crossing_slowest and
        ring_crossing_division; `make crossing-rings`.
+   * - 38
+     - At -40 C and 1.32 V the fit read the step up to 3.2 ps short,
+       its phase law read 30 C beyond its calibration.
+     - high
+     - Calibration over both whole ranges, law second order.
+     - The cold_high and cold_low trimmed rows; `make trim-record`.

@@ -1661,3 +1661,111 @@ and the miss is the search's.
 No mend was made in this work, which changed only the documents. The
 misses stand in `signoff/pending` as trim_record_misses, and the
 datasheet names each condition in its operating conditions.
+
+65. Fit read the step short at the cold ends, off its calibration span
+----------------------------------------------------------------------
+
+After trim at tt, 1.32 V, -40 C and at ff with fast passives, 1.32 V and
+1.08 V, -40 C the search kept a code whose S21 steps missed (item 64).
+The law of the fixed path's constant phase was fitted at eleven points
+between 1.14 and 1.26 V and -10 and 85 C, so every range end was read
+outside the points in supply, and every -40 C end 30 C beyond them in
+temperature, where the law's supply-by-temperature term is its largest. At code 3 that read put the fitted
+step 1.46 ps short at tt, 1.32 V, -40 C and 2.28 ps short at ff with
+fast passives, 1.32 V, -40 C. The phase's slope in supply and
+temperature also differs by process: from 1.08 to 1.32 V at -10 C it
+rises by 0.27 rad on ss with slow passives, by 0.13 rad on tt and falls
+by 0.06 rad on ff with fast passives, which a law linear in the ring
+cannot follow.
+
+A study outside the project ran the rings and S21 at code 3 at the 75
+points of the grid of tt, ss with slow passives and ff with fast
+passives (1.08 to 1.32 V in 0.06 V steps, -40, -10, 27, 55 and 85 C) and
+at ten crossings of passives against transistors, and solved the phase
+at each with the calibration step of `tools/ring_law.py`. Laws were
+fitted to sets of points that sign-off does not judge and judged by how
+well they read the other such points. The kept law is second order in
+the state-0 ring, the supply and the temperature, fitted at 21 points:
+on each of the three pairings the low and high supply at -10 and 55 C
+and 1.2 V at -40, -10 and 85 C. It was the smallest set tried that read
+every other non-judged grid point within 0.3 ps. Sets of four points a
+pairing left the law's terms nearly dependent and read some other points
+up to 17 ps off. The worst fit error at code 3 against the S21 step
+under the old and the new law is given in the following table (ps).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Points
+     - Old law
+     - New law
+   * - tt, slow and fast
+     - 1.16
+     - 0.19
+   * - the other ten range ends
+     - 2.28
+     - 0.48
+   * - the 41 other grid points, none a calibration point
+     - 1.58
+     - 0.28
+   * - ten crossings of passives against transistors
+     - 2.93
+     - 2.29
+
+The crossings of passives keep most of their error, because the phase
+follows the transistors while the state-0 ring follows the passives as
+well (item 58). The calibration points and their residuals are listed in
+the ring-law tables.
+The trimmed rows after the mend are given in the following table
+(`make trim-record` and the crossings run on commit fc658cc, the rows
+delay_step_cold_high to fit_agreement_cold_low in the sign-off run of
+the same commit).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Code before
+     - Code now
+     - Step error (ps)
+     - RMS delay error (ps)
+     - Fit error (ps)
+   * - tt, 1.32 V, -40 C
+     - 5
+     - 4
+     - 0.699
+     - 1.189
+     - 0.239
+   * - ff, fast passives, 1.32 V, -40 C
+     - 7
+     - 5
+     - 0.641
+     - 2.136
+     - 0.153
+   * - ff, fast passives, 1.08 V, -40 C
+     - 4
+     - 5
+     - 0.215
+     - 1.490
+     - 0.167
+   * - ff, slow passives, 1.32 V, 85 C
+     - 0
+     - 1
+     - 1.051
+     - 2.438
+     - 1.247
+   * - ff, fast passives, 1.2 V, 27 C
+     - 6
+     - 6
+     - 1.276
+     - 3.143
+     - 0.570
+
+Every range end, every crossing run and every sample meets every
+trimmed row. At ff with fast passives, 1.2 V, 27 C the miss remains.
+The law reads the step there 0.21 ps short at code 3, while the fit at
+code 6 reads it 0.57 ps short, and code 5 fitted 0.72 ps under 25 ps,
+so code 6 is kept. The law is taken at code 3 and held for every code,
+so an error that grows with the code is not followed. S21 was not run
+at code 5 there, so whether that code meets is not known. The miss
+stands in `signoff/pending` as trim_record_misses.
