@@ -24,12 +24,13 @@ def test_no_calibration_point_is_judged():
     "ss-wcs@1.08@85",           # slow_hot by its values
     "tt@1.2@27",                # tt by its values
     "ss-bcs@1.32@85",           # a recorded supply and temperature end
+    "ff-bcs@1.2@27",            # the trim record's room search
 ])
 def test_judged_points(name):
     assert ring_law.judged(name)
 
 
-@pytest.mark.parametrize("name", ["tt@1.2@55", "ss-bcs@1.26@-10", "ff-bcs@1.08@55", "tt@1.32@27"])
+@pytest.mark.parametrize("name", ["tt@1.2@55", "ss-bcs@1.26@-10", "ff-bcs@1.08@55", "tt@1.32@27", "ss-wcs@1.2@-40"])
 def test_free_points(name):
     assert not ring_law.judged(name)
 
