@@ -674,18 +674,25 @@ otherwise idle. It took 49.3 minutes of wall time and 236.7 CPU
 minutes, with `make check` at 2534 s (spec group 1689 s, faults group
 787 s), so it still misses both aims.
 
+The clean-clone `.ci/run` of commit 9b57ebc, with the ring law at 21
+calibration points and the six trimmed rows of the cold ends, ran with
+the machine otherwise idle. It took 47.7 minutes of wall time and 239.5
+CPU minutes, with `make check` at 2400 s (spec group 1622 s, faults
+group 736 s). Its benches read 186.5 CPU minutes, of which `trimmed`
+took 107.8 over 15 runs.
+
 `make testmode-model` is not part of CI. Its last run took 240.7 CPU
 minutes, 56 minutes of wall time on five processes (section 5).
 
 ## 13 Faults
 
-In the clean-clone `.ci/run` of commit b1b184e the counter fault failed
+In the clean-clone `.ci/run` of commit 9b57ebc the counter fault failed
 `counter_bench` (10, at most 0) and the core fault (a contact left out)
 failed the core's LVS, so both were caught. The start-up fault failed
-`bias_startup` at tt and slow (1997.9 and 1992.1 ns, at most 1000) and
-gave 841.3 ns at fast. The cell fault is caught by no row. It shortens
-the untrimmed tone delay at tt from 49.22 to 45.43 ps and the model's
-from 49.18 to 45.50 ps, both inside 45 to 55 ps, and the model's trim
-search trims it out (model_trim_step 0.479 to 0.995 ps with it, against
-0.215 to 0.928 ps without). Its three entries are listed misses in
+`bias_startup` at tt and slow (1997.9 ns at tt, at most 1000) and gave
+841.3 ns at fast. The cell fault is caught by no row. It shortens the
+untrimmed tone delay at tt from 49.22 to 45.43 ps and the model's from
+49.18 to 45.50 ps, both inside 45 to 55 ps, and the model's trim search
+trims it out (model_trim_step 0.479 to 0.952 ps with it, against 0.928
+to 1.197 ps without). Its three entries are listed misses in
 `signoff/pending`.
