@@ -1670,10 +1670,10 @@ After trim at tt, 1.32 V, -40 C and at ff with fast passives, 1.32 V and
 The law of the fixed path's constant phase was fitted at eleven points
 between 1.14 and 1.26 V and -10 and 85 C, so every range end was read
 outside the points in supply, and every -40 C end 30 C beyond them in
-temperature, where the law's supply-by-temperature term is its largest. At code 3 that read put the fitted
-step 1.46 ps short at tt, 1.32 V, -40 C and 2.28 ps short at ff with
-fast passives, 1.32 V, -40 C. The phase's slope in supply and
-temperature also differs by process: from 1.08 to 1.32 V at -10 C it
+temperature, where the law's supply-by-temperature term is its largest.
+At code 3 that read put the fitted step 1.46 ps short at tt, 1.32 V, -40
+C and 2.28 ps short at ff with fast passives, 1.32 V, -40 C. The phase's
+slope in supply also differs by process. From 1.08 to 1.32 V at -10 C it
 rises by 0.27 rad on ss with slow passives, by 0.13 rad on tt and falls
 by 0.06 rad on ff with fast passives, which a law linear in the ring
 cannot follow.
@@ -1716,8 +1716,9 @@ The crossings of passives keep most of their error, because the phase
 follows the transistors while the state-0 ring follows the passives as
 well (item 58). The calibration points and their residuals are listed in
 the ring-law tables.
-The trimmed rows after the mend are given in the following table
-(`make trim-record` and the crossings run on commit fc658cc, the rows
+
+The trimmed rows after the mend are given in the following table (`make
+trim-record` and the crossings run on commit fc658cc, the rows
 delay_step_cold_high to fit_agreement_cold_low in the sign-off run of
 the same commit).
 
@@ -1761,11 +1762,11 @@ the same commit).
      - 3.143
      - 0.570
 
-Every range end, every crossing run and every sample meets every
-trimmed row. At ff with fast passives, 1.2 V, 27 C the miss remains.
-The law reads the step there 0.21 ps short at code 3, while the fit at
-code 6 reads it 0.57 ps short, and code 5 fitted 0.72 ps under 25 ps,
-so code 6 is kept. The law is taken at code 3 and held for every code,
-so an error that grows with the code is not followed. S21 was not run
-at code 5 there, so whether that code meets is not known. The miss
-stands in `signoff/pending` as trim_record_misses.
+Every range end, every crossing run and every sample meets every trimmed
+row. At ff with fast passives, 1.2 V, 27 C the miss remains. The law
+reads the step there 0.21 ps short at code 3, while the fit at code 6
+reads it 0.57 ps short, and code 5 fitted 0.72 ps under 25 ps, so code 6
+is kept. The law is taken at code 3 and held for every code, so an error
+that grows with the code is not followed. S21 was not run at code 5
+there, so whether that code meets is not known. The miss stands in
+`signoff/pending` as trim_record_misses.

@@ -37,6 +37,7 @@ from mestau.ring import cell_delay, fit_offset_law, offset_for, solve_offset  # 
 from mestau.section import fit_section  # noqa: E402
 from mestau.spicedata import read_wrdata  # noqa: E402
 from runspice import command_environment, corner_of, corners  # noqa: E402
+from trim_record import ROOM  # noqa: E402
 
 CODES     = range(8)
 REFERENCE = 3
@@ -61,7 +62,8 @@ CENTRE = {"ring0_ghz": 3.15, "vdd": 1.2, "temp": 27.0}
 
 # supply and temperature pairs whose points are recorded: the range
 # ends, and the room point of the trim record's held-code searches
-RECORDED = {(vdd, temp) for vdd in (1.08, 1.32) for temp in (-40.0, 85.0)} | {(1.2, 27.0)}
+RECORDED = ({(vdd, temp) for vdd in (1.08, 1.32) for temp in (-40.0, 85.0)}
+            | {(float(corner_of(point)["vdd"]), float(corner_of(point)["temp"])) for point in ROOM.values()})
 
 
 def judged(name):
